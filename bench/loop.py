@@ -20,13 +20,16 @@ Sequence (the architecture, section Logic, with stand-ins for what the RTL will 
   - band: a stand-in for band search, the band whose preset frequency on the tt tuning curve
     (bench/loop_table_tt.csv, written by bench/size_loop.py from a ring bench run) is nearest
     N * 250 MHz; CPC = round(K * h / N) from the same table;
-  - preset: PRESET = 1 from t = 0 (the operating point starts at V_PRE), released 2 ns before
-    the PFD's enable; PFD_EN rises 60 ps after a REF rising edge (as the REF-clocked logic
+  - power-up and preset: every node starts at 0 V but VCTRL and VBP (at the tt V_PRE) and the
+    ring's outputs (unbalanced, so it starts); VDD ramps up in 1 ns; PRESET = 1 holds VCTRL at
+    this corner's V_PRE for 10 REF cycles and is released 2 ns before the PFD's enable; PFD_EN rises 60 ps after a REF rising edge (as the REF-clocked logic
     would), so the first pulse may be the longest DN pulse;
   - fast lock on: FL_EN = 1 until 8 consecutive in-window cycles (KCUT default), then 0; a
     behavioural stand-in of lock_detect (XSPICE flip-flops, sampling INW 1 ns after each REF
     rising edge) makes FL_EN and the lock flag;
-  - the run stops 64 REF cycles after the lock flag, or at the cycle limit.
+  - trap, 100 steps a cycle of the output at most;
+  - the run stops 32 REF cycles after the lock flag (so the measured window lies wholly
+    after lock), or at the cycle limit.
 
 Development only: `bench/loop.py --behav pfd,cp,...` runs outside signoff with the named cells
 taken from bench/behav/ (behavioural stand-ins) and the others from spice/; it needs
@@ -44,12 +47,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["pfd", "cp", "lf", "bias", "ring", "obuf", "div", "win", "ilock"]
 F_REF = 250e6
 T_REF = 1.0 / F_REF
-STEPS_PER_CYCLE = 50          # trap, 50 steps a cycle of the output
+STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least the 50 asked);
+                              # larger steps needed more Newton iterations a step and stopped on
+                              # 'timestep too small' (notes/loop-timestep.md)
+MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
 CYCLE_LIMIT = {8: 300, 16: 300}   # REF cycles simulated at most after the PFD's enable
 KCUT = 8                      # in-window cycles before injection is cut (register default)
 LOCK_COUNT = 32               # consecutive in-window cycles for lock
-TAIL_CYCLES = 64              # cycles run after lock
-T_EN = 4 * T_REF + 60e-12     # PFD enable: 60 ps after the 5th REF rising edge (REF rises at 0)
+TAIL_CYCLES = 32              # cycles run after lock: the measured window
+T_EN = 10 * T_REF + 60e-12    # PFD enable: 60 ps after the 11th REF rising edge (REF rises at 0)
 T_REL = T_EN - 2e-9           # preset released half a cycle before
 
 
@@ -95,9 +101,9 @@ def bits(value, width, prefix):
     return [("%s%d" % (prefix, i), (value >> i) & 1) for i in range(width)]
 
 
-def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd):
+def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps):
     f_out = ndiv * F_REF
-    tmax = 1.0 / (STEPS_PER_CYCLE * f_out)
+    tmax = min(1.0 / (steps * f_out), MAX_STEP * STEPS_PER_CYCLE / steps)
     tstop = T_EN + CYCLE_LIMIT[ndiv] * T_REF
     pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
     lines = [
@@ -107,7 +113,10 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd):
         ".include %s" % netlist,
         ".include %s" % os.path.join(ROOT, "spice", "pll.sp"),
         ".option method=trap",
-        "Vdd VDD 0 {vdd}",
+        "* power-up: every node starts at 0 V (uic) but VCTRL, VBP and the ring's outputs, which",
+        "* start near the tt preset; VDD ramps up in 1 ns. The dynamic logic has no DC operating",
+        "* point, so the deck starts from a power-up state, not from .op.",
+        "Vdd VDD 0 pwl(0 0 1n {vdd})",
         "* REF: 250 MHz, CMOS, first rising edge at t = 0",
         "Vref REF 0 pulse(0 {vdd} 0 20p 20p %.4g %.4g)" % (T_REF / 2 - 20e-12, T_REF),
     ]
@@ -154,13 +163,29 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd):
         ".model ld_low d_pulldown(load=0)",
         ".model ld_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model ld_and d_and(rise_delay=1p fall_delay=1p)",
-        "* ring start: the operating point is balanced, so one output starts high",
-        ".ic v(xpll.op)={vdd} v(xpll.on)={vdd/2}",
+        ".ic v(xpll.vctrl)=%.4g v(xpll.vbp)=%.4g v(xpll.op)=0.6 v(xpll.on)=0.3" % (vpre, vpre),
         ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) v(DONE) i(Vdd)",
-        ".tran %.4g %.6g 0 %.4g" % (tmax, tstop, tmax),
+        ".tran %.4g %.6g 0 %.4g uic" % (tmax, tstop, tmax),
         ".control",
         "stop when v(DONE) > %.4g" % (vdd / 2),
-        "run",
+    ]
+    # progress marks every 100 ns (time and VCTRL to the log, so a long run can be followed):
+    # one breakpoint at a time, renewed at each stop, with the DONE breakpoint kept
+    marks = [k * 100e-9 for k in range(1, int(tstop / 100e-9) + 1)]
+    stop_done = "stop when v(DONE) > %.4g" % (vdd / 2)
+    lines += ["stop when time > %.4g" % marks[0], "run"]
+    for nxt in marks[1:] + [2 * tstop]:
+        lines += ["let tnow = time[length(time) - 1]",
+                  "let dnow = v(DONE)[length(time) - 1]",
+                  "let vcnow = v(VCTRL)[length(time) - 1]",
+                  "if dnow < %.4g" % (vdd / 2),
+                  "if tnow < %.6g" % (tstop * 0.9999),
+                  'echo "progress: t = $&tnow s, vctrl = $&vcnow V"',
+                  "delete all", stop_done, "stop when time > %.4g" % nxt,
+                  "resume",
+                  "end",
+                  "end"]
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -281,16 +306,29 @@ def main():
     table, meta = load_table()
     band, cpc, fpre = choose(ndiv, table, meta)
     deck = os.path.join(outdir, "loop.sp")
-    tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd)
+    vpre = float(meta.get("vpre_v", "0.3"))
     start = time.time()
-    with open(os.path.join(outdir, "loop.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", deck], cwd=outdir, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.time() - start
-    text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
-    bad = [l for l in text.splitlines()
-           if l.lower().startswith("error") or "aborted" in l.lower() or "timestep too small" in l.lower()]
-    if rc != 0 or bad or not os.path.exists(os.path.join(outdir, "loop.dat")):
+    # one retry at half the step where ngspice stops on "timestep too small" (a failed step
+    # control, not a circuit fault); any other error, or a second stop, fails the bench
+    for attempt, steps in enumerate((STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE)):
+        tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
+        dat = os.path.join(outdir, "loop.dat")
+        if os.path.exists(dat):
+            os.remove(dat)
+        with open(os.path.join(outdir, "loop.log"), "w") as log:
+            rc = subprocess.call(["ngspice", "-b", deck], cwd=outdir, stdout=log,
+                                 stderr=subprocess.STDOUT)
+        text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
+        bad = [l for l in text.splitlines() if l.lower().startswith("error")
+               or "aborted" in l.lower() or "timestep too small" in l.lower()]
+        if rc == 0 and not bad and os.path.exists(dat):
+            break
+        if attempt == 0 and any("timestep too small" in l.lower() for l in bad):
+            print("note: timestep too small at %d steps a cycle; rerun at %d" % (steps, 2 * steps))
+            os.rename(os.path.join(outdir, "loop.log"), os.path.join(outdir, "loop_first.log"))
+            continue
         fail("ngspice failed (rc %d): %s; see %s/loop.log" % (rc, "; ".join(bad[:3]), outdir))
+    seconds = time.time() - start
     figs = analyse(os.path.join(outdir, "loop.dat"), vdd, ndiv, tstop, outdir)
     print("band = %d" % band)
     print("cpc = %d" % cpc)

@@ -1,6 +1,7 @@
 * pfd: tri-state phase-frequency detector, two TSPC-style set flip-flops (D = 1) with async reset
 * and a delayed AND reset. Ports: REF FB EN UP UPB DN DNB VDD VSS (the architecture, section Blocks).
-* UP rises on REF rising, DN on FB rising; both high -> RST after t_rst (about 30 ps, so no dead zone).
+* UP rises on REF rising, DN on FB rising; both high -> RST after t_rst (about 30 ps, so no dead zone):
+* UP/DN width at zero error 25 / 33 / 20 ps at tt / ss / ff driving cp, win and wiring (2026-12-20).
 * EN = 0 holds RST high: UP = DN = 0 and both flip-flops cleared; when EN rises just after a REF edge,
 * the REF side re-arms only once REF is low again, so no flip-flop is left set.
 * Dynamic nodes float at most one reference half-period (leakage drift is a few tens of mV at ss, 125 C).
@@ -9,17 +10,14 @@
 Xr REF RST UP UPB VDD VSS pfd_ff
 * FB side
 Xf FB RST DN DNB VDD VSS pfd_ff
-* reset: X = NAND(UP, DN); RST = NAND(X, EN) = UP.DN + /EN. l = 42n in the NAND pull-downs sets t_rst.
-NxP1 X UP VDD VDD pmos_lvt nfin=1 l=21n
-NxP2 X DN VDD VDD pmos_lvt nfin=1 l=21n
-NxN1 X UP xm VSS nmos_lvt nfin=2 l=21n
-NxN2 xm DN VSS VSS nmos_lvt nfin=2 l=21n
-NrP1 RST X VDD VDD pmos_lvt nfin=2 l=21n
-NrP2 RST EN VDD VDD pmos_lvt nfin=2 l=21n
-NrN1 RST X rm VSS nmos_lvt nfin=2 l=21n
-NrN2 rm EN VSS VSS nmos_lvt nfin=2 l=21n
-CX X 0 {cwire}
-Cxm xm 0 {cwire}
+* reset: RST = NOT((UPB + DNB).EN) = UP.DN + /EN, one gate from the B nodes (t_rst = 3 gate delays)
+NrP1 rp UPB VDD VDD pmos_lvt nfin=3 l=42n
+NrP2 RST DNB rp VDD pmos_lvt nfin=3 l=42n
+NrP3 RST EN VDD VDD pmos_lvt nfin=1 l=21n
+NrN1 RST UPB rm VSS nmos_lvt nfin=1 l=21n
+NrN2 RST DNB rm VSS nmos_lvt nfin=1 l=21n
+NrN3 rm EN VSS VSS nmos_lvt nfin=2 l=21n
+Crp rp 0 {cwire}
 CRST RST 0 {cwire}
 Crm rm 0 {cwire}
 .ends

@@ -1,0 +1,104 @@
+* bias: Maneatis replica bias for the ring (VBP tracks VCTRL, VBN sets the tail current 2*I_D)
+* ports: VCTRL EN VBP VBN VDD VSS (order of the architecture, section Blocks)
+* Replica 1 (half buffer, load gate at VCTRL) is forced to output VCTRL by a two-stage amplifier that
+* drives VBN; replica 2 (both loads diode connected, tail at VBN) drives VBP = VCTRL with output
+* conductance gm_b. The amplifier runs from its own resistor tail, independent of VBN, so the loop
+* has no zero-current rest state: with VBN = 0 the replica output is at VDD > VCTRL, Y falls and
+* Ns2 lifts VBN (that is the start-up). EN = 0: amplifier tail opened, Y and VBP pulled to VDD,
+* VBN pulled to VSS, no static current.
+* VCTRL clamps (review finding F3): VCTRL is held inside VDD*0.714 (slow end, VDD - 0.20 V at tt)
+* and about 0.575 of an NMOS diode voltage (fast end, 0.14 V at tt, 0.155 V at ff), just outside
+* the usable range 0.15 V .. VDD - 0.22 V, where the ring still oscillates at every corner: beyond
+* the slow end the replica drives VBN toward 0 and the ring stops; below the fast end (ff) its
+* stages lose gain at the large tail current. Each end is a comparator against a reference and a
+* clamp device that sinks (slow end) or sources (fast end) what the pumps push, >= 100 uA.
+.subckt bias VCTRL EN VBP VBN VDD VSS
+* replica 1: same devices as one ring half-stage (see ring.sp)
+Nr1d X X VDD VDD pmos_slvt nfin=2 l=21n
+Nr1c X VCTRL VDD VDD pmos_slvt nfin=2 l=21n
+Nr1i X VDD S1 VSS nmos_slvt nfin=16 l=21n
+Nr1t S1 VBN VSS VSS nmos_lvt nfin=12 l=42n
+* replica 2: the two loads merged into one diode (nfin = 2 x 2); gm_b = gm of this diode
+Nr2d VBP VBP VDD VDD pmos_slvt nfin=4 l=21n
+Nr2i VBP VDD S2 VSS nmos_slvt nfin=16 l=21n
+Nr2t S2 VBN VSS VSS nmos_lvt nfin=12 l=42n
+* amplifier stage 1: PMOS pair (inputs at 0.15..0.5 V), resistor tail, NMOS mirror; Y falls as X rises
+Rt VDD SA {80k*rscale}
+Na1 D1 VCTRL SA VDD pmos_slvt nfin=4 l=42n
+Na2 Y X SA VDD pmos_slvt nfin=4 l=42n
+Nm1 D1 D1 SM VSS nmos_lvt nfin=2 l=42n
+Nm2 Y D1 SM VSS nmos_lvt nfin=2 l=42n
+Nme SM EN VSS VSS nmos_lvt nfin=2 l=21n
+* stage 2: PMOS into a diode at VBN (VBN low impedance; Ns2 small so Y stays below SA at every corner)
+Ns2 VBN Y VDD VDD pmos_lvt nfin=2 l=42n
+Nd VBN VBN VSS VSS nmos_lvt nfin=1 l=42n
+* compensation: dominant pole at Y
+Cc Y VSS {50f*cscale}
+* enable
+Npy Y EN VDD VDD pmos_lvt nfin=1 l=21n
+Npb VBP EN VDD VDD pmos_lvt nfin=2 l=21n
+Nib ENB EN VSS VSS nmos_lvt nfin=1 l=21n
+Npib ENB EN VDD VDD pmos_lvt nfin=1 l=21n
+Nnb VBN ENB VSS VSS nmos_lvt nfin=1 l=21n
+* VBP clamp: Ndp senses VDD - VBP against Rz; when VBP rises beyond the usable range (ring
+* swing collapsing, VDD - VBP < ~0.2 V) Z falls and the wide Ncl sinks what is pushed into VBP
+* (up to ~1 mA from a long DN pulse with injection). Off in normal operation (Z near VBP or above).
+Ndp Z VBP VDD VDD pmos_slvt nfin=4 l=21n
+Rz Z SM {150k*rscale}
+Ncl VSS Z VBP VDD pmos_slvt nfin=96 l=21n
+Npz Z EN VDD VDD pmos_lvt nfin=1 l=21n
+CZ Z 0 {cwire}
+* ---- VCTRL clamps (off with EN = 0: foot Nfe open, OH pulled high, OL pulled low)
+* references: RH = VDD*0.714 from a divider (a ratio: rscale cancels; the ring's slow end sits a
+* nearly fixed VDD - 0.2 V at every corner); RL = 0.575 x the voltage of an nmos_lvt diode at
+* ~0.4 uA (0.14/0.13/0.155 V at tt/ss/ff: the ring's fast-end limit is highest at ff, cold)
+Rd1 VDD RH {686k*rscale}
+Rd2 RH FT {1714k*rscale}
+Rrf VDD ND {1000k*rscale}
+Nnd ND ND FT VSS nmos_lvt nfin=1 l=42n
+Rx1 ND RL {850k*rscale}
+Rx2 RL FT {1150k*rscale}
+Nfe FT EN VSS VSS nmos_lvt nfin=2 l=21n
+* slow end: NMOS pair (l = 42n for offset) VCTRL against RH, PMOS mirror; OH falls once
+* VCTRL > RH, the inverter raises OHB and Nhc sinks from VCTRL (>= 100 uA within ~10 mV)
+Nh1 OH VCTRL TH VSS nmos_lvt nfin=2 l=42n
+Nh2 MH RH TH VSS nmos_lvt nfin=2 l=42n
+Nh3 MH MH VDD VDD pmos_lvt nfin=1 l=42n
+Nh4 OH MH VDD VDD pmos_lvt nfin=1 l=42n
+Rth TH FT {500k*rscale}
+Nhi1 OHB OH VDD VDD pmos_lvt nfin=1 l=21n
+Nhi2 OHB OH VSS VSS nmos_lvt nfin=1 l=42n
+Nhc VCTRL OHB VSS VSS nmos_lvt nfin=8 l=21n
+Nho OH EN VDD VDD pmos_lvt nfin=1 l=21n
+* fast end: PMOS pair VCTRL against RL, NMOS mirror; OL rises once VCTRL < RL, the inverter
+* pulls OLB low and Nlc sources into VCTRL
+Rtl VDD TL {500k*rscale}
+Nl1 OL VCTRL TL VDD pmos_lvt nfin=2 l=42n
+Nl2 ML RL TL VDD pmos_lvt nfin=2 l=42n
+Nl3 ML ML FT VSS nmos_lvt nfin=1 l=42n
+Nl4 OL ML FT VSS nmos_lvt nfin=1 l=42n
+Nli1 OLB OL VDD VDD pmos_lvt nfin=1 l=42n
+Nli2 OLB OL VSS VSS nmos_lvt nfin=4 l=21n
+Nlc VCTRL OLB VDD VDD pmos_lvt nfin=12 l=21n
+Nlo OL ENB VSS VSS nmos_lvt nfin=1 l=21n
+CRH RH 0 {cwire}
+CRL RL 0 {cwire}
+CND ND 0 {cwire}
+CFT FT 0 {cwire}
+CTH TH 0 {cwire}
+CMH MH 0 {cwire}
+COH OH 0 {cwire}
+COHB OHB 0 {cwire}
+CTL TL 0 {cwire}
+CML ML 0 {cwire}
+COL OL 0 {cwire}
+COLB OLB 0 {cwire}
+CX X 0 {cwire}
+CS1 S1 0 {cwire}
+CS2 S2 0 {cwire}
+CSA SA 0 {cwire}
+CD1 D1 0 {cwire}
+CY Y 0 {cwire}
+CSM SM 0 {cwire}
+CENB ENB 0 {cwire}
+.ends

@@ -1,0 +1,102 @@
+* cp: charge pumps. Ports: UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD VSS
+* (the architecture, sections Blocks and Loop equations; the design review, finding F8).
+* Polarity: UP sinks from VCTRL and VBP, DN sources into them (ring faster for lower VCTRL).
+* Both pumps steer always-on currents: when idle, the NMOS sink and the PMOS source both flow into
+* a dummy node (VR1, VR2). An amplifier forces the dummy node to the pump's output voltage by
+* trimming the PMOS source, so that I_up = I_dn holds at the output voltage itself (replica
+* feedback at the output, F8), with the very devices that pump.
+* Main pump: I_CP1 = CPC * 2I_D/K, K = 192:
+*   nfin=1 l=42n at VBN carries 2I_D/12; PMOS mirror 4:1 and NMOS 4:1 give the unit 2I_D/192
+*   in one fin of nmos_lvt l=42n at VBU; the 6-bit DAC is 1, 2, 4 ... 32 such fins, switched by CPC.
+* Resistor pump: I_CP2 = y * 2I_D, y = 8/12: nmos_lvt nfin=8 l=42n at VBN (the ring's tail has 12).
+* Static current: both pumps' steered currents (I_CP1 + I_CP2), two amplifier tails and the unit
+* bias (2I_D/12 each) and 2I_D/48: 0.10 mW at tt, CPC = 16, VCTRL = 0.26 V (bench/cp_match.sp).
+.subckt cp UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD VSS
+* ---- unit bias: 2I_D/12 -> /4 (PMOS) -> /4 (NMOS) = 2I_D/192 a fin at VBU
+Nb1 pb VBN VSS VSS nmos_lvt nfin=1 l=42n
+Nb2 pb pb VDD VDD pmos_lvt nfin=4 l=42n
+Nb3 VBU pb VDD VDD pmos_lvt nfin=1 l=42n
+Nb4 VBU VBU VSS VSS nmos_lvt nfin=4 l=42n
+* ---- main pump DAC (sink side): bit i = 2^i unit fins, series switch gated by CPCi
+Nu0 d0 VBU VSS VSS nmos_lvt nfin=1 l=42n
+Nu1 d1 VBU VSS VSS nmos_lvt nfin=2 l=42n
+Nu2 d2 VBU VSS VSS nmos_lvt nfin=4 l=42n
+Nu3 d3 VBU VSS VSS nmos_lvt nfin=8 l=42n
+Nu4 d4 VBU VSS VSS nmos_lvt nfin=16 l=42n
+Nu5 d5 VBU VSS VSS nmos_lvt nfin=32 l=42n
+Nc0 NS CPC0 d0 VSS nmos_lvt nfin=1 l=21n
+Nc1 NS CPC1 d1 VSS nmos_lvt nfin=1 l=21n
+Nc2 NS CPC2 d2 VSS nmos_lvt nfin=1 l=21n
+Nc3 NS CPC3 d3 VSS nmos_lvt nfin=2 l=21n
+Nc4 NS CPC4 d4 VSS nmos_lvt nfin=4 l=21n
+Nc5 NS CPC5 d5 VSS nmos_lvt nfin=8 l=21n
+* ---- main pump steering: UP takes the sink to VCTRL, else to VR1; DN takes the source to VCTRL
+Nsu1 NS UP VCTRL VSS nmos_slvt nfin=4 l=21n
+Nsu2 NS UPB VR1 VSS nmos_slvt nfin=4 l=21n
+Npc PS VPC VDD VDD pmos_lvt nfin=24 l=42n
+Nsd1 PS DNB VCTRL VDD pmos_slvt nfin=4 l=21n
+Nsd2 PS DN VR1 VDD pmos_slvt nfin=4 l=21n
+* ---- amplifier 1: VPC rises when VR1 > VCTRL (less source current). slvt input pair so the
+* common mode reaches 0.15 V; tail 2I_D/12 from VBN.
+Na1 oa1 VR1 ta1 VSS nmos_slvt nfin=2 l=42n
+Na2 VPC VCTRL ta1 VSS nmos_slvt nfin=2 l=42n
+Na3 oa1 oa1 VDD VDD pmos_lvt nfin=2 l=42n
+Na4 VPC oa1 VDD VDD pmos_lvt nfin=2 l=42n
+Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
+* dominant pole of the replica loop at VPC (to VDD, so VPC follows supply steps); Cr1 holds VR1
+* while a lone UP or DN pulse leaves one current in it (10 uA x 100 ps = 5 mV)
+Cc1 VPC VDD {400f*cscale}
+Cr1 VR1 VSS {200f*cscale}
+* ---- resistor pump: loop sizing y = 0.62 for zeta = 0.75 at N = 16 (bench/size_loop.py) -> nfin = 12*y = 8;
+* switches and the PMOS source scale with it
+Nr1 NS2 VBN VSS VSS nmos_lvt nfin=8 l=42n
+Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=8 l=21n
+Nsu4 NS2 gub2 VR2 VSS nmos_slvt nfin=8 l=21n
+Npr PS2 VPB2 VDD VDD pmos_lvt nfin=43 l=42n
+Nsd3 PS2 gdb2 VBP VDD pmos_slvt nfin=8 l=21n
+Nsd4 PS2 gd2 VR2 VDD pmos_slvt nfin=8 l=21n
+* local drivers for the wide switches (each gate signal one inverter after its complement,
+* so the four edges stay aligned and the PFD outputs see only small gates)
+Ng1p gu2 UPB VDD VDD pmos_lvt nfin=3 l=21n
+Ng1n gu2 UPB VSS VSS nmos_lvt nfin=3 l=21n
+Ng2p gub2 UP VDD VDD pmos_lvt nfin=3 l=21n
+Ng2n gub2 UP VSS VSS nmos_lvt nfin=3 l=21n
+Ng3p gdb2 DN VDD VDD pmos_lvt nfin=3 l=21n
+Ng3n gdb2 DN VSS VSS nmos_lvt nfin=3 l=21n
+Ng4p gd2 DNB VDD VDD pmos_lvt nfin=3 l=21n
+Ng4n gd2 DNB VSS VSS nmos_lvt nfin=3 l=21n
+* ---- amplifier 2 (as amplifier 1), forcing VR2 = VBP
+Nb21 ob1 VR2 tb1 VSS nmos_slvt nfin=2 l=42n
+Nb22 VPB2 VBP tb1 VSS nmos_slvt nfin=2 l=42n
+Nb23 ob1 ob1 VDD VDD pmos_lvt nfin=2 l=42n
+Nb24 VPB2 ob1 VDD VDD pmos_lvt nfin=2 l=42n
+Nb25 tb1 VBN VSS VSS nmos_lvt nfin=1 l=42n
+* Cr2: 115 uA x 100 ps = 11 mV on VR2 for a lone pulse
+Cc2 VPB2 VDD {400f*cscale}
+Cr2 VR2 VSS {1p*cscale}
+* ---- wire loads of the local nets
+Cpb pb 0 {cwire}
+CVBU VBU 0 {cwire}
+Cd0 d0 0 {cwire}
+Cd1 d1 0 {cwire}
+Cd2 d2 0 {cwire}
+Cd3 d3 0 {cwire}
+Cd4 d4 0 {cwire}
+Cd5 d5 0 {cwire}
+CNS NS 0 {cwire}
+CPS PS 0 {cwire}
+CVR1 VR1 0 {cwire}
+CVPC VPC 0 {cwire}
+Coa1 oa1 0 {cwire}
+Cta1 ta1 0 {cwire}
+CNS2 NS2 0 {cwire}
+CPS2 PS2 0 {cwire}
+CVR2 VR2 0 {cwire}
+CVPB2 VPB2 0 {cwire}
+Cob1 ob1 0 {cwire}
+Ctb1 tb1 0 {cwire}
+Cgu2 gu2 0 {cwire}
+Cgub2 gub2 0 {cwire}
+Cgdb2 gdb2 0 {cwire}
+Cgd2 gd2 0 {cwire}
+.ends
