@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Divider bench (command bench, one run a corner): review finding F3 and the `divider` row.
 
-Step 1 measures the ring's reachable extremes at this corner, in this run: the highest is band 7
-(B2..B0 = 1,1,1) with VCTRL = 0 V through the bias cell, the lowest band 0 with VCTRL = VDD
-(the bias cell clamps VBP so the ring still runs). The ring is loaded by two obuf instances as
-in pll.sp. Each run also gives VBP, the low level of the ring's outputs at that extreme.
+Step 1 measures the ring's reachable extremes at this corner, in this run, as the loop can reach
+them: VCTRL is the lf cell's node (C1, and C2 on VBP, PRESET = 0), driven as a pump drives it by
+100 uA pulled out of it (highest: band 7, B2..B0 = 1,1,1) or pushed into it (lowest: band 0) from
+VDD/2, long enough to settle on the bias cell's VCTRL clamp; the frequency is measured after
+settling. The ring is loaded by two obuf instances as in pll.sp. Each run also gives VBP, the low
+level of the ring's outputs, and VCTRL at that extreme.
 Step 2 drives the divider the way the loop does: a differential sine of the ring's swing at the
 extreme (each side VBP..VDD) into obuf, obuf into div, for every N in 8..16 at fhi*1.1 and
 flo/1.1. An error is a case in which any of the last six FB periods (between FB rising edges)
@@ -100,17 +102,26 @@ def crossings(t, v, th, rising=True):
 
 
 # ---- step 1: the ring's reachable extremes -------------------------------------------------
-def ring_extreme(tag, vctrl, band):
+I_PUMP = 100e-6      # step 1: the pump current that drives VCTRL onto its clamp
+T_SETTLE = 6e-9      # VDD/2 to a clamp: <= 0.3 V x 1.44 pF / 100 uA = 4.3 ns, plus bias start-up
+
+
+def ring_extreme(tag, sink, band, tmeas, maxstep):
+    """Ring at one reachable extreme: VCTRL (lf's C1) driven by I_PUMP, out of it when sink;
+    the frequency is measured over tmeas after T_SETTLE."""
     b = [(band >> k) & 1 for k in range(3)]
-    tstop = 15e-9
+    tstop = T_SETTLE + tmeas
+    src = f"Ipump vctrl 0 {I_PUMP}" if sink else f"Ipump 0 vctrl {I_PUMP}"
     body = f"""
 Vdd vdd 0 {VDD}
-Vctrl vctrl 0 {vctrl}
+{src}
 Ven en 0 {VDD}
+Vpr pr 0 0
 Vb0 b0 0 {VDD * b[0]}
 Vb1 b1 0 {VDD * b[1]}
 Vb2 b2 0 {VDD * b[2]}
 Xbias vctrl en vbp vbn vdd 0 bias
+Xlf vctrl vbp pr vdd 0 lf
 Xring vbp vbn b0 b1 b2 op on vdd 0 ring
 * ring loaded as in pll.sp: two obuf instances, #1 into 20 fF
 Xob1 op on ckout vdd 0 obuf
@@ -119,26 +130,28 @@ Cop op 0 {{cwire}}
 Con on 0 {{cwire}}
 Cck ckout 0 20f
 Ccd ckdiv 0 2f
-* start from zero with the outputs apart, so the ring can't rest at its symmetric point
-.ic v(op)={VDD} v(on)=0
+* start from zero with the outputs apart, so the ring can't rest at its symmetric point;
+* VCTRL from VDD/2
+.ic v(op)={VDD} v(on)=0 v(vctrl)={VDD / 2}
 .tran 1p {tstop} 0 MAXSTEP uic
 .control
 run
-wrdata DATFILE v(op)-v(on) v(vbp) v(op) v(on)
+wrdata DATFILE v(op)-v(on) v(vbp) v(op) v(on) v(vctrl)
 .endc
 """
-    d = run_deck(tag, body, 2e-12)
+    d = run_deck(tag, body, maxstep)
     if d is None:
         return None
     t, vd, vbp = d[:, 0], d[:, 1], d[:, 3]
-    m = t > tstop / 2
+    m = t > T_SETTLE
     tc = crossings(t[m], vd[m], 0.0)
     if len(tc) < 4:
-        FAILED.append(f"{tag}: ring does not oscillate (VCTRL = {vctrl} V, band {band})")
+        FAILED.append(f"{tag}: ring does not oscillate ({I_PUMP * 1e6:.0f} uA "
+                      f"{'out of' if sink else 'into'} VCTRL, band {band})")
         return None
     f = (len(tc) - 1) / (tc[-1] - tc[0])
     lo = min(d[m, 5].min(), d[m, 7].min())
-    return f, float(np.mean(vbp[m])), float(lo)
+    return f, float(np.mean(vbp[m])), float(lo), float(np.mean(d[m, 9]))
 
 
 def extremes():
@@ -155,15 +168,20 @@ def extremes():
         print(f"div bench: cell(s) {', '.join(missing)} not in the netlist: the ring's extremes "
               "can't be measured, so the divider can't be rated (F3)", file=sys.stderr)
         sys.exit(2)
+    # measuring windows: >= 8 periods above 5 GHz at 1 ps (>= 50 steps a period up to 20 GHz),
+    # and >= 6 periods above 0.13 GHz at 2 ps (the clamp points of the three corners lie inside)
     with ThreadPoolExecutor(JOBS) as ex:
         hi, lo = ex.map(lambda a: ring_extreme(*a),
-                        [("ring_hi", 0.0, 7), ("ring_lo", VDD, 0)])
+                        [("ring_hi", True, 7, 1.6e-9, 1e-12), ("ring_lo", False, 0, 46e-9, 2e-12)])
     if hi is None or lo is None:
         for x in FAILED:
             print(x, file=sys.stderr)
         sys.exit(1)
-    print(f"# ring extremes: hi {hi[0] / 1e9:.3f} GHz VBP {hi[1]:.3f} V (output low {hi[2]:.3f}),"
-          f" lo {lo[0] / 1e9:.3f} GHz VBP {lo[1]:.3f} V (output low {lo[2]:.3f})")
+    print(f"# ring extremes: hi {hi[0] / 1e9:.3f} GHz VCTRL {hi[3]:.3f} V VBP {hi[1]:.3f} V (output "
+          f"low {hi[2]:.3f}), lo {lo[0] / 1e9:.3f} GHz VCTRL {lo[3]:.3f} V VBP {lo[1]:.3f} V (output "
+          f"low {lo[2]:.3f})")
+    print(f"vctrl_hi_v = {hi[3]:.4f}")
+    print(f"vctrl_lo_v = {lo[3]:.4f}")
     return lo[0], hi[0], lo[1], hi[1]
 
 

@@ -22,11 +22,11 @@ Sequence (the architecture, section Logic, with stand-ins for what the RTL will 
     N * 250 MHz; CPC = round(K * h / N) from the same table;
   - power-up and preset: every node starts at 0 V but VCTRL and VBP (at the tt V_PRE) and the
     ring's outputs (unbalanced, so it starts); VDD ramps up in 1 ns; PRESET = 1 holds VCTRL at
-    this corner's V_PRE for 10 REF cycles and is released 2 ns before the PFD's enable; PFD_EN rises 60 ps after a REF rising edge (as the REF-clocked logic
+    this corner's V_PRE for 6 REF cycles and is released 2 ns before the PFD's enable; PFD_EN rises 60 ps after a REF rising edge (as the REF-clocked logic
     would), so the first pulse may be the longest DN pulse;
   - fast lock on: FL_EN = 1 until 8 consecutive in-window cycles (KCUT default), then 0; a
     behavioural stand-in of lock_detect (XSPICE flip-flops, sampling INW 1 ns after each REF
-    rising edge) makes FL_EN and the lock flag;
+    falling edge, where win latches it) makes FL_EN and the lock flag;
   - trap, 100 steps a cycle of the output at most;
   - the run stops 32 REF cycles after the lock flag (so the measured window lies wholly
     after lock), or at the cycle limit.
@@ -51,11 +51,11 @@ STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least 
                               # larger steps needed more Newton iterations a step and stopped on
                               # 'timestep too small' (notes/loop-timestep.md)
 MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
-CYCLE_LIMIT = {8: 300, 16: 300}   # REF cycles simulated at most after the PFD's enable
+CYCLE_LIMIT = {8: 200, 16: 200}   # REF cycles simulated at most after the PFD's enable
 KCUT = 8                      # in-window cycles before injection is cut (register default)
 LOCK_COUNT = 32               # consecutive in-window cycles for lock
 TAIL_CYCLES = 32              # cycles run after lock: the measured window
-T_EN = 10 * T_REF + 60e-12    # PFD enable: 60 ps after the 11th REF rising edge (REF rises at 0)
+T_EN = 6 * T_REF + 60e-12     # PFD enable: 60 ps after the 7th REF rising edge (REF rises at 0)
 T_REL = T_EN - 2e-9           # preset released half a cycle before
 
 
@@ -132,12 +132,14 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
         " BIAS_EN CKOUT FB INW OUTL VCTRL VBP VDD 0 pll",
         "Cload CKOUT 0 20f",
         "* ---- stand-in of lock_detect (behavioural, XSPICE; the RTL replaces it) ----",
-        "* INW sampled 1 ns after each REF rising edge; FL_EN falls after KCUT = %d consecutive"
+        "* INW sampled 1 ns after each REF falling edge (win latches its flags there; they are not"
+        "* held over the next rising edge: notes/win-inw-hold.md); FL_EN falls after KCUT = %d consecutive"
         % KCUT,
         "* in-window samples, LOCK rises after %d; DONE rises %d REF cycles after LOCK."
         % (LOCK_COUNT, TAIL_CYCLES),
         "ald_in [INW REF] [ld_inw ld_ref] ld_adc",
-        "ald_clk ld_ref ld_clk ld_dly",
+        "ald_refn ld_ref ld_refn ld_inv",
+        "ald_clk ld_refn ld_clk ld_dly",
         "ald_zero ld_zero ld_low",
     ]
     prev = "ld_inw"
@@ -160,10 +162,11 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
         ".model ld_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
         ".model ld_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
         ".model ld_dly d_buffer(rise_delay=1n fall_delay=1n)",
+        ".model ld_inv d_inverter(rise_delay=1p fall_delay=1p)",
         ".model ld_low d_pulldown(load=0)",
         ".model ld_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model ld_and d_and(rise_delay=1p fall_delay=1p)",
-        ".ic v(xpll.vctrl)=%.4g v(xpll.vbp)=%.4g v(xpll.op)=0.6 v(xpll.on)=0.3" % (vpre, vpre),
+        ".ic v(VCTRL)=%.4g v(VBP)=%.4g v(xpll.op)=0.6 v(xpll.on)=0.3" % (vpre, vpre),
         ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) v(DONE) i(Vdd)",
         ".tran %.4g %.6g 0 %.4g uic" % (tmax, tstop, tmax),
         ".control",
@@ -181,6 +184,7 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
                   "if dnow < %.4g" % (vdd / 2),
                   "if tnow < %.6g" % (tstop * 0.9999),
                   'echo "progress: t = $&tnow s, vctrl = $&vcnow V"',
+                  "wrdata loop_part.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN)",
                   "delete all", stop_done, "stop when time > %.4g" % nxt,
                   "resume",
                   "end",

@@ -51,17 +51,28 @@ def spiceinit():
         open(p, "w").write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                            "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
 
-def ngspice(name, deck, record=True):
-    """Write deck, run it, return the log text; record a failure (unless record is False)."""
+def stopped_early(log, tend):
+    """A transient that stopped with "timestep too small" before 99.9 % of tend (ngspice 45 now
+    and then reports it on the very last step, with the whole run done: that one counts as done)."""
+    ts = [float(x) for x in re.findall(r"timestep too small; time = ([0-9.eE+-]+)", log, re.I)]
+    return any(t < 0.999 * tend for t in ts) if tend else bool(ts)
+
+def ngspice(name, deck, record=True, tend=None):
+    """Write deck, run it, return the log text; record a failure (unless record is False).
+    tend: the transient's stop time, for stopped_early."""
     path = os.path.join(WD, name + ".sp")
     open(path, "w").write(deck)
     r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=WD, capture_output=True, text=True)
     log = r.stdout + r.stderr
     open(os.path.join(WD, name + ".log"), "w").write(log)
+    ts = [float(x) for x in re.findall(r"timestep too small; time = ([0-9.eE+-]+)", log, re.I)]
+    late = bool(ts) and tend is not None and not stopped_early(log, tend)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|no convergence", l, re.I)
-           and "model issue" not in l.lower()]
-    if (r.returncode != 0 or bad) and record:
+           and "model issue" not in l.lower()
+           and not (late and re.search(r"timestep too small|aborted|incomplete or empty netlist|"
+                                       r"no simulations run", l, re.I))]
+    if (r.returncode != 0 and not late or bad) and record:
         FAIL.append("%s: rc=%d %s" % (name, r.returncode, "; ".join(bad[:3])))
     return log
 
@@ -75,7 +86,9 @@ def bandsrc(b):
 
 def nodeset(vc):
     """Starting guess for the bias loop's operating point (the -40 C op fails without it)."""
-    return ".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=%.4f v(xb.y)=0.3\n" % (vc, vc, 0.5 - 0.75 * (vc - VLO))
+    return (".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=%.4f v(xb.y)=0.3\n" % (vc, vc, 0.5 - 0.75 * (vc - VLO))
+            # the VCTRL clamps' comparators, idle (the -40 C op at ss fails without them)
+            + ".nodeset v(xb.oh)=%.4f v(xb.ohb)=0 v(xb.ol)=0 v(xb.olb)=%.4f\n" % (VDD, VDD))
 
 def head(title):
     return "* %s\n.include %s\n.include %s\n" % (title, HDR, NET)
@@ -93,18 +106,19 @@ def vpre():
     return v, i
 
 # ---- 2. one ring transient --------------------------------------------------------------------
-def ring_run(name, b, vc, fest, extra=""):
-    """Ring + bias at DC VCTRL = vc, band b. Returns (f_GHz, ring supply current A)."""
+def ring_run(name, b, vc, fest, extra="", nper=12, skip=3):
+    """Ring + bias at DC VCTRL = vc, band b, nper expected periods of which the first skip are
+    start-up (nper - skip >= 5). Returns (f_GHz, ring supply current A)."""
     per = 1.0 / fest
-    tst = 0.6e-9 + 12 * per
+    tst = 0.6e-9 + nper * per
     # 60 steps a period; a run that stops with "timestep too small" (BSIM-CMG near the slow
     # end with the obuf loads, seen at steps of 5 ps and more) is run once more at 2 ps
     steps = [per / 60] + ([2e-12] if per / 60 > 2e-12 else [])
     for k, st in enumerate(steps):
         log = _ring_deck(name, b, vc, extra, st, tst, record=k == len(steps) - 1)
-        if "too small" not in log.lower():
+        if not stopped_early(log, tst):
             break
-    return _ring_meas(name, per)
+    return _ring_meas(name, per, skip)
 
 def _ring_deck(name, b, vc, extra, st, tst, record):
     d = head("ring bench: %s band %d VCTRL %.4f" % (name, b, vc))
@@ -117,9 +131,9 @@ def _ring_deck(name, b, vc, extra, st, tst, record):
     d += "* start-up kick\nIk op 0 pulse(0 200u 10p 5p 5p 30p 1)\n"
     d += ".option method=trap rshunt=1e9 itl1=500\n.tran %.4g %.4g\n" % (st, tst)
     d += ".control\nrun\nwrdata %s.txt v(op) v(on) i(vddr)\n.endc\n.end\n" % name
-    return ngspice(name, d, record=record)
+    return ngspice(name, d, record=record, tend=tst)
 
-def _ring_meas(name, per):
+def _ring_meas(name, per, skip):
     try:
         a = np.loadtxt(os.path.join(WD, name + ".txt"))
     except Exception:
@@ -128,7 +142,7 @@ def _ring_meas(name, per):
     t, x, iv = a[:, 0], a[:, 1] - a[:, 3], -a[:, 5]
     i = np.where((x[:-1] < 0) & (x[1:] >= 0))[0]
     tc = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
-    tc = tc[tc > 0.4e-9 + 4 * per]
+    tc = tc[tc > 0.4e-9 + skip * per]
     if len(tc) < 4 or (x[t > t[-1] / 2].max() - x[t > t[-1] / 2].min()) < 0.02:
         return 0.0, 0.0
     tc = tc[-6:]
@@ -137,13 +151,13 @@ def _ring_meas(name, per):
     ia = np.trapezoid(iv[m], t[m]) / (t[m][-1] - t[m][0])
     return f / 1e9, ia
 
-def ring_point(name, b, vc, fest, extra=""):
+def ring_point(name, b, vc, fest, extra="", nper=12, skip=3):
     """Run; if the step or window was off, once more sized from the first result (bounded)."""
-    f, ia = ring_run(name, b, vc, fest, extra=extra)
+    f, ia = ring_run(name, b, vc, fest, extra=extra, nper=nper, skip=skip)
     if f > 0 and (f * 1e9 < 0.7 * fest or f * 1e9 > 1.6 * fest):
-        f, ia = ring_run(name, b, vc, f * 1e9, extra=extra)
+        f, ia = ring_run(name, b, vc, f * 1e9, extra=extra, nper=nper, skip=skip)
     elif f == 0:
-        f, ia = ring_run(name, b, vc, fest / 2.5, extra=extra)
+        f, ia = ring_run(name, b, vc, fest / 2.5, extra=extra, nper=nper, skip=skip)
     return f, ia
 
 # ---- 3. gm_b at V_PRE ----------------------------------------------------------------------------
@@ -180,7 +194,8 @@ def kick(name, vc0, fest):
     left free on C1 (the clamps act on it). KICK_I pushed into VBP for KICK_T. Returns the lowest
     instantaneous frequency (GHz) over the cycles from the pulse start to the end (a final gap
     without a crossing counts as a cycle), and the highest VBP."""
-    t0, per = 3e-9, 1.0 / fest
+    per = 1.0 / fest
+    t0 = max(3e-9, 0.6e-9 + 2.5 * per)     # two whole periods before the pulse
     tend = t0 + KICK_T + max(4e-9, 4 * per)
     d = head("ring bench: %s, %g mA into VBP for %g ns, band 0, VCTRL from %.4f V" %
              (name, KICK_I * 1e3, KICK_T * 1e9, vc0))
@@ -192,7 +207,7 @@ def kick(name, vc0, fest):
     d += "Ipush 0 vbp pulse(0 %g %g 20p 20p %g 1)\n" % (KICK_I, t0, KICK_T)
     d += ".option method=trap rshunt=1e9 itl1=500\n.tran 2p %.4g 0 2p\n" % tend
     d += ".control\nrun\nwrdata %s.txt v(op) v(on) v(vbp) v(vc)\n.endc\n.end\n" % name
-    ngspice(name, d)
+    ngspice(name, d, tend=tend)
     try:
         a = np.loadtxt(os.path.join(WD, name + ".txt"))
     except Exception:
@@ -272,9 +287,9 @@ def main():
         j2 = ex.submit(ring_point, "r_vclamp_hi", 0, vcl_v["hi"], 0.2e9)
         j3 = ex.submit(ring_point, "r_vclamp_lo", 7, vcl_v["lo"], 1.2e9 * fr7max_est(res))
         j4 = ex.submit(kick, "kick_pre", vp, 1e9 * max(0.3, [f for v, f, ia in res[0] if abs(v - round(vp, 4)) < 1e-6][0]))
-        j5 = ex.submit(kick, "kick_slow", vcl_v["hi"], 0.2e9)
-        fcl, _ = j1.result()
         fvh, _ = j2.result()
+        j5 = ex.submit(kick, "kick_slow", vcl_v["hi"], max(fvh, 0.05) * 1e9)
+        fcl, _ = j1.result()
         fvl, _ = j3.result()
         k1, k2 = j4.result(), j5.result()
     # figures

@@ -7,4 +7,11 @@ the swing falls to ~20 mV at VBP = VDD. A pump or injection kick beyond that poi
 loop's sign.
 Fix: clamp in bias (Ndp senses VDD - VBP against Rz; Z drives a wide pmos_slvt Ncl from VBP to VSS),
 holding VBP near VDD - 0.15 V with 1 mA pushed in; the ring bench prints vbp_clamp_v and
-f_clamp_b0_ghz. Open: the clamp's transient response to a 1 mA step has not been checked yet.
+f_clamp_b0_ghz. Transient (bench/ring.py, kick_*: 1 mA into VBP for 4 ns with lf's C1 and C2,
+band 0, tt, 2026-12-20): VBP overshoots to 1.37 V for ~20 ps (Z lags by the clamp's own delay, so
+Ncl first acts as a source follower from Z), then stays at VDD - 0.15 V; the ring never stops
+(kick_fmin_ghz 0.216 from the slow clamp, 2.61 from V_PRE). Left: while VBP sits at the clamp with
+VBN at the preset's value the ring runs on its diode loads and is 17 % faster (3.07 against 2.62
+GHz at V_PRE): a DN pulse of this size speeds the ring up while it lasts. The loop's own first
+pulse (~0.09 mA at tt) lifts VBP by I/gm_b = 0.2 V, below the clamp; whether the ring still slows
+there with VBN at the preset's value is for the loop bench to show.
