@@ -51,7 +51,7 @@ STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least 
                               # larger steps needed more Newton iterations a step and stopped on
                               # 'timestep too small' (notes/loop-timestep.md)
 MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
-CYCLE_LIMIT = {8: 200, 16: 200}   # REF cycles simulated at most after the PFD's enable
+CYCLE_LIMIT = {8: 130, 16: 130}   # REF cycles simulated at most after the PFD's enable (CI time)
 KCUT = 8                      # in-window cycles before injection is cut (register default)
 LOCK_COUNT = 32               # consecutive in-window cycles for lock
 TAIL_CYCLES = 32              # cycles run after lock: the measured window

@@ -38,3 +38,41 @@ start-up sequence, band search included; the acquiring state has a time-out (a c
 cycles, from KCUT and the lock count with margin) that sets a status flag and reruns the
 start-up sequence; the logic bench plants a band that cannot reach the target and checks the
 retry.
+
+Case 2: the buffer feeding the divider at the ring's pull-in frequencies
+------------------------------------------------------------------------
+
+*Did not hold at tt for the buffer; the divider's reach is open at ff.* The ``div`` bench drives
+the divider through an output-buffer instance with a differential input of the ring's real swing
+and common mode (VBP..VDD) at 1.1 times the ring's highest reachable frequency and at its lowest
+divided by 1.1, every N from 8 to 16. In scratch runs of that bench (2026-12-20) neither the
+buffer nor the divider dropped an edge at tt at 6.6 GHz and 1.36 GHz, and N = 8, 9, 15 and 16 still
+divided at 10.5 GHz. Since then the ring's reach is bounded by clamps on VCTRL in ``spice/bias.sp``
+(second review case 5, finding F3) and the bench takes its extremes with VCTRL driven by a current,
+as a pump drives it, so that the clamps set them; at ff the ring then still reaches about 14 GHz.
+The ``divider`` row of the sign-off run judges it at every corner (README, table of results).
+
+Case 3: a band chosen at one temperature may run out of range at the other
+--------------------------------------------------------------------------
+
+*Checked; it did not hold at tt and ff.* ``bench/drift.py`` (the ``drift`` bench, row
+``band_drift`` of the project's configuration) chooses the band nearest each target N x 250 MHz at
+-40 C and 1.05 x 0.7 V as band search would, holds it at 125 C and 0.95 x 0.7 V, and finds whether
+the target is still inside the band's usable VCTRL range there (and the other way round). Temperature
+and supply are tracked by V_PRE (the presets at the two extremes agree within 1 % in every band);
+the bands span about 11:1 each, so the least margin is wide. The sign-off run gives the figures at
+every corner.
+
+Case 5: a long DN pulse with injection on drives VBP far enough to stop the ring
+-------------------------------------------------------------------------------
+
+*Held.* Above about VDD - 0.2 V the ring first slows and then speeds up again as its swing
+collapses onto the diode loads, and with VCTRL driven towards VDD the replica drives VBN to zero and
+the ring stops (notes ``ring-vbp-collapse.md`` and ``bias-vctrl-clamp.md``). Fixes in ``spice/bias.sp``:
+a clamp on VBP (near VDD - 0.15 V with 1 mA pushed in) and two clamps on VCTRL (slow end at
+0.714 VDD, fast end at a fraction of an NMOS diode voltage), inactive over the usable range. The
+ring bench pushes 1 mA into VBP for 4 ns with lf's C1 and C2 in place, in band 0, and measures the
+ring cycle by cycle (``kick_fmin_ghz``, row ``kick_runs`` of the project's configuration: at least
+0.1 GHz, the ring never stops). The loop bench enables the PFD 60 ps after a REF edge, the start
+that gives the longest first pulse. Left open: while such a kick lasts the ring runs faster, not
+slower (the proportional path turns over; ``signoff/pending``, ``ring-proportional-gain``).
