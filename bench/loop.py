@@ -172,23 +172,7 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
         ".control",
         "stop when v(DONE) > %.4g" % (vdd / 2),
     ]
-    # progress marks every 100 ns (time and VCTRL to the log, so a long run can be followed):
-    # one breakpoint at a time, renewed at each stop, with the DONE breakpoint kept
-    marks = [k * 100e-9 for k in range(1, int(tstop / 100e-9) + 1)]
-    stop_done = "stop when v(DONE) > %.4g" % (vdd / 2)
-    lines += ["stop when time > %.4g" % marks[0], "run"]
-    for nxt in marks[1:] + [2 * tstop]:
-        lines += ["let tnow = time[length(time) - 1]",
-                  "let dnow = v(DONE)[length(time) - 1]",
-                  "let vcnow = v(VCTRL)[length(time) - 1]",
-                  "if dnow < %.4g" % (vdd / 2),
-                  "if tnow < %.6g" % (tstop * 0.9999),
-                  'echo "progress: t = $&tnow s, vctrl = $&vcnow V"',
-                  "wrdata loop_part.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN)",
-                  "delete all", stop_done, "stop when time > %.4g" % nxt,
-                  "resume",
-                  "end",
-                  "end"]
+    lines += ["run"]
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -312,25 +296,16 @@ def main():
     deck = os.path.join(outdir, "loop.sp")
     vpre = float(meta.get("vpre_v", "0.3"))
     start = time.time()
-    # one retry at half the step where ngspice stops on "timestep too small" (a failed step
-    # control, not a circuit fault); any other error, or a second stop, fails the bench
-    for attempt, steps in enumerate((STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE)):
-        tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
-        dat = os.path.join(outdir, "loop.dat")
-        if os.path.exists(dat):
-            os.remove(dat)
-        with open(os.path.join(outdir, "loop.log"), "w") as log:
-            rc = subprocess.call(["ngspice", "-b", deck], cwd=outdir, stdout=log,
-                                 stderr=subprocess.STDOUT)
-        text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
-        bad = [l for l in text.splitlines() if l.lower().startswith("error")
-               or "aborted" in l.lower() or "timestep too small" in l.lower()]
-        if rc == 0 and not bad and os.path.exists(dat):
-            break
-        if attempt == 0 and any("timestep too small" in l.lower() for l in bad):
-            print("note: timestep too small at %d steps a cycle; rerun at %d" % (steps, 2 * steps))
-            os.rename(os.path.join(outdir, "loop.log"), os.path.join(outdir, "loop_first.log"))
-            continue
+    tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd, vpre, STEPS_PER_CYCLE)
+    dat = os.path.join(outdir, "loop.dat")
+    if os.path.exists(dat):
+        os.remove(dat)
+    with open(os.path.join(outdir, "loop.log"), "w") as log:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=outdir, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
+    bad = [l for l in text.splitlines() if l.lower().startswith("error")
+           or "aborted" in l.lower() or "timestep too small" in l.lower()]
+    if rc != 0 or bad or not os.path.exists(dat):
         fail("ngspice failed (rc %d): %s; see %s/loop.log" % (rc, "; ".join(bad[:3]), outdir))
     seconds = time.time() - start
     figs = analyse(os.path.join(outdir, "loop.dat"), vdd, ndiv, tstop, outdir)

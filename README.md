@@ -46,8 +46,8 @@ Set-up is two commands, from the project's root:
     make lock     # the transistor loop at tt, N = 16, from a preset start; prints the table
     make test     # the sign-off run, then the pending list (what CI runs)
 
-`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16`, about half an
-hour on one core. `make test` runs `signoff run signoff/godwit.toml`: every bench at the three
+`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16`, some forty
+minutes on one core. `make test` runs `signoff run signoff/godwit.toml`: every bench at the three
 corners (tt; ss at 0.665 V, 125 °C, passives +20 %; ff at 0.735 V, -40 °C, passives -20 %).
 
 ## Tools

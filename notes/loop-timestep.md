@@ -9,5 +9,7 @@ Cause: steps of 5 ps across the few-ps rail-to-rail edges of the small internal 
 window, buffer) leave Newton without a good start; the step is then cut to nothing. With at
 most 2.5 ps a step the same 30 ns ran through, in the same CPU time (9 ms a step against 18 ms
 at 5 ps, which took twice the Newton iterations).
-Fix (bench): at most 100 steps a cycle of the output (2.5 ps at N = 16); a run that still stops
-on "timestep too small" is run once more at 200 steps a cycle, and a second stop fails the bench.
+Fix (bench): at most 100 steps a cycle of the output and never more than 2.5 ps a step. A run
+that still stops on "timestep too small" fails the bench (no retry: a rerun at half the step takes
+twice as long, beyond CI's time). Seen so far: ff, N = 8 stopped so at 138 ns (sign-off run of
+2026-12-20); that corner's locks row is on the pending list.
