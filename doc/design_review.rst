@@ -42,26 +42,31 @@ retry.
 Case 2: the buffer feeding the divider at the ring's pull-in frequencies
 ------------------------------------------------------------------------
 
-*Did not hold at tt for the buffer; the divider's reach is open at ff.* The ``div`` bench drives
+*Did not hold at the high end, at any corner; the low end is open.* The ``div`` bench drives
 the divider through an output-buffer instance with a differential input of the ring's real swing
 and common mode (VBP..VDD) at 1.1 times the ring's highest reachable frequency and at its lowest
 divided by 1.1, every N from 8 to 16. In scratch runs of that bench (2026-12-20) neither the
 buffer nor the divider dropped an edge at tt at 6.6 GHz and 1.36 GHz, and N = 8, 9, 15 and 16 still
 divided at 10.5 GHz. Since then the ring's reach is bounded by clamps on VCTRL in ``spice/bias.sp``
 (second review case 5, finding F3) and the bench takes its extremes with VCTRL driven by a current,
-as a pump drives it, so that the clamps set them; at ff the ring then still reaches about 14 GHz.
-The ``divider`` row of the sign-off run judges it at every corner (README, table of results).
+as a pump drives it, so that the clamps set them. In the sign-off run of 2026-12-20 (``make test``
+on a clean clone, commit b5f4bd3) every N from 8 to 16 divided through the buffer at 1.1 times the
+ring's highest reachable frequency at every corner: 9.95 GHz at tt, 6.42 GHz at ss and 15.5 GHz at
+ff. The runs at the low end (the lowest reachable frequency divided by 1.1, 0.13 to 0.32 GHz) stop
+on "timestep too small", so the ``divider`` row stays open (``signoff/pending``).
 
 Case 3: a band chosen at one temperature may run out of range at the other
 --------------------------------------------------------------------------
 
-*Checked; it did not hold at tt and ff.* ``bench/drift.py`` (the ``drift`` bench, row
+*Checked; the drift itself is covered at tt and ff, but the bench found the ring stopping at the cold slow end.* ``bench/drift.py`` (the ``drift`` bench, row
 ``band_drift`` of the project's configuration) chooses the band nearest each target N x 250 MHz at
 -40 C and 1.05 x 0.7 V as band search would, holds it at 125 C and 0.95 x 0.7 V, and finds whether
 the target is still inside the band's usable VCTRL range there (and the other way round). Temperature
 and supply are tracked by V_PRE (the presets at the two extremes agree within 1 % in every band);
-the bands span about 11:1 each, so the least margin is wide. The sign-off run gives the figures at
-every corner.
+the bands span about 11:1 each. In the sign-off run of 2026-12-20 (commit b5f4bd3) the least margin
+from cold to hot is 17.7 % at tt and ff passes with 39.5 %; from hot to cold the bench finds that at
+-40 C and 0.735 V (tt and ss models) the ring does not oscillate at the slow end of the usable VCTRL
+range, a fault of its own, so the row is open (``signoff/pending``).
 
 Case 5: a long DN pulse with injection on drives VBP far enough to stop the ring
 -------------------------------------------------------------------------------

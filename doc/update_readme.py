@@ -27,8 +27,9 @@ def main():
         sys.exit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    block = "%s\nRun: %s. Table as written by signoff in %s.\n\n%s\n%s" % (
-        BEGIN, sys.argv[2], table_path, table, END)
+    shown = table_path[table_path.index("build/"):] if "build/" in table_path else table_path
+    block = "%s\nRun: %s. Table as signoff wrote it (%s).\n\n%s\n%s" % (
+        BEGIN, sys.argv[2], shown, table, END)
     with open(readme_path, "w") as fh:
         fh.write(head + block + tail)
 
