@@ -103,7 +103,7 @@ def main():
         ("drift", "Band held from one temperature and supply extreme to the other (bench drift)",
          [("drift_margin_pct", "least margin (%)"), ("drift_fail_n", "divide ratios out of reach")]),
         ("loop", "Whole transistor loop from a preset start (bench loop)",
-         [("band", "band (tt curve)"), ("cpc", "CPC"), ("phase_err_ps", "largest |phase error|, last 32 cycles (ps)"),
+         [("band", "band (tt curve)"), ("cpc", "CPC"), ("phase_err_ps", "largest absolute phase error, last 32 cycles (ps)"),
           ("lock_us", "lock flag after PFD enable (us)"), ("cut_us", "injection cut after PFD enable (us)"),
           ("f_out_ghz", "CKOUT frequency, last 32 cycles (GHz)"), ("vctrl_final_v", "VCTRL, last 32 cycles (V)"),
           ("power_mw", "power, N = 16 (mW)"), ("spur_dbc", "reference spur, N = 16 (dBc)"),
