@@ -22,12 +22,13 @@ Sequence (the architecture, section Logic, with stand-ins for what the RTL will 
     N * 250 MHz; CPC = round(K * h / N) from the same table;
   - power-up and preset: every node starts at 0 V but VCTRL and VBP (at the tt V_PRE) and the
     ring's outputs (unbalanced, so it starts); VDD ramps up in 1 ns; PRESET = 1 holds VCTRL at
-    this corner's V_PRE for 6 REF cycles and is released 2 ns before the PFD's enable; PFD_EN rises 60 ps after a REF rising edge (as the REF-clocked logic
-    would), so the first pulse may be the longest DN pulse;
+    this corner's V_PRE for 6 REF cycles and is released 2 ns before the PFD's enable; PFD_EN
+    rises 60 ps after a REF rising edge (as the REF-clocked logic would), so the first pulse may
+    be the longest DN pulse;
   - fast lock on: FL_EN = 1 until 8 consecutive in-window cycles (KCUT default), then 0; a
     behavioural stand-in of lock_detect (XSPICE flip-flops, sampling INW 1 ns after each REF
     falling edge, where win latches it) makes FL_EN and the lock flag;
-  - trap, 100 steps a cycle of the output at most;
+  - trap, at least 100 steps a cycle of the output and never more than 2.5 ps a step;
   - the run stops 32 REF cycles after the lock flag (so the measured window lies wholly
     after lock), or at the cycle limit.
 
@@ -101,9 +102,9 @@ def bits(value, width, prefix):
     return [("%s%d" % (prefix, i), (value >> i) & 1) for i in range(width)]
 
 
-def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps):
+def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre):
     f_out = ndiv * F_REF
-    tmax = min(1.0 / (steps * f_out), MAX_STEP * STEPS_PER_CYCLE / steps)
+    tmax = min(1.0 / (STEPS_PER_CYCLE * f_out), MAX_STEP)
     tstop = T_EN + CYCLE_LIMIT[ndiv] * T_REF
     pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
     lines = [
@@ -171,9 +172,7 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre, steps)
         ".tran %.4g %.6g 0 %.4g uic" % (tmax, tstop, tmax),
         ".control",
         "stop when v(DONE) > %.4g" % (vdd / 2),
-    ]
-    lines += ["run"]
-    lines += [
+        "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -294,9 +293,11 @@ def main():
     table, meta = load_table()
     band, cpc, fpre = choose(ndiv, table, meta)
     deck = os.path.join(outdir, "loop.sp")
-    vpre = float(meta.get("vpre_v", "0.3"))
+    if "vpre_v" not in meta:
+        fail("bench/loop_table_tt.csv has no vpre_v")
+    vpre = float(meta["vpre_v"])
     start = time.time()
-    tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd, vpre, STEPS_PER_CYCLE)
+    tstop = write_deck(deck, header, netlist, ndiv, band, cpc, corner, vdd, vpre)
     dat = os.path.join(outdir, "loop.dat")
     if os.path.exists(dat):
         os.remove(dat)
