@@ -80,11 +80,10 @@ Rows not met, and every row, cell, bench and fault of the specification not buil
 figures behind the table are in `doc/datasheet.md` (generated from the same run), with the tuning
 curves (`doc/tuning_tt.png`) and the lock transient at N = 16 (`doc/lock_n16_tt.png`).
 
-Status, from that run: the transistor loop locks at tt for N = 16 (injection cut 0.22 us and lock
-flag 0.32 us after the PFD's enable, 17.9 ps of phase error over the last 32 cycles, spur -45.9 dBc,
-0.50 mW); at N = 8 it does not settle within the bench's 130 cycles at tt, so `locks_tt` is open.
-The main causes found so far are in `notes/`: the resistor pump's kick on VBP moves the ring a
-quarter as much as VCTRL does (weak damping), and V_PRE does not track process.
+Status, from that run (figures in the table above and in `doc/datasheet.md`): the transistor
+loop locks at tt for N = 16; at N = 8 it does not settle within the bench's 130 cycles at tt, so
+`locks_tt` is open. The main causes found so far are in `notes/`: the resistor pump's kick on VBP
+moves the ring a quarter as much as VCTRL does (weak damping), and V_PRE does not track process.
 
 ## Commands
 
