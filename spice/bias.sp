@@ -13,15 +13,24 @@
 * stages lose gain at the large tail current. Each end is a comparator against a reference and a
 * clamp device that sinks (slow end) or sources (fast end) what the pumps push, >= 100 uA.
 .subckt bias VCTRL EN VBP VBN VDD VSS
-* replica 1: same devices as one ring half-stage (see ring.sp)
+* replica 1: same devices as one ring half-stage (see ring.sp), tail split as the ring's: 3 fins at
+* VBN, 9 at VBF (here made from VCTRL, so the amplifier never sees a kick on VBP)
 Nr1d X X VDD VDD pmos_slvt nfin=2 l=21n
 Nr1c X VCTRL VDD VDD pmos_slvt nfin=2 l=21n
 Nr1i X VDD S1 VSS nmos_slvt nfin=16 l=21n
-Nr1t S1 VBN VSS VSS nmos_lvt nfin=12 l=42n
-* replica 2: the two loads merged into one diode (nfin = 2 x 2); gm_b = gm of this diode
+Nr1t S1 VBN VSS VSS nmos_lvt nfin=3 l=42n
+Nr1f S1 VBF VSS VSS nmos_lvt nfin=9 l=42n
+* replica 2: the two loads merged into one diode (nfin = 2 x 2); gm_b = gm of this diode; its tail
+* as replica 1's (VBF from VCTRL: a tail at the ring's VBP-made VBF would close a loop of gain 1)
 Nr2d VBP VBP VDD VDD pmos_slvt nfin=4 l=21n
 Nr2i VBP VDD S2 VSS nmos_slvt nfin=16 l=21n
-Nr2t S2 VBN VSS VSS nmos_lvt nfin=12 l=42n
+Nr2t S2 VBN VSS VSS nmos_lvt nfin=3 l=42n
+Nr2f S2 VBF VSS VSS nmos_lvt nfin=9 l=42n
+* VBF from VCTRL: the ring's generator (ring.sp) with its gate at VCTRL; Ngs opens it with EN = 0
+Ngs gs ENB VDD VDD pmos_lvt nfin=8 l=21n
+Ngp VBF VCTRL gs VDD pmos_lvt nfin=3 l=21n
+Ngn VBF VBF VSS VSS nmos_lvt nfin=4 l=42n
+Ngd VBF ENB VSS VSS nmos_lvt nfin=1 l=21n
 * amplifier stage 1: PMOS pair (inputs at 0.15..0.5 V), resistor tail, NMOS mirror; Y falls as X rises
 Rt VDD SA {80k*rscale}
 Na1 D1 VCTRL SA VDD pmos_slvt nfin=4 l=42n
@@ -93,6 +102,8 @@ CTL TL 0 {cwire}
 CML ML 0 {cwire}
 COL OL 0 {cwire}
 COLB OLB 0 {cwire}
+Cgs gs 0 {cwire}
+CVBF VBF 0 {cwire}
 CX X 0 {cwire}
 CS1 S1 0 {cwire}
 CS2 S2 0 {cwire}

@@ -1,22 +1,26 @@
-* cp: charge pumps. Ports: UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD VSS
-* (the architecture, sections Blocks and Loop equations; the design review, finding F8).
-* Polarity: UP sinks from VCTRL and VBP, DN sources into them (ring faster for lower VCTRL).
-* Both pumps steer always-on currents: when idle, the NMOS sink and the PMOS source both flow into
-* a dummy node (VR1, VR2). An amplifier forces the dummy node to the pump's output voltage by
-* trimming the PMOS source, so that I_up = I_dn holds at the output voltage itself (replica
-* feedback at the output, F8), with the very devices that pump.
-* Main pump: I_CP1 = CPC * 2I_D/K, K = 192:
-*   nfin=1 l=42n at VBN carries 2I_D/12; PMOS mirror 4:1 and NMOS 4:1 give the unit 2I_D/192
-*   in one fin of nmos_lvt l=42n at VBU; the 6-bit DAC is 1, 2, 4 ... 32 such fins, switched by CPC.
-* Resistor pump: I_CP2 = y * 2I_D, y = 8/12: nmos_lvt nfin=8 l=42n at VBN (the ring's tail has 12).
-* Static current: both pumps' steered currents (I_CP1 + I_CP2), two amplifier tails and the unit
-* bias (2I_D/12 each) and 2I_D/48: 0.10 mW at tt, CPC = 16, VCTRL = 0.26 V (bench/cp_match.sp).
+* cp: main and resistor charge pumps, each up/down matched at its own output (F8)
+* UP sinks from VCTRL and VBP, DN sources into them (the ring runs faster for lower VCTRL).
+* Each pump steers always-on currents into a dummy node when idle; an amplifier holds the dummy
+* node at the pump's output by trimming the PMOS source, so I_up = I_dn at the output voltage.
+* Main pump I_CP1 = CPC*2I_D/192; resistor pump I_CP2 = (10/12)*2I_D.
 .subckt cp UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD VSS
-* ---- unit bias: 2I_D/12 -> /4 (PMOS) -> /4 (NMOS) = 2I_D/192 a fin at VBU
+* ---- reference at the ring's tail density: as a ring tail, 1 fin at VBN + 3 fins at VBFP (VBF
+* made here from VBPS, VBP through a 20 ns low-pass: VBP's level, which is VCTRL's, without the
+* kicks), 2I_D/3 in all; off with the bias (VBP = VDD, VBN = 0)
+Rf VBP VBPS {100k*rscale}
+Cf VBPS VSS {0.2p*cscale}
+Ngs gs VSS VDD VDD pmos_lvt nfin=8 l=21n
+Ngp VBFP VBPS gs VDD pmos_lvt nfin=3 l=21n
+Ngn VBFP VBFP VSS VSS nmos_lvt nfin=4 l=42n
 Nb1 pb VBN VSS VSS nmos_lvt nfin=1 l=42n
-Nb2 pb pb VDD VDD pmos_lvt nfin=4 l=42n
+Nb1f pb VBFP VSS VSS nmos_lvt nfin=3 l=42n
+* 2I_D/3 -> /16 (PMOS) -> /4 (NMOS) = 2I_D/192 a fin at VBU
+Nb2 pb pb VDD VDD pmos_lvt nfin=16 l=42n
 Nb3 VBU pb VDD VDD pmos_lvt nfin=1 l=42n
 Nb4 VBU VBU VSS VSS nmos_lvt nfin=4 l=42n
+* resistor pump reference: 2I_D/6 into 2 fins, VB2 at the ring's tail density (2I_D/12 a fin)
+Nb5 VB2 pb VDD VDD pmos_lvt nfin=8 l=42n
+Nb6 VB2 VB2 VSS VSS nmos_lvt nfin=2 l=42n
 * ---- main pump DAC (sink side): bit i = 2^i unit fins, series switch gated by CPCi
 Nu0 d0 VBU VSS VSS nmos_lvt nfin=1 l=42n
 Nu1 d1 VBU VSS VSS nmos_lvt nfin=2 l=42n
@@ -47,14 +51,15 @@ Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
 * while a lone UP or DN pulse leaves one current in it (10 uA x 100 ps = 5 mV)
 Cc1 VPC VDD {400f*cscale}
 Cr1 VR1 VSS {200f*cscale}
-* ---- resistor pump: loop sizing y = 0.62 for zeta = 0.75 at N = 16 (bench/size_loop.py) -> nfin = 12*y = 8;
-* switches and the PMOS source scale with it
-Nr1 NS2 VBN VSS VSS nmos_lvt nfin=8 l=42n
-Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=8 l=21n
-Nsu4 NS2 gub2 VR2 VSS nmos_slvt nfin=8 l=21n
-Npr PS2 VPB2 VDD VDD pmos_lvt nfin=43 l=42n
-Nsd3 PS2 gdb2 VBP VDD pmos_slvt nfin=8 l=21n
-Nsd4 PS2 gd2 VR2 VDD pmos_slvt nfin=8 l=21n
+* ---- resistor pump: I_CP2 = y*2I_D, y = 10/12 for zeta = 0.75 at N = 16 with the gain K_VBP that a
+* kick on VBP alone gives (about 0.8 K_V; the architecture, section Loop equations: R1); switches and
+* the PMOS source scale with it
+Nr1 NS2 VB2 VSS VSS nmos_lvt nfin=10 l=42n
+Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=10 l=21n
+Nsu4 NS2 gub2 VR2 VSS nmos_slvt nfin=10 l=21n
+Npr PS2 VPB2 VDD VDD pmos_lvt nfin=54 l=42n
+Nsd3 PS2 gdb2 VBP VDD pmos_slvt nfin=10 l=21n
+Nsd4 PS2 gd2 VR2 VDD pmos_slvt nfin=10 l=21n
 * local drivers for the wide switches (each gate signal one inverter after its complement,
 * so the four edges stay aligned and the PFD outputs see only small gates)
 Ng1p gu2 UPB VDD VDD pmos_lvt nfin=3 l=21n
@@ -75,6 +80,10 @@ Nb25 tb1 VBN VSS VSS nmos_lvt nfin=1 l=42n
 Cc2 VPB2 VDD {400f*cscale}
 Cr2 VR2 VSS {1p*cscale}
 * ---- wire loads of the local nets
+Cgs gs 0 {cwire}
+CVBPS VBPS 0 {cwire}
+CVBFP VBFP 0 {cwire}
+CVB2 VB2 0 {cwire}
 Cpb pb 0 {cwire}
 CVBU VBU 0 {cwire}
 Cd0 d0 0 {cwire}

@@ -6,7 +6,7 @@
 * Band capacitors sit on the outputs of stages 1 and 3 only (4 nodes x 7 switches = 28 devices instead
 * of 56); stage 4 drives OP/ON (the two obuf inputs), stage 2 has only its fixed load.
 
-.subckt ring_stage INP INN OUTP OUTN VBP VBN VDD VSS
+.subckt ring_stage INP INN OUTP OUTN VBP VBN VBF VDD VSS
 * symmetric load: diode PMOS || PMOS at VBP, slvt for headroom (VDD - VBP = 0.22..0.55 V);
 * nfin=2: the replica must pull its output to VCTRL = 0.15 V through input + tail at ss
 Nl1 OUTP OUTP VDD VDD pmos_slvt nfin=2 l=21n
@@ -17,8 +17,10 @@ Nl4 OUTN VBP VDD VDD pmos_slvt nfin=2 l=21n
 * even with VBP near VDD (diode-only load)
 Ni1 OUTN INP S VSS nmos_slvt nfin=16 l=21n
 Ni2 OUTP INN S VSS nmos_slvt nfin=16 l=21n
-* tail 2*I_D, fixed by the common brief (pumps mirror it)
-Nt S VBN VSS VSS nmos_lvt nfin=12 l=42n
+* tail 2*I_D in two parts: 3 fins at VBN (the replica amplifier's trim) and 9 fins at VBF, which
+* follows VBP at once, so that a resistor-pump kick on VBP moves the tail as VCTRL would (R1, A1)
+Nt S VBN VSS VSS nmos_lvt nfin=3 l=42n
+Ntf S VBF VSS VSS nmos_lvt nfin=9 l=42n
 CS S 0 {cwire}
 .ends
 
@@ -105,10 +107,10 @@ Cd1b d1b 0 {cwire}
 
 .subckt ring VBP VBN B0 B1 B2 OP ON VDD VSS
 * stage 1 input is crossed (odd inversion count); OP/ON are the outputs of stage 4
-X1 ON OP p1 n1 VBP VBN VDD VSS ring_stage
-X2 p1 n1 p2 n2 VBP VBN VDD VSS ring_stage
-X3 p2 n2 p3 n3 VBP VBN VDD VSS ring_stage
-X4 p3 n3 OP ON VBP VBN VDD VSS ring_stage
+X1 ON OP p1 n1 VBP VBN VBF VDD VSS ring_stage
+X2 p1 n1 p2 n2 VBP VBN VBF VDD VSS ring_stage
+X3 p2 n2 p3 n3 VBP VBN VBF VDD VSS ring_stage
+X4 p3 n3 OP ON VBP VBN VBF VDD VSS ring_stage
 * fixed load 3.25 fF per stage output sets band 7 (the devices alone run near 30 GHz)
 Cf1 p1 VSS {3.25f*cscale}
 Cf2 n1 VSS {3.25f*cscale}
@@ -118,6 +120,13 @@ Cf5 p3 VSS {3.25f*cscale}
 Cf6 n3 VSS {3.25f*cscale}
 Cf7 OP VSS {3.25f*cscale}
 Cf8 ON VSS {3.25f*cscale}
+* VBF: the tail's fast part from VBP (a PMOS at VBP into a 4-fin diode); bias
+* builds the same from VCTRL for its replicas. pmos_lvt 3 fins into nmos_lvt 4 fins l=42n follows the
+* replica's VBN(VCTRL) within 25 mV over 0.15..0.5 V at every corner, slope -0.6 V/V at tt.
+* Ngs: bias's enable switch, always on here, so both generators see the same drop.
+Ngs gs VSS VDD VDD pmos_lvt nfin=8 l=21n
+Ngp VBF VBP gs VDD pmos_lvt nfin=3 l=21n
+Ngn VBF VBF VSS VSS nmos_lvt nfin=4 l=42n
 Xdec B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 VDD VSS ring_dec
 Xc1 p1 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
 Xc2 n1 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
@@ -129,6 +138,8 @@ Cp2 p2 0 {cwire}
 Cn2 n2 0 {cwire}
 Cp3 p3 0 {cwire}
 Cn3 n3 0 {cwire}
+Cgs gs 0 {cwire}
+CVBF VBF 0 {cwire}
 CT1 T1 0 {cwire}
 CT2 T2 0 {cwire}
 CT3 T3 0 {cwire}
