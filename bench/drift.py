@@ -18,17 +18,22 @@ drift_margin_hot_to_cold_pct. Uses the ring bench's helpers (bench/ring.py). Exi
 a simulation fails or the temperature override has no effect.
 Env: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (ring, bias, lf, obuf), SIGNOFF_PROCESS.
 """
+import math
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring as R  # noqa: E402  (reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)
 
+T0 = time.time()
+
 VNOM = 0.7                       # the specification's supply, +-5 %
 EXTREMES = {"cold": (-40.0, VNOM * 1.05), "hot": (125.0, VNOM * 0.95)}
 FREF = 250e6
 NS = range(8, 17)
+STEP = {}                        # longest transient step at each extreme (ring.set_step)
 
 
 def header(tag):
@@ -45,6 +50,7 @@ def header(tag):
 def use(tag):
     """Point ring.py's helpers at one extreme (called between batches, never inside one)."""
     R.HDR = header(tag)
+    R.VREF = None
     R.VDD = EXTREMES[tag][1]
     R.VHI = R.VDD - R.VHI_MARGIN
 
@@ -71,29 +77,44 @@ def override_check():
 
 
 def presets(tag):
-    """V_PRE and the ring's frequency at it in every band, at one extreme."""
+    """V_PRE and the ring's frequency at it in every band, at one extreme (None where lost)."""
     use(tag)
     vp, _ = R.vpre()
+    R.VREF = vp
     def job(b):
-        return R.ring_point("%s_pre_b%d" % (tag, b), b, vp, 8e9 * 1.13 ** (b - 7), nper=9)[0]
+        r = R.ring_point("%s_pre_b%d" % (tag, b), b, ("bias", vp), R.fpre_guess(b), nwin=R.NWIN_GUESS)
+        return r[0] if r else None
+    # band 7 first: its preset frequency sets the longest step at this extreme
+    R.STEP_MAX[0] = R.STEP_REF
+    f7 = job(7)
+    if f7:
+        R.set_step(f7 * 1e9)
+    STEP[tag] = R.STEP_MAX[0]
     with ThreadPoolExecutor(R.NPAR) as ex:
-        f = list(ex.map(job, range(8)))
+        f = list(ex.map(job, range(7))) + [f7]
     return vp, f
 
 
-def ends(tag, bands):
-    """The usable range's ends (GHz at VCTRL = 0.15 V and VDD - 0.22 V) of the given bands."""
+def ends(tag, bands, pre):
+    """The usable range's ends (GHz at VCTRL = 0.15 V and VDD - 0.22 V) of the given bands, with
+    first guesses from their preset frequencies there (pre: V_PRE and GHz by band)."""
     use(tag)
+    vp, fpre = pre
+    R.VREF = vp
+    R.STEP_MAX[0] = STEP[tag]
     jobs = [(b, v, nm) for b in sorted(bands)
             for v, nm in ((R.VLO, "fast"), (R.VHI, "slow"))]
     def job(a):
         b, v, nm = a
-        # 9 periods (3 for start-up) at the fast end; 7 (2) at the slow end, which lies far
-        # below every target (a few % of error there does not change a margin's sign)
         if nm == "fast":
-            return R.ring_point("%s_fast_b%d" % (tag, b), b, v, 8e9 * 1.13 ** (b - 7), nper=9)[0]
-        return R.ring_point("%s_slow_b%d" % (tag, b), b, v, 1.2e9 * 1.13 ** (b - 7), nper=7,
-                            skip=2)[0]
+            fest = fpre[b] * 1e9 * math.exp(R.KV_LOG * (vp - R.VLO))
+        else:
+            # from the ring's DC current there over that at V_PRE (ring.py, band 7's first guess)
+            i_hi, i_pre = R.ring_op(b, v).get("i"), R.ring_op(b).get("i")
+            ratio = (i_hi / i_pre) ** R.HI_I_EXP if i_hi and i_pre else R.HI_RATIO7
+            fest = fpre[b] * 1e9 * ratio
+        r = R.ring_point("%s_%s_b%d" % (tag, nm, b), b, ("bias", v), fest, nwin=R.NWIN_GUESS)
+        return r[0] if r else None
     with ThreadPoolExecutor(R.NPAR) as ex:
         f = list(ex.map(job, jobs))
     out = {}
@@ -102,12 +123,21 @@ def ends(tag, bands):
     return out
 
 
+def lost():
+    """Stop (exit 1) when a run was lost: its figure would read as a number it never had."""
+    for f in R.FAIL:
+        print("FAIL " + f, file=sys.stderr)
+    sys.exit(1)
+
+
 def main():
     os.makedirs(R.WD, exist_ok=True)
     R.spiceinit()
     R.HDR0 = R.HDR
     override_check()
     pre = {tag: presets(tag) for tag in EXTREMES}
+    if any(x is None for tag in EXTREMES for x in pre[tag][1]):
+        lost()
     for tag in EXTREMES:
         vp, f = pre[tag]
         print("# %s: V_PRE %.4f V, preset GHz by band %s" % (tag, vp, " ".join("%.3f" % x for x in f)))
@@ -116,12 +146,14 @@ def main():
             for tag in EXTREMES}
     margins, fails = {}, set()
     for sel, hold in (("cold", "hot"), ("hot", "cold")):
-        e = ends(hold, set(pick[sel].values()))
+        e = ends(hold, set(pick[sel].values()), pre[hold])
+        if any(x is None for d in e.values() for x in d.values()):
+            lost()
         worst = None
         for n in NS:
             b, ft = pick[sel][n], n * FREF / 1e9
             fh, fl = e[b]["fast"], e[b]["slow"]
-            m = 100 * min(fh / ft - 1, 1 - fl / ft) if fh > 0 and fl > 0 else -100.0
+            m = 100 * min(fh / ft - 1, 1 - fl / ft)
             if m < 0:
                 fails.add(n)
             worst = m if worst is None else min(worst, m)
@@ -131,6 +163,9 @@ def main():
         print("drift_margin_%s_to_%s_pct = %.2f" % (sel, hold, worst))
     print("drift_margin_pct = %.2f" % min(margins.values()))
     print("drift_fail_n = %d" % len(fails))
+    t = os.times()
+    print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
+    print("bench_wall_s = %.0f" % (time.time() - T0))
     if R.FAIL:
         for f in R.FAIL:
             print("FAIL " + f, file=sys.stderr)
