@@ -37,6 +37,8 @@ RUN ?= signoff run signoff/godwit.toml
 plots:
 	python3 doc/plots.py build/signoff/godwit/spec/ring/tt build/signoff/godwit/spec/loop/tt_ndiv_16 "$(RUN)"
 
-# bench/loop_table_tt.csv from the last ring bench run at tt.
+# bench/loop_table_tt.csv from the last ring bench run at tt (signoff sim ... ring --corner tt).
 loop_table:
-	python3 bench/size_loop.py build/signoff/godwit.sim.ring/spec/ring/tt/tuning.csv > bench/loop_table_tt.csv
+	python3 bench/size_loop.py build/signoff/godwit.sim.ring/spec/ring/tt/command.log \
+	  "the ring bench at tt (signoff sim signoff/godwit.toml ring --corner tt, $$(date -u +%F))" > build/loop_table_tt.csv
+	mv build/loop_table_tt.csv bench/loop_table_tt.csv

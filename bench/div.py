@@ -28,9 +28,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+
+T0 = time.time()
 
 WORK = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.path.abspath(os.environ["SIGNOFF_HEADER"])
@@ -293,6 +296,9 @@ def main():
         print(f"power_obuf_mw = {pwr[1]:.4f}")
         print(f"power_obuf2_mw = {pwr[2]:.4f}")
         print(f"duty_ckout_pct = {pwr[3]:.3f}")
+    t = os.times()
+    print(f"bench_cpu_s = {t.user + t.system + t.children_user + t.children_system:.0f}")
+    print(f"bench_wall_s = {time.time() - T0:.0f}")
     if FAILED:
         for x in FAILED:
             print("simulation failed: " + x, file=sys.stderr)

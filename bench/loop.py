@@ -29,8 +29,9 @@ Sequence (the architecture, section Logic, with stand-ins for what the RTL will 
     behavioural stand-in of lock_detect (XSPICE flip-flops, sampling INW 1 ns after each REF
     falling edge, where win latches it) makes FL_EN and the lock flag;
   - trap, at least 100 steps a cycle of the output and never more than 2.5 ps a step;
-  - the run stops 32 REF cycles after the lock flag (so the measured window lies wholly
-    after lock), or at the cycle limit.
+  - the run stops at the lock flag, so the last 32 REF cycles are those that set it, or at
+    CYCLE_LIMIT REF cycles after the PFD's enable (a count, not seconds).
+It also prints cpu_min_per_us, ngspice's CPU time per simulated microsecond.
 
 Development only: `bench/loop.py --behav pfd,cp,...` runs outside signoff with the named cells
 taken from bench/behav/ (behavioural stand-ins) and the others from spice/; it needs
@@ -52,10 +53,10 @@ STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least 
                               # larger steps needed more Newton iterations a step and stopped on
                               # 'timestep too small' (notes/loop-timestep.md)
 MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
-CYCLE_LIMIT = {8: 130, 16: 130}   # REF cycles simulated at most after the PFD's enable (CI time)
+CYCLE_LIMIT = {8: 110, 16: 110}   # REF cycles simulated at most after the PFD's enable: at about
+                                  # 3 s of CPU a simulated ns (tt) a run stays within 25 min
 KCUT = 8                      # in-window cycles before injection is cut (register default)
 LOCK_COUNT = 32               # consecutive in-window cycles for lock
-TAIL_CYCLES = 32              # cycles run after lock: the measured window
 T_EN = 6 * T_REF + 60e-12     # PFD enable: 60 ps after the 7th REF rising edge (REF rises at 0)
 T_REL = T_EN - 2e-9           # preset released half a cycle before
 
@@ -136,8 +137,7 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre):
         "* INW sampled 1 ns after each REF falling edge (win latches its flags there; they are not"
         "* held over the next rising edge: notes/win-inw-hold.md); FL_EN falls after KCUT = %d consecutive"
         % KCUT,
-        "* in-window samples, LOCK rises after %d; DONE rises %d REF cycles after LOCK."
-        % (LOCK_COUNT, TAIL_CYCLES),
+        "* in-window samples, LOCK rises after %d; the run stops there." % LOCK_COUNT,
         "ald_in [INW REF] [ld_inw ld_ref] ld_adc",
         "ald_refn ld_ref ld_refn ld_inv",
         "ald_clk ld_refn ld_clk ld_dly",
@@ -153,13 +153,7 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre):
             "ld_q%d" % k for k in range(1, LOCK_COUNT + 1)),
         "ald_cutl ld_zero ld_zero ld_cut_set null ld_cut ld_fl_en ld_dff",
         "ald_lockl ld_zero ld_zero ld_lock_set null ld_lock null ld_dff",
-    ]
-    prev = "ld_lock"
-    for k in range(1, TAIL_CYCLES + 1):
-        lines.append("ald_t%d %s ld_clk null null ld_t%d null ld_dff" % (k, prev, k))
-        prev = "ld_t%d" % k
-    lines += [
-        "ald_out [ld_fl_en ld_lock %s] [FL_EN LOCK DONE] ld_dac" % prev,
+        "ald_out [ld_fl_en ld_lock] [FL_EN LOCK] ld_dac",
         ".model ld_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
         ".model ld_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
         ".model ld_dly d_buffer(rise_delay=1n fall_delay=1n)",
@@ -168,10 +162,10 @@ def write_deck(path, header, netlist, ndiv, band, cpc, corner, vdd, vpre):
         ".model ld_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model ld_and d_and(rise_delay=1p fall_delay=1p)",
         ".ic v(VCTRL)=%.4g v(VBP)=%.4g v(xpll.op)=0.6 v(xpll.on)=0.3" % (vpre, vpre),
-        ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) v(DONE) i(Vdd)",
+        ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) i(Vdd)",
         ".tran %.4g %.6g 0 %.4g uic" % (tmax, tstop, tmax),
         ".control",
-        "stop when v(DONE) > %.4g" % (vdd / 2),
+        "stop when v(LOCK) > %.4g" % (vdd / 2),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -271,7 +265,7 @@ def main():
     header = os.environ.get("SIGNOFF_HEADER")
     if not outdir or not header:
         fail("SIGNOFF_DIR and SIGNOFF_HEADER must be set")
-    ndiv = int(os.environ.get("SIGNOFF_NDIV", "16"))
+    ndiv = int(float(os.environ.get("SIGNOFF_NDIV", "16")))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     if ndiv not in CYCLE_LIMIT:
@@ -302,7 +296,9 @@ def main():
     if os.path.exists(dat):
         os.remove(dat)
     with open(os.path.join(outdir, "loop.log"), "w") as log:
+        t_cpu = os.times()
         rc = subprocess.call(["ngspice", "-b", deck], cwd=outdir, stdout=log, stderr=subprocess.STDOUT)
+        t_cpu = os.times().children_user - t_cpu.children_user + os.times().children_system - t_cpu.children_system
     text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
     bad = [l for l in text.splitlines() if l.lower().startswith("error")
            or "aborted" in l.lower() or "timestep too small" in l.lower()]
@@ -318,6 +314,10 @@ def main():
     if "lock_us" not in figs:
         print("note: the lock flag never rose; lock_us not measured")
     print("sim_seconds = %.1f" % seconds)
+    print("cpu_min_per_us = %.2f" % (t_cpu / 60.0 / figs["ran_us"]))
+    t = os.times()
+    print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
+    print("bench_wall_s = %.0f" % (time.time() - start))
     # loop.dat stays in the run folder (build/, never committed)
 
 
