@@ -1,17 +1,11 @@
-* bias: Maneatis replica bias for the ring (VBP tracks VCTRL, VBN sets the tail current 2*I_D)
-* ports: VCTRL EN VBP VBN VDD VSS (order of the architecture, section Blocks)
-* Replica 1 (half buffer, load gate at VCTRL) is forced to output VCTRL by a two-stage amplifier that
-* drives VBN; replica 2 (both loads diode connected, tail at VBN) drives VBP = VCTRL with output
-* conductance gm_b. The amplifier runs from its own resistor tail, independent of VBN, so the loop
-* has no zero-current rest state: with VBN = 0 the replica output is at VDD > VCTRL, Y falls and
-* Ns2 lifts VBN (that is the start-up). EN = 0: amplifier tail opened, Y and VBP pulled to VDD,
-* VBN pulled to VSS, no static current.
-* VCTRL clamps (review finding F3): VCTRL is held inside VDD*0.714 (slow end, VDD - 0.20 V at tt)
-* and about 0.575 of an NMOS diode voltage (fast end, 0.14 V at tt, 0.155 V at ff), just outside
-* the usable range 0.15 V .. VDD - 0.22 V, where the ring still oscillates at every corner: beyond
-* the slow end the replica drives VBN toward 0 and the ring stops; below the fast end (ff) its
-* stages lose gain at the large tail current. Each end is a comparator against a reference and a
-* clamp device that sinks (slow end) or sources (fast end) what the pumps push, >= 100 uA.
+* bias: replica bias of the ring (VBP follows VCTRL, VBN trims the tail)
+* Replica 1 (half buffer, load gate at VCTRL) is held at output VCTRL by a two-stage amplifier that
+* drives VBN; replica 2 (loads as one diode) gives VBP = VCTRL with output conductance gm_b. The
+* amplifier has its own resistor tail, so there is no zero-current rest state (start-up: with VBN = 0
+* the replica output sits above VCTRL, Y falls, Ns2 lifts VBN). EN = 0: no static current.
+* VCTRL clamps (F3): held inside 0.714 VDD (slow end) and 0.575 of an NMOS diode voltage (fast end),
+* just outside the usable range 0.15 V .. VDD - 0.22 V: beyond the slow end the ring stops, below the
+* fast end (ff) its stages lose gain. Each is a comparator and a clamp device (>= 100 uA).
 .subckt bias VCTRL EN VBP VBN VDD VSS
 * replica 1: same devices as one ring half-stage (see ring.sp), tail split as the ring's: 3 fins at
 * VBN, 9 at VBF (here made from VCTRL, so the amplifier never sees a kick on VBP)

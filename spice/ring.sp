@@ -1,10 +1,7 @@
-* ring: four-stage differential ring, symmetric (Maneatis) loads, 7 thermometer band capacitors
-* ports: VBP VBN B0 B1 B2 OP ON VDD VSS (order of the architecture, section Blocks)
-* Runs faster for lower VBP (larger VDD - VBP). Band b = B[2:0] (B2 MSB) switches in caps k = b+1..7:
-* band 7 fastest (no cap), band 0 slowest (all seven). Cap k = dC_k per node, dC_k ~ r^(7-k), so that
-* adjacent bands step by an equal frequency ratio r ~ 1.13 (fitted at tt, VCTRL = V_PRE).
-* Band capacitors sit on the outputs of stages 1 and 3 only (4 nodes x 7 switches = 28 devices instead
-* of 56); stage 4 drives OP/ON (the two obuf inputs), stage 2 has only its fixed load.
+* ring: four-stage differential ring, symmetric loads, seven thermometer band capacitors
+* Faster for lower VBP. Band b = B[2:0] switches in caps k = b+1..7 (band 7 fastest); cap k ~ r^(7-k),
+* so adjacent bands step by an equal ratio r ~ 1.13 (tt, VCTRL = V_PRE).
+* Band caps on stages 1 and 3 only (28 switches, not 56); stage 4 drives OP/ON (the two obuf inputs).
 
 .subckt ring_stage INP INN OUTP OUTN VBP VBN VBF VDD VSS
 * symmetric load: diode PMOS || PMOS at VBP, slvt for headroom (VDD - VBP = 0.22..0.55 V);
