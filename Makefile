@@ -31,11 +31,11 @@ behav:
 	SIGNOFF_HEADER=$(CURDIR)/build/behav/header.spice SIGNOFF_NDIV=16 \
 	python3 bench/loop.py --behav pfd,cp,lf,bias,ring,obuf,div,win,ilock
 
-# Datasheet plots (doc/*.png) from the last sign-off run's ring (tt) and loop (tt, N = 16) folders
-# (needs matplotlib); RUN names the run in the plots' titles.
+# Datasheet plots (doc/*.png) from the last sign-off run's ring (every corner) and loop (tt, N = 16)
+# folders (needs matplotlib); RUN names the run in the plots' titles.
 RUN ?= signoff run signoff/godwit.toml
 plots:
-	python3 doc/plots.py build/signoff/godwit/spec/ring/tt build/signoff/godwit/spec/loop/tt_ndiv_16 "$(RUN)"
+	python3 doc/plots.py build/signoff/godwit/spec/ring build/signoff/godwit/spec/loop/tt_ndiv_16 "$(RUN)"
 
 # bench/loop_table_tt.csv from the last ring bench run at tt (signoff sim ... ring --corner tt).
 loop_table:

@@ -77,6 +77,9 @@ def main():
         rows = [("vpre_v", "V_PRE (V)"), ("f_low_ghz", "lowest f, band 0 (GHz)"),
                 ("f_high_ghz", "highest f, band 7 (GHz)"), ("overlap_min_pct", "least band overlap (%)"),
                 ("step_max", "largest band step"), ("preset_reach_pct", "least reach from V_PRE (%)"),
+                ("preset_gap_pct", "largest gap, target to nearest preset (%)"),
+                ("band_margin_pct", "least margin of the chosen band (%)"),
+                ("kvbp_ratio_min", "least K_VBP / K_V"),
                 ("i_d2_ua", "2I_D a stage at V_PRE (uA)"), ("gmb_ms", "gm_b of VBP (mS)"),
                 ("vbp_clamp_v", "VBP clamp, 1 mA in (V)"), ("f_clamp_b0_ghz", "band 0 at the VBP clamp (GHz)"),
                 ("kick_fmin_ghz", "least f during a 1 mA, 4 ns kick into VBP (GHz)"),
@@ -85,7 +88,8 @@ def main():
             rows += [("fmin_b%d_ghz" % b, "band %d: f at VCTRL = VDD - 0.22 V (GHz)" % b),
                      ("fmax_b%d_ghz" % b, "band %d: f at VCTRL = 0.15 V (GHz)" % b),
                      ("fpre_b%d_ghz" % b, "band %d: f at V_PRE (GHz)" % b),
-                     ("kv_b%d_ghz_per_v" % b, "band %d: K_V at V_PRE (GHz/V)" % b)]
+                     ("kv_b%d_ghz_per_v" % b, "band %d: K_V at V_PRE (GHz/V)" % b),
+                     ("kvbp_b%d_ghz_per_v" % b, "band %d: K_VBP at V_PRE, VBN held (GHz/V)" % b)]
         out.append(table("Ring and bias (bench ring)", rows, cols))
     for bench, title, rows in [
         ("div", "Divider through output buffer #2 (bench div)",
@@ -107,15 +111,32 @@ def main():
           ("lock_us", "lock flag after PFD enable (us)"), ("cut_us", "injection cut after PFD enable (us)"),
           ("f_out_ghz", "CKOUT frequency, last 32 cycles (GHz)"), ("vctrl_final_v", "VCTRL, last 32 cycles (V)"),
           ("power_mw", "power, N = 16 (mW)"), ("spur_dbc", "reference spur, N = 16 (dBc)"),
-          ("ran_us", "simulated (us)"), ("sim_seconds", "ngspice wall time (s)")]),
+          ("ran_us", "simulated (us)"), ("sim_seconds", "ngspice wall time (s)"),
+          ("cpu_min_per_us", "ngspice CPU time per simulated us (min)")]),
     ]:
         data = runs(root, bench)
         if data:
             cols_data = data
             out.append(table(title, rows, list(data)))
+    # bench times: each command bench prints its own CPU and wall time
+    times = []
+    for bench in ("ring", "drift", "div", "loop"):
+        for run, figs in runs(root, bench).items():
+            if "bench_cpu_s" in figs:
+                times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s")))
+    if times:
+        out += ["### Bench times", "",
+                "CPU time (ngspice and the script) and wall time of each command bench run, as the "
+                "bench printed them; the deck bench win is not timed by itself. Total CPU: %.1f min."
+                % (sum(c for _, _, c, _ in times) / 60), "",
+                "| bench | run | CPU (min) | wall (min) |", "|---|---|---|---|"]
+        out += ["| %s | %s | %.1f | %s |" % (b, r, c / 60, "-" if w is None else "%.1f" % (w / 60))
+                for b, r, c, w in times]
+        out.append("")
     out += ["### Not yet run", "",
             "Doubled wire loads (cwire = 0.3 fF), area, mismatch (static phase error, duty cycle), the "
-            "loop model (fN, zeta, lock times, jitter) and the logic: see signoff/pending.", ""]
+            "loop model (fN, zeta, lock times, jitter), the settle bench (the loop at every corner, "
+            "spur) and the logic: see signoff/pending.", ""]
     with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
         fh.write("\n".join(out))
 

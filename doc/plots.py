@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots from bench runs (needs matplotlib).
 
-    python3 doc/plots.py RING_RUN_DIR LOOP_RUN_DIR "RUN NAME"
+    python3 doc/plots.py RING_SPEC_DIR LOOP_RUN_DIR "RUN NAME"
 
-RING_RUN_DIR holds tuning.csv of a ring bench run (band, vctrl, f_ghz), LOOP_RUN_DIR holds
-lock_cycles.csv of a loop bench run at N = 16 (t_us, phase_err_ps, vctrl_v). Writes
-doc/tuning_tt.png and doc/lock_n16_tt.png; each plot's title names the run it came from.
+RING_SPEC_DIR holds one folder a corner, each with tuning.csv of a ring bench run (band, vctrl,
+f_ghz); LOOP_RUN_DIR holds lock_cycles.csv of a loop bench run at N = 16 (t_us, phase_err_ps,
+vctrl_v). Writes doc/tuning.png (a panel a corner) and doc/lock_n16_tt.png; each plot's title
+names the run it came from.
 """
 import csv
 import os
@@ -24,20 +25,28 @@ def read(path):
         return list(csv.DictReader(row for row in fh if not row.startswith("#")))
 
 
-def tuning(run_dir, name):
-    rows = read(os.path.join(run_dir, "tuning.csv"))
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for band in sorted({int(r["band"]) for r in rows}):
-        pts = sorted((float(r["vctrl"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == band)
-        ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", label="band %d" % band)
-    ax.axhspan(2.0, 4.0, color="0.9", zorder=0)
-    ax.set_xlabel("VCTRL (V)")
-    ax.set_ylabel("ring frequency (GHz)")
-    ax.set_title("Tuning curves, 8 bands (%s)" % name, fontsize=8)
-    ax.legend(fontsize=7, ncol=2)
-    ax.grid(alpha=0.3)
+def tuning(spec_dir, name):
+    corners = [c for c in ("tt", "ss", "ss_cold", "ff")
+               if os.path.exists(os.path.join(spec_dir, c, "tuning.csv"))]
+    if not corners:
+        sys.exit("plots: no tuning.csv under %s" % spec_dir)
+    fig, axes = plt.subplots(1, len(corners), figsize=(2.6 * len(corners), 3.4), dpi=100,
+                             sharey=True, squeeze=False)
+    for ax, corner in zip(axes[0], corners):
+        rows = read(os.path.join(spec_dir, corner, "tuning.csv"))
+        for band in sorted({int(r["band"]) for r in rows}):
+            pts = sorted((float(r["vctrl"]), float(r["f_ghz"])) for r in rows
+                         if int(r["band"]) == band)
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", label="band %d" % band)
+        ax.axhspan(2.0, 4.0, color="0.9", zorder=0)
+        ax.set_xlabel("VCTRL (V)")
+        ax.set_title(corner, fontsize=8)
+        ax.grid(alpha=0.3)
+    axes[0][0].set_ylabel("ring frequency (GHz)")
+    axes[0][-1].legend(fontsize=6, ncol=2)
+    fig.suptitle("Tuning curves, 8 bands (%s)" % name, fontsize=7)
     fig.tight_layout()
-    fig.savefig(os.path.join(DOC, "tuning_tt.png"))
+    fig.savefig(os.path.join(DOC, "tuning.png"))
 
 
 def lock(run_dir, name):

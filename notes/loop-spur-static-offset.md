@@ -10,6 +10,8 @@ measured on its own); over that
 offset the resistor pump leaves I_CP2 x 5.6 ps on VBP every cycle, which decays with C2/gm_b = 130 ps,
 well inside a reference period. The same offset costs 11 dB more now because the resistor pump is 1.25x
 larger and its kick now moves the ring with 0.7 K_V instead of 0.25 K_V.
+In the sign-off run of 2026-12-21 (commit 08a3af1) the loop bench, which now stops at the lock flag,
+prints -36.4 dBc over the 32 cycles that set it (still settling by a few ps).
 Fix: open. The spur row is judged by the settle bench (a later issue); ways: more main-pump current with
 C1 scaled alike (the offset falls with I_CP1), less leakage on VCTRL, or a larger C2 where the loop's
 phase margin allows.

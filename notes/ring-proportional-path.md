@@ -27,5 +27,9 @@ After the fix (same scratch decks, tt, 2026-12-20): band 3 at VCTRL = 0.244 V, V
 runs of 2026-12-20, band and CPC from the tt table): N = 8 locks, lock flag 0.219 us after the PFD's
 enable, 10.5 ps over the last 32 cycles; N = 16 locks, 0.231 us, 6.1 ps. The phase error now
 overshoots once (N = 16: -1.89 ns, +0.50 ns, -0.15 ns, then settles).
+Sign-off run of 2026-12-21 (make test on a clean clone of commit 08a3af1; the loop bench now stops
+at the lock flag, band and CPC from the new tt table): N = 8 locks at 0.219 us, N = 16 at 0.235 us,
+38.7 and 42.6 ps over the 32 cycles that set the flag (row locks_tt met); K_VBP at least 0.73 K_V in
+every band at every corner.
 Left: the VBP-only window ends at +0.15..+0.2 V, inside the kick that injection doubles at large
 phase errors; the ring bench's VBP sweep and the settle bench's +-1 ns runs (a later issue) judge it.
