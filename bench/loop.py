@@ -53,8 +53,10 @@ STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least 
                               # larger steps needed more Newton iterations a step and stopped on
                               # 'timestep too small' (notes/loop-timestep.md)
 MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
-CYCLE_LIMIT = {8: 110, 16: 110}   # REF cycles simulated at most after the PFD's enable: at about
-                                  # 3 s of CPU a simulated ns (tt) a run stays within 25 min
+CYCLE_LIMIT = {8: 80, 16: 80}     # REF cycles simulated at most after the PFD's enable; at tt the
+                                  # lock flag rose after 55 and 59 (sign-off run of 2026-12-21), and
+                                  # at 77..87 CPU-min a simulated us a run that never locks ends
+                                  # within about 30 CPU-min
 KCUT = 8                      # in-window cycles before injection is cut (register default)
 LOCK_COUNT = 32               # consecutive in-window cycles for lock
 T_EN = 6 * T_REF + 60e-12     # PFD enable: 60 ps after the 7th REF rising edge (REF rises at 0)

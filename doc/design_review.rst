@@ -68,8 +68,10 @@ figure's meaning is at risk; *low*, cost or clarity.
      - spur set by the unmatched resistor pump
      - medium
      - both pumps matched at their own output by replica feedback
-     - pump matching: ``bench/cp_match.sp`` (D, 2026-12-20, cells before the R1 fix); the spur row
-       reads the settle bench, not built yet; the loop bench's spur at tt, N = 16 (S) is over the 32
+     - pump matching, ``bench/cp_match.sp`` at tt on the cp as changed for R1 (D, 2026-12-21, VBN from
+       a 0.45 V source): up/down error at most 0.72 % (main) and 0.70 % (resistor pump) over
+       0.15..0.48 V, Δt_eff at most 0.17 ps from the currents and 3.1 ps from the charge at 0.48 V;
+       ss and ff not rerun; the spur row reads the settle bench, not built yet; the loop bench's spur at tt, N = 16 (S) is over the 32
        cycles that set the lock flag (``notes/loop-spur-static-offset.md``)
    * - F9
      - mismatch σ wrong for multiplied devices

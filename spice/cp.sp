@@ -52,7 +52,7 @@ Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
 Cc1 VPC VDD {400f*cscale}
 Cr1 VR1 VSS {200f*cscale}
 * ---- resistor pump: I_CP2 = y*2I_D, y = 10/12 for zeta = 0.75 at N = 16 with the gain K_VBP that a
-* kick on VBP alone gives (about 0.8 K_V; the architecture, section Loop equations: R1); switches and
+* kick on VBP alone gives (about 0.75 K_V; the architecture, section Loop equations: R1); switches and
 * the PMOS source scale with it
 Nr1 NS2 VB2 VSS VSS nmos_lvt nfin=10 l=42n
 Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=10 l=21n
@@ -76,7 +76,7 @@ Nb22 VPB2 VBP tb1 VSS nmos_slvt nfin=2 l=42n
 Nb23 ob1 ob1 VDD VDD pmos_lvt nfin=2 l=42n
 Nb24 VPB2 ob1 VDD VDD pmos_lvt nfin=2 l=42n
 Nb25 tb1 VBN VSS VSS nmos_lvt nfin=1 l=42n
-* Cr2: 115 uA x 100 ps = 11 mV on VR2 for a lone pulse
+* Cr2: 67 uA x 100 ps = 7 mV on VR2 for a lone pulse (tt)
 Cc2 VPB2 VDD {400f*cscale}
 Cr2 VR2 VSS {1p*cscale}
 * ---- wire loads of the local nets
