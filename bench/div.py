@@ -33,6 +33,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_time import print_bench_time  # noqa: E402
+
 T0 = time.time()
 
 WORK = os.environ.get("SIGNOFF_DIR", ".")
@@ -296,9 +299,7 @@ def main():
         print(f"power_obuf_mw = {pwr[1]:.4f}")
         print(f"power_obuf2_mw = {pwr[2]:.4f}")
         print(f"duty_ckout_pct = {pwr[3]:.3f}")
-    t = os.times()
-    print(f"bench_cpu_s = {t.user + t.system + t.children_user + t.children_system:.0f}")
-    print(f"bench_wall_s = {time.time() - T0:.0f}")
+    print_bench_time(T0)
     if FAILED:
         for x in FAILED:
             print("simulation failed: " + x, file=sys.stderr)

@@ -26,6 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring as R  # noqa: E402  (reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)
+from bench_time import print_bench_time  # noqa: E402
 
 T0 = time.time()
 
@@ -163,13 +164,9 @@ def main():
         print("drift_margin_%s_to_%s_pct = %.2f" % (sel, hold, worst))
     print("drift_margin_pct = %.2f" % min(margins.values()))
     print("drift_fail_n = %d" % len(fails))
-    t = os.times()
-    print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
-    print("bench_wall_s = %.0f" % (time.time() - T0))
+    print_bench_time(T0)
     if R.FAIL:
-        for f in R.FAIL:
-            print("FAIL " + f, file=sys.stderr)
-        sys.exit(1)
+        lost()
 
 
 if __name__ == "__main__":

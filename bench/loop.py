@@ -45,6 +45,9 @@ import time
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_time import print_bench_time  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["pfd", "cp", "lf", "bias", "ring", "obuf", "div", "win", "ilock"]
 F_REF = 250e6
@@ -317,9 +320,7 @@ def main():
         print("note: the lock flag never rose; lock_us not measured")
     print("sim_seconds = %.1f" % seconds)
     print("cpu_min_per_us = %.2f" % (t_cpu / 60.0 / figs["ran_us"]))
-    t = os.times()
-    print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
-    print("bench_wall_s = %.0f" % (time.time() - start))
+    print_bench_time(start)
     # loop.dat stays in the run folder (build/, never committed)
 
 

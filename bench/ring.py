@@ -20,6 +20,9 @@ import os, re, sys, subprocess, math, threading, time
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor, wait, FIRST_COMPLETED
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_time import print_bench_time  # noqa: E402
+
 T0 = time.time()
 
 WD = os.environ["SIGNOFF_DIR"]
@@ -617,9 +620,7 @@ def report(res, vp, vm, vpp, ilf):
     bp = min(range(8), key=lambda b: abs(fr[b]["fpre"] - 4.0))
     print("power_band = %d" % bp)
     print("power_ring_mw = %.4f" % (fr[bp]["ipre"] * VDD * 1e3))
-    t = os.times()
-    print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
-    print("bench_wall_s = %.0f" % (time.time() - T0))
+    print_bench_time(T0)
     if FAIL:
         for m in FAIL:
             print("FAIL " + m, file=sys.stderr)

@@ -100,8 +100,8 @@ Set-up is two commands, from the project's root:
     make lock     # the transistor loop at tt, N = 16, from a preset start; prints the table
     make test     # the sign-off run, then the pending list (what CI runs)
 
-`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16`, some twenty
-minutes on one core. `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
+`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (22.5 CPU-minutes
+in the sign-off run named above). `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
 four corners (tt; ss at 0.665 V, 125 °C, passives +20 %; ss_cold, as ss at -40 °C; ff at 0.735 V,
 -40 °C, passives -20 %) and the whole transistor loop at tt, N = 8 and 16; the CPU time of each
 bench run is in `doc/datasheet.md`, section Bench times.
