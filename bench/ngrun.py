@@ -1,0 +1,123 @@
+"""Runs one ngspice deck in a run folder; reads its vectors and edge times."""
+import os
+import re
+import subprocess
+
+import numpy as np
+
+# ngspice CPU seconds of every run made through this module, this process
+CPU = [0.0]
+
+FAIL_PAT = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|no convergence|singular",
+                      re.I | re.M)
+
+
+class SimError(RuntimeError):
+    """A run that failed: non-zero exit, an error line, a transient that stopped early, no data."""
+
+
+def spiceinit(folder):
+    """One ngspice thread a run; the kit's BSIM-CMG from $PDK_ROOT (kept if signoff wrote one)."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(path):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        with open(path, "w") as fh:
+            fh.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                     "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
+
+
+def stopped_at(log):
+    """Times at which a transient reported 'timestep too small'."""
+    return [float(x) for x in re.findall(r"timestep too small; time = ([0-9.eE+-]+)", log, re.I)]
+
+
+def run(folder, name, deck, tend=None, check=True):
+    """Write NAME.sp in folder, run it; returns the log text. With check, raises SimError on a
+    failure. ngspice 45 now and then reports 'timestep too small' on the very last step with the
+    whole run done: with tend given, that one (at 99.9 % of tend or later) is no failure."""
+    spiceinit(folder)
+    with open(os.path.join(folder, name + ".sp"), "w") as fh:
+        fh.write(deck)
+    before = os.times()
+    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    CPU[0] += (after.children_user - before.children_user
+               + after.children_system - before.children_system)
+    log = r.stdout + r.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as fh:
+        fh.write(log)
+    if check:
+        failure = failed(log, r.returncode, tend)
+        if failure:
+            raise SimError("%s: %s (see %s)" % (name, failure, os.path.join(folder, name + ".log")))
+    return log
+
+
+def failed(log, rc, tend=None):
+    """What failed in a run, or None."""
+    late = tend is not None and stopped_at(log) and all(t >= 0.999 * tend for t in stopped_at(log))
+    bad = [l.strip() for l in log.splitlines() if FAIL_PAT.search(l) and "model issue" not in l.lower()]
+    if late:
+        bad = [l for l in bad if not re.search(r"timestep too small|aborted|incomplete or empty netlist|"
+                                               r"no simulations run", l, re.I)]
+    if tend is not None and stopped_at(log) and not late:
+        return "transient stopped at %.4g s of %.4g s" % (min(stopped_at(log)), tend)
+    if bad:
+        return "; ".join(bad[:3])
+    if rc != 0 and not late:
+        return "ngspice exit code %d" % rc
+    return None
+
+
+def wrdata(path, names=None):
+    """Vectors of a wrdata file. Written with `set wr_singlescale` and `set wr_vecnames`: a dict
+    of lower-case vector name to array, 'time' first. Otherwise (no header line) give names:
+    wrdata repeats the scale before every vector, so columns are (t, v1, t, v2, ...)."""
+    if not os.path.exists(path):
+        raise SimError("no data file %s" % path)
+    with open(path) as fh:
+        first = fh.readline().split()
+    try:
+        float(first[0])
+        header = False
+    except (ValueError, IndexError):
+        header = True
+    data = np.loadtxt(path, skiprows=1 if header else 0, ndmin=2)
+    if data.shape[0] < 2:
+        raise SimError("%s has %d rows" % (path, data.shape[0]))
+    if header:
+        out = {n.lower(): data[:, i] for i, n in enumerate(first)}
+        if "time" not in out:
+            out["time"] = data[:, 0]
+        return out
+    if names is None:
+        raise SimError("%s has no vector names" % path)
+    out = {"time": data[:, 0]}
+    for k, n in enumerate(names):
+        out[n.lower()] = data[:, 2 * k + 1]
+    return out
+
+
+def edges(t, v, level, rising=True):
+    """Times where v crosses level (rising or falling), linearly interpolated."""
+    above = v > level
+    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_above(t, v, level):
+    """First time v is above level, or None."""
+    idx = np.nonzero(v > level)[0]
+    return None if len(idx) == 0 else float(t[idx[0]])
+
+
+def header_param(header, name):
+    """A .param value from a header file (e.g. vdd, cscale)."""
+    with open(header) as fh:
+        txt = fh.read()
+    m = re.search(r"\b%s\s*=\s*([0-9.eE+-]+)" % re.escape(name), txt)
+    if not m:
+        raise SimError("no .param %s in %s" % (name, header))
+    return float(m.group(1))
