@@ -1,0 +1,270 @@
+"""Checks of the sampled loop model against hand-worked loops."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from model.loop import (Loop, closed_form, lock_time, settle_metrics, simulate,  # noqa: E402
+                        step_fit)
+
+F_REF = 250e6
+T = 1 / F_REF
+V_LOCK = 0.30                 # V, ring at N*fref
+
+# nominal loop, N = 16, C1 = 1.2 pF, K_V = 17.6 GHz/V, K_VBP = 13.1 GHz/V, gm_b = 0.4 mS:
+#   I_CP1 = (2pi 12.5 MHz)^2 * 16 * 1.2 pF / 17.6 GHz/V = 6.729 uA          -> fN 12.5 MHz
+#   I_CP2 = 0.75 * (2pi 12.5 MHz) * 2*16 * 0.4 mS / 13.1 GHz/V = 57.56 uA    -> zeta 0.75
+NOM = dict(n=16, c1=1.2e-12, c2=100e-15, gm_b=0.4e-3, i1=6.729e-6, i2=57.56e-6,
+           kv=17.6e9, kvbp=13.1e9)
+
+
+def linear_loop(n=16, c1=1.2e-12, c2=100e-15, gm_b=0.4e-3, i1=6.729e-6, i2=57.56e-6,
+                kv=17.6e9, kvbp=13.1e9, il1=None, il2=None, f_lo=3.0e9, f_hi=5.2e9,
+                window=(-0.2, 0.2), f_div_max=6e9, **kw):
+    """Constant pump currents and a linear ring clipped at its band's ends."""
+    il1 = i1 if il1 is None else il1          # m = 2 by default
+    il2 = i2 if il2 is None else il2
+    f_c = n * F_REF
+
+    def ring(v, d):
+        return min(max(f_c - kv * (v - V_LOCK) - kvbp * d, f_lo), f_hi)
+
+    args = dict(ndiv=n, c1=c1, c2=c2, gm_b=gm_b,
+                i_up=lambda v: i1, i_dn=lambda v: i1, i2_up=lambda v: i2, i2_dn=lambda v: i2,
+                il_up=lambda v: il1, il_dn=lambda v: il1, il2_up=lambda v: il2,
+                il2_dn=lambda v: il2, ring_f=ring, dvbp_window=window, t_rst=25e-12,
+                t_win=50e-12, f_div_max=f_div_max, v_match=(0.15, 0.45))
+    args.update(kw)
+    return Loop(**args)
+
+
+def off_by(frac, kv=NOM["kv"], n=16):
+    """VCTRL where the ring runs frac above N*fref."""
+    return V_LOCK - frac * n * F_REF / kv
+
+
+# ---- closed form ---------------------------------------------------------------------------
+
+def test_closed_form_hand_case():
+    # N = 10, C1 = 1 pF, I_CP1 = 10 uA, K_V = 10 GHz/V:
+    #   wN^2 = 10e-6 * 10e9 / (10 * 1e-12) = 1e16, wN = 1e8 rad/s, fN = 15.915 MHz
+    # I_CP2 = 150 uA, gm_b = 1 mS, K_VBP = K_V: R = (150/10) / 1 mS = 15 kOhm,
+    #   zeta = (R/2) C1 wN = 7500 * 1e-12 * 1e8 = 0.75
+    # x = fN/fref = 0.063662: 2 pi zeta x = 0.30, pi^2 x^2 = 0.04, limit sum 0.34
+    lp = linear_loop(n=10, c1=1e-12, gm_b=1e-3, i1=10e-6, i2=150e-6, kv=10e9, kvbp=10e9,
+                     f_lo=1.0e9, f_hi=4.0e9)
+    cf = closed_form(lp, V_LOCK)
+    assert cf["k_v"] == pytest.approx(10e9, rel=1e-9)
+    assert cf["k_vbp"] == pytest.approx(10e9, rel=1e-9)
+    assert cf["fn_hz"] == pytest.approx(15.9155e6, rel=1e-5)
+    assert cf["zeta"] == pytest.approx(0.75, rel=1e-9)
+    assert cf["r_eq"] == pytest.approx(15e3, rel=1e-9)
+    assert cf["limit_sum"] == pytest.approx(0.34, rel=1e-9)
+
+
+def test_injection_raises_fn_and_zeta_by_sqrt_m():
+    # I_LOCK = I_CP1, I_LOCK2 = I_CP2: m = 2 on both paths (F1)
+    lp = linear_loop()
+    plain, inj = closed_form(lp, V_LOCK), closed_form(lp, V_LOCK, inject=True)
+    assert plain["fn_hz"] == pytest.approx(12.5e6, rel=1e-3)
+    assert plain["zeta"] == pytest.approx(0.75, rel=1e-3)
+    assert inj["m1"] == pytest.approx(2.0) and inj["m2"] == pytest.approx(2.0)
+    assert inj["fn_hz"] / plain["fn_hz"] == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert inj["zeta"] / plain["zeta"] == pytest.approx(math.sqrt(2), rel=1e-9)
+    # x = 17.68/250 = 0.07071: 2 pi 1.0607 x + pi^2 x^2 = 0.4712 + 0.0493 = 0.5206
+    assert inj["limit_sum"] == pytest.approx(0.5206, abs=2e-4)
+    assert plain["limit_sum"] == pytest.approx(0.2603, abs=2e-4)
+    # I_LOCK on C1 alone: zeta falls by sqrt(m), zeta*wN unchanged (F1's failing case)
+    c1_only = closed_form(linear_loop(il2=0.0), V_LOCK, inject=True)
+    assert c1_only["zeta"] / plain["zeta"] == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert c1_only["zeta"] * c1_only["fn_hz"] == pytest.approx(plain["zeta"] * plain["fn_hz"],
+                                                                rel=1e-9)
+
+
+# ---- step response ---------------------------------------------------------------------------
+
+def test_step_fit_agrees_with_closed_form():
+    lp = linear_loop()
+    cf, sf = closed_form(lp, V_LOCK), step_fit(lp, V_LOCK)
+    assert sf["fn_hz"] == pytest.approx(cf["fn_hz"], rel=0.05)      # F7
+    assert sf["zeta"] == pytest.approx(cf["zeta"], rel=0.05)
+    # at the operating point of a preset 5% off as well
+    v = off_by(0.05)
+    assert step_fit(lp, v)["fn_hz"] == pytest.approx(closed_form(lp, v)["fn_hz"], rel=0.05)
+
+
+def test_doubled_kv_is_seen():
+    nominal, doubled = linear_loop(), linear_loop(kv=2 * NOM["kv"])
+    window = (0.95 * 12.5e6, 1.05 * 12.5e6)
+    fn1 = step_fit(nominal, V_LOCK)["fn_hz"]
+    fn2 = step_fit(doubled, V_LOCK)["fn_hz"]
+    assert window[0] < fn1 < window[1]
+    assert not window[0] < fn2 < window[1]
+    assert fn2 / fn1 == pytest.approx(math.sqrt(2), rel=0.01)
+    assert closed_form(doubled, V_LOCK)["fn_hz"] / closed_form(nominal, V_LOCK)["fn_hz"] \
+        == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_swapped_pump_sign_diverges():
+    # UP and DN exchanged: UP sources into VCTRL and VBP, a positive-feedback loop
+    sw = linear_loop(i1=-6.729e-6, i2=-57.56e-6, il1=-6.729e-6, il2=-57.56e-6)
+    with pytest.raises(ValueError, match="positively"):
+        closed_form(sw, V_LOCK)
+    run = simulate(sw, V_LOCK, 10e-12, 100, fl_en=False)
+    assert run.lock_cycle is None
+    assert np.nanmax(np.abs(run.err)) > T
+    assert not lock_time(sw, off_by(0.05), False, phases=4)["locked_all"]
+
+
+# ---- acquisition -----------------------------------------------------------------------------
+
+def test_lock_time_nominal():
+    lp = linear_loop()
+    for frac in (0.05, -0.05):
+        plain = lock_time(lp, off_by(frac), False)
+        fast = lock_time(lp, off_by(frac), True)
+        assert plain["locked_all"] and plain["worst_s"] <= 1.5e-6
+        assert fast["locked_all"] and fast["worst_s"] <= 1.5e-6
+        assert plain["matched_all"] and fast["matched_all"]
+        assert not plain["over_range"] and not fast["over_range"]
+        # 5% off: injection shortens the mean, the worst within one REF cycle
+        assert np.mean(fast["per_phase"]) < np.mean(plain["per_phase"])
+        assert fast["worst_s"] <= plain["worst_s"] + T
+    # 15% off: injection shortens the worst
+    assert lock_time(lp, off_by(0.15), True)["worst_s"] \
+        < lock_time(lp, off_by(0.15), False)["worst_s"]
+
+
+def test_injection_gated_by_window():
+    # start in lock (f0 = N fref at V_LOCK), one pulse: dV = -(I_CP1 e + I_LOCK (e - t_win))/C1
+    lp = linear_loop()
+    n0 = 16 * F_REF
+    a = simulate(lp, V_LOCK, 30e-12, 4, fl_en=True, f0=n0)
+    b = simulate(lp, V_LOCK, 30e-12, 4, fl_en=False, f0=n0)
+    assert np.allclose(a.vctrl, b.vctrl, rtol=0, atol=1e-12)   # inside the window: no
+    assert np.allclose(a.err, b.err, rtol=0, atol=1e-15)       # injection (F5)
+    e = 200e-12
+    inj = simulate(lp, V_LOCK, e, 2, fl_en=True, f0=n0)
+    pln = simulate(lp, V_LOCK, e, 2, fl_en=False, f0=n0)
+    # 6.729 uA * 200 ps / 1.2 pF = 1.1215 mV; with 6.729 uA * 150 ps more: 1.9626 mV
+    assert pln.vctrl[1] - pln.vctrl[0] == pytest.approx(-1.1215e-3, rel=1e-3)
+    assert inj.vctrl[1] - inj.vctrl[0] == pytest.approx(-1.9626e-3, rel=1e-3)
+
+
+def test_lock_detect_counts():
+    # in lock from the start: counters clear 3 cycles, cut after 8, lock after 32
+    run = simulate(linear_loop(), V_LOCK, 0.0, 48, fl_en=True, f0=16 * F_REF)
+    assert run.inwin.all()
+    assert run.cut_cycle == 3 + 8 - 1
+    assert run.lock_cycle == 3 + 32 - 1
+    assert run.fl_en[run.cut_cycle] and not run.fl_en[run.cut_cycle + 1:].any()
+    assert run.lock_s == pytest.approx(35 * T)
+
+
+def test_tristate_pfd_counts_edges_in_a_slip():
+    # ring at half speed, proportional kick held to 20 mV: UP stays high over whole REF periods
+    lp = linear_loop(f_lo=0.5e9, f_hi=8e9, f_div_max=9e9, window=(-0.02, 0.02))
+    run = simulate(lp, off_by(-0.5), 0.0, 300, fl_en=False)
+    assert np.nanmax(run.err) > T                        # FB later than the next REF edge
+    assert not np.isnan(run.err).any()
+    assert run.lock_cycle is not None
+    assert np.abs(run.dvbp_peak).max() <= 0.02 + 1e-15   # A1: held inside the window
+
+
+def test_vbp_window_holds_the_kick():
+    lp = linear_loop(window=(-0.12, 0.12))
+    run = simulate(lp, off_by(0.15), 0.0, 60, fl_en=True)
+    assert np.abs(run.dvbp_peak).max() == pytest.approx(0.12)
+
+
+def test_divider_over_range_flag():
+    lp = linear_loop(f_div_max=4.1e9)
+    fast = simulate(lp, off_by(0.05), 0.0, 40, fl_en=False)
+    assert fast.over_range[0]
+    assert not simulate(linear_loop(), off_by(0.05), 0.0, 40, fl_en=False).over_range.any()
+
+
+def grid_reference(lp, v, err0, cycles, dt=0.1e-12):
+    """Same loop on a fine time grid, REF-led pulses only, FB crossing interpolated."""
+    tau = lp.c2 / lp.gm_b
+    lo, hi = lp.dvbp_window
+    d, phi = 0.0, None
+    up = dn = False
+    t_up = t_rst_end = None
+    errs = []
+    per = int(round(T / dt))
+    for i in range(cycles * per):
+        t = i * dt
+        if i % per == 0:                              # REF edge
+            up, t_up = True, t
+        if t_rst_end is not None and t >= t_rst_end - 1e-18:
+            up = dn = False
+            t_rst_end = None
+        spu = up and not dn and t >= t_up + lp.t_win - 1e-18
+        i1 = -lp.i_up(v) * up + lp.i_dn(v) * dn - lp.il_up(v) * spu
+        i2 = -lp.i2_up(v) * up + lp.i2_dn(v) * dn - lp.il2_up(v) * spu
+        f_a = lp.ring_f(v, d)
+        v += i1 / lp.c1 * dt
+        d_inf = i2 / lp.gm_b
+        d = min(max(d_inf + (d - d_inf) * math.exp(-dt / tau), lo), hi)
+        f_b = lp.ring_f(v, d)
+        if phi is None:                               # first FB edge at err0
+            if t + dt > err0:
+                phi = 0.0
+                errs.append(err0)
+                dn, t_rst_end = True, err0 + lp.t_rst
+            continue
+        dphi = 0.5 * (f_a + f_b) * dt
+        if phi + dphi >= lp.ndiv:
+            t_fb = t + dt * (lp.ndiv - phi) / dphi
+            phi += dphi - lp.ndiv
+            errs.append(t_fb - t_up)
+            dn, t_rst_end = True, t_fb + lp.t_rst
+        else:
+            phi += dphi
+    return np.array(errs)
+
+
+def test_events_agree_with_a_fine_grid():
+    # ring curved in dvbp and clipped, UP current sloped in VCTRL, injection into the clamp
+    def ring(v, d):
+        return min(max(16 * F_REF - 17.6e9 * (v - V_LOCK) - 13.1e9 * (d + 3 * d * d), 3.0e9),
+                   5.0e9)
+    lp = linear_loop(ring_f=ring, window=(-0.15, 0.15),
+                     i_up=lambda v: 6.729e-6 * (1 + 2 * (v - V_LOCK)))
+    ref = grid_reference(lp, V_LOCK - 0.02, 0.6e-9, 2)
+    run = simulate(lp, V_LOCK - 0.02, 0.6e-9, 2, fl_en=True)
+    assert np.abs(run.dvbp_peak).max() == pytest.approx(0.15)
+    assert run.err[1] == pytest.approx(ref[1], abs=0.1e-12)
+
+
+# ---- settling figures ------------------------------------------------------------------------
+
+def test_settle_metrics_hand_case():
+    # step 40 ps: band 0.8 ps; last sample outside is -2 ps at 8 ns; 10 ps past final: 25%
+    err = np.array([-40, 10, -2, 0.5, 0.3] + [0.0] * 10) * 1e-12
+    t = np.arange(err.size) * T
+    m = settle_metrics(err, t, 40e-12)
+    assert m["settle_s"] == pytest.approx(2 * T)
+    assert m["overshoot_pct"] == pytest.approx(25.0)
+    assert m["settled"]
+    with pytest.raises(ValueError):
+        settle_metrics(np.r_[err[:-1], np.nan], t, 40e-12)
+
+
+# ---- a garbled measurement -------------------------------------------------------------------
+
+def test_validation_rejects_garbled_loops():
+    with pytest.raises(ValueError, match="c1"):
+        linear_loop(c1=float("nan"))
+    with pytest.raises(ValueError, match="i_up.*not callable"):
+        linear_loop(i_up=6.7e-6)
+    with pytest.raises(ValueError, match="ring_f"):
+        linear_loop(ring_f=lambda v, d: float("nan"))
+    with pytest.raises(ValueError, match="i2_dn"):
+        linear_loop(i2_dn=lambda v: np.interp(v, [0.2, 0.3], [1e-6, np.nan]))
+    with pytest.raises(ValueError, match="ndiv"):
+        linear_loop(n=17, f_lo=3e9, f_hi=5.2e9)
