@@ -57,7 +57,9 @@ def run(folder, name, deck, tend=None, check=True):
 def failed(log, rc, tend=None):
     """What failed in a run, or None."""
     late = tend is not None and stopped_at(log) and all(t >= 0.999 * tend for t in stopped_at(log))
-    bad = [l.strip() for l in log.splitlines() if FAIL_PAT.search(l) and "model issue" not in l.lower()]
+    # a warning ngspice recovers from (a singular matrix on a first Newton step) is no failure
+    bad = [l.strip() for l in log.splitlines() if FAIL_PAT.search(l) and "model issue" not in l.lower()
+           and not (l.lower().lstrip().startswith("warning") and "too small" not in l.lower())]
     if late:
         bad = [l for l in bad if not re.search(r"timestep too small|aborted|incomplete or empty netlist|"
                                                r"no simulations run", l, re.I)]
