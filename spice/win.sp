@@ -1,21 +1,9 @@
-* win: lock-window detector and injection gate. Ports: REF UP DN EN INW OUTL SPU SPD VDD VSS
-* (the architecture, section Blocks; the design review, findings F2 and F5).
-* X = UP xor DN is the phase-error pulse (t_rst drops out: UP and DN overlap during the reset).
-* One delay cell (inverter + R into the gate of the next inverter) gives t_win = 50 ps; three in
-* series give t_lol = 150 ps. The RC delay tracks over corners far better than gate delays
-* (scratch runs 2026-12-20: ss/tt 1.13, ff/tt 0.88 for the RC cell, against 1.34/0.77 for a
-* starved NMOS-fall inverter); the load is gate capacitance, which does not scale with cscale.
-*   SPU = UP.~DN.T1 (T1 = X delayed t_win): high only for the part of the error beyond t_win (F5).
-*   Flags over one evaluation window, centred on the REF rising edge where every PFD event falls:
-*     FPb low  = UP and DN overlapped (both pulsed, the PFD reset happened)
-*     FWb low  = SPU or SPD fired (error beyond t_win; the same gate as the injection, so INW
-*                begins exactly where injection stops, F5)
-*     FLb low  = X.T3 (error beyond t_lol)
-*   The flags are sampled on the REF falling edge (mid-cycle, away from the events and from the
-*   controller's sampling edge) into INW = FP.~FW and OUTL = FL, held for the next cycle, and then
-*   cleared by a short pulse (CLRb low, about 15..50 ps after the REF falling edge).
-*   EN = 0: the PFD sends no pulses, so no flag is set, and the output stages are held at 0 from the
-*   next REF falling edge on (F2).
+* win: lock-window detector and injection gate
+* X = UP xor DN, so t_rst drops out. Delay cell: inverter, R, next inverter's gate; RC tracks
+* corners better than gate delays (ss/tt 1.13, ff/tt 0.88; a starved inverter 1.34, 0.77).
+*   SPU = UP.~DN.T1, SPD = DN.~UP.T1 (T1 = X delayed t_win, F5)
+*   FPb low = UP and DN overlapped; FWb low = SPU or SPD fired; FLb low = X.T3
+*   INW = FP.~FW.EN, OUTL = FL.EN: registered on REF falling, held a whole REF period (R6)
 .subckt win REF UP DN EN INW OUTL SPU SPD VDD VSS
 * ---- input inverters
 Nuip UPi UP VDD VDD pmos_lvt nfin=1 l=21n
@@ -63,9 +51,8 @@ Nsd5 sd1 UPi sd2 VSS nmos_lvt nfin=3 l=21n
 Nsd6 sd2 T1 VSS VSS nmos_lvt nfin=3 l=21n
 Nsd7 SPD SPDb VDD VDD pmos_lvt nfin=3 l=21n
 Nsd8 SPD SPDb VSS VSS nmos_lvt nfin=2 l=21n
-* ---- clear pulse: CK = REFb samples on the REF falling edge; RD2 = REF delayed by one RC cell;
-* CLRb = NAND(REFb, RD2) is low from about 15 ps to 50 ps after the REF falling edge (slow l = 42n
-* NAND keeps the clear after the sampling stages have evaluated).
+* ---- clear pulse: CLRb = NAND(CK, RD2), low 12..23 ps to 53..77 ps after REF falls (ff..ss)
+* The clear follows CK: ia and la fall only after CK has cut the masters' pull-up.
 Nckp CK REF VDD VDD pmos_lvt nfin=2 l=21n
 Nckn CK REF VSS VSS nmos_lvt nfin=2 l=21n
 Rc1 CK nc {100k*rscale}
@@ -89,33 +76,73 @@ Nfw5 FW FWb VSS VSS nmos_lvt nfin=1 l=21n
 Nfl1 FLb CLRb VDD VDD pmos_lvt nfin=1 l=21n
 Nfl2 FLb X fl1 VSS nmos_lvt nfin=2 l=21n
 Nfl3 fl1 T3 VSS VSS nmos_lvt nfin=2 l=21n
-* ---- INW register, TSPC on CK rising: S1 = clocked NOR(FPb, FW) -> ia = FP.~FW;
-* S2 (EN = 0 holds ib high); S3 output INW = ia sampled
+* ---- flag registers: static master-slave on CK rising (R6)
+* C2MOS with clocked keepers: unratioed, so nfin = 1.
+* Master open while REF is high, as the flags evaluate; the slave holds over REF's rising edge.
+* CKB: eight clocked gates
+Nkbp CKB CK VDD VDD pmos_lvt nfin=2 l=21n
+Nkbn CKB CK VSS VSS nmos_lvt nfin=2 l=21n
+* INW: D = FP.~FW.EN
 Nia1 ia1 FPb VDD VDD pmos_lvt nfin=1 l=21n
-Nia2 ia2 FW ia1 VDD pmos_lvt nfin=1 l=21n
-Nia3 ia CK ia2 VDD pmos_lvt nfin=1 l=21n
-Nia4 ia FPb VSS VSS nmos_lvt nfin=1 l=21n
-Nia5 ia FW VSS VSS nmos_lvt nfin=1 l=21n
-Nib1 ib CK VDD VDD pmos_lvt nfin=1 l=21n
-Nib2 ib EN VDD VDD pmos_lvt nfin=1 l=21n
-Nib3 ib ia ib1 VSS nmos_lvt nfin=1 l=21n
-Nib4 ib1 CK ib2 VSS nmos_lvt nfin=1 l=21n
-Nib5 ib2 EN VSS VSS nmos_lvt nfin=1 l=21n
-Nic1 INW ib VDD VDD pmos_lvt nfin=1 l=21n
-Nic2 INW ib ic1 VSS nmos_lvt nfin=1 l=21n
-Nic3 ic1 CK VSS VSS nmos_lvt nfin=1 l=21n
-* ---- OUTL register: S1 = clocked inverter of FLb -> la = FL
-Nla1 la1 FLb VDD VDD pmos_lvt nfin=1 l=21n
-Nla2 la CK la1 VDD pmos_lvt nfin=1 l=21n
-Nla3 la FLb VSS VSS nmos_lvt nfin=1 l=21n
-Nlb1 lb CK VDD VDD pmos_lvt nfin=1 l=21n
-Nlb2 lb EN VDD VDD pmos_lvt nfin=1 l=21n
-Nlb3 lb la lb1 VSS nmos_lvt nfin=1 l=21n
-Nlb4 lb1 CK lb2 VSS nmos_lvt nfin=1 l=21n
-Nlb5 lb2 EN VSS VSS nmos_lvt nfin=1 l=21n
-Nlc1 OUTL lb VDD VDD pmos_lvt nfin=1 l=21n
-Nlc2 OUTL lb lc1 VSS nmos_lvt nfin=1 l=21n
-Nlc3 lc1 CK VSS VSS nmos_lvt nfin=1 l=21n
+Nia2 ia FW ia1 VDD pmos_lvt nfin=1 l=21n
+Nia3 ia FPb VSS VSS nmos_lvt nfin=1 l=21n
+Nia4 ia FW VSS VSS nmos_lvt nfin=1 l=21n
+* master: IM = not(ia.EN), open while CK = 0
+Nim1 im1 ia VDD VDD pmos_lvt nfin=1 l=21n
+Nim2 im1 EN VDD VDD pmos_lvt nfin=1 l=21n
+Nim3 IM CK im1 VDD pmos_lvt nfin=1 l=21n
+Nim4 IM CKB im2 VSS nmos_lvt nfin=1 l=21n
+Nim5 im2 ia im3 VSS nmos_lvt nfin=1 l=21n
+Nim6 im3 EN VSS VSS nmos_lvt nfin=1 l=21n
+* master keeper, on while CK = 1
+Nik1 IMI IM VDD VDD pmos_lvt nfin=1 l=21n
+Nik2 IMI IM VSS VSS nmos_lvt nfin=1 l=21n
+Nik3 ik1 IMI VDD VDD pmos_lvt nfin=1 l=21n
+Nik4 IM CKB ik1 VDD pmos_lvt nfin=1 l=21n
+Nik5 IM CK ik2 VSS nmos_lvt nfin=1 l=21n
+Nik6 ik2 IMI VSS VSS nmos_lvt nfin=1 l=21n
+* slave: IS = not IM, open while CK = 1
+Nis1 is1 IM VDD VDD pmos_lvt nfin=1 l=21n
+Nis2 IS CKB is1 VDD pmos_lvt nfin=1 l=21n
+Nis3 IS CK is2 VSS nmos_lvt nfin=1 l=21n
+Nis4 is2 IM VSS VSS nmos_lvt nfin=1 l=21n
+* slave keeper, on while CK = 0
+Nis5 ISI IS VDD VDD pmos_lvt nfin=1 l=21n
+Nis6 ISI IS VSS VSS nmos_lvt nfin=1 l=21n
+Nis7 is3 ISI VDD VDD pmos_lvt nfin=1 l=21n
+Nis8 IS CK is3 VDD pmos_lvt nfin=1 l=21n
+Nis9 IS CKB is4 VSS nmos_lvt nfin=1 l=21n
+Nis10 is4 ISI VSS VSS nmos_lvt nfin=1 l=21n
+* output: wire and a flip-flop input
+Nio1 INW ISI VDD VDD pmos_lvt nfin=2 l=21n
+Nio2 INW ISI VSS VSS nmos_lvt nfin=2 l=21n
+* OUTL: D = FL.EN
+Nla1 la FLb VDD VDD pmos_lvt nfin=1 l=21n
+Nla2 la FLb VSS VSS nmos_lvt nfin=1 l=21n
+Nlm1 lm1 la VDD VDD pmos_lvt nfin=1 l=21n
+Nlm2 lm1 EN VDD VDD pmos_lvt nfin=1 l=21n
+Nlm3 LM CK lm1 VDD pmos_lvt nfin=1 l=21n
+Nlm4 LM CKB lm2 VSS nmos_lvt nfin=1 l=21n
+Nlm5 lm2 la lm3 VSS nmos_lvt nfin=1 l=21n
+Nlm6 lm3 EN VSS VSS nmos_lvt nfin=1 l=21n
+Nlk1 LMI LM VDD VDD pmos_lvt nfin=1 l=21n
+Nlk2 LMI LM VSS VSS nmos_lvt nfin=1 l=21n
+Nlk3 lk1 LMI VDD VDD pmos_lvt nfin=1 l=21n
+Nlk4 LM CKB lk1 VDD pmos_lvt nfin=1 l=21n
+Nlk5 LM CK lk2 VSS nmos_lvt nfin=1 l=21n
+Nlk6 lk2 LMI VSS VSS nmos_lvt nfin=1 l=21n
+Nls1 ls1 LM VDD VDD pmos_lvt nfin=1 l=21n
+Nls2 LS CKB ls1 VDD pmos_lvt nfin=1 l=21n
+Nls3 LS CK ls2 VSS nmos_lvt nfin=1 l=21n
+Nls4 ls2 LM VSS VSS nmos_lvt nfin=1 l=21n
+Nls5 LSI LS VDD VDD pmos_lvt nfin=1 l=21n
+Nls6 LSI LS VSS VSS nmos_lvt nfin=1 l=21n
+Nls7 ls3 LSI VDD VDD pmos_lvt nfin=1 l=21n
+Nls8 LS CK ls3 VDD pmos_lvt nfin=1 l=21n
+Nls9 LS CKB ls4 VSS nmos_lvt nfin=1 l=21n
+Nls10 ls4 LSI VSS VSS nmos_lvt nfin=1 l=21n
+Nlo1 OUTL LSI VDD VDD pmos_lvt nfin=2 l=21n
+Nlo2 OUTL LSI VSS VSS nmos_lvt nfin=2 l=21n
 * ---- wire loads of the local nets
 CUPi UPi 0 {cwire}
 CDNi DNi 0 {cwire}
@@ -147,17 +174,34 @@ CFWb FWb 0 {cwire}
 CFW FW 0 {cwire}
 CFLb FLb 0 {cwire}
 Cfl1 fl1 0 {cwire}
+CCKB CKB 0 {cwire}
 Cia ia 0 {cwire}
 Cia1 ia1 0 {cwire}
-Cia2 ia2 0 {cwire}
-Cib ib 0 {cwire}
-Cib1 ib1 0 {cwire}
-Cib2 ib2 0 {cwire}
-Cic1 ic1 0 {cwire}
+Cim1 im1 0 {cwire}
+Cim2 im2 0 {cwire}
+Cim3 im3 0 {cwire}
+CIM IM 0 {cwire}
+CIMI IMI 0 {cwire}
+Cik1 ik1 0 {cwire}
+Cik2 ik2 0 {cwire}
+Cis1 is1 0 {cwire}
+Cis2 is2 0 {cwire}
+CIS IS 0 {cwire}
+CISI ISI 0 {cwire}
+Cis3 is3 0 {cwire}
+Cis4 is4 0 {cwire}
 Cla la 0 {cwire}
-Cla1 la1 0 {cwire}
-Clb lb 0 {cwire}
-Clb1 lb1 0 {cwire}
-Clb2 lb2 0 {cwire}
-Clc1 lc1 0 {cwire}
+Clm1 lm1 0 {cwire}
+Clm2 lm2 0 {cwire}
+Clm3 lm3 0 {cwire}
+CLM LM 0 {cwire}
+CLMI LMI 0 {cwire}
+Clk1 lk1 0 {cwire}
+Clk2 lk2 0 {cwire}
+Cls1 ls1 0 {cwire}
+Cls2 ls2 0 {cwire}
+CLS LS 0 {cwire}
+CLSI LSI 0 {cwire}
+Cls3 ls3 0 {cwire}
+Cls4 ls4 0 {cwire}
 .ends
