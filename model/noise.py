@@ -497,9 +497,10 @@ CP_NODES = ("vr1", "vr2", "vpc", "vpb2")   # cp: idle outputs of the two pumps, 
 K_DAC, Y_CP2 = 192, 10.0 / 12             # cp: main pump step 2I_D/K_DAC, resistor pump y*2I_D
 
 
-def _cpc(loop):
-    """Main pump code for i_cp1 (cp's own steps: I_CP1 = CPC*2I_D/K_DAC, I_CP2 = y*2I_D)."""
-    c = int(round(loop["i_cp1"] * K_DAC * Y_CP2 / loop["i_cp2"]))
+def _cpc(op, loop):
+    """Main pump code: op's cpc if given, else from i_cp1/i_cp2 and cp's own steps
+    (I_CP1 = CPC*2I_D/K_DAC, I_CP2 = y*2I_D)."""
+    c = int(op["cpc"]) if "cpc" in op else int(round(loop["i_cp1"] * K_DAC * Y_CP2 / loop["i_cp2"]))
     if not 1 <= c <= 63:
         raise ngrun.SimError("i_cp1/i_cp2 = %.4g gives CPC %d, outside 1..63"
                              % (loop["i_cp1"] / loop["i_cp2"], c))
@@ -537,7 +538,7 @@ def lines_noise(ctx, ring, op, loop, g, vcm):
     pumps' idle outputs VR1 and VR2 (V^2/Hz); the lines against VCTRL and VBP (V/V); the
     pumps' PMOS gate levels."""
     text = open(ctx.netlist).read()
-    cpc = _cpc(loop)
+    cpc = _cpc(op, loop)
     d = "* jitter: bias, VBF generator and pumps at the locked point\n" + ctx.incl()
     d += ring.sub + expose(text, "cp", "cp_x", CP_NODES)
     d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nV0 lo 0 0\nVpr pr 0 0\n" + _band(ctx, op["band"])
