@@ -1,10 +1,11 @@
 # Godwit-clock: the two commands of the README, and the design aids.
 #   make lock   the transistor loop at tt, N = 16, from a preset start; prints the table
-#   make test   the sign-off run (signoff run signoff/godwit.toml), then the pending list
+#   make test   the model's tests (pytest), the sign-off run (signoff run signoff/godwit.toml),
+#               then the pending list
 SHELL := /bin/bash
 CONFIG := signoff/godwit.toml
 
-.PHONY: lock test pending behav plots loop_table
+.PHONY: lock test pending plots loop_table
 
 lock:
 	signoff sim $(CONFIG) loop --corner tt --at ndiv=16
@@ -13,23 +14,13 @@ lock:
 # Exits non-zero only on SIGNOFF FAIL (1) or SIGNOFF ERROR (2); SIGNOFF OPEN lists what is
 # still open, which is printed after it.
 test:
+	python3 -m pytest -q model/tests
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending (rows not met or not built yet) =="; cat signoff/pending; \
 	exit $$status
 
 pending:
 	@cat signoff/pending
-
-# Development aid: the loop with every cell a behavioural stand-in (bench/behav), tt, N = 16.
-behav:
-	mkdir -p build/behav
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n' \
-	  $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi > build/behav/.spiceinit
-	printf '* tt, N = 16 (development header)\n.include %s\n.temp 25\n.param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16 ndiv=16\n' \
-	  $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm > build/behav/header.spice
-	SPICE_USERINIT_DIR=$(CURDIR)/build/behav SIGNOFF_DIR=$(CURDIR)/build/behav \
-	SIGNOFF_HEADER=$(CURDIR)/build/behav/header.spice SIGNOFF_NDIV=16 \
-	python3 bench/loop.py --behav pfd,cp,lf,bias,ring,obuf,div,win,ilock
 
 # Datasheet plots (doc/*.png) from the last sign-off run's ring (every corner) and loop (tt, N = 16)
 # folders (needs matplotlib); RUN names the run in the plots' titles.

@@ -23,12 +23,13 @@ T_REF = 1.0 / F_REF
 PRESET_CYCLES = 3            # PRESET held from power-up (C1 starts at V_PRE; the bias starts)
 T_EN = PRESET_CYCLES * T_REF + 60e-12   # PFD enable: 60 ps after a REF rising edge
 T_REL = T_EN - 2e-9          # preset released half a cycle before
-MAX_STEP = 5e-12             # trap; 10 and 20 ps stopped on 'timestep too small' at REF's first
+MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_PS = 40e-12             # the phase step after lock
 AFTER_STEP = 40              # REF cycles simulated after the step
 EDGE_K = 64                  # stand-in FB edge: tanh(64 sin): about 20 ps at 250 MHz
-FIT_DEG = 2                  # f, VBP level against VBN: quadratic over the five levels
+FIT_DEG = 3                  # f, VBP level against VBN: cubic over the five levels (7.7 % off in
+                             # band 0 at tt with a quadratic)
 
 
 def fail(msg):
@@ -64,14 +65,15 @@ def ring_expr(bd, window):
     return "min(max(%s,%.5f),%.5f)" % (f, fmin, fmax), fit_err
 
 
-def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, vpre, vbp0, tstop, step):
+def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
     """The settling run; it stops at the lock flag, or at tstop. With step, REF's edges move
     step later from the lock flag on and the run goes on for AFTER_STEP cycles."""
     pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
     d = ["* Godwit-clock settle bench: settling run, N = %d, corner %s, band %d, CPC = %d"
          " (written by bench/settle.py)" % (ndiv, ctx.corner, band, cpc), ctx.incl().rstrip(),
          ".option method=trap",
-         "Vdd VDD 0 pwl(0 0 1n {vdd})",
+         "* supply on, bias, pumps, injection and filter at their preset operating point (.ic)",
+         "Vdd VDD 0 {vdd}",
          "* REF's ideal edges (10 ps) into a kit buffer; with a step they move when LOCK rises, while",
          "* REF is low (an alter of a pulse source between stop and resume stopped the run)",
          "Brefi REFI 0 v = {vdd}/2*(1+tanh(64*sin(6.283185307*%.6g*(time-%.4g*v(LOCK)/{vdd}))))"
@@ -100,8 +102,9 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, vpre, vbp0, tstop, step):
           "Rfb FBS FBI 200",
           deckparts.buffer("xfb", "FBI", "FB").rstrip(),
           deckparts.lock_detect(done_after=AFTER_STEP * T_REF if step else None).rstrip(),
-          ".ic v(VCTRL)=%.4g v(VBP)=%.4g v(PH)=0" % (vpre, vbp0),
-          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH)",
+          ".ic v(PH)=0"] + [".ic " + " ".join("v(%s)=%.6g" % kv for kv in sorted(ics.items())[k:k + 6])
+                             for k in range(0, len(ics), 6)] + [
+          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH)%s" % (" v(DONE)" if step else ""),
           ".tran %.4g %.6g 0 %.4g uic" % (MAX_STEP, tstop, MAX_STEP),
           ".control", "stop when v(%s) > %.4g" % ("DONE" if step else "LOCK", ctx.vdd / 2), "run",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -131,7 +134,8 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     fexpr, fit_err = ring_expr(bd, ring["dvbp_window"])
     cin = measure_ring.ring_cin(ctx, band, bd["vbp"][2], bd["vbn"][2])
     tstop = T_EN + (max_cycles + (AFTER_STEP if step else 0)) * T_REF
-    deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ring["v_pre"], ring["vbp_pre"], tstop, step)
+    ics = idle_state(ctx, ring["v_pre"], cpc, prefix="")
+    deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step)
     ctx.run("settle", deck)
     w = ctx.data("settle")
     t = w["time"]
@@ -192,7 +196,7 @@ def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None
         d += ["Vdd VDD 0 {vdd}",
               "* VCTRL held at the locked level by the bench while everything settles",
               "Bhold VCTRL 0 i = 5m*(v(VCTRL)-%.6g)" % start[1],
-              ".ic v(VCTRL)=%.5g v(xpll.op)=0.6 v(xpll.on)=0.3" % start[1]]
+              ".ic v(xpll.op)=0.6 v(xpll.on)=0.3"]
         items = sorted(start[2].items())
         for k in range(0, len(items), 6):
             d.append(".ic " + " ".join("v(%s)=%.6g" % kv for kv in items[k:k + 6]))
@@ -227,29 +231,40 @@ def read_state(path):
     last = [float(x) for x in vals[-nv:]]
     state = {}
     for (idx, nm, typ), v in zip(names, last):
-        if typ == "voltage" and "#" not in nm and nm.lower() not in ("vdd", "0"):
+        if typ == "voltage" and "#" not in nm and nm.lower() != "0":
             state[nm.lower().replace("v(", "").replace(")", "")] = v
     if "vctrl" not in state or "xpll.op" not in state:
         fail("%s holds no VCTRL or ring node" % path)
     return state
 
 
-def bias_state(ctx, vctrl):
-    """Every node of the bias alone at VCTRL (.op), as the loop's bias nodes."""
-    d = ("* bias alone at VCTRL %.5f\n" % vctrl + ctx.incl() +
-         "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.5f\nXb vc en vbp vbn vdd 0 bias\n" % vctrl +
-         ".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(xb.y)=0.3\n" % (vctrl, vctrl) +
-         ".option rshunt=1e9 itl1=500\n.control\nop\nprint all\n.endc\n.end\n")
-    log = ctx.run("bias_state", d)
+def idle_state(ctx, vctrl, cpc, prefix="xpll."):
+    """Every node of bias, cp, ilock and lf with VCTRL held and the pumps idle (.op), named as in
+    the loop (prefix: 'xpll.' for spice/pll.sp, '' for the settle deck). The pumps' replica loops
+    charge their dummy nodes (200 fF, 1 pF) from a few uA: from 0 V they took over 100 ns."""
+    pins = "".join("Vc%d c%d 0 %s\n" % (i, i, "{vdd}" if (cpc >> i) & 1 else "0") for i in range(6))
+    d = ("* bias, pumps, injection and filter idle at VCTRL %.5f\n" % vctrl + ctx.incl() +
+         "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vctrl 0 %.5f\nVup up 0 0\nVupb upb 0 {vdd}\n" % vctrl +
+         "Vdn dn 0 0\nVdnb dnb 0 {vdd}\nVspu spu 0 0\nVspd spd 0 0\nVfl fl 0 {vdd}\nVpr pr 0 0\n" + pins +
+         "xbias vctrl en vbp vbn vdd 0 bias\n"
+         "xcp up upb dn dnb c0 c1 c2 c3 c4 c5 vbn vctrl vbp vdd 0 cp\n"
+         "xil spu spd fl vbp vbn vctrl vdd 0 ilock\nxlf vctrl vbp pr vdd 0 lf\n"
+         ".nodeset v(xbias.x)=%.4f v(vbp)=%.4f v(xbias.y)=0.3 v(xcp.vr1)=%.4f v(xcp.vr2)=%.4f\n"
+         % (vctrl, vctrl, vctrl, vctrl) +
+         ".option rshunt=1e9 itl1=500 noopiter\n.control\nop\nprint all\n.endc\n.end\n")
+    log = ctx.run("idle_state", d)
     nodes = {}
     for k, v in re.findall(r"^(v?\(?[a-z][a-z0-9_.]*\)?)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         k = k.replace("v(", "").replace(")", "")
-        if k.startswith("xb."):
-            nodes["xpll.xbias." + k[3:]] = float(v)
+        if k.split(".")[0] in ("xbias", "xcp", "xil", "xlf"):
+            nodes[prefix + k] = float(v)
         elif k in ("vbp", "vbn"):
-            nodes[k if k == "vbp" else "xpll.vbn"] = float(v)
-    if "vbp" not in nodes or "xpll.vbn" not in nodes:
-        raise ngrun.SimError("bias_state: no operating point in the log")
+            nodes[k if (k == "vbp" or not prefix) else prefix + k] = float(v)
+    if "vbp" not in nodes or prefix + "xcp.vr2" not in nodes:
+        raise ngrun.SimError("idle_state: no operating point in the log")
+    nodes["vctrl"] = vctrl
+    # uic takes a capacitor's start from the node ICs alone: VDD too (Cc1 and Cc2 hang on it)
+    nodes["vdd"] = ctx.vdd
     return nodes
 
 
@@ -257,8 +272,7 @@ def settle_state(ctx, ndiv, band, cpc, vctrl, vbp):
     """The deck powered up with VCTRL held (the bias and the pumps' VBP low-passes started at
     their operating point), its last point as the start of every run."""
     name = "hold"
-    ics = bias_state(ctx, vctrl)
-    ics.update({"xpll.xcp.vbps": ics["vbp"], "xpll.xil.vbps": ics["vbp"]})
+    ics = idle_state(ctx, vctrl, cpc)
     ctx.run(name, whole_deck(ctx, name, ndiv, band, cpc, HOLD_NS, ("hold", vctrl, ics),
                              tsave=HOLD_NS - 20e-12), tend=HOLD_NS)
     return read_state(os.path.join(ctx.workdir, name + ".raw"))
@@ -396,7 +410,12 @@ def main():
     # the settling run's length: the model's lock time + 32 cycles + 20 %
     lt = model_loop.lock_time(loop, ring["v_pre"], True)
     cap = int(math.ceil(1.2 * (lt["worst_s"] / T_REF + deckparts.LOCK_COUNT)))
+    if not lt["locked_all"]:
+        fail("the model does not lock from V_PRE at every phase: no run length")
     figs.update(model_lock_us=lt["worst_s"] * 1e6, settle_cycle_cap=cap)
+    for k, v in figs.items():
+        print("%s = %.6g" % (k, v), flush=True)
+    shown = set(figs)
     try:
         s = settling_run(ctx, ndiv, band, cpc, ring, cap, STEP_PS if ndiv == 16 else 0.0)
     except ngrun.SimError as e:
@@ -455,7 +474,8 @@ def main():
                 fh.write("%d,%.3f,%.3f\n" % (k, d_tr[k] * 1e12, d_md[k] * 1e12))
     figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
     for k, v in figs.items():
-        print("%s = %.6g" % (k, v))
+        if k not in shown:
+            print("%s = %.6g" % (k, v))
     print_bench_time(start)
 
 

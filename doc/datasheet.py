@@ -106,8 +106,44 @@ def main():
           ("inw_en0", "INW with EN = 0 (V)"), ("outl_en0", "OUTL with EN = 0 (V)")]),
         ("drift", "Band held from one temperature and supply extreme to the other (bench drift)",
          [("drift_margin_pct", "least margin (%)"), ("drift_fail_n", "divide ratios out of reach")]),
+        ("settle", "The loop at every corner (bench settle: settling run with the ring and divider "
+         "fitted from this corner's measurement; whole transistor deck started in lock)",
+         [("band", "band (band search stand-in, this corner)"), ("cpc", "CPC"),
+          ("fpre_ghz", "band's f at V_PRE (GHz)"), ("kv_ghz_per_v", "K_V at V_PRE (GHz/V)"),
+          ("kvbp_ghz_per_v", "K_VBP at V_PRE (GHz/V)"), ("dvbp_lo_v", "VBP window, low (V)"),
+          ("dvbp_hi_v", "VBP window, high (V)"), ("fit_err_pct", "ring fit error (%)"),
+          ("model_lock_us", "model's lock time, worst phase (us)"),
+          ("phase_err_ps", "settling run: largest absolute phase error, 32 cycles before lock (ps)"),
+          ("lock_us", "settling run: lock flag (us)"), ("cut_us", "settling run: injection cut (us)"),
+          ("settle_tr_ns", "40 ps step: 2% settling, transistors (ns)"),
+          ("settle_model_ns", "40 ps step: 2% settling, model (ns)"),
+          ("settle_err_pct", "settling-time difference (%)"),
+          ("overshoot_tr_pct", "overshoot, transistors (%)"), ("overshoot_model_pct", "overshoot, model (%)"),
+          ("overshoot_err_pct", "overshoot difference (%)"),
+          ("vctrl_lock_v", "VCTRL at lock, settling run (V)"), ("start_f_err_pct", "whole deck: start frequency error after trim (%)"),
+          ("tr_miscounts", "whole deck: FB periods not N ring periods"), ("tr_stops", "whole deck: ring stops"),
+          ("tr_wrong_sign_30ps", "whole deck: wrong-sign cycles, +-30 ps"),
+          ("tr_wrong_sign_1ns", "whole deck: wrong-sign cycles, +-1 ns with injection"),
+          ("tr_wrong", "whole deck: all of the above"), ("tr_agree_pct", "model against +-30 ps difference (%)"),
+          ("spur_dbc", "reference spur, offset-free run (dBc)"), ("power_mw", "power, offset-free run (mW)"),
+          ("meas_cpu_min", "measurement CPU (min)"), ("settle_cpu_min", "settling run CPU (min)"),
+          ("whole_deck_cpu_min", "whole-deck runs CPU (min)")]),
+        ("model", "Sampled loop model on this corner's measured blocks (bench model)",
+         [("fn_n8_mhz", "fN, N = 8 (MHz)"), ("zeta_n8", "zeta, N = 8"), ("fn_n16_mhz", "fN, N = 16 (MHz)"),
+          ("zeta_n16", "zeta, N = 16"), ("fn_agree_n16_pct", "fN: step response against closed form, N = 16 (%)"),
+          ("zeta_agree_n16_pct", "zeta: step response against closed form, N = 16 (%)"),
+          ("fn_inj_n16_mhz", "fN injecting, N = 16 (MHz)"), ("zeta_inj_n16", "zeta injecting, N = 16"),
+          ("limit_sum_inj_n16", "sampled-loop limit sum injecting, N = 16"),
+          ("lock_fast_us", "lock, fast lock, N = 16, worst of 16 phases (us)"),
+          ("lock_plain_us", "lock, no injection, N = 16 (us)"), ("unlocked_n", "N of 8..16 that fail (fast lock)"),
+          ("unlocked_plain_n", "N of 8..16 that fail (no injection)"),
+          ("jitter_ps", "rms jitter 10 kHz..100 MHz at 4 GHz, estimate (ps)"),
+          ("jitter_ring_ps", "of it: ring (ps)"), ("jitter_pump_ps", "of it: pumps (ps)"),
+          ("jitter_bias_ps", "of it: bias (ps)"), ("jitter_div_obuf_ps", "of it: divider and buffer (ps)"),
+          ("analog_area_um2", "analog area estimate (um2)")]),
         ("loop", "Whole transistor loop from a preset start (bench loop)",
-         [("band", "band (tt curve)"), ("cpc", "CPC"), ("phase_err_ps", "largest absolute phase error, last 32 cycles (ps)"),
+         [("band", "band (band search stand-in, this corner)"), ("cpc", "CPC"),
+          ("model_lock_us", "model's lock time, worst phase (us)"), ("cycle_cap", "REF cycles at most"), ("phase_err_ps", "largest absolute phase error, last 32 cycles (ps)"),
           ("lock_us", "lock flag after PFD enable (us)"), ("cut_us", "injection cut after PFD enable (us)"),
           ("f_out_ghz", "CKOUT frequency, last 32 cycles (GHz)"), ("vctrl_final_v", "VCTRL, last 32 cycles (V)"),
           ("power_mw", "power, N = 16 (mW)"), ("spur_dbc", "reference spur, N = 16 (dBc)"),
@@ -120,7 +156,7 @@ def main():
             out.append(table(title, rows, list(data)))
     # bench times: each command bench prints its own CPU and wall time
     times = []
-    for bench in ("ring", "drift", "div", "loop"):
+    for bench in ("ring", "drift", "div", "settle", "model", "loop"):
         for run, figs in runs(root, bench).items():
             if "bench_cpu_s" in figs:
                 times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s")))
@@ -134,9 +170,8 @@ def main():
                 for b, r, c, w in times]
         out.append("")
     out += ["### Not yet run", "",
-            "Doubled wire loads (cwire = 0.3 fF), area, mismatch (static phase error, duty cycle), the "
-            "loop model (fN, zeta, lock times, jitter), the settle bench (the loop at every corner, "
-            "spur) and the logic: see signoff/pending.", ""]
+            "Doubled wire loads (cwire = 0.3 fF), mismatch (static phase error, duty cycle) and the "
+            "logic: see signoff/pending.", ""]
     with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
         fh.write("\n".join(out))
 

@@ -6,7 +6,7 @@ from model.ctx import ngrun
 VLO = 0.15            # usable VCTRL range, fast end
 VHI_MARGIN = 0.22     # slow end = VDD - 0.22 (the ring bench's)
 DV_KVBP = 0.025       # VBP step for K_VBP, VBN held
-LEVELS = (-0.10, -0.05, 0.0, 0.05, 0.15)  # VCTRL around V_PRE: f with VBP, VBN following
+LEVELS = (-0.10, -0.05, 0.0, 0.05, 0.10)  # VCTRL around V_PRE: f with VBP, VBN following
 K_LEVELS = (-0.05, 0.0, 0.05)             # and K_VBP there, VBN held
 DVBP_SWEEP = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)   # VBP alone at V_PRE: the monotonic window (A1)
 SPP = 50              # trap steps a period
@@ -113,9 +113,16 @@ def _segments_deck(ctx, title, segs, fmax):
 
 
 def _run_segments(ctx, name, segs, fmax):
-    """f of every segment (Hz; 0 where fewer than two whole periods came)."""
-    deck, bounds, tend = _segments_deck(ctx, name, segs, fmax)
-    ctx.run(name, deck, tend=tend)
+    """f of every segment (Hz; 0 where fewer than two whole periods came). A run that stops on
+    'timestep too small' goes again at half the step, twice at most (as the ring bench does)."""
+    for k in range(3):
+        deck, bounds, tend = _segments_deck(ctx, name, segs, fmax * 2 ** k)
+        try:
+            ctx.run(name, deck, tend=tend)
+            break
+        except ngrun.SimError as e:
+            if k == 2 or "stopped" not in str(e):
+                raise
     w = ctx.data(name)
     t, x = w["time"], w["v(op)"] - w["v(on)"]
     tc = ngrun.edges(t, x, 0.0)
@@ -137,8 +144,8 @@ def presets(ctx, v_pre, bias):
     first, for the corner's speed, then the six between, sized from them."""
     vbp = float(np.interp(v_pre, bias["vctrl"], bias["vbp"]))
     vbn = float(np.interp(v_pre, bias["vctrl"], bias["vbn"]))
-    # first pass: 3 ns a band holds 3 periods down to about 1.3 GHz, 50 steps a period to 12 GHz
-    f07 = _run_segments(ctx, "presets07", [(7, vbp, vbn, 3e-9), (0, vbp, vbn, 3e-9)], 12e9)
+    # first pass: 50 steps a period to 12 GHz; band 7 held 2.5 ns, band 0 7 ns (3 periods to 0.5 GHz)
+    f07 = _run_segments(ctx, "presets07", [(7, vbp, vbn, 2.5e-9), (0, vbp, vbn, 7e-9)], 12e9)
     if np.any(f07 <= 0):
         raise ngrun.SimError("presets: the ring gave no frequency in band 7 or 0 at V_PRE (%s)" % f07)
     r = (f07[0] / f07[1]) ** (1.0 / 7)
@@ -159,7 +166,7 @@ def band_curves(ctx, v_pre, bias, band, f_pre):
     kls = sorted(set(min(max(v_pre + dv, VLO), vhi) for dv in K_LEVELS))
     at = lambda v, k: float(np.interp(v, bias["vctrl"], bias[k]))
     # low estimates: the curve bends down on the slow side
-    fest = lambda v: 0.8 * f_pre * np.exp(-KV_LOG * (v - v_pre) * (1.0 if v < v_pre else 1.6))
+    fest = lambda v: 0.8 * f_pre * np.exp(-KV_LOG * (v - v_pre) * (1.0 if v < v_pre else 2.0))
     segs, tags = [], []
     for v in vs:
         segs.append((band, at(v, "vbp"), at(v, "vbn"), _seg_len(fest(v))))

@@ -171,7 +171,7 @@ def ring_run(ctx, ring, op, name, per, n, spp, start=None, vecs="all", extra="",
         d = _ring_deck(ctx, ring, op, "jitter: ring from its op, band %d" % op["band"],
                        "Ist op 0 pulse(0 200u 10p 5p 5p 30p 1)\n.option rshunt=1e9 itl1=500\n")
         d += _full_nodeset(ctx, name, d)
-        steps = (per / spp, per / (2 * spp))
+        steps = (per / spp, per / (2 * spp), per / (4 * spp))
     else:
         ic, tl = start
         extra += "".join("Vt%s %s 0 %.5f\n" % (k, k, tl[k]) for k in ring.tlines)
@@ -494,7 +494,7 @@ def ring_noise(ctx, ring, pts, tl):
 
 
 CP_NODES = ("vr1", "vr2", "vpc", "vpb2")   # cp: idle outputs of the two pumps, their PMOS gates
-K_DAC, Y_CP2 = 192, 10.0 / 12             # cp: main pump step 2I_D/K_DAC, resistor pump y*2I_D
+K_DAC, Y_CP2 = 192, 12.0 / 12             # cp: main pump step 2I_D/K_DAC, resistor pump y*2I_D
 
 
 def _cpc(op, loop):

@@ -2,7 +2,7 @@
 * UP sinks from VCTRL and VBP, DN sources into them (the ring runs faster for lower VCTRL).
 * Each pump steers always-on currents into a dummy node when idle; an amplifier holds the dummy
 * node at the pump's output by trimming the PMOS source, so I_up = I_dn at the output voltage.
-* Main pump I_CP1 = CPC*2I_D/192; resistor pump I_CP2 = (10/12)*2I_D.
+* Main pump I_CP1 = CPC*2I_D/192; resistor pump I_CP2 = (12/12)*2I_D.
 .subckt cp UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD VSS
 * ---- reference at the ring's tail density: as a ring tail, 1 fin at VBN + 3 fins at VBFP (VBF
 * made here from VBPS, VBP through a 20 ns low-pass: VBP's level, which is VCTRL's, without the
@@ -51,15 +51,15 @@ Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
 * while a lone UP or DN pulse leaves one current in it (10 uA x 100 ps = 5 mV)
 Cc1 VPC VDD {400f*cscale}
 Cr1 VR1 VSS {200f*cscale}
-* ---- resistor pump: I_CP2 = y*2I_D, y = 10/12 for zeta = 0.75 at N = 16 with the gain K_VBP that a
-* kick on VBP alone gives (about 0.75 K_V; the architecture, section Loop equations: R1); switches and
-* the PMOS source scale with it
-Nr1 NS2 VB2 VSS VSS nmos_lvt nfin=10 l=42n
-Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=10 l=21n
-Nsu4 NS2 gub2 VR2 VSS nmos_slvt nfin=10 l=21n
-Npr PS2 VPB2 VDD VDD pmos_lvt nfin=54 l=42n
-Nsd3 PS2 gdb2 VBP VDD pmos_slvt nfin=10 l=21n
-Nsd4 PS2 gd2 VR2 VDD pmos_slvt nfin=10 l=21n
+* ---- resistor pump: I_CP2 = y*2I_D, y = 12/12: zeta 0.6..0.9 at N = 8 and 16 at every corner from
+* the gain K_VBP that a kick on VBP alone gives (the model bench: 10/12 gave 0.52..0.70, 2026-12-21;
+* the architecture, section Loop equations: R1); switches and the PMOS source scale with it
+Nr1 NS2 VB2 VSS VSS nmos_lvt nfin=12 l=42n
+Nsu3 NS2 gu2 VBP VSS nmos_slvt nfin=12 l=21n
+Nsu4 NS2 gub2 VR2 VSS nmos_slvt nfin=12 l=21n
+Npr PS2 VPB2 VDD VDD pmos_lvt nfin=65 l=42n
+Nsd3 PS2 gdb2 VBP VDD pmos_slvt nfin=12 l=21n
+Nsd4 PS2 gd2 VR2 VDD pmos_slvt nfin=12 l=21n
 * local drivers for the wide switches (each gate signal one inverter after its complement,
 * so the four edges stay aligned and the PFD outputs see only small gates)
 Ng1p gu2 UPB VDD VDD pmos_lvt nfin=3 l=21n
@@ -76,7 +76,7 @@ Nb22 VPB2 VBP tb1 VSS nmos_slvt nfin=2 l=42n
 Nb23 ob1 ob1 VDD VDD pmos_lvt nfin=2 l=42n
 Nb24 VPB2 ob1 VDD VDD pmos_lvt nfin=2 l=42n
 Nb25 tb1 VBN VSS VSS nmos_lvt nfin=1 l=42n
-* Cr2: 67 uA x 100 ps = 7 mV on VR2 for a lone pulse (tt)
+* Cr2: 80 uA x 100 ps = 8 mV on VR2 for a lone pulse (tt)
 Cc2 VPB2 VDD {400f*cscale}
 Cr2 VR2 VSS {1p*cscale}
 * ---- wire loads of the local nets

@@ -47,11 +47,11 @@ Nk1 kn1 VBI VSS VSS nmos_lvt nfin=1 l=42n
 Nk2 kn1 SPU VCTRL VSS nmos_slvt nfin=1 l=21n
 Nk3 VCTRL SPDB kp1 VDD pmos_slvt nfin=1 l=21n
 Nk4 kp1 VPL VDD VDD pmos_lvt nfin=4 l=42n
-* ---- VBP leg: k2 = nfin/12 = 10/12 (I_LOCK2 = resistor pump, y = 10/12); source 4x in fins
-Nm1 mn1 VBI VSS VSS nmos_lvt nfin=10 l=42n
-Nm2 mn1 SPU VBP VSS nmos_slvt nfin=10 l=21n
-Nm3 VBP SPDB mp1 VDD pmos_slvt nfin=10 l=21n
-Nm4 mp1 VPL VDD VDD pmos_lvt nfin=40 l=42n
+* ---- VBP leg: k2 = nfin/12 = 12/12 (I_LOCK2 = resistor pump, y = 12/12); source 4x in fins
+Nm1 mn1 VBI VSS VSS nmos_lvt nfin=12 l=42n
+Nm2 mn1 SPU VBP VSS nmos_slvt nfin=12 l=21n
+Nm3 VBP SPDB mp1 VDD pmos_slvt nfin=12 l=21n
+Nm4 mp1 VPL VDD VDD pmos_lvt nfin=48 l=42n
 * ---- wire loads of the local nets
 CENB ENB 0 {cwire}
 Cgs gs 0 {cwire}

@@ -89,7 +89,7 @@ def main():
     cf = model_loop.closed_form(lp, v)
     bd = ring["bands"][choice[16]]
     op = dict(band=choice[16], vctrl=v, vbp=float(np.interp(v, bd["vctrl"], bd["vbp"])),
-              vbn=float(np.interp(v, bd["vctrl"], bd["vbn"])), f0=16 * F_REF, ndiv=16)
+              vbn=float(np.interp(v, bd["vctrl"], bd["vbn"])), f0=16 * F_REF, ndiv=16, cpc=codes[16])
     cpu0 = ngrun.CPU[0]
     try:
         jit = noise.estimate(ctx, op, dict(fn_hz=cf["fn_hz"], zeta=cf["zeta"], ndiv=16, f_ref=F_REF,

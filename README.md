@@ -28,8 +28,9 @@ a 50 ps window cell until the loop has stayed in the window for a set count of c
 ```
 
 One SPICE subcircuit a block in `spice/` (pfd, cp, lf, bias, ring, obuf, div, win, ilock), wired
-by `spice/pll.sp`. The logic (SystemVerilog) and the sampled loop model are not built yet; the
-loop bench stands in for band search and the lock detector, and says so in its deck.
+by `spice/pll.sp`. The sampled loop model is in `model/`. The logic (SystemVerilog) is not built
+yet; the loop and settle benches stand in for band search and the lock detector (named
+stand-ins in `model/band_search.py` and `bench/deckparts.py`).
 
 ## Results
 
@@ -109,8 +110,8 @@ bench run is in `doc/datasheet.md`, section Bench times.
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with the OSDI BSIM-CMG
-model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy (`.ci/run`
-installs NumPy); `make plots` also needs matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
+model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest
+(`.ci/run` installs both); `make plots` also needs matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list: the design is not signed off.
 
@@ -119,7 +120,8 @@ list: the design is not signed off.
 | folder | what |
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
-| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `cp_match.sp` (pump matching), `loop.py` (the whole loop), `size_loop.py` (loop sizing from the ring bench), `behav/` (behavioural stand-ins used while closing the loop) |
+| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `cp_match.sp` (pump matching), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
+| `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `fit.py`), band search's stand-in, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |
 | `notes/` | one note a design failure met: what failed, its cause, the fix |
