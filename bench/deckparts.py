@@ -17,10 +17,10 @@ def buffer(name, inp, out, nfin=4):
 
 
 def lock_detect(inw="INW", ref="REF", fl_en="FL_EN", lock="LOCK", sample_delay=1e-9,
-                edge="fall", done_after=None):
+                edge="fall", done_after=None, mark_after=None):
     """Stand-in of lock_detect (XSPICE; the RTL replaces it): INW sampled sample_delay after
     each REF edge (edge 'fall' or 'rise'); FL_EN falls after KCUT consecutive in-window samples,
-    LOCK rises after LOCK_COUNT; with done_after, DONE rises that long after LOCK."""
+    LOCK rises after LOCK_COUNT; DONE and MARK rise done_after and mark_after after LOCK."""
     lines = [
         "* ---- stand-in of lock_detect (behavioural, XSPICE; the RTL replaces it) ----",
         "ald_in [%s %s] [ld_inw ld_ref] ld_adc" % (inw, ref),
@@ -53,10 +53,12 @@ def lock_detect(inw="INW", ref="REF", fl_en="FL_EN", lock="LOCK", sample_delay=1
         ".model ld_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model ld_and d_and(rise_delay=1p fall_delay=1p)",
     ]
-    if done_after:
-        lines += ["ald_done ld_lock ld_done ld_wait",
-                  "ald_dout [ld_done] [DONE] ld_dac",
-                  ".model ld_wait d_buffer(rise_delay=%g fall_delay=%g)" % (done_after, done_after)]
+    for name, after in (("done", done_after), ("mark", mark_after)):
+        if after:
+            lines += ["ald_%s ld_lock ld_%s ld_w%s" % (name, name, name),
+                      "ald_%so [ld_%s] [%s] ld_dac" % (name, name, name.upper()),
+                      "Cld_%s %s 0 0.5f" % (name, name.upper()),
+                      ".model ld_w%s d_buffer(rise_delay=%g fall_delay=%g)" % (name, after, after)]
     return "\n".join(lines) + "\n"
 
 

@@ -26,6 +26,7 @@ T_REL = T_EN - 2e-9          # preset released half a cycle before
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_PS = 40e-12             # the phase step after lock
+HELD = 32                    # REF cycles simulated after the lock flag: the settled window
 AFTER_STEP = 40              # REF cycles simulated after the step
 EDGE_K = 64                  # stand-in FB edge: tanh(64 sin): about 20 ps at 250 MHz
 FIT_DEG = 3                  # f, VBP level against VBN: cubic over the five levels (7.7 % off in
@@ -66,18 +67,18 @@ def ring_expr(bd, window):
 
 
 def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
-    """The settling run; it stops at the lock flag, or at tstop. With step, REF's edges move
-    step later from the lock flag on and the run goes on for AFTER_STEP cycles."""
+    """The settling run; it goes on HELD cycles after the lock flag (or stops at tstop). With step,
+    REF's edges then move step later (MARK) and the run goes on for AFTER_STEP cycles."""
     pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
     d = ["* Godwit-clock settle bench: settling run, N = %d, corner %s, band %d, CPC = %d"
          " (written by bench/settle.py)" % (ndiv, ctx.corner, band, cpc), ctx.incl().rstrip(),
          ".option method=trap",
          "* supply on, bias, pumps, injection and filter at their preset operating point (.ic)",
          "Vdd VDD 0 {vdd}",
-         "* REF's ideal edges (10 ps) into a kit buffer; with a step they move when LOCK rises, while",
+         "* REF's ideal edges (10 ps) into a kit buffer; with a step they move when MARK rises, while",
          "* REF is low (an alter of a pulse source between stop and resume stopped the run)",
-         "Brefi REFI 0 v = {vdd}/2*(1+tanh(64*sin(6.283185307*%.6g*(time-%.4g*v(LOCK)/{vdd}))))"
-         % (F_REF, step),
+         "Brefi REFI 0 v = {vdd}/2*(1+tanh(64*sin(6.283185307*%.6g*(time-%.4g*v(%s)/{vdd}))))"
+         % (F_REF, step, "MARK" if step else "LOCK"),
          deckparts.buffer("xref", "REFI", "REF").rstrip()]
     for name, val in pins:
         d.append("V%s %s 0 %s" % (name, name, "{vdd}" if val else "0"))
@@ -101,14 +102,16 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
           "* series resistor: the buffer's gate current through Bfb alone stopped a run (bfb#branch)",
           "Rfb FBS FBI 200",
           deckparts.buffer("xfb", "FBI", "FB").rstrip(),
-          deckparts.lock_detect(done_after=AFTER_STEP * T_REF if step else None).rstrip(),
+          deckparts.lock_detect(done_after=(HELD + (AFTER_STEP if step else 0)) * T_REF,
+                                mark_after=HELD * T_REF if step else None).rstrip(),
           ".ic v(PH)=0"] + [".ic " + " ".join("v(%s)=%.6g" % kv for kv in sorted(ics.items())[k:k + 6])
                              for k in range(0, len(ics), 6)] + [
-          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH)%s" % (" v(DONE)" if step else ""),
+          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH) v(DONE)%s"
+          % (" v(MARK)" if step else ""),
           ".tran %.4g %.6g 0 %.4g uic" % (MAX_STEP, tstop, MAX_STEP),
-          ".control", "stop when v(%s) > %.4g" % ("DONE" if step else "LOCK", ctx.vdd / 2), "run",
+          ".control", "stop when v(DONE) > %.4g" % (ctx.vdd / 2), "run",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          "wrdata settle.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK)",
+          "wrdata settle.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK)%s" % (" v(MARK)" if step else ""),
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -133,7 +136,7 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     bd = ring["bands"][band]
     fexpr, fit_err = ring_expr(bd, ring["dvbp_window"])
     cin = measure_ring.ring_cin(ctx, band, bd["vbp"][2], bd["vbn"][2])
-    tstop = T_EN + (max_cycles + (AFTER_STEP if step else 0)) * T_REF
+    tstop = T_EN + (max_cycles + HELD + (AFTER_STEP if step else 0)) * T_REF
     ics = idle_state(ctx, ring["v_pre"], cpc, prefix="")
     deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step)
     ctx.run("settle", deck)
@@ -143,9 +146,12 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     t_lock = ngrun.first_above(t, w["v(lock)"], ctx.vdd / 2)
     t_cut = ngrun.first_above(t, ctx.vdd - w["v(fl_en)"], ctx.vdd / 2)
     k_lock = None if t_lock is None else int(np.searchsorted(ref, t_lock))
-    end = k_lock if k_lock is not None else len(ref)
+    t_mark = ngrun.first_above(t, w["v(mark)"], ctx.vdd / 2) if "v(mark)" in w else None
+    k_step = None if t_mark is None else int(np.searchsorted(ref, t_mark))
+    # the last 32 cycles before the step, or of the run
+    end = k_step if k_step is not None else len(ref)
     before = err[max(0, end - deckparts.LOCK_COUNT):end]
-    return dict(fit_err_pct=100 * fit_err, cin=cin, ref=ref, err=err, k_lock=k_lock,
+    return dict(fit_err_pct=100 * fit_err, cin=cin, ref=ref, err=err, k_lock=k_lock, k_step=k_step,
                 phase_err_ps=float(np.max(np.abs(before)) * 1e12),
                 lock_us=None if t_lock is None else (t_lock - T_EN) * 1e6,
                 cut_us=None if t_cut is None else (t_cut - T_EN) * 1e6,
@@ -336,15 +342,18 @@ def locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, fl_en):
                 ck=ck, t=t, w=w, t1=t1)
 
 
-def wrong_sign(a, b, floor=2e-12):
+def wrong_sign(a, b, floor=5e-12, v_floor=20e-6):
     """Cycles where the VCTRL difference of two runs moves the way that grows their phase-error
-    difference (the difference cancels the shared start transient; A4)."""
+    difference (the difference cancels the shared start transient; A4). Judged where the error
+    difference is over floor and VCTRL's difference moved by more than v_floor (about 6 ps of
+    main-pump charge at tt): below that the sampled VCTRL's ripple decides the sign."""
     d = a["err"] - b["err"]
     dv = a["vctrl"] - b["vctrl"]
     n = 0
     for k in range(len(d) - 1):
         # FB later in a (d > 0): more UP in a, so a's VCTRL falls against b's
-        if abs(d[k]) > floor and np.sign(dv[k + 1] - dv[k]) == np.sign(d[k]):
+        step = dv[k + 1] - dv[k]
+        if abs(d[k]) > floor and abs(step) > v_floor and np.sign(step) == np.sign(d[k]):
             n += 1
     return n
 
@@ -369,7 +378,7 @@ def spur_power(ctx, r, ndiv):
 def model_compare_step(loop, s, ndiv):
     """The model from the transistor run's state at the first stepped REF edge: 2 % settling time
     and overshoot of both (model.loop.settle_metrics on each sequence)."""
-    k = s["k_lock"]                     # first REF edge after the lock flag: stepped
+    k = s["k_step"]                     # first stepped REF edge
     err_tr = s["err"][k:]
     t_tr = s["ref"][k:] - s["ref"][k]
     run = model_loop.simulate(loop, float(s["vctrl"][k]), float(err_tr[0]), len(err_tr),
@@ -427,6 +436,8 @@ def main():
             figs[k] = s[k]
     if s["k_lock"] is None:
         print("note: the settling run's lock flag never rose in %d REF cycles" % cap)
+    elif ndiv == 16 and s["k_step"] is None:
+        print("note: the settling run ended before its phase step")
     elif ndiv == 16:
         m_tr, m_md = model_compare_step(loop, s, ndiv)
         figs.update(settle_tr_ns=m_tr["settle_s"] * 1e9, settle_model_ns=m_md["settle_s"] * 1e9,
@@ -435,7 +446,7 @@ def main():
                     overshoot_err_pct=100 * abs(m_md["overshoot_pct"] - m_tr["overshoot_pct"])
                     / max(abs(m_tr["overshoot_pct"]), 1e-9))
     # ---- whole transistor deck, started where the settling run locked
-    k1 = s["k_lock"] if s["k_lock"] is not None else len(s["ref"])
+    k1 = s["k_step"] if s["k_step"] is not None else len(s["ref"])
     v_lock = float(np.mean(s["vctrl"][max(0, k1 - 8):k1]))
     vbp_lock = float(np.mean(s["vbp"][max(0, k1 - 8):k1]))
     cpu0 = ngrun.CPU[0]
@@ -462,12 +473,13 @@ def main():
     figs["tr_wrong"] = sum(wrong.values())
     if ndiv == 16:
         d_tr = runs[+30e-12]["err"] - runs[-30e-12]["err"]
-        mp = model_loop.simulate(loop, v0, +30e-12, WD_CYCLES, fl_en=False, f0=f_free)
-        mm = model_loop.simulate(loop, v0, -30e-12, WD_CYCLES, fl_en=False, f0=f_free)
+        # the model from each run's first error (the REF buffer's delay shifts both alike)
+        mp = model_loop.simulate(loop, v0, float(runs[+30e-12]["err"][0]), WD_CYCLES, fl_en=False, f0=f_free)
+        mm = model_loop.simulate(loop, v0, float(runs[-30e-12]["err"][0]), WD_CYCLES, fl_en=False, f0=f_free)
         d_md = (mp.err - mm.err)[:len(d_tr)]
         figs["tr_agree_pct"] = float(100 * np.max(np.abs(d_tr[:len(d_md)] - d_md)) / np.max(np.abs(d_tr)))
         spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
-        figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=1e-9 / per)
+        figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
         with open(os.path.join(ctx.workdir, "short_runs.csv"), "w") as fh:
             fh.write("cycle,d_tr_ps,d_model_ps\n")
             for k in range(len(d_md)):
