@@ -7,36 +7,41 @@
 * just outside the usable range 0.15 V .. VDD - 0.22 V: beyond the slow end the ring stops, below the
 * fast end (ff) its stages lose gain. Each is a comparator and a clamp device (>= 100 uA).
 .subckt bias VCTRL EN VBP VBN VDD VSS
-* replica 1: same devices as one ring half-stage (see ring.sp), tail split as the ring's: 3 fins at
-* VBN, 9 at VBF (here made from VCTRL, so the amplifier never sees a kick on VBP)
-Nr1d X X VDD VDD pmos_slvt nfin=2 l=21n
-Nr1c X VCTRL VDD VDD pmos_slvt nfin=2 l=21n
-Nr1i X VDD S1 VSS nmos_slvt nfin=16 l=21n
-Nr1t S1 VBN VSS VSS nmos_lvt nfin=3 l=42n
-Nr1f S1 VBF VSS VSS nmos_lvt nfin=9 l=42n
+* replica 1: four ring half-stages in parallel (see ring.sp), same density, so the same levels;
+* x4 for noise: X's noise reads as noise on VCTRL and reaches VBN without C1 (R9). Tail split as
+* the ring's: 12 fins at VBN, 36 at VBF (here made from VCTRL, so the amplifier never sees a kick on VBP)
+Nr1d X X VDD VDD pmos_slvt nfin=8 l=21n
+Nr1c X VCTRL VDD VDD pmos_slvt nfin=8 l=21n
+Nr1i X VDD S1 VSS nmos_slvt nfin=64 l=21n
+Nr1t S1 VBN VSS VSS nmos_lvt nfin=12 l=42n
+Nr1f S1 VBF VSS VSS nmos_lvt nfin=36 l=42n
 * replica 2: the two loads merged into one diode (nfin = 2 x 2); gm_b = gm of this diode; its tail
 * as replica 1's (VBF from VCTRL: a tail at the ring's VBP-made VBF would close a loop of gain 1)
 Nr2d VBP VBP VDD VDD pmos_slvt nfin=4 l=21n
 Nr2i VBP VDD S2 VSS nmos_slvt nfin=16 l=21n
 Nr2t S2 VBN VSS VSS nmos_lvt nfin=3 l=42n
 Nr2f S2 VBF VSS VSS nmos_lvt nfin=9 l=42n
-* VBF from VCTRL: the ring's generator (ring.sp) with its gate at VCTRL; Ngs opens it with EN = 0
-Ngs gs ENB VDD VDD pmos_lvt nfin=8 l=21n
-Ngp VBF VCTRL gs VDD pmos_lvt nfin=3 l=21n
-Ngn VBF VBF VSS VSS nmos_lvt nfin=4 l=42n
-Ngd VBF ENB VSS VSS nmos_lvt nfin=1 l=21n
-* amplifier stage 1: PMOS pair (inputs at 0.15..0.5 V), resistor tail, NMOS mirror; Y falls as X rises
-Rt VDD SA {80k*rscale}
-Na1 D1 VCTRL SA VDD pmos_slvt nfin=4 l=42n
-Na2 Y X SA VDD pmos_slvt nfin=4 l=42n
-Nm1 D1 D1 SM VSS nmos_lvt nfin=2 l=42n
-Nm2 Y D1 SM VSS nmos_lvt nfin=2 l=42n
-Nme SM EN VSS VSS nmos_lvt nfin=2 l=21n
-* stage 2: PMOS into a diode at VBN (VBN low impedance; Ns2 small so Y stays below SA at every corner)
-Ns2 VBN Y VDD VDD pmos_lvt nfin=2 l=42n
-Nd VBN VBN VSS VSS nmos_lvt nfin=1 l=42n
-* compensation: dominant pole at Y
-Cc Y VSS {50f*cscale}
+* VBF from VCTRL: the ring's generator (ring.sp) x4 with its gate at VCTRL (same density, same VBF;
+* x4 for noise: it sets both replicas' tails, R9); Ngs opens it with EN = 0
+Ngs gs ENB VDD VDD pmos_lvt nfin=32 l=21n
+Ngp VBF VCTRL gs VDD pmos_lvt nfin=12 l=21n
+Ngn VBF VBF VSS VSS nmos_lvt nfin=16 l=42n
+Ngd VBF ENB VSS VSS nmos_lvt nfin=4 l=21n
+* amplifier stage 1: PMOS pair (inputs at 0.15..0.5 V), resistor tail, NMOS mirror; Y falls as X rises.
+* 16 first-cut stages in parallel (26 uA a side at tt): its input noise reads as noise on VCTRL and
+* reaches VBN without C1; it gave most of the jitter at 1.7 uA a side (R9)
+Rt VDD SA {5k*rscale}
+Na1 D1 VCTRL SA VDD pmos_slvt nfin=64 l=42n
+Na2 Y X SA VDD pmos_slvt nfin=64 l=42n
+Nm1 D1 D1 SM VSS nmos_lvt nfin=32 l=42n
+Nm2 Y D1 SM VSS nmos_lvt nfin=32 l=42n
+Nme SM EN VSS VSS nmos_lvt nfin=32 l=21n
+* stage 2: PMOS into a diode at VBN (VBN low impedance; Ns2 small so Y stays below SA at every corner);
+* x8, not x16: its noise is negligible, and x4 left the jitter deck's operating point failing at ff
+Ns2 VBN Y VDD VDD pmos_lvt nfin=16 l=42n
+Nd VBN VBN VSS VSS nmos_lvt nfin=8 l=42n
+* compensation: dominant pole at Y (x16 with stage 1, so the pole stays)
+Cc Y VSS {800f*cscale}
 * enable
 Npy Y EN VDD VDD pmos_lvt nfin=1 l=21n
 Npb VBP EN VDD VDD pmos_lvt nfin=2 l=21n
