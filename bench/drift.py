@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Drift bench (command bench, one run a corner): a band chosen at one temperature and supply
-must keep its target inside the band's usable VCTRL range at the other (second review).
-
-For the corner's process (its models and passives, from SIGNOFF_HEADER) two extremes are set by
-overriding the header after it is included (a later `.temp` and `.param vdd=` take effect; the
-bench checks it on one device): cold = -40 C at 1.05 x 0.7 V, hot = 125 C at 0.95 x 0.7 V (the
-specification's supply and temperature range). At each extreme the bench measures V_PRE (lf,
-PRESET = 1) and the ring's frequency at V_PRE in every band, and picks for every target
-N x 250 MHz (N = 8..16) the band whose preset frequency is nearest, as band search does. It then
-holds that band at the other extreme and measures the band's usable range there (VCTRL 0.15 V and
-VDD - 0.22 V at that supply). The margin of a target is how far it sits inside that range:
-min(f(0.15 V)/f_t - 1, 1 - f(VDD - 0.22 V)/f_t), negative when the target is out of reach.
-
-Figures: drift_margin_pct (least margin over N and both directions), drift_fail_n (number of N
-out of reach in either direction), and per direction drift_margin_cold_to_hot_pct,
-drift_margin_hot_to_cold_pct. Uses the ring bench's helpers (bench/ring.py). Exits non-zero when
-a simulation fails or the temperature override has no effect.
-Env: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (ring, bias, lf, obuf), SIGNOFF_PROCESS.
-"""
+"""Drift bench: a band chosen at one temperature and supply extreme must keep its target inside the band's usable VCTRL range at the other."""
 import math
 import os
 import sys
@@ -38,9 +20,10 @@ STEP = {}                        # longest transient step at each extreme (ring.
 
 
 def header(tag):
-    """The corner's header with the extreme's temperature and supply appended."""
+    """The corner's header with the extreme's temperature and supply appended (a later .temp and
+    .param vdd= take effect; override_check shows it on one device)."""
     temp, vdd = EXTREMES[tag]
-    path = os.path.join(R.WD, "header_%s.spice" % tag)
+    path = os.path.abspath(os.path.join(R.WD, "header_%s.spice" % tag))
     with open(path, "w") as fh:
         fh.write(open(R.HDR0).read())
         fh.write("\n* drift bench: extreme %s (overrides the corner's .temp and vdd)\n"
@@ -49,11 +32,13 @@ def header(tag):
 
 
 def use(tag):
-    """Point ring.py's helpers at one extreme (called between batches, never inside one)."""
+    """Point ring.py's helpers at one extreme (between batches, never inside one)."""
     R.HDR = header(tag)
     R.VREF = None
     R.VDD = EXTREMES[tag][1]
     R.VHI = R.VDD - R.VHI_MARGIN
+    if tag in STEP:
+        R.STEP_MAX[0] = STEP[tag]
 
 
 def override_check():
@@ -78,50 +63,47 @@ def override_check():
 
 
 def presets(tag):
-    """V_PRE and the ring's frequency at it in every band, at one extreme (None where lost)."""
+    """V_PRE and the ring's frequency at it in every band (Hz, by band), at one extreme; None where lost."""
     use(tag)
     vp, _ = R.vpre()
     R.VREF = vp
-    def job(b):
-        r = R.ring_point("%s_pre_b%d" % (tag, b), b, ("bias", vp), R.fpre_guess(b), nwin=R.NWIN_GUESS)
-        return r[0] if r else None
-    # band 7 first: its preset frequency sets the longest step at this extreme
     R.STEP_MAX[0] = R.STEP_REF
-    f7 = job(7)
-    if f7:
-        R.set_step(f7 * 1e9)
+    f = [None] * 8
+    for h in R.HALVES:
+        # band 7 first: its preset frequency sets the longest step at this extreme
+        x = R.stepped("%s_pre_%d" % (tag, h[0]), ("bias", vp), [(b, 0) for b in h],
+                      [R.fpre_guess(h[0])] + [R.fpre_guess(b) for b in h])
+        if not x:
+            return vp, None
+        for b, r in zip(h, x):
+            f[b] = r[0]
+        if h[0] == 7:
+            R.set_step(f[7])
     STEP[tag] = R.STEP_MAX[0]
-    with ThreadPoolExecutor(R.NPAR) as ex:
-        f = list(ex.map(job, range(7))) + [f7]
     return vp, f
 
 
 def ends(tag, bands, pre):
-    """The usable range's ends (GHz at VCTRL = 0.15 V and VDD - 0.22 V) of the given bands, with
-    first guesses from their preset frequencies there (pre: V_PRE and GHz by band)."""
+    """The usable range's ends (Hz at VCTRL = 0.15 V and VDD - 0.22 V) of the given bands, fast
+    band first, with estimates from their preset frequencies there (pre: V_PRE and Hz by band)."""
     use(tag)
     vp, fpre = pre
     R.VREF = vp
-    R.STEP_MAX[0] = STEP[tag]
-    jobs = [(b, v, nm) for b in sorted(bands)
-            for v, nm in ((R.VLO, "fast"), (R.VHI, "slow"))]
-    def job(a):
-        b, v, nm = a
-        if nm == "fast":
-            fest = fpre[b] * 1e9 * math.exp(R.KV_LOG * (vp - R.VLO))
-        else:
-            # from the ring's DC current there over that at V_PRE (ring.py, band 7's first guess)
-            i_hi, i_pre = R.ring_op(b, v).get("i"), R.ring_op(b).get("i")
-            ratio = (i_hi / i_pre) ** R.HI_I_EXP if i_hi and i_pre else R.HI_RATIO7
-            fest = fpre[b] * 1e9 * ratio
-        r = R.ring_point("%s_%s_b%d" % (tag, nm, b), b, ("bias", v), fest, nwin=R.NWIN_GUESS)
-        return r[0] if r else None
+    bands = sorted(bands, reverse=True)
+    i_hi, i_pre = R.ring_op(bands[0], R.VHI).get("i"), R.ring_op(bands[0]).get("i")
+    ratio = (i_hi / i_pre) ** R.HI_I_EXP if i_hi and i_pre else R.HI_RATIO
+    est = {"fast": lambda b: fpre[b] * math.exp(R.KV_LOG * (vp - R.VLO)), "slow": lambda b: fpre[b] * ratio}
+    vc = {"fast": R.VLO, "slow": R.VHI}
+
+    def job(nm):
+        x = R.stepped("%s_%s" % (tag, nm), ("bias", vc[nm]), [(b, 0) for b in bands],
+                      [est[nm](bands[0])] + [est[nm](b) for b in bands])
+        return dict(zip(bands, [r[0] for r in x])) if x else None
     with ThreadPoolExecutor(R.NPAR) as ex:
-        f = list(ex.map(job, jobs))
-    out = {}
-    for (b, v, nm), x in zip(jobs, f):
-        out.setdefault(b, {})[nm] = x
-    return out
+        fast, slow = ex.map(job, ("fast", "slow"))
+    if fast is None or slow is None:
+        return None
+    return {b: {"fast": fast[b], "slow": slow[b]} for b in bands}
 
 
 def lost():
@@ -137,33 +119,35 @@ def main():
     R.HDR0 = R.HDR
     override_check()
     pre = {tag: presets(tag) for tag in EXTREMES}
-    if any(x is None for tag in EXTREMES for x in pre[tag][1]):
+    if R.FAIL or any(pre[tag][1] is None for tag in EXTREMES):
         lost()
     for tag in EXTREMES:
         vp, f = pre[tag]
-        print("# %s: V_PRE %.4f V, preset GHz by band %s" % (tag, vp, " ".join("%.3f" % x for x in f)))
+        print("# %s: V_PRE %.4f V, preset GHz by band %s" % (tag, vp, " ".join("%.3f" % (x / 1e9) for x in f)))
         print("vpre_%s_v = %.4f" % (tag, vp))
-    pick = {tag: {n: min(range(8), key=lambda b: abs(pre[tag][1][b] * 1e9 - n * FREF)) for n in NS}
+    # band search: the band whose preset frequency is nearest the target
+    pick = {tag: {n: min(range(8), key=lambda b: abs(pre[tag][1][b] - n * FREF)) for n in NS}
             for tag in EXTREMES}
     margins, fails = {}, set()
     for sel, hold in (("cold", "hot"), ("hot", "cold")):
         e = ends(hold, set(pick[sel].values()), pre[hold])
-        if any(x is None for d in e.values() for x in d.values()):
+        if e is None or R.FAIL:
             lost()
         worst = None
         for n in NS:
-            b, ft = pick[sel][n], n * FREF / 1e9
+            b, ft = pick[sel][n], n * FREF
             fh, fl = e[b]["fast"], e[b]["slow"]
             m = 100 * min(fh / ft - 1, 1 - fl / ft)
             if m < 0:
                 fails.add(n)
             worst = m if worst is None else min(worst, m)
             print("# %s -> %s: N %2d target %.3f GHz band %d, range there %.3f .. %.3f GHz, "
-                  "margin %.1f %%" % (sel, hold, n, ft, b, fl, fh, m))
+                  "margin %.1f %%" % (sel, hold, n, ft / 1e9, b, fl / 1e9, fh / 1e9, m))
         margins[(sel, hold)] = worst
         print("drift_margin_%s_to_%s_pct = %.2f" % (sel, hold, worst))
     print("drift_margin_pct = %.2f" % min(margins.values()))
     print("drift_fail_n = %d" % len(fails))
+    print("# ngspice seconds by run: " + " ".join("%s %.0f" % kv for kv in sorted(R.RUN_S.items(), key=lambda kv: -kv[1])))
     print_bench_time(T0)
     if R.FAIL:
         lost()

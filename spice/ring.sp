@@ -1,7 +1,9 @@
 * ring: four-stage differential ring, symmetric loads, seven thermometer band capacitors
-* Faster for lower VBP. Band b = B[2:0] switches in caps k = b+1..7 (band 7 fastest); cap k ~ r^(7-k),
-* so adjacent bands step by an equal ratio r ~ 1.13 (tt, VCTRL = V_PRE).
-* Band caps on stages 1 and 3 only (28 switches, not 56); stage 4 drives OP/ON (the two obuf inputs).
+* Faster for lower VBP. Band b = B[2:0] switches in caps k = b+1..7 (band 7 fastest); adjacent bands
+* step by an equal ratio r ~ 1.25 at V_PRE, so the eight presets span 4.8x and every target 2..4 GHz
+* sits within 15 % of one at every corner (f(V_PRE) itself moves 3.2x from ss_cold to ff).
+* Band caps on all eight stage outputs (56 switches): on stages 1 and 3 alone a fF slowed band 0
+* half as much as band 7.
 
 .subckt ring_stage INP INN OUTP OUTN VBP VBN VBF VDD VSS
 * symmetric load: diode PMOS || PMOS at VBP, slvt for headroom (VDD - VBP = 0.22..0.55 V);
@@ -23,20 +25,22 @@ CS S 0 {cwire}
 
 .subckt ring_caps N T1 T2 T3 T4 T5 T6 T7 VSS
 * band capacitors of one node, each switched to VSS by an NMOS (about 0.8 fF per fin keeps R_on*C
-* well below a stage delay)
-C1 N m1 {5.94f*cscale}
-C2 N m2 {4.81f*cscale}
-C3 N m3 {3.92f*cscale}
-C4 N m4 {3.24f*cscale}
-C5 N m5 {2.76f*cscale}
-C6 N m6 {2.23f*cscale}
-C7 N m7 {1.85f*cscale}
-Ns1 m1 T1 VSS VSS nmos_lvt nfin=7 l=21n
-Ns2 m2 T2 VSS VSS nmos_lvt nfin=6 l=21n
-Ns3 m3 T3 VSS VSS nmos_lvt nfin=5 l=21n
-Ns4 m4 T4 VSS VSS nmos_lvt nfin=4 l=21n
+* well below a stage delay). Period ~ T7 + 0.031 ns per fF switched in (tt): caps 1..5 step by 1.25,
+* caps 6 and 7 are larger than that ratio since a fF counts less while the fast bands' swing is
+* incomplete, and each off cap still loads the node through its switch's drain.
+C1 N m1 {5.2f*cscale}
+C2 N m2 {4.15f*cscale}
+C3 N m3 {3.33f*cscale}
+C4 N m4 {2.67f*cscale}
+C5 N m5 {2.17f*cscale}
+C6 N m6 {1.8f*cscale}
+C7 N m7 {1.69f*cscale}
+Ns1 m1 T1 VSS VSS nmos_lvt nfin=6 l=21n
+Ns2 m2 T2 VSS VSS nmos_lvt nfin=5 l=21n
+Ns3 m3 T3 VSS VSS nmos_lvt nfin=4 l=21n
+Ns4 m4 T4 VSS VSS nmos_lvt nfin=3 l=21n
 Ns5 m5 T5 VSS VSS nmos_lvt nfin=3 l=21n
-Ns6 m6 T6 VSS VSS nmos_lvt nfin=3 l=21n
+Ns6 m6 T6 VSS VSS nmos_lvt nfin=2 l=21n
 Ns7 m7 T7 VSS VSS nmos_lvt nfin=2 l=21n
 Cm1 m1 0 {cwire}
 Cm2 m2 0 {cwire}
@@ -108,15 +112,15 @@ X1 ON OP p1 n1 VBP VBN VBF VDD VSS ring_stage
 X2 p1 n1 p2 n2 VBP VBN VBF VDD VSS ring_stage
 X3 p2 n2 p3 n3 VBP VBN VBF VDD VSS ring_stage
 X4 p3 n3 OP ON VBP VBN VBF VDD VSS ring_stage
-* fixed load 3.25 fF per stage output sets band 7 (the devices alone run near 30 GHz)
-Cf1 p1 VSS {3.25f*cscale}
-Cf2 n1 VSS {3.25f*cscale}
-Cf3 p2 VSS {3.25f*cscale}
-Cf4 n2 VSS {3.25f*cscale}
-Cf5 p3 VSS {3.25f*cscale}
-Cf6 n3 VSS {3.25f*cscale}
-Cf7 OP VSS {3.25f*cscale}
-Cf8 ON VSS {3.25f*cscale}
+* fixed load 2.7 fF per stage output sets band 7 near 6.1 GHz at tt (the devices alone run near 30 GHz)
+Cf1 p1 VSS {2.7f*cscale}
+Cf2 n1 VSS {2.7f*cscale}
+Cf3 p2 VSS {2.7f*cscale}
+Cf4 n2 VSS {2.7f*cscale}
+Cf5 p3 VSS {2.7f*cscale}
+Cf6 n3 VSS {2.7f*cscale}
+Cf7 OP VSS {2.7f*cscale}
+Cf8 ON VSS {2.7f*cscale}
 * VBF: the tail's fast part from VBP (a PMOS at VBP into a 4-fin diode); bias
 * builds the same from VCTRL for its replicas. pmos_lvt 3 fins into nmos_lvt 4 fins l=42n follows the
 * replica's VBN(VCTRL) within 25 mV over 0.15..0.5 V at every corner, slope -0.6 V/V at tt.
@@ -129,6 +133,10 @@ Xc1 p1 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
 Xc2 n1 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
 Xc3 p3 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
 Xc4 n3 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
+Xc5 p2 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
+Xc6 n2 T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
+Xc7 OP T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
+Xc8 ON T1 T2 T3 T4 T5 T6 T7 VSS ring_caps
 Cp1 p1 0 {cwire}
 Cn1 n1 0 {cwire}
 Cp2 p2 0 {cwire}

@@ -12,6 +12,6 @@ at least 50 steps a period; a run that stops early is rerun at half the step, at
 report at or after 99.9 % of the stop time counts as a complete run. A run that still stops early
 fails the bench.
 Cost: the slow end needs many short steps (one period of 12.5 ns at ss_cold's slow end), so the
-bench takes about 6 CPU-minutes at tt and ss and 10 to 12 at ss_cold and ff. A linear stand-in for
+bench took about 6 CPU-minutes at tt and ss and 10 to 12 at ss_cold and ff. A linear stand-in for
 the obuf input load would allow 20 ps steps, but the ring would then no longer be loaded as in the
-loop; not done.
+loop; not done. The stepped runs of notes/ring-bench-stepped.md cut the number of periods instead.
