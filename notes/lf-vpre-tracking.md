@@ -50,6 +50,10 @@ stage outputs (notes/ring-band-caps-half-stages.md). Runs: signoff sim signoff/g
 | band 0 at the slow VCTRL clamp (GHz) | 0.103 | 0.154 | 0.056 | 0.085 |
 | kick_runs: least f during the 1 mA kick (GHz, >= 0.1) | 0.123 | 0.155 | 0.034 | 0.098 |
 
+Later runs of the bench as committed (same command, tt, ss, ss_cold on this bias; 2026-12-21) gave
+the presets 0.2 to 0.5 % higher (preset gap 10.73, 12.27, 10.92 %): trap at 50 steps a period leaves
+about 0.1 % in f, and a run rerun at half the step moves by that much.
+
 Left: the fast side is short at 125 C, 0.665 V: band 6 reaches 16 % above its preset at ss, while a
 target may sit 13 % above the preset band search picks, so the drift margin at ss is 1.5 % (N = 16).
 Band 0 now presets at half its former frequency, so at its slow VCTRL clamp it runs at 0.085 GHz
