@@ -6,9 +6,10 @@ of the first transistor loop, A1..A5 of the amended plan; the design review, all
 its failing case, severity, the fix the design carries or why there is none yet, and the test or
 run that shows it. Runs named here:
 
-- **S**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
-  clean clone of commit 08a3af1, 2026-12-21), corners tt, ss, ss_cold, ff; figures in
+- **S2**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 6a2747c, 2026-12-21), corners tt, ss, ss_cold, ff; figures in
   ``doc/datasheet.md``, generated from it.
+- **S**: the sign-off run of issue 2 (clean clone of commit 08a3af1, 2026-12-21).
 - **D**: scratch decks of 2026-12-20 and 2026-12-21, each named in the note cited.
 
 Severity: *high*, the loop fails to lock or a binding row fails; *medium*, a row's margin or a
@@ -26,10 +27,9 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - F1
      - injection onto C1 alone lowers ζ by √m
      - high
-     - ilock drives VCTRL (I_LOCK = 2I_D/12) and VBP (I_LOCK2 = (10/12)·2I_D, as the resistor pump)
-     - loop bench with injection, tt: both N lock, injection cut 0.12 (N = 8) and 0.14 us (N = 16)
-       after the PFD's enable (S); the model's ζ and fN while injecting, and a run without
-       injection: not built yet
+     - ilock drives VCTRL (I_LOCK = 2I_D/12) and VBP (I_LOCK2 = (12/12)·2I_D, as the resistor pump)
+     - model bench at every corner (S2): fN and ζ while injecting, N = 16, injecting 12.6..21.9 MHz and ζ 1.09..1.37 against 10.0..14.0 MHz and 0.77..0.86 plain, limit sum 0.46..0.67 (under 1); lock with and
+       without injection, N = 16: the model's worst lock from V_PRE 0.176..0.196 us with injection, 0.184..0.200 us without (S2)
    * - F2
      - lock detector counts when there are no pulses
      - high
@@ -45,9 +45,11 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - F4
      - band plan and band search leave targets out of reach
      - high
-     - seven thermometer capacitors in geometric ratio; V_PRE from lf
-     - ring bench at every corner (S): steps at most 1.147, rows ``band_overlap`` and
-       ``preset_reach`` met; the neighbour count of band search: not built yet (logic)
+     - seven thermometer capacitors on all eight stage outputs in steps of about 1.25; band
+       search's stand-in (``model/band_search.py``) counts MSB-first, then the neighbour
+     - ring bench at every corner (S2): rows ``band_overlap``, ``preset_reach``, ``band_cover``,
+       ``band_margin`` met; model row ``all_n``: every N locks at every corner (S2); the logic's
+       neighbour count: not built yet
    * - F5
      - injection and window measure different pulses
      - medium
@@ -61,9 +63,11 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - F7
      - loop equation off by 2π
      - high
-     - K_V measured in Hz/V; ``bench/size_loop.py`` sizes C1, h and y from the ring bench
-     - loop table from the ring bench at tt (``make loop_table``, 2026-12-21); closed form against
-       the model's step response: not built yet
+     - K_V measured in Hz/V; ``bench/size_loop.py`` sizes h from the ring bench; the model's
+       closed form and its own step response
+     - model bench at every corner (S2): fN and ζ from the step response within 0.6 % of the
+       closed form; model tests (pytest): closed form against a hand-worked case, a factor of 2 in
+       K_V and a swapped pump sign caught
    * - F8
      - spur set by the unmatched resistor pump
      - medium
@@ -107,43 +111,49 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - R1
      - loop damping about a quarter of the design's; N = 8 in a limit cycle at tt
      - high
-     - ring tail split onto VBF, made in the ring from VBP, so a kick on VBP moves the tail as
-       VCTRL would; pumps and bias mirror the same split; y = 10/12 sized from K_VBP
-       (``notes/ring-proportional-path.md``)
-     - ring bench: K_VBP at least 0.73 K_V in every band at every corner (S); row ``locks_tt``
-       met, 38.7 ps at N = 8 and 42.6 ps at N = 16 (S); the model's ζ: not built yet
+     - ring tail split onto VBF (``notes/ring-proportional-path.md``); y = 12/12 from the model
+       bench's ζ at every corner (was 10/12: ζ 0.52..0.70)
+     - model rows ``zeta_n8``, ``zeta_n16`` met at every corner, 0.77..0.88 (S2); rows ``locks`` and
+       ``locks_tt`` (S2)
    * - R2
      - bands at the preset miss the targets over process
      - high
-     - none yet: wider steps or a preset level that band search also sets
-     - row ``band_cover``: missed at tt (31.9 %) and ff (120 %), met at ss and ss_cold (S)
+     - band caps on all eight stage outputs in steps of about 1.25 (8 bands span 4.8x;
+       ``notes/lf-vpre-tracking.md``, ``notes/ring-band-caps-half-stages.md``)
+     - row ``band_cover`` met at every corner, at most 12.3 % (ss) (S2)
    * - R3
      - CI time
      - high
-     - loop bench at tt only, stopping at the lock flag, at most 110 REF cycles; ring bench cut to
-       five points a band; the settle bench: not built yet
-     - 124 CPU-minutes for the whole sign-off run (S; ``doc/datasheet.md``, section Bench times)
+     - the settle bench at every corner (ring and divider fitted, ten-cycle whole-deck runs started
+       in lock), the loop bench at tt only, stopping at the lock flag; ring and drift benches
+       stepped through bands in one transient
+     - about 370 CPU-minutes for the whole sign-off run, the settle bench about two thirds of it (S2; ``doc/datasheet.md``, section Bench times); over the 200 CPU-minute budget:
+       pending row ``ci-budget``
    * - R4
      - band search stand-in uses the typical corner's curve at every corner
      - high
-     - the loop bench runs at tt only (the lock's split of the loop rows); the settle bench, which
-       chooses from its own corner's measurement, is not built yet
-     - rows ``locks`` and ``lock_check``: not built yet
+     - the settle, loop and model benches measure this corner's ring in the same run and choose
+       band and V_PRE from it (``model/band_search.py``); CPC from the register defaults
+     - rows ``locks`` and ``lock_check`` at every corner (S2): locks met at tt, ss, ss_cold (8.0..17.1 ps, N = 8 and 16 where measured) and lock_check 0 there; at ff the whole-deck runs stopped on 'timestep too small' and the bench printed nothing (pending)
    * - R5
      - the ring stops at the slow end when cold
      - high
-     - corner ss_cold in the lock; every bench runs there
-     - rows ``band_drift`` (met at every corner) and ``kick_runs`` (missed at ss_cold) (S)
+     - corner ss_cold in the lock; every bench runs there; a VBP window clamp and a lower slow VCTRL
+       clamp kept on branch wip/vbp-window-clamp (not in S2)
+     - row ``band_drift`` met at every corner (S2); row ``kick_runs`` missed at ss_cold (0.035 GHz)
+       and ff (0.098 GHz) with the new band plan (S2)
    * - R6
      - window flags are dynamic
      - medium
-     - none yet: a static latch on INW and OUTL
-     - not yet run (the win bench reads the flags before REF's rising edge)
+     - static master-slave registers on INW and OUTL, capturing on REF's falling edge
+       (``notes/win-inw-hold.md``)
+     - win bench reads the flags 100 ps after REF rises and through a kit flip-flop, every corner
+       (S2): INW read 1 after the rise and captured by the flip-flop in every case; rows window (44.6..56.7 ps) and window_lol (120..155 ps) met
    * - R7
      - divider's low end never measured
      - medium
-     - none yet
-     - row ``divider`` (S): void
+     - a bench that runs the low end (breakpoints at the clock's edges, judged by the divider's state recurrence) with cells 3 and 4 made static: on branch wip/issue6-unintegrated, not in S2
+     - row ``divider`` (S2): 9 failing pairs at tt, ss, ff (the old bench's low end) and a stop at ss_cold; pending
    * - R8
      - ring bench loses a run at ff
      - medium
@@ -153,34 +163,38 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - R9
      - ring power far under its budget
      - medium
-     - none yet: the jitter estimate comes first
-     - model row ``jitter``: not built yet
+     - the jitter estimate by source (``model/noise.py``) found the bias amplifier dominant: its
+       first stage x16, second x8, replica 1 and the VBF generator x4 (+0.28 mW at tt;
+       ``notes/jitter-bias-amplifier.md``)
+     - model row ``jitter`` met at every corner, 3.08..4.62 ps (the stretch 4 ps missed at ss) (S2)
    * - A1
      - y sized from a weak K_VBP swings VBP out of the ring's working region
      - high
-     - K_VBP raised to about 0.7 K_V by the split tail, so the plain kick is about 0.13 V and the
-       ring is monotonic to +0.15..+0.2 V on VBP (``notes/ring-proportional-path.md``); the kick
-       while injecting can still pass it
-     - ring bench ``kvbp_b*`` (S); VBP sweep over the whole excursion and the ±1 ns whole-deck runs:
-       not built yet (settle bench)
+     - K_VBP about 0.76..0.88 K_V from the split tail; the ring bench sweeps VBP alone over the
+       pumps' whole excursion (-0.35..+0.35 V); the model and the settle fit hold VBP inside the
+       ring's monotonic window and the pumps' reach
+     - ring bench ``vbp_win_lo_v``, ``vbp_win_hi_v`` (S2); settle bench ±1 ns runs with injection
+       armed at N = 16: no ring stop, no miscount, no wrong-sign correction at tt and ss; ring bench window -0.26..-0.22 V to +0.10..+0.30 V (S2)
    * - A2
      - the chosen band must reach further than ``preset_reach`` asks
      - high
      - a direct row
-     - row ``band_margin``: met at every corner, least 9.81 % (S)
+     - row ``band_margin`` met at every corner, least 9.72 % (ss) (S2)
    * - A3
      - a per-band range of 1.32:1 gives under 5 % overlap at ss
      - medium
-     - the bands span about 11:1 each
-     - row ``band_overlap``: met at every corner, least 131 % (S)
+     - bands span several times over the usable VCTRL range
+     - row ``band_overlap`` met at every corner, least 117 % (ss) (S2)
    * - A4
      - ten-cycle transistor checks cannot see what they are for
      - medium
-     - in the settle bench (difference of the ±30 ps runs, trimmed start)
-     - not built yet
+     - the settle bench judges sign and agreement on the difference of the ±30 ps runs, from a
+       start trimmed to 0.05 % (REF edges placed from a free-running pass of the same deck, which
+       starts from the idle operating point of bias, pumps and filter)
+     - rows ``lock_check``, ``agree_short`` and ``spur`` at every corner (S2): lock_check 0 at tt, ss, ss_cold; agree_short 3.9 % (tt) and 4.6 % (ss); spur -47.1 dBc (tt) and -34.2 dBc (ss, missed); ff not measured
    * - A5
      - the CPU budget does not hold as planned
      - high
-     - the loop bench prints ngspice's CPU minutes per simulated µs and stops at the lock flag
-     - loop bench at tt: 77 and 87 CPU-minutes a simulated us, 19 and 23 CPU-minutes a run; the
-       whole sign-off run 124 CPU-minutes (S; ``doc/datasheet.md``, section Bench times)
+     - the loop bench's length is a count of REF cycles from the model's lock time (+32, +20 %,
+       at most 80); every command bench prints its CPU time
+     - loop bench: at most 80 REF cycles from the model's lock time; settle bench about 24 (N = 8) and 48 (N = 16) CPU-minutes a corner; the whole run about 370 CPU-minutes, over budget (pending ``ci-budget``) (S2; ``doc/datasheet.md``, section Bench times)
