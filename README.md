@@ -87,12 +87,14 @@ CPU time), with the tuning curves at the four corners (`doc/tuning.png`) and the
 N = 16 (`doc/lock_n16_tt.png`). The review findings and the runs that show their fixes are in
 `doc/design_review.rst`.
 
-Status, from that run: the whole transistor loop locks at tt for N = 8 and N = 16 from a preset
-start (row `locks_tt`), with the resistor pump now acting on a ring whose tail follows VBP
-(`notes/ring-proportional-path.md`). Open: the settle bench and the sampled model (the loop's rows
-at the other corners), the bands' presets over process (`band_cover` at tt and ff), the ring
-during a 1 mA kick into VBP at ss_cold (`kick_runs`), the divider's low end, the mismatch benches
-and the logic.
+Status, from that run: the sampled model meets fN, ζ, lock time, every N and jitter at every
+corner; the ring's band plan covers every target within 15 % at every corner; the settle bench locks
+the loop (ring and divider fitted from the corner's own measurement) at tt, ss and ss_cold, and
+the whole transistor deck started in lock corrects the right way with no miscount or stop there.
+Open (signoff/pending): the settle bench at ff (its whole-deck runs stop on 'timestep too small'),
+the spur at ss, the model's agreement after the phase step (settling time at tt, overshoot at ss),
+`kick_runs` at ss_cold and ff, the divider's low end, the CI time (about 400 CPU-minutes against
+200), the mismatch benches and the logic.
 
 ## Commands
 
@@ -101,10 +103,11 @@ Set-up is two commands, from the project's root:
     make lock     # the transistor loop at tt, N = 16, from a preset start; prints the table
     make test     # the sign-off run, then the pending list (what CI runs)
 
-`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (22.5 CPU-minutes
-in the sign-off run named above). `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
+`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (@@LOCKCPU@@ CPU-minutes
+in the sign-off run named above, on a loaded machine). `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
 four corners (tt; ss at 0.665 V, 125 °C, passives +20 %; ss_cold, as ss at -40 °C; ff at 0.735 V,
--40 °C, passives -20 %) and the whole transistor loop at tt, N = 8 and 16; the CPU time of each
+-40 °C, passives -20 %), the model and settle benches at every corner, and the whole transistor
+loop at tt, N = 8 and 16; the CPU time of each
 bench run is in `doc/datasheet.md`, section Bench times.
 
 ## Tools
