@@ -127,7 +127,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - the settle bench at every corner (ring and divider fitted, ten-cycle whole-deck runs started
        in lock), the loop bench at tt only, stopping at the lock flag; ring and drift benches
        stepped through bands in one transient
-     - about 400 CPU-minutes for the whole sign-off run, the settle bench about two thirds of it (S2; ``doc/datasheet.md``, section Bench times); over the 200 CPU-minute budget:
+     - about 440 CPU-minutes for the whole sign-off run, the settle bench about two thirds of it (S2; ``doc/datasheet.md``, section Bench times); over the 200 CPU-minute budget:
        pending row ``ci-budget``
    * - R4
      - band search stand-in uses the typical corner's curve at every corner
@@ -197,4 +197,4 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - the loop bench's length is a count of REF cycles from the model's lock time (+32, +20 %,
        at most 80); every command bench prints its CPU time
-     - loop bench: at most 80 REF cycles from the model's lock time; settle bench about 24 (N = 8) and 48 (N = 16) CPU-minutes a corner; the whole run about 400 CPU-minutes, over budget (pending ``ci-budget``) (S2; ``doc/datasheet.md``, section Bench times)
+     - loop bench: at most 80 REF cycles from the model's lock time; settle bench about 24 (N = 8) and 48 (N = 16) CPU-minutes a corner; the whole run about 440 CPU-minutes, over budget (pending ``ci-budget``) (S2; ``doc/datasheet.md``, section Bench times)
