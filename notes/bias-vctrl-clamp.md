@@ -19,3 +19,6 @@ runs. Leakage at the usable range's ends: <= 2 nA at tt/ff, 16..50 nA at ss (125
 Left: at ff the fast clamp's floor (0.155 V) is above 0.15 V, the usable range's nominal end, so at
 VCTRL = 0.15 V it sources current there (the ring has no margin below 0.15 V at ff; at ff every
 target up to 4 GHz sits above VCTRL = 0.27 V, band 0 included).
+Later (2026-12-21): RH is now a load-type diode's Vsg under VDD, not 0.714 VDD, since at ss_cold
+that level left band 0 at 0.07 GHz (notes: "bias: the slow VCTRL clamp sat where band 0 ran 0.07 GHz
+at ss_cold").
