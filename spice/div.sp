@@ -1,6 +1,9 @@
 * div: programmable divider N = 8..16 for the Godwit-clock feedback path.
 * Ports (architecture, section Blocks): CK N0 N1 N2 N3 N4 FB VDD VSS.
-* Vaucher-style chain of 2/3 cells built from true single-phase clocked (TSPC) flip-flops.
+* Vaucher-style chain of 2/3 cells built from true single-phase clocked (TSPC) flip-flops;
+* cells 3 and 4 (clocked at CK/4 and below) from static master-slave flip-flops: at the ring's
+* slowest their clocks stand still for 4 input periods and more, longer than a TSPC node holds
+* at ss, 125 C.
 * Cell i (clock C = output of cell i-1, CK for cell 1), state A (output to the next cell) and
 * M (modulus pulse to the previous cell), program bit p, modulus input MI = M of cell i+1:
 *     A+ = not A or (M and p)       M+ = MI and not A
@@ -32,13 +35,13 @@ Npi2 A2B OA2 VDD VDD pmos_lvt nfin=1 l=21n
 * OM2 = notM2:  notM2+ = not(M3 and notA2)
 Xm2 M3 A2B A1 OM2 VDD VSS div_ff_nand nf=1 nc=1
 * ---- cell 3, clock A2 (= OA2)
-Xa3 OA3 M3 N2 OA2 OA3 VDD VSS div_ff_aoi nf=1 nc=1
+Xa3 OA3 M3 N2 OA2 OA3 VDD VSS div_sff_aoi
 Nai3 A3 OA3 VSS VSS nmos_lvt nfin=1 l=21n
 Npi3 A3 OA3 VDD VDD pmos_lvt nfin=1 l=21n
 * M3+ = MI3 and notA3, MI3 = M4 or not N4, O4 = notM4: M3+ = not(A3 or (N4 and O4))
-Xm3 A3 O4 N4 OA2 M3 VDD VSS div_ff_aoi nf=1 nc=1
+Xm3 A3 O4 N4 OA2 M3 VDD VSS div_sff_aoi
 * ---- cell 4, clock A3: toggle (p = 0 always, its M is its own state)
-Xt4 O4 A3 O4 VDD VSS div_ff_inv nf=1 nc=1
+Xt4 O4 A3 O4 VDD VSS div_sff_inv
 * ---- decoding: cell 2 takes not N1
 Nd1 N1B N1 VSS VSS nmos_lvt nfin=1 l=21n
 Npd1 N1B N1 VDD VDD pmos_lvt nfin=1 l=21n
@@ -173,3 +176,60 @@ CY Y 0 {cwire}
 Cn2 n2 0 {cwire}
 Cn3 n3 0 {cwire}
 .ends div_ff_inv
+
+* static O+ = not(a or (b and c)): the gate, then a master-slave flip-flop
+.subckt div_sff_aoi a b c CK O VDD VSS
+Npa p1 a VDD VDD pmos_lvt nfin=1 l=21n
+Npb G b p1 VDD pmos_lvt nfin=1 l=21n
+Npc G c p1 VDD pmos_lvt nfin=1 l=21n
+Nna G a VSS VSS nmos_lvt nfin=1 l=21n
+Nnc G c n1 VSS nmos_lvt nfin=1 l=21n
+Nnb n1 b VSS VSS nmos_lvt nfin=1 l=21n
+Xf G CK O VDD VSS div_dff
+Cp1 p1 0 {cwire}
+Cn1 n1 0 {cwire}
+CG G 0 {cwire}
+.ends div_sff_aoi
+
+* static O+ = not a (toggle when a = O)
+.subckt div_sff_inv a CK O VDD VSS
+Npa G a VDD VDD pmos_lvt nfin=1 l=21n
+Nna G a VSS VSS nmos_lvt nfin=1 l=21n
+Xf G CK O VDD VSS div_dff
+CG G 0 {cwire}
+.ends div_sff_inv
+
+* Q = D at the rising edge of CK; both latches hold through clocked feedback, so a stopped
+* clock loses nothing
+.subckt div_dff D CK Q VDD VSS
+Npi CKB CK VDD VDD pmos_lvt nfin=1 l=21n
+Nni CKB CK VSS VSS nmos_lvt nfin=1 l=21n
+* master, open while CK is low
+Nmt MN CKB D VSS nmos_lvt nfin=1 l=21n
+Npmt MN CK D VDD pmos_lvt nfin=1 l=21n
+Npm MB MN VDD VDD pmos_lvt nfin=1 l=21n
+Nnm MB MN VSS VSS nmos_lvt nfin=1 l=21n
+* master feedback, on while CK is high
+Npk1 mk1 MB VDD VDD pmos_lvt nfin=1 l=21n
+Npk2 MN CKB mk1 VDD pmos_lvt nfin=1 l=21n
+Nnk2 MN CK mk2 VSS nmos_lvt nfin=1 l=21n
+Nnk1 mk2 MB VSS VSS nmos_lvt nfin=1 l=21n
+* slave, open while CK is high
+Nst SN CK MB VSS nmos_lvt nfin=1 l=21n
+Npst SN CKB MB VDD pmos_lvt nfin=1 l=21n
+Nps Q SN VDD VDD pmos_lvt nfin=1 l=21n
+Nns Q SN VSS VSS nmos_lvt nfin=1 l=21n
+* slave feedback, on while CK is low
+Npq1 sk1 Q VDD VDD pmos_lvt nfin=1 l=21n
+Npq2 SN CK sk1 VDD pmos_lvt nfin=1 l=21n
+Nnq2 SN CKB sk2 VSS nmos_lvt nfin=1 l=21n
+Nnq1 sk2 Q VSS VSS nmos_lvt nfin=1 l=21n
+CCKB CKB 0 {cwire}
+CMN MN 0 {cwire}
+CMB MB 0 {cwire}
+Cmk1 mk1 0 {cwire}
+Cmk2 mk2 0 {cwire}
+CSN SN 0 {cwire}
+Csk1 sk1 0 {cwire}
+Csk2 sk2 0 {cwire}
+.ends div_dff
