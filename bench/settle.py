@@ -27,7 +27,7 @@ MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 2
                              # falling edge (notes/settle-timestep.md)
 STEP_PS = 40e-12             # the phase step after lock
 HELD = 32                    # REF cycles simulated after the lock flag: the settled window
-AFTER_STEP = 40              # REF cycles simulated after the step
+AFTER_STEP = 30              # REF cycles simulated after the step (settled by 16 at every corner)
 EDGE_K = 64                  # stand-in FB edge: tanh(64 sin): about 20 ps at 250 MHz
 FIT_DEG = 3                  # f, VBP level against VBN: cubic over the five levels (7.7 % off in
                              # band 0 at tt with a quadratic)
@@ -156,11 +156,13 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
                 lock_us=None if t_lock is None else (t_lock - T_EN) * 1e6,
                 cut_us=None if t_cut is None else (t_cut - T_EN) * 1e6,
                 vctrl=np.interp(ref, t, w["v(vctrl)"]), vbp=np.interp(ref, t, w["v(vbp)"]),
-                t=t, w=w)
+                t=t, w=w, workdir=ctx.workdir)
 
 
 # ---- the whole transistor deck, started in lock --------------------------------------------------
 WD_STEP = 2.5e-12            # as the loop bench (notes/loop-timestep.md)
+WD_RETRY = 2                 # a run stopped by "timestep too small" reruns at half the step, once
+                             # (ff: REF buffer's node at a REF fall, notes/settle-ff-ref-edge.md)
 WD_CYCLES = 10               # REF cycles a run (A4)
 HOLD_NS = 8e-9               # start-up pass: VCTRL held, the ring starts, the pumps settle
 TRIM_NS = 4.5e-9             # a free-running pass from the settled state: at least one FB edge
@@ -170,7 +172,7 @@ STOP_GAP = 10e-9             # a ring period beyond this is a stopped ring (0.1 
 
 
 def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None, fl_en=False,
-               tsave=0.0):
+               tsave=0.0, step=WD_STEP):
     """spice/pll.sp, PRESET off, REF held low until its first placed edge, the PFD enabled at
     t_en (never when None). start: ('hold', VCTRL, VBP) powers up with VCTRL held by the bench,
     or ('state', {node: V}) starts from a settled state (every node's voltage). ('hold', VCTRL,
@@ -208,7 +210,7 @@ def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None
             d.append(".ic " + " ".join("v(%s)=%.6g" % kv for kv in items[k:k + 6]))
         d += [
               ".save all",
-              ".tran %.4g %.6g %.6g %.4g uic" % (WD_STEP, tstop, tsave, WD_STEP),
+              ".tran %.4g %.6g %.6g %.4g uic" % (step, tstop, tsave, step),
               ".control", "run", "set filetype=ascii", "write %s.raw" % name, ".endc", ".end"]
         return "\n".join(d) + "\n"
     d.append("Vdd VDD 0 {vdd}")
@@ -216,10 +218,21 @@ def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None
     for k in range(0, len(items), 6):
         d.append(".ic " + " ".join("v(%s)=%.7g" % kv for kv in items[k:k + 6]))
     d += [".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)",
-          ".tran %.4g %.6g 0 %.4g uic" % (WD_STEP, tstop, WD_STEP),
+          ".tran %.4g %.6g 0 %.4g uic" % (step, tstop, step),
           ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           "wrdata %s.dat v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)" % name, ".endc", ".end"]
     return "\n".join(d) + "\n"
+
+
+def wd_run(ctx, name, deck_at, tend):
+    """A whole-deck run at WD_STEP; stopped early, again at WD_STEP / WD_RETRY (said so)."""
+    try:
+        return ctx.run(name, deck_at(WD_STEP), tend=tend)
+    except ngrun.SimError as e:
+        if "stopped at" not in str(e):
+            raise
+        print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * WD_STEP / WD_RETRY), flush=True)
+        return ctx.run(name, deck_at(WD_STEP / WD_RETRY), tend=tend)
 
 
 def read_state(path):
@@ -279,14 +292,15 @@ def settle_state(ctx, ndiv, band, cpc, vctrl, vbp):
     their operating point), its last point as the start of every run."""
     name = "hold"
     ics = idle_state(ctx, vctrl, cpc)
-    ctx.run(name, whole_deck(ctx, name, ndiv, band, cpc, HOLD_NS, ("hold", vctrl, ics),
-                             tsave=HOLD_NS - 20e-12), tend=HOLD_NS)
+    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, HOLD_NS, ("hold", vctrl, ics),
+                                            tsave=HOLD_NS - 20e-12, step=st), HOLD_NS)
     return read_state(os.path.join(ctx.workdir, name + ".raw"))
 
 
 def free_run(ctx, name, ndiv, band, cpc, state):
     """From state with the PFD off: CKOUT's frequency over the pass, and FB's edges."""
-    ctx.run(name, whole_deck(ctx, name, ndiv, band, cpc, TRIM_NS, ("state", state)), tend=TRIM_NS)
+    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, TRIM_NS, ("state", state),
+                                            step=st), TRIM_NS)
     w = ctx.data(name)
     t = w["time"]
     ck = ngrun.edges(t, w["v(ckout)"], ctx.vdd / 2)
@@ -325,8 +339,8 @@ def locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, fl_en):
     edges = [t1 + k * T_REF for k in range(WD_CYCLES + 1)]
     t_en = min(t1, fb[0]) - 0.5e-9
     tstop = t1 + WD_CYCLES * T_REF + 0.3e-9
-    ctx.run(name, whole_deck(ctx, name, ndiv, band, cpc, tstop, ("state", state), edges, t_en, fl_en),
-            tend=tstop)
+    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, ("state", state), edges,
+                                            t_en, fl_en, step=st), tstop)
     w = ctx.data(name)
     t = w["time"]
     ref, err = phase_errors(w, ctx.vdd, t_en)
@@ -377,15 +391,24 @@ def spur_power(ctx, r, ndiv):
 
 def model_compare_step(loop, s, ndiv):
     """The model from the transistor run's state at the first stepped REF edge: 2 % settling time
-    and overshoot of both (model.loop.settle_metrics on each sequence)."""
+    and overshoot of both (model.loop.settle_metrics on each sequence). The transistor loop sits
+    at a static offset before the step (leakage on VCTRL, PFD and pump skews) that the model has
+    no term for, so the model starts at the transistor's error less that offset, the same 40 ps
+    from its own rest (notes/settle-model-offset.md), and is compared shifted by it."""
     k = s["k_step"]                     # first stepped REF edge
+    e_stat = float(np.mean(s["err"][max(0, k - 8):k]))
     err_tr = s["err"][k:]
     t_tr = s["ref"][k:] - s["ref"][k]
-    run = model_loop.simulate(loop, float(s["vctrl"][k]), float(err_tr[0]), len(err_tr),
+    run = model_loop.simulate(loop, float(s["vctrl"][k]), float(err_tr[0]) - e_stat, len(err_tr),
                               fl_en=False, f0=ndiv * F_REF)
+    err_md = run.err + e_stat
     m_tr = model_loop.settle_metrics(err_tr, t_tr, -STEP_PS)
-    m_md = model_loop.settle_metrics(run.err, run.t_ref - run.t_ref[0], -STEP_PS)
-    return m_tr, m_md
+    m_md = model_loop.settle_metrics(err_md, run.t_ref - run.t_ref[0], -STEP_PS)
+    with open(os.path.join(s["workdir"], "step_runs.csv"), "w") as fh:
+        fh.write("cycle,err_tr_ps,err_model_ps\n")
+        for j, (a, b) in enumerate(zip(err_tr, err_md)):
+            fh.write("%d,%.3f,%.3f\n" % (j, a * 1e12, b * 1e12))
+    return m_tr, m_md, e_stat
 
 
 def main():
@@ -422,9 +445,8 @@ def main():
     if not lt["locked_all"]:
         fail("the model does not lock from V_PRE at every phase: no run length")
     figs.update(model_lock_us=lt["worst_s"] * 1e6, settle_cycle_cap=cap)
-    for k, v in figs.items():
-        print("%s = %.6g" % (k, v), flush=True)
-    shown = set(figs)
+    shown = set()
+    show(figs, shown)
     try:
         s = settling_run(ctx, ndiv, band, cpc, ring, cap, STEP_PS if ndiv == 16 else 0.0)
     except ngrun.SimError as e:
@@ -439,22 +461,45 @@ def main():
     elif ndiv == 16 and s["k_step"] is None:
         print("note: the settling run ended before its phase step")
     elif ndiv == 16:
-        m_tr, m_md = model_compare_step(loop, s, ndiv)
-        figs.update(settle_tr_ns=m_tr["settle_s"] * 1e9, settle_model_ns=m_md["settle_s"] * 1e9,
+        m_tr, m_md, e_stat = model_compare_step(loop, s, ndiv)
+        figs.update(static_offset_ps=e_stat * 1e12, settle_tr_ns=m_tr["settle_s"] * 1e9, settle_model_ns=m_md["settle_s"] * 1e9,
                     overshoot_tr_pct=m_tr["overshoot_pct"], overshoot_model_pct=m_md["overshoot_pct"],
                     settle_err_pct=100 * abs(m_md["settle_s"] - m_tr["settle_s"]) / m_tr["settle_s"],
                     overshoot_err_pct=100 * abs(m_md["overshoot_pct"] - m_tr["overshoot_pct"])
                     / max(abs(m_tr["overshoot_pct"]), 1e-9))
+    show(figs, shown)
     # ---- whole transistor deck, started where the settling run locked
+    cpu0 = ngrun.CPU[0]
+    try:
+        whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown)
+    except ngrun.SimError as e:
+        figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+        show(figs, shown)
+        fail("whole transistor deck: %s" % e)
+    figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+    show(figs, shown)
+    print_bench_time(start)
+
+
+def show(figs, shown):
+    """Figures not printed yet, as they come (a later run that stops keeps the earlier ones)."""
+    for k, v in figs.items():
+        if k not in shown:
+            print("%s = %.6g" % (k, v), flush=True)
+            shown.add(k)
+
+
+def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
+    """Hold, trim and the ten-cycle runs; figures into figs."""
     k1 = s["k_step"] if s["k_step"] is not None else len(s["ref"])
     v_lock = float(np.mean(s["vctrl"][max(0, k1 - 8):k1]))
     vbp_lock = float(np.mean(s["vbp"][max(0, k1 - 8):k1]))
-    cpu0 = ngrun.CPU[0]
     state = settle_state(ctx, ndiv, band, cpc, v_lock, vbp_lock)
     state, f_free, fb_free, hist = trim(ctx, ndiv, band, cpc, state, bd["k_v_pre"])
     v0 = state["vctrl"]
     figs.update(trim_passes=len(hist), start_f_err_pct=100 * (f_free / (ndiv * F_REF) - 1),
                 vctrl_lock_v=v_lock)
+    show(figs, shown)
     runs = {}
     plan = [(+30e-12, False), (-30e-12, False)]
     if ndiv == 16:
@@ -462,6 +507,10 @@ def main():
     for e0, inj in plan:
         name = "wd_%+dps" % round(e0 * 1e12)
         runs[e0] = locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, inj)
+        if e0 == 0.0:
+            spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
+            figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
+            show(figs, shown)
     wrong = {}
     wrong["miscounts"] = sum(r["miscounts"] for r in runs.values())
     wrong["stops"] = sum(r["stopped"] for r in runs.values())
@@ -478,17 +527,10 @@ def main():
         mm = model_loop.simulate(loop, v0, float(runs[-30e-12]["err"][0]), WD_CYCLES, fl_en=False, f0=f_free)
         d_md = (mp.err - mm.err)[:len(d_tr)]
         figs["tr_agree_pct"] = float(100 * np.max(np.abs(d_tr[:len(d_md)] - d_md)) / np.max(np.abs(d_tr)))
-        spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
-        figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
         with open(os.path.join(ctx.workdir, "short_runs.csv"), "w") as fh:
             fh.write("cycle,d_tr_ps,d_model_ps\n")
             for k in range(len(d_md)):
                 fh.write("%d,%.3f,%.3f\n" % (k, d_tr[k] * 1e12, d_md[k] * 1e12))
-    figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
-    for k, v in figs.items():
-        if k not in shown:
-            print("%s = %.6g" % (k, v))
-    print_bench_time(start)
 
 
 if __name__ == "__main__":

@@ -19,9 +19,31 @@ L_HOLD = 1e3            # H, DC short, open at loop frequencies
 V_EDGE = 0.35           # x VDD, VCTRL of the edge decks (about V_PRE)
 
 
+CLAMP_ON = 1e-6         # A, a VCTRL clamp conducting
+CLAMP_GAP = 0.01        # V, grid kept this far inside a clamp's edge
+
+
+def clamp_levels(ctx, name="clamps"):
+    """VCTRL where the bias's fast and slow clamps start to conduct (CLAMP_ON), the bias alone."""
+    deck = _head(ctx, "bias: VCTRL clamps' edges") + "Ven en 0 {vdd}\nVc vc 0 0.3\n"
+    deck += "Xb vc en vbp vbn vdd 0 bias\n.dc Vc 0 {vdd} 2m\n.control\nrun\n"
+    deck += _wr(name, ["i(Vc)"]) + ".endc\n.end\n"
+    ctx.run(name, deck)
+    d = ctx.data(name)
+    v, i = d["time"], _col(d, "i(vc)", name)         # into VCTRL: > 0 sourced (fast clamp)
+    mid = 0.5 * (VLO + ctx.vdd - VHI_MARGIN)
+    fast = v[(v < mid) & (i > CLAMP_ON)]
+    slow = v[(v > mid) & (i < -CLAMP_ON)]
+    if not len(slow) or not len(fast):
+        raise ngrun.SimError("%s: no clamp edge found (fast %d, slow %d points)"
+                             % (name, len(fast), len(slow)))
+    return float(fast.max()), float(slow.min())
+
+
 def default_vgrid(ctx, n=9):
-    """The usable VCTRL range, n points."""
-    return np.linspace(VLO, ctx.vdd - VHI_MARGIN, n)
+    """The usable VCTRL range, n points: VLO to VDD - VHI_MARGIN, inside the bias's clamps."""
+    v_fast, v_slow = clamp_levels(ctx)
+    return np.linspace(max(VLO, v_fast + CLAMP_GAP), min(ctx.vdd - VHI_MARGIN, v_slow - CLAMP_GAP), n)
 
 
 def _grid(vgrid):

@@ -118,7 +118,8 @@ Nl3 ML ML FT VSS nmos_lvt nfin=1 l=42n
 Nl4 OL ML FT VSS nmos_lvt nfin=1 l=42n
 Nli1 OLB OL VDD VDD pmos_lvt nfin=1 l=42n
 Nli2 OLB OL VSS VSS nmos_lvt nfin=4 l=21n
-Nlc VCTRL OLB VDD VDD pmos_lvt nfin=12 l=21n
+* rvt: off, the lvt leaked 48 nA into VCTRL at ss (static offset, spur); on, >= 206 uA at ss
+Nlc VCTRL OLB VDD VDD pmos_rvt nfin=12 l=21n
 Nlo OL ENB VSS VSS nmos_lvt nfin=1 l=21n
 CRH RH 0 {cwire}
 CRL RL 0 {cwire}
