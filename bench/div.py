@@ -20,8 +20,8 @@ VDD = float(os.environ.get("SIGNOFF_VDD") or ngrun.header_param(HEADER, "vdd"))
 MARGIN = 1.1            # test at 1.1 x the highest and the lowest / 1.1
 NS = range(8, 17)
 I_PUMP = 100e-6         # a pump's current, onto the VCTRL clamp
-VFIX_HI, VFIX_LO = 0.16, 0.71   # VCTRL held for bias's operating point: V, and x VDD (clamps
-                                # near 0.14..0.155 V and 0.714 VDD)
+VFIX_HI, VFIX_LO = 0.16, 0.71   # VCTRL held for bias's operating point: V, and x VDD; the pump
+                                # then takes it onto its clamp (0.12..0.16 V, 0.36..0.43 V)
 H_TE = 0.55             # longest uniform step, in obuf output edge times (4 ps at tt)
 SPP = 50                # steps a period at the high end and at 4 GHz
 TRAMP = 0.1e-9          # supply ramp from the all-zero state

@@ -17,6 +17,7 @@ EXTREMES = {"cold": (-40.0, VNOM * 1.05), "hot": (125.0, VNOM * 0.95)}
 FREF = 250e6
 NS = range(8, 17)
 STEP = {}                        # longest transient step at each extreme (ring.set_step)
+VHI = {}                         # usable VCTRL range's slow end at each extreme: its slow clamp's level
 
 
 def header(tag):
@@ -36,7 +37,7 @@ def use(tag):
     R.HDR = header(tag)
     R.VREF = None
     R.VDD = EXTREMES[tag][1]
-    R.VHI = R.VDD - R.VHI_MARGIN
+    R.VHI = VHI.get(tag)
     if tag in STEP:
         R.STEP_MAX[0] = STEP[tag]
 
@@ -65,6 +66,10 @@ def override_check():
 def presets(tag):
     """V_PRE and the ring's frequency at it in every band (Hz, by band), at one extreme; None where lost."""
     use(tag)
+    vh = R.vclamp("hi", tag + "_")
+    if vh is None:
+        return None, None
+    VHI[tag] = round(vh, 5)
     vp, _ = R.vpre()
     R.VREF = vp
     R.STEP_MAX[0] = R.STEP_REF
@@ -84,7 +89,7 @@ def presets(tag):
 
 
 def ends(tag, bands, pre):
-    """The usable range's ends (Hz at VCTRL = 0.15 V and VDD - 0.22 V) of the given bands, fast
+    """The usable range's ends (Hz at VCTRL = 0.15 V and the slow clamp's level) of the given bands, fast
     band first, with estimates from their preset frequencies there (pre: V_PRE and Hz by band)."""
     use(tag)
     vp, fpre = pre
@@ -125,6 +130,7 @@ def main():
         vp, f = pre[tag]
         print("# %s: V_PRE %.4f V, preset GHz by band %s" % (tag, vp, " ".join("%.3f" % (x / 1e9) for x in f)))
         print("vpre_%s_v = %.4f" % (tag, vp))
+        print("vctrl_clamp_hi_%s_v = %.4f" % (tag, VHI[tag]))
     # band search: the band whose preset frequency is nearest the target
     pick = {tag: {n: min(range(8), key=lambda b: abs(pre[tag][1][b] - n * FREF)) for n in NS}
             for tag in EXTREMES}

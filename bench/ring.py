@@ -20,7 +20,6 @@ WD = os.environ["SIGNOFF_DIR"]
 HDR = os.path.abspath(os.environ["SIGNOFF_HEADER"])
 NET = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
 VLO = 0.15            # usable VCTRL range, fast end
-VHI_MARGIN = 0.22     # slow end = VDD - 0.22
 NPAR = 2              # ngspice processes at once
 FAIL = []
 FREF = 0.25           # GHz
@@ -56,7 +55,9 @@ try:
     VDD = ngrun.header_param(HDR, "vdd")
 except ngrun.SimError as e:
     sys.exit("ring bench: %s" % e)
-VHI = VDD - VHI_MARGIN
+# usable VCTRL range, slow end: the level where this corner's slow clamp holds a pump's 100 uA
+# (vclamp("hi"), measured first by main); the loop cannot take VCTRL above it
+VHI = None
 HAS_OBUF = re.search(r"^\s*\.subckt\s+obuf\b", open(NET).read(), re.I | re.M) is not None
 
 if HAS_OBUF:
@@ -389,7 +390,7 @@ def gmb(vp):
 
 # ---- VBP clamp: 1 mA into VBP -----------------------------------------------------------------
 def clamp():
-    d = head("ring bench: VBP with 1 mA pushed into it (bias at VCTRL = VDD - 0.22)")
+    d = head("ring bench: VBP with 1 mA pushed into it (bias at the slow end, VCTRL = %.5f)" % VHI)
     d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.5f\n" % VHI + bandsrc(0)
     d += ring_nodeset(0, ("bias", VHI))
     d += "Xb vc en vbp vbn vdd 0 bias\nXr vbp vbn b0 b1 b2 op on vdd 0 ring\n" + LOAD
@@ -463,20 +464,22 @@ def kick(name, vc0, fest):
 
 
 # ---- VCTRL clamps: where ~100 uA from a pump holds VCTRL, and their current inside the range ----
-def vclamp(tag):
+def vclamp(tag, pre=""):
     """DC: bias alone, 100 uA pushed into / pulled out of VCTRL (the clamps carry it all), or
-    VCTRL forced at one of the usable range's ends (the clamps' leakage there)."""
-    src = {"hi": "Ic 0 vc dc 100u\n", "lo": "Ic vc 0 dc 100u\n",
-           "at_vhi": "Vc vc 0 %.5f\n" % VHI, "at_vlo": "Vc vc 0 %.5f\n" % VLO}[tag]
+    VCTRL forced at one of the usable range's ends (the clamps' current there; at the slow end,
+    the clamp's own level, about the 100 uA that set it)."""
+    vset = {"at_vhi": VHI, "at_vlo": VLO}.get(tag)
+    src = "Vc vc 0 %.5f\n" % vset if vset is not None else \
+        {"hi": "Ic 0 vc dc 100u\n", "lo": "Ic vc 0 dc 100u\n"}[tag]
     d = head("ring bench: VCTRL clamp, %s" % tag)
     d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n" + src + "Xb vc en vbp vbn vdd 0 bias\n"
     d += nodeset(0.3) + ".nodeset v(vc)=0.3\n"
     d += OPT_OP + ".control\nop\nprint v(vc)\n"
     d += ("let ic = i(vc)\nprint ic\n" if tag.startswith("at") else "") + ".endc\n.end\n"
-    log = ngspice("vclamp_" + tag, d)
+    log = ngspice(pre + "vclamp_" + tag, d)
     v = get(log, "ic") if tag.startswith("at") else get(log, "v(vc)")
     if v is None:
-        FAIL.append("vclamp_%s: no result" % tag)
+        FAIL.append("%svclamp_%s: no result" % (pre, tag))
     return v
 
 
@@ -515,9 +518,14 @@ HALVES = ((7, 6, 5, 4), (3, 2, 1, 0))
 
 
 def main():
-    global VREF
+    global VREF, VHI
     os.makedirs(WD, exist_ok=True)
     spiceinit()
+    VHI = vclamp("hi")
+    if VHI is None:
+        print("FAIL " + FAIL[0], file=sys.stderr)
+        sys.exit(1)
+    VHI = round(VHI, 5)
     vp, ilf = vpre()
     vp = round(min(max(vp, VLO + 0.03), VHI - 0.03), 4)
     VREF = vp
@@ -571,10 +579,8 @@ def main():
     add("gmb", ["pre_f"], lambda r: gmb(vp))
     add("clamp", [], lambda r: clamp())
     # band 0 at points where the ring may stop
-    add("vcl_hi", [], lambda r: vclamp("hi"))
-    add("vch", ["vcl_hi", "hi"],       # started in band 7, then band 0
-        lambda r: stepped("vch", ("bias", r["vcl_hi"]), [(0, 0)], [r["hi"][0][0], 0.5 * r["hi"][7][0]],
-                          start=(7, 0), must_run=False)[0])
+    add("vcl_hi", [], lambda r: VHI)
+    add("vch", ["hi"], lambda r: r["hi"][7])      # band 0 at the slow end, the slow clamp's level
     # band 0 from the start: with 1 mA held in VBP the clamp settles over five periods after a band step
     add("clamp_b0", ["hi"],
         lambda r: stepped("clamp_b0", ("bias", VHI), [(0, 0)], [1.6 * r["hi"][7][0]] * 2,

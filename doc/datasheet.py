@@ -87,7 +87,7 @@ def main():
                 ("kick_fmin_ghz", "least f during a 1 mA, 4 ns kick into VBP (GHz)"),
                 ("power_ring_mw", "ring power near 4 GHz (mW)")]
         for b in range(8):
-            rows += [("fmin_b%d_ghz" % b, "band %d: f at VCTRL = VDD - 0.22 V (GHz)" % b),
+            rows += [("fmin_b%d_ghz" % b, "band %d: f at the slow VCTRL clamp (GHz)" % b),
                      ("fmax_b%d_ghz" % b, "band %d: f at VCTRL = 0.15 V (GHz)" % b),
                      ("fpre_b%d_ghz" % b, "band %d: f at V_PRE (GHz)" % b),
                      ("kv_b%d_ghz_per_v" % b, "band %d: K_V at V_PRE (GHz/V)" % b),
