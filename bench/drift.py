@@ -18,6 +18,7 @@ FREF = 250e6
 NS = range(8, 17)
 STEP = {}                        # longest transient step at each extreme (ring.set_step)
 VHI = {}                         # usable VCTRL range's slow end at each extreme: its slow clamp's level
+VLO = {}                         # and its fast end: 0.15 V or the fast clamp's level, the higher
 
 
 def header(tag):
@@ -38,6 +39,7 @@ def use(tag):
     R.VREF = None
     R.VDD = EXTREMES[tag][1]
     R.VHI = VHI.get(tag)
+    R.VLO = VLO.get(tag, R.VLO_SPEC)
     if tag in STEP:
         R.STEP_MAX[0] = STEP[tag]
 
@@ -66,10 +68,11 @@ def override_check():
 def presets(tag):
     """V_PRE and the ring's frequency at it in every band (Hz, by band), at one extreme; None where lost."""
     use(tag)
-    vh = R.vclamp("hi", tag + "_")
-    if vh is None:
+    vh, vl = R.vclamp("hi", tag + "_"), R.vclamp("lo", tag + "_")
+    if vh is None or vl is None:
         return None, None
     VHI[tag] = round(vh, 5)
+    VLO[tag] = R.VLO = round(max(R.VLO_SPEC, vl), 5)
     vp, _ = R.vpre()
     R.VREF = vp
     R.STEP_MAX[0] = R.STEP_REF
@@ -131,6 +134,7 @@ def main():
         print("# %s: V_PRE %.4f V, preset GHz by band %s" % (tag, vp, " ".join("%.3f" % (x / 1e9) for x in f)))
         print("vpre_%s_v = %.4f" % (tag, vp))
         print("vctrl_clamp_hi_%s_v = %.4f" % (tag, VHI[tag]))
+        print("vctrl_lo_%s_v = %.4f" % (tag, VLO[tag]))
     # band search: the band whose preset frequency is nearest the target
     pick = {tag: {n: min(range(8), key=lambda b: abs(pre[tag][1][b] - n * FREF)) for n in NS}
             for tag in EXTREMES}

@@ -19,7 +19,9 @@ T0 = time.time()
 WD = os.environ["SIGNOFF_DIR"]
 HDR = os.path.abspath(os.environ["SIGNOFF_HEADER"])
 NET = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-VLO = 0.15            # usable VCTRL range, fast end
+VLO = 0.15            # usable VCTRL range, fast end; raised to the fast clamp's level where
+                      # that holds a pump's 100 uA above it (vclamp("lo"), measured first by main)
+VLO_SPEC = VLO
 NPAR = 2              # ngspice processes at once
 FAIL = []
 FREF = 0.25           # GHz
@@ -518,14 +520,15 @@ HALVES = ((7, 6, 5, 4), (3, 2, 1, 0))
 
 
 def main():
-    global VREF, VHI
+    global VREF, VHI, VLO
     os.makedirs(WD, exist_ok=True)
     spiceinit()
-    VHI = vclamp("hi")
-    if VHI is None:
+    VHI, vlo = vclamp("hi"), vclamp("lo")
+    if VHI is None or vlo is None:
         print("FAIL " + FAIL[0], file=sys.stderr)
         sys.exit(1)
     VHI = round(VHI, 5)
+    VLO = round(max(VLO_SPEC, vlo), 5)
     vp, ilf = vpre()
     vp = round(min(max(vp, VLO + 0.03), VHI - 0.03), 4)
     VREF = vp

@@ -2,6 +2,7 @@
 import numpy as np
 
 from model.ctx import ngrun
+from model import measure_blocks
 
 VLO = 0.15            # usable VCTRL range, fast end
 VHI_MARGIN = 0.22     # slow end = VDD - 0.22 (the ring bench's)
@@ -159,11 +160,12 @@ def presets(ctx, v_pre, bias):
     return out, vbp, vbn
 
 
-def band_curves(ctx, v_pre, bias, band, f_pre):
-    """One band: f with VBN and VBP following VCTRL, and K_VBP with VBN held, in one transient."""
-    vhi = ctx.vdd - VHI_MARGIN
-    vs = sorted(set(min(max(v_pre + dv, VLO), vhi) for dv in LEVELS))
-    kls = sorted(set(min(max(v_pre + dv, VLO), vhi) for dv in K_LEVELS))
+def band_curves(ctx, v_pre, bias, band, f_pre, lims=None):
+    """One band: f with VBN and VBP following VCTRL, and K_VBP with VBN held, in one transient;
+    VCTRL kept inside lims (the usable range between the clamps) where given."""
+    vlo, vhi = lims if lims is not None else (VLO, ctx.vdd - VHI_MARGIN)
+    vs = sorted(set(min(max(v_pre + dv, vlo), vhi) for dv in LEVELS))
+    kls = sorted(set(min(max(v_pre + dv, vlo), vhi) for dv in K_LEVELS))
     at = lambda v, k: float(np.interp(v, bias["vctrl"], bias[k]))
     # low estimates: the curve bends down on the slow side
     fest = lambda v: 0.8 * f_pre * np.exp(-KV_LOG * (v - v_pre) * (1.0 if v < v_pre else 2.0))
@@ -218,10 +220,17 @@ def measure(ctx, bands_wanted, i_push=None):
     reach = vbp_excursion(ctx, v_pre, i_push) if i_push else None
     f_pre, vbp_pre, vbn_pre = presets(ctx, v_pre, bias)
     want = bands_wanted(f_pre) if callable(bands_wanted) else bands_wanted
-    bands = {b: band_curves(ctx, v_pre, bias, b, f_pre[b]) for b in sorted(set(want))}
+    lims = usable_range(ctx)
+    bands = {b: band_curves(ctx, v_pre, bias, b, f_pre[b], lims) for b in sorted(set(want))}
     return dict(vdd=ctx.vdd, v_pre=v_pre, vbp_pre=vbp_pre, vbn_pre=vbn_pre, f_pre=f_pre,
                 f_max=max(float(bd["f"].max()) for bd in bands.values()), bias=bias, bands=bands,
                 vbp_reach=reach, dvbp_window=_window(bands, reach))
+
+
+def usable_range(ctx):
+    """VLO to VDD - VHI_MARGIN, kept inside the bias's VCTRL clamps as measured at this corner."""
+    g = measure_blocks.default_vgrid(ctx, 2)
+    return float(g[0]), float(g[-1])
 
 
 def add_reach(ctx, ring, i_push):

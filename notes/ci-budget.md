@@ -1,0 +1,38 @@
+# CI: the sign-off run over its 200 CPU-minute budget
+
+What failed: the sign-off run S2 (`.ci/run` on a clean clone of 6a2747c, 8 cores, 2026-12-21)
+took 438 CPU-minutes (user) and 83 min wall; a 2-core machine would need well over CI's 120 min.
+
+Where it goes (S2, each bench's own CPU figure; doc/datasheet.md, section Bench times):
+
+| bench | runs | CPU-min |
+|---|---|---|
+| settle | 4 corners x N = 8, 16 (ff stopped early in S2) | about 260 |
+| loop | tt, N = 8 and 16 | 70 |
+| ring | 4 corners | 39 |
+| model | 4 corners | 33 |
+| div | 4 corners | 28 (ss_cold stopped early) |
+| drift | 4 corners | 12 |
+
+Analysis: the transistor runs that the locked rows name cost more than the budget by themselves.
+The whole transistor deck runs at about 6..7 CPU-s a simulated ns (2.5 ps steps; a BSIM-CMG
+device evaluation dominates, about 400 devices). The settle bench's whole-deck part is five
+ten-cycle runs at N = 16 and two at N = 8 (rows lock_check, agree_short, spur), with the hold and
+trim passes about 330 ns a corner: about 36 CPU-min a corner, 145 for the four. The whole loop at tt
+(rows locks_tt, power), from a preset start to the lock flag at N = 8 and 16, is about 0.5 us: 70
+CPU-min. These two alone are about 215 CPU-min, before the settling runs (about 25 a corner) and
+the block benches.
+
+Attempts:
+
+| # | what | figure | result |
+|---|---|---|---|
+| 1 | stepped ring runs (notes/ring-bench-stepped.md); settling run stopped 32 cycles after the lock flag; loop length from the model's lock time | ring 7..12 CPU-min a corner; S2 438 CPU-min | kept; still over |
+| 2 | KLU on the whole deck (scratch, ff, 3 ns from an op) | 23.3 against 31.0 CPU-s | refused the decks' uic starts ("KLU mode cannot create a new element ... for .ic"): not used |
+| 2 | longer steps in the settling run (scratch, tt, 40 ns) | 5 ps: 32.6 against 50.9 CPU-s; 10 ps stops at once | 5 ps stops at the injection cut (notes/settle-timestep.md): not used |
+| 2 | gear at 2.5 ps (scratch, ff whole deck) | - | stops where trap stops |
+| 3 | settling run 30 cycles after the step, not 40 (settled by cycle 16 at every corner) | 40 ns a corner at N = 16, about 1.2 CPU-min | kept |
+
+Left: the budget stays missed (pending ci-budget) with its best figure from the latest sign-off
+run. Within the limits file's runs it can only be met by a faster simulator or device model, or
+by a machine with more cores (wall time).
