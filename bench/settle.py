@@ -151,8 +151,9 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     # the last 32 cycles before the step, or of the run
     end = k_step if k_step is not None else len(ref)
     before = err[max(0, end - deckparts.LOCK_COUNT):end]
+    e_rest = float(np.mean(err[max(0, end - 8):end]))     # the loop's static offset at rest
     return dict(fit_err_pct=100 * fit_err, cin=cin, ref=ref, err=err, k_lock=k_lock, k_step=k_step,
-                phase_err_ps=float(np.max(np.abs(before)) * 1e12),
+                phase_err_ps=float(np.max(np.abs(before)) * 1e12), e_rest=e_rest,
                 lock_us=None if t_lock is None else (t_lock - T_EN) * 1e6,
                 cut_us=None if t_cut is None else (t_cut - T_EN) * 1e6,
                 vctrl=np.interp(ref, t, w["v(vctrl)"]), vbp=np.interp(ref, t, w["v(vbp)"]),
@@ -330,12 +331,27 @@ def trim(ctx, ndiv, band, cpc, state, k_v):
         100 * TRIM_TOL, TRIM_PASSES, ", ".join("%.4f V %.5f GHz" % (v, f / 1e9) for v, f in hist)))
 
 
-def locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, fl_en):
-    """Ten REF cycles from REF's first edge placed e0 before the FB edge (e = t_FB - t_REF)."""
-    fb = fb_free[fb_free > abs(e0) + 0.6e-9]
+def ref_delay(ctx, ndiv, band, cpc, state):
+    """REF's source edge to the PFD's REF input (the kit buffer's delay): one edge, PFD off."""
+    t1 = 1e-9
+    name = "ref_delay"
+    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, t1 + 0.3e-9, ("state", state),
+                                            [t1], None, False, step=st), t1 + 0.3e-9)
+    w = ctx.data(name)
+    e = ngrun.edges(w["time"], w["v(ref)"], ctx.vdd / 2)
+    e = e[e > t1]
+    if not len(e):
+        fail("ref_delay: no REF edge at the PFD")
+    return float(e[0] - t1)
+
+
+def locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, fl_en, d_ref):
+    """Ten REF cycles, the first REF edge at the PFD e0 before the FB edge (e = t_FB - t_REF):
+    the source leads by d_ref, the REF buffer's delay."""
+    fb = fb_free[fb_free > abs(e0) + d_ref + 0.6e-9]
     if not len(fb):
         fail("%s: no FB edge in the free-running pass to place REF on" % name)
-    t1 = fb[0] - e0
+    t1 = fb[0] - e0 - d_ref
     edges = [t1 + k * T_REF for k in range(WD_CYCLES + 1)]
     t_en = min(t1, fb[0]) - 0.5e-9
     tstop = t1 + WD_CYCLES * T_REF + 0.3e-9
@@ -500,13 +516,16 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
     figs.update(trim_passes=len(hist), start_f_err_pct=100 * (f_free / (ndiv * F_REF) - 1),
                 vctrl_lock_v=v_lock)
     show(figs, shown)
+    # offsets from the loop's rest: the settling run's static offset (same pfd, cp, bias, ilock, lf)
+    d_ref = ref_delay(ctx, ndiv, band, cpc, state)
+    figs.update(ref_delay_ps=d_ref * 1e12, e_rest_ps=s["e_rest"] * 1e12)
     runs = {}
     plan = [(+30e-12, False), (-30e-12, False)]
     if ndiv == 16:
         plan = [(0.0, False)] + plan + [(+1e-9, True), (-1e-9, True)]
     for e0, inj in plan:
         name = "wd_%+dps" % round(e0 * 1e12)
-        runs[e0] = locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, inj)
+        runs[e0] = locked_run(ctx, name, ndiv, band, cpc, state, fb_free, s["e_rest"] + e0, inj, d_ref)
         if e0 == 0.0:
             spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
             figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)

@@ -15,3 +15,23 @@ prints -36.4 dBc over the 32 cycles that set it (still settling by a few ps).
 Fix: open. The spur row is judged by the settle bench (a later issue); ways: more main-pump current with
 C1 scaled alike (the offset falls with I_CP1), less leakage on VCTRL, or a larger C2 where the loop's
 phase margin allows.
+
+## Settle bench, row spur (attempt 2, 2026-12-21)
+
+Seen: S2 read -34.2 dBc at ss (missed, limit -35), -47.1 at tt, -50.1 at ss_cold.
+Leakage onto VCTRL at ss, V_PRE 0.225 V, pumps idle (scratch .op of bias, cp, ilock and lf,
+VCTRL held by a source, S2's cells, 2026-12-21): 61 nA into VCTRL, of which 48 nA from the fast
+clamp's off pmos_lvt (Nlc, 12 fins), 17 nA from ilock, -11 nA from the slow clamp's nmos_lvt.
+Change: Nlc made pmos_rvt (13 nA in all; the clamp still sources >= 206 uA and holds 100 uA within
+2 mV of its old level at every corner). The settling run's static offset at ss went from +10.5 ps
+to -11.7 ps (tt -8.6, ff -5.9 ps): leakage no longer sets it; a skew in the PFD or the pumps'
+switching does (not found yet; the static_phase row's bench will measure it).
+Second finding: the bench's offset-free run was not at the loop's rest. REF's source edge sat on
+the free-running FB edge, so the PFD saw the REF buffer's delay (about -20 ps) and the loop was
+still settling over the eight cycles the spur is taken from (errors -21 .. -12 .. -17 ps at ss,
+-20 .. +4 .. -6 ps at tt; VBP's kick each cycle 6.2 mV at ss, 1.6 mV at tt). With Nlc rvt the
+figure at ss read -31.6 dBc (`signoff sim signoff/godwit.toml settle --corner ss --at ndiv=16`,
+2026-12-21), at tt -46.8, at ff -43.1.
+Bench fix: a short pass measures the REF buffer's delay, and every whole-deck run places REF
+so that the PFD sees the settling run's static offset plus the run's own offset (0, +-30 ps,
++-1 ns).
