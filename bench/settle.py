@@ -162,6 +162,7 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
 
 # ---- the whole transistor deck, started in lock --------------------------------------------------
 WD_STEP = 2.5e-12            # as the loop bench (notes/loop-timestep.md)
+WD_REF_EDGE = 30e-12         # REF source edges into the kit buffer (20 ps: Newton failures at ff)
 WD_RETRY = 2                 # a run stopped by "timestep too small" reruns at half the step, once
                              # (ff: REF buffer's node at a REF fall, notes/settle-ff-ref-edge.md)
 WD_CYCLES = 10               # REF cycles a run (A4)
@@ -186,8 +187,8 @@ def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None
     if ref_edges:
         pts = ["0 0"]
         for t0 in ref_edges:
-            pts.append("%.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0" % (t0, t0 + 20e-12, t0 + T_REF / 2,
-                                                            t0 + T_REF / 2 + 20e-12))
+            pts.append("%.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0" % (t0, t0 + WD_REF_EDGE, t0 + T_REF / 2,
+                                                            t0 + T_REF / 2 + WD_REF_EDGE))
         d.append("Vrefi REFI 0 pwl(%s)" % " ".join(pts))
     else:
         d.append("Vrefi REFI 0 0")

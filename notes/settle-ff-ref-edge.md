@@ -20,6 +20,8 @@ Cause: a Newton failure at one edge of the 2.5 ps grid, as in notes/settle-times
 circuit is sound (the same buffer runs at the other corners and at 1.25 ps).
 
 Fix (bench): a whole-deck run that stops early reruns once at half the step and says so in its
-output; the REF source keeps its 20 ps edges. The bench also prints each figure as soon as it is
+output. With 20 ps source edges every ten-cycle run at ff needed that rerun (whole deck 47.8
+CPU-min at N = 16, `signoff sim signoff/godwit.toml settle --corner ff --at ndiv=16`,
+2026-12-21), so the REF source's edges into the kit buffer are now 30 ps at every corner. The bench also prints each figure as soon as it is
 known, and a whole-deck run that still fails ends the bench with an error after the figures
 already made (the settling run's among them), not a traceback.
