@@ -498,8 +498,17 @@ def settle_metrics(err, t, step, band=0.02, tail=8):
         raise ValueError("settle_metrics: step = %r" % (step,))
     final = e[-tail:].mean()                           # mean of the last samples
     dev = e - final
-    out = np.nonzero(np.abs(dev) > band * abs(step))[0]
-    settle = float(tt[out[-1]]) if out.size else 0.0   # last sample outside the band
+    lim = band * abs(step)
+    out = np.nonzero(np.abs(dev) > lim)[0]
+    settle = 0.0
+    if out.size:
+        # last sample outside the band; the band's edge met between it and the next (linear), so
+        # that a figure does not move by a whole REF cycle on a small change
+        j = int(out[-1])
+        settle = float(tt[j])
+        if j + 1 < e.size:
+            a, b = abs(dev[j]), abs(dev[j + 1])
+            settle += (a - lim) / (a - b) * float(tt[j + 1] - tt[j])
     # overshoot: past final, against the step's first error
     sign0 = math.copysign(1.0, dev[np.argmax(np.abs(dev))])
     over = max(0.0, float(np.max(-sign0 * dev)))

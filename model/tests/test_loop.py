@@ -244,11 +244,12 @@ def test_events_agree_with_a_fine_grid():
 # ---- settling figures ------------------------------------------------------------------------
 
 def test_settle_metrics_hand_case():
-    # step 40 ps: band 0.8 ps; last sample outside is -2 ps at 8 ns; 10 ps past final: 25%
+    # step 40 ps: band 0.8 ps; last sample outside is -2 ps at 8 ns, the next 0.5 ps: the band's
+    # edge 1.2/1.5 of a cycle later, at 11.2 ns; 10 ps past final: 25%
     err = np.array([-40, 10, -2, 0.5, 0.3] + [0.0] * 10) * 1e-12
     t = np.arange(err.size) * T
     m = settle_metrics(err, t, 40e-12)
-    assert m["settle_s"] == pytest.approx(2 * T)
+    assert m["settle_s"] == pytest.approx(2.8 * T)
     assert m["overshoot_pct"] == pytest.approx(25.0)
     assert m["settled"]
     with pytest.raises(ValueError):

@@ -28,6 +28,20 @@ the settling runs' own data (scratch script on each run's settle.dat, the measur
 | tt, settle run of this session's cells | 15.4 % / 7.7 % | 19.9 % / 1.2 % |
 | ss, the settling run of S2 | 6.3 % / 18.8 % | 40 % / 18.6 % |
 
+Then (attempt 3): the 2 % settling time is read where the error's distance from its final value
+crosses the band, linearly between the last sample outside and the next (model/loop.py,
+settle_metrics), not at the last sample outside: one REF cycle is 4 ns, 8 to 10 % of a settling
+time, and a whole cycle moved on small changes (ff: 44 against 52 ns, 18.2 %). Recomputed the
+same way on this session's settling runs (`signoff sim signoff/godwit.toml settle --corner C --at
+ndiv=16`, 2026-12-21; the measurements redone by a scratch script on each run's settle.dat):
+
+| corner | settle_err | overshoot_err | static offset |
+|---|---|---|---|
+| tt | 11.5 % | 1.2 % | -8.7 ps |
+| ss | 1.3 % | 14.3 % | -11.4 ps |
+| ss_cold | 0.4 % | 13.8 % | -11.7 ps |
+| ff | 12.6 % | 12.8 % | -5.9 ps |
+
 Left: at ss the model is still more damped than the transistors (overshoot 17.8 % against
 21.9 %, settling 76 ns against 64 ns). Likely cause, measured but not yet in the model: the bias
 amplifier's pole. In the model VBN and VBP's replica level follow VCTRL at once; in the cells they
