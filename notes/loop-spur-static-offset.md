@@ -35,3 +35,28 @@ figure at ss read -31.6 dBc (`signoff sim signoff/godwit.toml settle --corner ss
 Bench fix: a short pass measures the REF buffer's delay, and every whole-deck run places REF
 so that the PFD sees the settling run's static offset plus the run's own offset (0, +-30 ps,
 +-1 ns).
+With REF placed at the rest offset the figure at ss read -30.9 dBc (`signoff sim
+signoff/godwit.toml settle --corner ss --at ndiv=16`, 2026-12-21): the error started at -11.4 ps
+and drifted to -18.5 ps over the ten cycles, VBP's kick 6.8 mV a cycle. So the spur at ss is the
+loop's own at its offset, not the start.
+
+## Attempt 3: the pumps' balance points (2026-12-21)
+
+Scratch decks of pfd, cp, win, ilock, bias and lf at ss (VCTRL held at the lock level, CPC 25,
+REF and FB through kit buffers, charge over four cycles): the main pump's net charge is zero at
+a PFD error of -10.2 ps, the resistor pump's at +3.9 ps, so at rest the resistor pump leaves about
+0.7 fC on VBP every cycle. The main pump's switches took the PFD's outputs directly, the resistor
+pump's through local inverters. Tried: local inverters for the main pump's switches too
+(branch exp-cpdrv, not kept). Settle bench, N = 16 (`signoff sim signoff/godwit.toml settle
+--corner C --at ndiv=16`, that branch, 2026-12-21):
+
+| corner | static offset, before / with drivers | spur, before / with drivers |
+|---|---|---|
+| tt | -8.7 / +5.2 ps | -46.8 / -48.7 dBc |
+| ss | -11.4 / +9.5 ps | -30.9 / -32.5 dBc |
+| ss_cold | -11.7 / +9.5 ps | -56.4 / -36.9 dBc |
+| ff | -5.9 / -0.8 ps | -43.1 / -54.4 dBc |
+
+The offset changed sign and the spur did not follow the balance points' gap: ss_cold lost 20 dB.
+Not kept. Row spur stays missed at ss after three recorded attempts; the static phase error's
+bench (next issue) will separate the PFD's, the switches' and the replica loops' shares.
