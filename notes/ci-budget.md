@@ -32,6 +32,7 @@ Attempts:
 | 2 | longer steps in the settling run (scratch, tt, 40 ns) | 5 ps: 32.6 against 50.9 CPU-s; 10 ps stops at once | 5 ps stops at the injection cut (notes/settle-timestep.md): not used |
 | 2 | gear at 2.5 ps (scratch, ff whole deck) | - | stops where trap stops |
 | 3 | settling run 30 cycles after the step, not 40 (settled by cycle 16 at every corner) | 40 ns a corner at N = 16, about 1.2 CPU-min | kept |
+| 3 | REF source edges 30 ps into the kit buffer, not 20 ps: every ten-cycle run at ff had stopped at a REF fall and rerun at 1.25 ps | whole deck at ff, N = 16: 47.8 CPU-min with the reruns (notes/settle-ff-ref-edge.md) | kept |
 
 Left: the budget stays missed (pending ci-budget) with its best figure from the latest sign-off
 run. Within the limits file's runs it can only be met by a faster simulator or device model, or
