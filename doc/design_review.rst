@@ -2,13 +2,16 @@ Design review: findings and the runs that show their fixes
 ==========================================================
 
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
-of the first transistor loop, A1..A5 of the amended plan; the design review, all sections), with
-its failing case, severity, the fix the design carries or why there is none yet, and the test or
-run that shows it. Runs named here:
+of the first transistor loop, A1..A5 of the amended plan; the design review, all sections) and of
+the project's own reviews (P1..P5), with its failing case, severity, the fix the design carries
+or why there is none yet, and the test or run that shows it. Runs named here:
 
-- **S2**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
-  clean clone of commit 6a2747c, 2026-12-21), corners tt, ss, ss_cold, ff; figures in
+- **S4**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 6e1911e, 2026-12-21), corners tt, ss, ss_cold, ff; figures in
   ``doc/datasheet.md``, generated from it.
+- **S3**: the same on commit 029840e (2026-12-21): the same figures; it failed on row ``locks_tt``,
+  then not on the pending list.
+- **S2**: the sign-off run of commit 6a2747c (clean clone, 2026-12-21).
 - **S**: the sign-off run of issue 2 (clean clone of commit 08a3af1, 2026-12-21).
 - **D**: scratch decks of 2026-12-20 and 2026-12-21, each named in the note cited.
 
@@ -28,8 +31,9 @@ figure's meaning is at risk; *low*, cost or clarity.
      - injection onto C1 alone lowers ζ by √m
      - high
      - ilock drives VCTRL (I_LOCK = 2I_D/12) and VBP (I_LOCK2 = (12/12)·2I_D, as the resistor pump)
-     - model bench at every corner (S2): fN and ζ while injecting, N = 16, injecting 12.6..21.9 MHz and ζ 1.09..1.37 against 10.0..14.0 MHz and 0.77..0.86 plain, limit sum 0.46..0.67 (under 1); lock with and
-       without injection, N = 16: the model's worst lock from V_PRE 0.176..0.196 us with injection, 0.184..0.200 us without (S2)
+     - model bench at every corner (S4): injecting, N = 16, fN 12.6..21.9 MHz and ζ 1.10..1.33
+       against 10.0..13.9 MHz and 0.77..0.86 plain, limit sum 0.45..0.68 (under 1); the model's
+       worst lock from V_PRE, N = 16: 0.180..0.204 us with injection, 0.184..0.200 us without (S4)
    * - F2
      - lock detector counts when there are no pulses
      - high
@@ -39,17 +43,19 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - F3
      - divider slower than the ring can run
      - high
-     - divider rated from the ring's reachable extremes; VCTRL and VBP clamps bound them
-     - div bench at every corner (S): every N divides at 1.1 x the highest reachable frequency
-       (9.28 GHz at tt, 15.2 at ff); the low end is open (R7)
+     - divider rated from the ring's reachable extremes; VCTRL clamps bound them (the slow clamp
+       at a load-type diode's Vsg under VDD, R5); cells 3 and 4 static (R7)
+     - div bench at every corner (S4): every N divides at 1.1 x the highest reachable frequency
+       and at the lowest reachable over 1.1, errors 0 at tt, ss, ss_cold, ff
    * - F4
      - band plan and band search leave targets out of reach
      - high
      - seven thermometer capacitors on all eight stage outputs in steps of about 1.25; band
        search's stand-in (``model/band_search.py``) counts MSB-first, then the neighbour
-     - ring bench at every corner (S2): rows ``band_overlap``, ``preset_reach``, ``band_cover``,
-       ``band_margin`` met; model row ``all_n``: every N locks at every corner (S2); the logic's
-       neighbour count: not built yet
+     - ring bench at every corner (S4): rows ``band_overlap`` (least 88.5 %, ss), ``preset_reach``,
+       ``band_cover`` (at most 12.1 %, ss), ``band_margin`` (least 9.6 %, ss) met, the usable
+       range ending at each corner's measured clamps; model row ``all_n``: every N locks at every
+       corner (S4); the logic's neighbour count: not built yet
    * - F5
      - injection and window measure different pulses
      - medium
@@ -65,7 +71,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - K_V measured in Hz/V; ``bench/size_loop.py`` sizes h from the ring bench; the model's
        closed form and its own step response
-     - model bench at every corner (S2): fN and ζ from the step response within 0.6 % of the
+     - model bench at every corner (S4): fN and ζ from the step response within 0.6 % of the
        closed form; model tests (pytest): closed form against a hand-worked case, a factor of 2 in
        K_V and a swapped pump sign caught
    * - F8
@@ -75,8 +81,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - pump matching, ``bench/cp_match.sp`` at tt on the cp as changed for R1 (D, 2026-12-21, VBN from
        a 0.45 V source): up/down error at most 0.72 % (main) and 0.70 % (resistor pump) over
        0.15..0.48 V, Δt_eff at most 0.17 ps from the currents and 3.1 ps from the charge at 0.48 V;
-       ss and ff not rerun; the spur row reads the settle bench, not built yet; the loop bench's spur at tt, N = 16 (S) is over the 32
-       cycles that set the lock flag (``notes/loop-spur-static-offset.md``)
+       ss and ff not rerun; at the transistor loop's rest the dynamic balance points still differ
+       (main pump -10.2 ps, resistor pump +3.9 ps at ss, D): row ``spur`` missed at ss (S4, P5)
    * - F9
      - mismatch σ wrong for multiplied devices
      - medium
@@ -92,12 +98,13 @@ figure's meaning is at risk; *low*, cost or clarity.
      - buffer feeding the divider at pull-in frequencies
      - high
      - the div bench drives the divider through obuf #2 at the ring's real swing
-     - div bench at every corner (S), high end; low end open (R7)
+     - div bench at every corner (S4), both ends: errors 0
    * - case 3
      - a band chosen at one temperature runs out of range at the other
      - high
-     - V_PRE tracks temperature and supply; bands span about 11:1
-     - drift bench, row ``band_drift``: met at every corner, least margin 6.96 % (S)
+     - V_PRE tracks temperature and supply; bands span about 11:1; the usable range ends at each
+       extreme's own measured clamps
+     - drift bench, row ``band_drift``: met at every corner, least margin 2.88 % (ss, ss_cold) (S4)
    * - case 4
      - an acquisition that cannot lock is never retried
      - high
@@ -106,95 +113,145 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - case 5
      - a long DN pulse with injection drives VBP far enough to stop the ring
      - high
-     - VBP clamp near VDD - 0.15 V, VCTRL clamps at both ends of the usable range
-     - ring bench, row ``kick_runs``: met at tt, ss, ff; missed at ss_cold, 0.068 GHz (S)
+     - VBP window clamp referred to the replica (``notes/vbp-window-clamp.md``); slow VCTRL clamp
+       where band 0 still runs 0.2..0.6 GHz
+     - ring bench, row ``kick_runs``: met at every corner, 0.206 (ss_cold) to 0.447 GHz (ff) (S4)
    * - R1
      - loop damping about a quarter of the design's; N = 8 in a limit cycle at tt
      - high
      - ring tail split onto VBF (``notes/ring-proportional-path.md``); y = 12/12 from the model
        bench's ζ at every corner (was 10/12: ζ 0.52..0.70)
-     - model rows ``zeta_n8``, ``zeta_n16`` met at every corner, 0.77..0.88 (S2); rows ``locks`` and
-       ``locks_tt`` (S2)
+     - model rows ``zeta_n8``, ``zeta_n16`` met at every corner, 0.77..0.88 (S4); row ``locks`` met
+       at every corner; the whole loop at tt (``locks_tt``) locks at N = 8 and 16 with no limit
+       cycle, 30.9 ps at N = 8, and misses at N = 16 by its first counted cycle, 51.9 ps at the
+       lock window's edge (``notes/loop-locks-tt-window-edge.md``; pending) (S4)
    * - R2
      - bands at the preset miss the targets over process
      - high
      - band caps on all eight stage outputs in steps of about 1.25 (8 bands span 4.8x;
        ``notes/lf-vpre-tracking.md``, ``notes/ring-band-caps-half-stages.md``)
-     - row ``band_cover`` met at every corner, at most 12.3 % (ss) (S2)
+     - row ``band_cover`` met at every corner, at most 12.1 % (ss) (S4)
    * - R3
      - CI time
      - high
      - the settle bench at every corner (ring and divider fitted, ten-cycle whole-deck runs started
-       in lock), the loop bench at tt only, stopping at the lock flag; ring and drift benches
-       stepped through bands in one transient
-     - about 440 CPU-minutes for the whole sign-off run, the settle bench about two thirds of it (S2; ``doc/datasheet.md``, section Bench times); over the 200 CPU-minute budget:
-       pending row ``ci-budget``
+       at the loop's rest), the loop bench at tt only, stopping at the lock flag; ring and drift
+       benches stepped through bands in one transient; three recorded attempts at the budget
+       (``notes/ci-budget.md``)
+     - S4: 533 CPU-minutes (user) and 77 min wall on 8 cores; over the 200 CPU-minute budget after
+       three attempts: the runs the locked rows name cost more than it by themselves (pending
+       ``ci-budget``)
    * - R4
      - band search stand-in uses the typical corner's curve at every corner
      - high
      - the settle, loop and model benches measure this corner's ring in the same run and choose
        band and V_PRE from it (``model/band_search.py``); CPC from the register defaults
-     - rows ``locks`` and ``lock_check`` at every corner (S2): locks met at tt, ss, ss_cold (8.0..17.1 ps, N = 8 and 16 where measured) and lock_check 0 there; at ff the whole-deck runs stopped on 'timestep too small' and the bench printed nothing (pending)
+     - rows ``locks`` and ``lock_check`` met at every corner (S4): 6.1..16.8 ps over the 32 cycles
+       after the lock flag at N = 8 and 16, no miscount, stop or wrong-sign cycle in the whole
+       deck; at ff the whole-deck runs had stopped on a REF fall (``notes/settle-ff-ref-edge.md``)
    * - R5
      - the ring stops at the slow end when cold
      - high
-     - corner ss_cold in the lock; every bench runs there; a VBP window clamp and a lower slow VCTRL
-       clamp kept on branch wip/issue6-unintegrated (not in S2)
-     - row ``band_drift`` met at every corner (S2); row ``kick_runs`` missed at ss_cold (0.035 GHz)
-       and ff (0.098 GHz) with the new band plan (S2)
+     - corner ss_cold in the lock; every bench runs there; a VBP window clamp and a slow VCTRL
+       clamp at a load-type diode's Vsg under VDD (``notes/vbp-window-clamp.md``,
+       ``notes/bias-slow-clamp-cold.md``); the benches take the usable range's ends from the
+       measured clamps (``notes/ring-bench-slow-end.md``, ``notes/model-grid-clamps.md``)
+     - rows ``band_drift`` and ``kick_runs`` met at every corner (S4); band 0 at the slow clamp
+       0.208 GHz at ss_cold (S4)
    * - R6
      - window flags are dynamic
      - medium
      - static master-slave registers on INW and OUTL, capturing on REF's falling edge
        (``notes/win-inw-hold.md``)
      - win bench reads the flags 100 ps after REF rises and through a kit flip-flop, every corner
-       (S2): INW read 1 after the rise and captured by the flip-flop in every case; rows window (44.6..56.7 ps) and window_lol (120..155 ps) met
+       (S4): INW read 1 after the rise and captured by the flip-flop in every case; rows window
+       (44.6..56.7 ps) and window_lol (120..155 ps) met
    * - R7
      - divider's low end never measured
      - medium
-     - a bench that runs the low end (breakpoints at the clock's edges, judged by the divider's state recurrence) with cells 3 and 4 made static: on branch wip/issue6-unintegrated, not in S2
-     - row ``divider`` (S2): 9 failing pairs at tt, ss, ff (the old bench's low end) and a stop at ss_cold; pending
+     - a bench that runs the low end (breakpoints at the clock's edges, judged by the divider's
+       state recurrence) with cells 3 and 4 made static (``notes/div-low-end-runs.md``,
+       ``notes/div-ss-slow-end-leakage.md``)
+     - row ``divider`` met at every corner, errors 0 (S4)
    * - R8
      - ring bench loses a run at ff
      - medium
      - full nodesets on every ring deck (``notes/ring-bench-lost-run.md``); a lost run still fails
        the bench
-     - ring bench at ff completes every run; the range rows are met there (S)
+     - ring bench at ff completes every run; every ring row met there (S4)
    * - R9
      - ring power far under its budget
      - medium
      - the jitter estimate by source (``model/noise.py``) found the bias amplifier dominant: its
        first stage x16, second x8, replica 1 and the VBF generator x4 (+0.28 mW at tt;
        ``notes/jitter-bias-amplifier.md``)
-     - model row ``jitter`` met at every corner, 3.08..4.62 ps (the stretch 4 ps missed at ss) (S2)
+     - model row ``jitter`` met at every corner, 3.07..4.69 ps (the stretch 4 ps missed at ss) (S4)
    * - A1
      - y sized from a weak K_VBP swings VBP out of the ring's working region
      - high
      - K_VBP about 0.76..0.88 K_V from the split tail; the ring bench sweeps VBP alone over the
-       pumps' whole excursion (-0.35..+0.35 V); the model and the settle fit hold VBP inside the
-       ring's monotonic window and the pumps' reach
-     - ring bench ``vbp_win_lo_v``, ``vbp_win_hi_v`` (S2); settle bench ±1 ns runs with injection
-       armed at N = 16: no ring stop, no miscount, no wrong-sign correction at tt and ss; ring bench window -0.26..-0.22 V to +0.10..+0.30 V (S2)
+       pumps' whole excursion; the VBP window clamp holds VBP where the ring still slows as VBP
+       rises; the model and the settle fit hold VBP inside the measured window and the pumps' reach
+     - ring bench window -0.26..-0.22 V to +0.10..+0.30 V at the four corners (S4); settle bench
+       +-1 ns runs with injection armed at N = 16: no ring stop, no miscount, no wrong-sign
+       correction at every corner (S4)
    * - A2
      - the chosen band must reach further than ``preset_reach`` asks
      - high
      - a direct row
-     - row ``band_margin`` met at every corner, least 9.72 % (ss) (S2)
+     - row ``band_margin`` met at every corner, least 9.6 % (ss) (S4)
    * - A3
      - a per-band range of 1.32:1 gives under 5 % overlap at ss
      - medium
      - bands span several times over the usable VCTRL range
-     - row ``band_overlap`` met at every corner, least 117 % (ss) (S2)
+     - row ``band_overlap`` met at every corner, least 88.5 % (ss, the range ending at the slow
+       clamp) (S4)
    * - A4
      - ten-cycle transistor checks cannot see what they are for
      - medium
-     - the settle bench judges sign and agreement on the difference of the ±30 ps runs, from a
-       start trimmed to 0.05 % (REF edges placed from a free-running pass of the same deck, which
-       starts from the idle operating point of bias, pumps and filter)
-     - rows ``lock_check``, ``agree_short`` and ``spur`` at every corner (S2): lock_check 0 at tt, ss, ss_cold; agree_short 3.9 % (tt) and 4.6 % (ss); spur -47.1 dBc (tt) and -34.2 dBc (ss, missed); ff not measured
+     - the settle bench judges sign and agreement on the difference of the +-30 ps runs, from a
+       start trimmed to 0.05 %, REF placed at the loop's rest (the settling run's static offset
+       and the REF buffer's delay, measured in the run)
+     - rows ``lock_check`` and ``agree_short`` met at every corner (S4); row ``spur`` met at tt,
+       ss_cold, ff and missed at ss, -30.8 dBc, after three attempts
+       (``notes/loop-spur-static-offset.md``; pending)
    * - A5
      - the CPU budget does not hold as planned
      - high
      - the loop bench's length is a count of REF cycles from the model's lock time (+32, +20 %,
        at most 80); every command bench prints its CPU time
-     - loop bench: at most 80 REF cycles from the model's lock time; settle bench about 24 (N = 8) and 48 (N = 16) CPU-minutes a corner; the whole run about 440 CPU-minutes, over budget (pending ``ci-budget``) (S2; ``doc/datasheet.md``, section Bench times)
+     - loop bench at tt (S4): N = 8 39.6 CPU-min, N = 16 38.8 CPU-min; the whole run 533
+       CPU-minutes, over budget (pending ``ci-budget``; ``doc/datasheet.md``, section Bench times)
+   * - P1
+     - the settle bench's whole-deck runs stop at ff on a REF fall, and the bench then printed no
+       figure (S2)
+     - high
+     - a run stopped early reruns once at half the step; REF source edges 30 ps; figures printed
+       as they come (``notes/settle-ff-ref-edge.md``)
+     - settle bench at ff, N = 8 and 16: every row judged (S4)
+   * - P2
+     - C on VCTRL negative at ff: the model's grid ran inside the fast VCTRL clamp
+     - high
+     - the blocks' grid measured 10 mV inside both clamps' edges (``notes/model-grid-clamps.md``)
+     - model bench at every corner (S4)
+   * - P3
+     - the model and the settling run disagree after the phase step (S2: 25 % and 40 %)
+     - medium
+     - the model started from the transistor loop's static offset; the 2 % settling time read
+       between samples (``notes/settle-model-offset.md``)
+     - rows ``agree_settle`` (at most 12.8 %) and ``agree_overshoot`` (at most 14.3 %) met at every
+       corner (S4); the bias amplifier's lag, not in the model, measured and left
+   * - P4
+     - the VCTRL clamps cycle under a pump's 100 uA (a comparator and a switch)
+     - medium
+     - proportional clamps on branch h11-clamp (``notes/bias-vctrl-clamp-cycle.md``), not in S4
+     - ring, div and drift at the four corners on that branch (D); pending
+       ``bias-vctrl-clamp-cycle``
+   * - P5
+     - reference spur at ss: the loop rests 6..12 ps off and the resistor pump kicks VBP every
+       cycle
+     - high
+     - leakage onto VCTRL cut from 61 to 13 nA at ss (the fast clamp's device rvt); the pumps'
+       balance points measured; local drivers for the main pump tried and not kept
+       (``notes/loop-spur-static-offset.md``)
+     - row ``spur`` missed at ss, -30.8 dBc (S4); pending after three attempts
