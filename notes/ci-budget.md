@@ -41,5 +41,5 @@ by a machine with more cores (wall time).
 Sign-off runs after the attempts (`.ci/run` on clean clones, 8 cores, 2026-12-21): S3 (029840e)
 366 CPU-minutes (user) and 57 min wall; S4 (6e1911e, the same figures to the digit) 533
 CPU-minutes and 77 min wall, the settle bench 344 of them, loop 78, div 36, model 34, ring 33,
-drift 7 (each bench's own CPU figure). The same decks took 45 % more CPU in S4: the machine's
-speed, not the work, moved between the two runs.
+drift 7 (each bench's own CPU figure). The work was the same (figures equal to the digit), so
+the 45 % more CPU in S4 is the machine's speed between the two runs (not measured further).
