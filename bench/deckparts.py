@@ -17,13 +17,14 @@ def buffer(name, inp, out, nfin=4):
 
 
 def lock_detect(inw="INW", ref="REF", fl_en="FL_EN", lock="LOCK", sample_delay=1e-9,
-                edge="fall", done_after=None, mark_after=None):
+                edge="fall", done_after=None, mark_after=None, arm="PFD_EN"):
     """Stand-in of lock_detect (XSPICE; the RTL replaces it): INW sampled sample_delay after
-    each REF edge (edge 'fall' or 'rise'); FL_EN falls after KCUT consecutive in-window samples,
-    LOCK rises after LOCK_COUNT; DONE and MARK rise done_after and mark_after after LOCK."""
+    each REF edge (edge 'fall' or 'rise'); FL_EN rises with arm (the PFD's enable, as the start-up
+    sequence arms it, K5) and falls after KCUT consecutive in-window samples, LOCK rises after
+    LOCK_COUNT; DONE and MARK rise done_after and mark_after after LOCK."""
     lines = [
         "* ---- stand-in of lock_detect (behavioural, XSPICE; the RTL replaces it) ----",
-        "ald_in [%s %s] [ld_inw ld_ref] ld_adc" % (inw, ref),
+        "ald_in [%s %s %s] [ld_inw ld_ref ld_arm] ld_adc" % (inw, ref, arm),
     ]
     if edge == "fall":
         lines.append("ald_refn ld_ref ld_refn ld_inv")
@@ -41,7 +42,9 @@ def lock_detect(inw="INW", ref="REF", fl_en="FL_EN", lock="LOCK", sample_delay=1
             "ld_q%d" % k for k in range(1, LOCK_COUNT + 1)),
         "ald_cutl ld_zero ld_zero ld_cut_set null ld_cut ld_fl_en ld_dff",
         "ald_lockl ld_zero ld_zero ld_lock_set null ld_lock null ld_dff",
-        "ald_out [ld_fl_en ld_lock] [%s %s] ld_dac" % (fl_en, lock),
+        "* FL_EN armed with the PFD, cut after KCUT in-window cycles",
+        "ald_arm [ld_arm ld_fl_en] ld_fl_arm ld_and",
+        "ald_out [ld_fl_arm ld_lock] [%s %s] ld_dac" % (fl_en, lock),
         "* a logic input's load on each flag: an unloaded dac_bridge output stopped a run",
         "Cld_fl %s 0 0.5f" % fl_en,
         "Cld_lock %s 0 0.5f" % lock,
