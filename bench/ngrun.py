@@ -2,11 +2,20 @@
 import os
 import re
 import subprocess
+import threading
 
 import numpy as np
 
-# ngspice CPU seconds of every run made through this module, this process
+# ngspice CPU seconds, simulated transient seconds and transient Newton iterations of every run
+# made through this module, this process
 CPU = [0.0]
+SIM = [0.0]
+ITER = [0]
+_TALLY_LOCK = threading.Lock()             # benches run decks from threads
+
+# appended to a transient deck's .control block: the time it reached and its Newton iterations
+TRAN_TALLY = ("rusage all\nlet ngrun_tend = time[length(time)-1]\n"
+              "echo \"ngrun_tend = $&ngrun_tend\"\n")
 
 FAIL_PAT = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|no convergence|singular",
                       re.I | re.M)
@@ -37,6 +46,10 @@ def run(folder, name, deck, tend=None, check=True):
     failure. ngspice 45 now and then reports 'timestep too small' on the very last step with the
     whole run done: with tend given, that one (at 99.9 % of tend or later) is no failure."""
     spiceinit(folder)
+    tran = re.search(r"^\s*\.tran\b", deck, re.M | re.I) and re.search(r"^\s*\.endc\b", deck, re.M | re.I)
+    if tran:
+        k = [m.start() for m in re.finditer(r"^\s*\.endc\b", deck, re.M | re.I)][-1]
+        deck = deck[:k] + TRAN_TALLY + deck[k:]
     with open(os.path.join(folder, name + ".sp"), "w") as fh:
         fh.write(deck)
     before = os.times()
@@ -47,11 +60,24 @@ def run(folder, name, deck, tend=None, check=True):
     log = r.stdout + r.stderr
     with open(os.path.join(folder, name + ".log"), "w") as fh:
         fh.write(log)
+    if tran:
+        tally(log)
     if check:
         failure = failed(log, r.returncode, tend)
         if failure:
             raise SimError("%s: %s (see %s)" % (name, failure, os.path.join(folder, name + ".log")))
     return log
+
+
+def tally(log):
+    """Add a transient run's simulated time and Newton iterations (TRAN_TALLY's lines) to SIM, ITER."""
+    t = re.findall(r"^ngrun_tend = ([0-9.eE+-]+)", log, re.M)
+    it = re.findall(r"^Transient iterations = (\d+)", log, re.M)
+    with _TALLY_LOCK:
+        if t:
+            SIM[0] += float(t[-1])
+        if it:
+            ITER[0] += int(it[-1])
 
 
 def failed(log, rc, tend=None):
