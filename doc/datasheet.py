@@ -160,20 +160,27 @@ def main():
         if data:
             cols_data = data
             out.append(table(title, rows, list(data)))
-    # bench times: each command bench prints its own CPU and wall time
+    # bench times: each command bench prints its own CPU, wall and simulated time
     times = []
-    for bench in ("ring", "drift", "div", "settle", "model", "loop"):
+    for bench in ("ring", "drift", "div", "pump", "settle", "model", "loop"):
         for run, figs in runs(root, bench).items():
             if "bench_cpu_s" in figs:
-                times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s")))
+                times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s"),
+                              figs.get("bench_sim_ns"), figs.get("whole_deck_sim_ns"),
+                              figs.get("bench_tran_iter")))
     if times:
+        def opt(x, fmt):
+            return "-" if x is None else fmt % x
         out += ["### Bench times", "",
-                "CPU time (ngspice and the script) and wall time of each command bench run, as the "
-                "bench printed them; the deck bench win is not timed by itself. Total CPU: %.1f min."
-                % (sum(c for _, _, c, _ in times) / 60), "",
-                "| bench | run | CPU (min) | wall (min) |", "|---|---|---|---|"]
-        out += ["| %s | %s | %.1f | %s |" % (b, r, c / 60, "-" if w is None else "%.1f" % (w / 60))
-                for b, r, c, w in times]
+                "CPU time (ngspice and the script), wall time, transient time simulated (all runs, and "
+                "of them the whole transistor deck's) and transient Newton iterations of each command "
+                "bench run, as the bench printed them; the deck bench win is not timed by itself. "
+                "Total CPU: %.1f min." % (sum(t[2] for t in times) / 60), "",
+                "| bench | run | CPU (min) | wall (min) | simulated (ns) | whole deck (ns) | Newton iterations |",
+                "|---|---|---|---|---|---|---|"]
+        out += ["| %s | %s | %.1f | %s | %s | %s | %s |" % (b, r, c / 60, opt(w and w / 60, "%.1f"),
+                                                          opt(sn, "%.0f"), opt(wn, "%.0f"), opt(it, "%.0f"))
+                for b, r, c, w, sn, wn, it in times]
         out.append("")
     out += ["### Not yet run", "",
             "Doubled wire loads (cwire = 0.3 fF), mismatch (static phase error, duty cycle) and the "
