@@ -1,16 +1,15 @@
-* pfd: tri-state phase-frequency detector, two TSPC-style set flip-flops (D = 1) with async reset
-* and a delayed AND reset. Ports: REF FB EN UP UPB DN DNB VDD VSS (the architecture, section Blocks).
-* UP rises on REF rising, DN on FB rising; both high -> RST after t_rst (about 30 ps, so no dead zone):
-* UP/DN width at zero error 25 / 33 / 20 ps at tt / ss / ff driving cp, win and wiring (2026-12-20).
-* EN = 0 holds RST high: UP = DN = 0 and both flip-flops cleared; when EN rises just after a REF edge,
-* the REF side re-arms only once REF is low again, so no flip-flop is left set.
-* Dynamic nodes float at most one reference half-period (leakage drift is a few tens of mV at ss, 125 C).
+* pfd: tri-state phase-frequency detector with a delayed reset
+* t_rst about 30 ps (no dead zone): UP/DN width at zero error 25 / 33 / 20 ps at tt / ss / ff driving
+* cp, win and wiring (2026-12-20).
+* Hazard: dynamic nodes float for up to half a REF period (a few tens of mV of leakage drift at ss, 125 C).
 .subckt pfd REF FB EN UP UPB DN DNB VDD VSS
-* REF side: A = armed (charged while REF low and RST low), B = UPB (discharged on REF rising when armed)
+* REF side
 Xr REF RST UP UPB VDD VSS pfd_ff
 * FB side
 Xf FB RST DN DNB VDD VSS pfd_ff
-* reset: RST = NOT((UPB + DNB).EN) = UP.DN + /EN, one gate from the B nodes (t_rst = 3 gate delays)
+* reset RST = UP.DN + /EN, one gate from the B nodes (t_rst = 3 gate delays).
+* EN rising just after a REF edge: the REF side re-arms only once REF is low again, so no flip-flop
+* is left set.
 NrP1 rp UPB VDD VDD pmos_lvt nfin=3 l=42n
 NrP2 RST DNB rp VDD pmos_lvt nfin=3 l=42n
 NrP3 RST EN VDD VDD pmos_lvt nfin=1 l=21n
@@ -22,13 +21,13 @@ CRST RST 0 {cwire}
 Crm rm 0 {cwire}
 .ends
 
-* set flip-flop with D = 1, positive edge, async reset R (active high): Q rises on CK rising, R clears it.
+* set flip-flop, D = 1, asynchronous reset
 .subckt pfd_ff CK R Q QB VDD VSS
-* stage 1: A high when CK = 0 and R = 0, low when R = 1, floats (holds) while CK = 1
+* stage 1: A armed while CK = 0, holds while CK = 1
 Nap1 ap R VDD VDD pmos_lvt nfin=1 l=21n
 Nap2 A CK ap VDD pmos_lvt nfin=1 l=21n
 Nan1 A R VSS VSS nmos_lvt nfin=1 l=21n
-* stage 2: QB low when CK = 1 and A = 1; pulled high as soon as A falls (reset); floats while CK = 0
+* stage 2: QB falls on CK with A armed, rises with A's reset
 Nbp1 QB A VDD VDD pmos_lvt nfin=2 l=21n
 Nbn1 QB CK bm VSS nmos_lvt nfin=2 l=21n
 Nbn2 bm A VSS VSS nmos_lvt nfin=2 l=21n

@@ -1,15 +1,4 @@
-* Godwit-clock: the whole loop, subcircuit pll (wiring only; not a listed cell).
-* Blocks and ports as in the architecture, section Blocks. Every net between blocks carries
-* {cwire} of wiring, as each block does on its own local nets. Decks .include this file after
-* the cells' netlist.
-*
-* Control inputs (CMOS at VDD), from the logic in the product and from the bench here:
-*   N4..N0    divide ratio, binary, 8..16         B2..B0   band (7 = fastest)
-*   CPC5..0   main pump code (I_CP1 = CPC*2I_D/K) PRESET   tie VCTRL to V_PRE
-*   PFD_EN    PFD and window enable               FL_EN    fast-lock injection enable
-*   BIAS_EN   bias generator on
-* Outputs: CKOUT (to the link, 20 fF in the benches), FB (divided clock), INW, OUTL (to the
-* lock detector). VCTRL and VBP are brought out for observation only.
+* pll: the whole loop, blocks wired (not a listed cell)
 .subckt pll REF N0 N1 N2 N3 N4 B0 B1 B2 CPC0 CPC1 CPC2 CPC3 CPC4 CPC5
 + PRESET PFD_EN FL_EN BIAS_EN CKOUT FB INW OUTL VCTRL VBP VDD VSS
 xpfd  REF FB PFD_EN UP UPB DN DNB VDD VSS pfd
