@@ -1,0 +1,28 @@
+# cp: each pump balanced at its own phase error (K1)
+
+What failed: the pump bench on the cell as landed put the main pump's zero-charge error near
+-8 ps and the resistor pump's near +2.5 ps, so at rest the resistor pump left I_CP2 times the
+gap on VBP every cycle (0.61 fC at ss): the reference spur missed at ss (-30.8 dBc in S4) and
+the static phase budget lost 7..10 ps before any mismatch.
+Cause: the main pump's switches took UP and UPB straight from the PFD, and UPB (the flip-flop's
+node) runs one inverter ahead of UP, so the sink was steered to VCTRL one inverter early and
+the loop rested with FB ahead; the resistor pump's local inverters reversed the order.
+Fix: one matched-complement generator each for UP and DN (an inverter against a pass gate,
+a weak cross-coupled pair, equal buffers) drives the switches of both pumps, fed from UPB and
+DNB (notes/cp-driver-short-pulses.md). Tried and not kept: buffers skewed for make-before-break
+(4:2 fins) moved both balance points by +1.7 ps (main +2.5 ps at tt) and widened the gap.
+
+Pump bench, VCTRL at V_PRE, CPC 16, REF period 0.5 ns (`signoff sim signoff/godwit.toml pump
+--corner C --out build/signoff/pre2.pump.C`, the cell as landed, and `... post.pump.C`, this
+cell; 2026-12-21). Balance points in ps; gain: charge slope within 5 ps of zero error over the
+slope beyond 8 ps.
+
+| corner | main, before / after | resistor, before / after | gap, before / after | gain main, before / after |
+|---|---|---|---|---|
+| tt | -8.05 / +0.39 | +2.38 / -0.98 | 10.43 / 1.37 | 1.08 / 1.16 |
+| ss | -9.24 / +0.49 | +2.52 / -1.24 | 11.76 / 1.73 | 1.08 / 1.11 |
+| ss_cold | -9.49 / -0.19 | +3.44 / -1.73 | 12.94 / 1.54 | 1.08 / 1.07 |
+| ff | -7.12 / +0.11 | +2.17 / -0.80 | 9.30 / 0.90 | 1.12 / 1.13 |
+
+The resistor pump's charge on VBP at rest, I_CP2 times the gap: 0.61 fC before, 0.09 fC after
+at ss (I_CP2 52 uA). Not run here: the mismatch spread of the balance points (the pfdcp bench).
