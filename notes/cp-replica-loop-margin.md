@@ -24,5 +24,16 @@ MHz.
 | ss_cold | 2.3 at 16.6 / 60.3 at 22.9 | 5.7 at 40.3 / 82.9 at 117.6 | 6.8 at 32.8 / 79.4 at 78.4 |
 | ff | 2.4 at 57.6 / 74.2 at 109.0 | 6.0 at 134.6 / 79.4 at 569.2 | 8.3 at 109.0 / 73.9 at 367.9 |
 
-Not run here: the margins at the ends of the usable VCTRL range, and the lone-pulse transient
-of the review's failing case.
+The review's failing case, cp and bias at tt, CPC 15, VCTRL held at 0.239 V, one 1 ns UP at
+10 ns (scratch deck on the pump bench's tt netlists, trap, 4 ps maximum step, 2026-12-21):
+
+| node | peak excursion, before / after | last beyond 1 mV, before / after |
+|---|---|---|
+| VR1 | 31.1 / 24.7 mV | past 210 ns (4.3 mV at 200 ns) / 29.5 ns |
+| VPC | 9.9 / 18.1 mV | past 210 ns / 16.5 ns |
+| VR2 | 70.8 / 51.9 mV | 122 ns / 32.1 ns |
+| VPB2 | 17.7 / 38.2 mV | 88 ns / 15.3 ns |
+
+The zero resistor doubles the first kick on the PMOS gates (the amplifier's current through
+Rz) but clears it within about 20 ns of the pulse, where before it rang for over 200 ns.
+Not run here: the margins at the ends of the usable VCTRL range.
