@@ -35,8 +35,8 @@ Nc5 NS CPC5 d5 VSS nmos_lvt nfin=8 l=21n
 * steer at the same instants. From the PFD's flip-flop node: an inverter, then an inverter
 * against a pass gate of like delay, a weak cross-coupled pair locking their crossings, and
 * equal buffers into equal loads. Fed from UPB and DNB, whose load also sets the reset delay:
-* from UP and DN the PFD's late pulse fell to 18..20 ps and the pump gain near zero error
-* rose 1.4x (notes/cp-switch-skew.md).
+* fed from UP and DN, the PFD's late pulse fell to 18..20 ps and the pump gain near zero error
+* rose 1.4x.
 Nui1p ud1 UPB VDD VDD pmos_lvt nfin=4 l=21n
 Nui1n ud1 UPB VSS VSS nmos_lvt nfin=4 l=21n
 Nui2p ud2 ud1 VDD VDD pmos_lvt nfin=3 l=21n
@@ -81,7 +81,8 @@ Na2 VPC VCTRL ta1 VSS nmos_slvt nfin=2 l=42n
 Na3 oa1 oa1 VDD VDD pmos_lvt nfin=2 l=42n
 Na4 VPC oa1 VDD VDD pmos_lvt nfin=2 l=42n
 Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
-* replica loop 1: VPC and VR1 both integrate; Rz1's zero gives it its phase margin (K4).
+* replica loop 1: VPC and VR1 both integrate; Rz1 puts a zero at 20 MHz (tt), under the
+* crossover at every corner and CPC 5..51: 56..83 deg of phase margin (K4).
 * Cr1 holds VR1 while a lone UP or DN pulse leaves one current in it (10 uA x 100 ps = 5 mV);
 * both capacitors to VDD, as VCTRL's C1 (K2)
 Cc1 VPCZ VDD {400f*cscale}

@@ -9,7 +9,7 @@ node) runs one inverter ahead of UP, so the sink was steered to VCTRL one invert
 the loop rested with FB ahead; the resistor pump's local inverters reversed the order.
 Fix: one matched-complement generator each for UP and DN (an inverter against a pass gate,
 a weak cross-coupled pair, equal buffers) drives the switches of both pumps, fed from UPB and
-DNB (notes/cp-driver-short-pulses.md). Tried and not kept: buffers skewed for make-before-break
+DNB (note: the switch drivers narrowed the PFD's short pulses). Tried and not kept: buffers skewed for make-before-break
 (4:2 fins) moved both balance points by +1.7 ps (main +2.5 ps at tt) and widened the gap.
 
 Pump bench, VCTRL at V_PRE, CPC 16, REF period 0.5 ns (`signoff sim signoff/godwit.toml pump
