@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import ngrun  # noqa: E402
 from bench_time import print_bench_time  # noqa: E402
-from model import area, band_search, fit, measure_ring, noise  # noqa: E402
+from model import area, band_search, fit, measure_blocks, measure_ring, noise  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
 
@@ -44,6 +44,8 @@ def main():
         loops = {n: fit.make_loop(ring, blocks, n, choice[n], codes[n]) for n in NS}
     except (ngrun.SimError, ValueError) as e:
         fail(str(e))
+    for r in measure_blocks.RETRIES:
+        print("note: %s" % r)
     figs["meas_cpu_min"] = ngrun.CPU[0] / 60
     figs["vpre_v"] = ring["v_pre"]
     figs["dvbp_lo_v"], figs["dvbp_hi_v"] = ring["dvbp_window"]

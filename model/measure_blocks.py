@@ -277,7 +277,24 @@ def _bias_point(ctx, vctrl):
     return float(d["vbp"][-1]), float(d["vbn"][-1])
 
 
-def _edge_deck(ctx, title, errs, vctrl, code):
+RETRIES = []            # edge decks rerun at half the step, for the benches to say so
+
+
+def _edge_run(ctx, name, build):
+    """An edge deck (build(step) -> deck, tend) at STEP_EDGE; stopped early by "timestep too
+    small", again at STEP_EDGE / 2 (ff, REF's second rise, with the K1 switch drivers)."""
+    deck, tend = build(STEP_EDGE)
+    try:
+        ctx.run(name, deck, tend=tend)
+    except ngrun.SimError as e:
+        if "stopped at" not in str(e):
+            raise
+        RETRIES.append("%s; rerun at %.3g ps a step" % (e, 0.5e12 * STEP_EDGE))
+        deck, tend = build(0.5 * STEP_EDGE)
+        ctx.run(name, deck, tend=tend)
+
+
+def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):
     """pfd driving cp, win and ilock as in spice/pll.sp; REF and FB through two inverters each
     (FB as the divider's output buffer), FB edge k at REF edge k + errs[k]; VCTRL, VBP, VBN
     held at the bias's levels."""
@@ -305,7 +322,7 @@ def _edge_deck(ctx, title, errs, vctrl, code):
     for net in ("up", "upb", "dn", "dnb", "spu", "spd"):
         deck += "Cw_%s %s 0 {cwire}\n" % (net, net)
     tend = (n + 0.95) * T_EDGE
-    deck += ".option method=trap\n.tran 1p %.6g 0 %g\n" % (tend, STEP_EDGE)
+    deck += ".option method=trap\n.tran 1p %.6g 0 %g\n" % (tend, step)
     deck += ".control\nrun\n"
     return deck, tend
 
@@ -343,9 +360,10 @@ def pfd(ctx, vctrl=None, code=16):
     """t_rst: UP and DN width at zero phase error; the REF to UP and FB to DN delays."""
     vctrl = V_EDGE * ctx.vdd if vctrl is None else vctrl
     errs = [0.0, 0.0]
-    deck, tend = _edge_deck(ctx, "pfd: reset delay at zero phase error", errs, vctrl, code)
-    deck += _wr("pfd", ["v(ref)", "v(fb)", "v(up)", "v(dn)"]) + ".endc\n.end\n"
-    ctx.run("pfd", deck, tend=tend)
+    def build(step):
+        deck, tend = _edge_deck(ctx, "pfd: reset delay at zero phase error", errs, vctrl, code, step)
+        return deck + _wr("pfd", ["v(ref)", "v(fb)", "v(up)", "v(dn)"]) + ".endc\n.end\n", tend
+    _edge_run(ctx, "pfd", build)
     a = ctx.data("pfd")
     t, vh = a["time"], ctx.vdd / 2
     n = len(errs)
@@ -380,9 +398,12 @@ def win(ctx, vctrl=None, code=16, errs=WIN_ERRS):
     """t_win: the error at which SPU (SPD) begins; INW against error; the injection widths."""
     vctrl = V_EDGE * ctx.vdd if vctrl is None else vctrl
     errs = [0.0] + list(errs)
-    deck, tend = _edge_deck(ctx, "win: injection and INW against phase error", errs, vctrl, code)
-    deck += _wr("win", ["v(ref)", "v(fb)", "v(spu)", "v(spd)", "v(inw)"]) + ".endc\n.end\n"
-    ctx.run("win", deck, tend=tend)
+    def build(step):
+        deck, tend = _edge_deck(ctx, "win: injection and INW against phase error", errs, vctrl,
+                                code, step)
+        return deck + _wr("win", ["v(ref)", "v(fb)", "v(spu)", "v(spd)", "v(inw)"]) + \
+            ".endc\n.end\n", tend
+    _edge_run(ctx, "win", build)
     a = ctx.data("win")
     t, vh = a["time"], ctx.vdd / 2
     n = len(errs)
