@@ -26,3 +26,21 @@ slope beyond 8 ps.
 
 The resistor pump's charge on VBP at rest, I_CP2 times the gap: 0.61 fC before, 0.09 fC after
 at ss (I_CP2 52 uA). Not run here: the mismatch spread of the balance points (the pfdcp bench).
+
+Settle bench at ss, N = 16 (`signoff sim signoff/godwit.toml settle --corner ss --at ndiv=16
+--out build/signoff/cp.settle.ss`, 2026-12-21; before: sign-off run S4):
+
+| figure | before (S4) | after |
+|---|---|---|
+| static offset of the settling run (ps) | -11.42 | -1.65 |
+| largest phase error, 32 cycles after lock (ps) | 13.68 | 2.19 |
+| reference spur, whole deck from rest (dBc) | -30.84 | -31.84 (missed, limit -35) |
+| 2 % settling, transistors / model (ns) | 72.12 / 73.09 | 62.39 / 73.38 |
+| agree_settle, agree_overshoot, agree_short (%) | 1.34, 14.29, 4.49 | 17.61, 4.99, 2.48 |
+
+The spur did not follow the gap: in the whole-deck run from rest the PFD error went -1.7, -7.3,
+-12.7, -16.1, -18.2, -18.9, -18.8, -18.1, -16.7, -15.2, -13.4 ps over its eleven REF edges, a
+start transient that the spur's eight cycles fall in (S4: -11.4 to -18.5 ps); at the settling
+run's rest the pumps' balance points leave about 0.02 fC a cycle on VBP. The transistor loop now
+rests near zero error, where the pumps' gain is 1.1x the large-signal gain: it settles 15 %
+faster than the model, which takes the large-signal gain.
