@@ -42,5 +42,5 @@ The spur did not follow the gap: in the whole-deck run from rest the PFD error w
 -12.7, -16.1, -18.2, -18.9, -18.8, -18.1, -16.7, -15.2, -13.4 ps over its eleven REF edges, a
 start transient that the spur's eight cycles fall in (S4: -11.4 to -18.5 ps); at the settling
 run's rest the pumps' balance points leave about 0.02 fC a cycle on VBP. The transistor loop now
-rests near zero error, where the pumps' gain is 1.1x the large-signal gain: it settles 15 %
-faster than the model, which takes the large-signal gain.
+rests near zero error, where the pumps' gain is 1.1x the large-signal gain (the likely cause: it settles 15 %
+faster than the model, which takes the large-signal gain).
