@@ -7,9 +7,20 @@ CONFIG := signoff/godwit.toml
 
 .PHONY: lock test pending plots loop_table
 
+# signoff sim prints nothing until the end: the bench's own lines (progress every four REF
+# cycles, then its figures) are shown from its command.log as they come. The table is printed
+# whatever the verdict; make's exit status is signoff's.
+LOCK_OUT := build/signoff/godwit.sim.loop
 lock:
-	signoff sim $(CONFIG) loop --corner tt --at ndiv=16
-	@cat build/signoff/godwit.sim.loop/spec/table.md
+	@echo "signoff sim $(CONFIG) loop --corner tt --at ndiv=16"; start=$$(date +%s); \
+	signoff sim $(CONFIG) loop --corner tt --at ndiv=16 & sim=$$!; \
+	trap 'kill $$sim 2>/dev/null' INT TERM; \
+	python3 bench/follow.py '$(LOCK_OUT)/spec/loop/*/command.log' $$sim; \
+	wait $$sim; status=$$?; echo; \
+	if [ -n "$$(find $(LOCK_OUT)/spec/table.md -newermt @$$start 2>/dev/null)" ]; then \
+	  cat $(LOCK_OUT)/spec/table.md; \
+	else echo "no table: signoff sim stopped before writing $(LOCK_OUT)/spec/table.md"; fi; \
+	exit $$status
 
 # Exits non-zero only on SIGNOFF FAIL (1) or SIGNOFF ERROR (2); SIGNOFF OPEN lists what is
 # still open, which is printed after it.
