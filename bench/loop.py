@@ -27,8 +27,8 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least the 50 asked);
 MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
-CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; at 134 CPU-min a simulated
-                              # us (sign-off run S4) the whole run stays under 50 CPU-min
+CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; with the preset and eight
+                              # more, 376 ns: about 50 CPU-min at S4's 134 CPU-min a simulated us
 HOLD_CYCLES = 8               # REF cycles judged past the lock flag (K6)
 SEG_CYCLES = 4                # REF cycles a segment of the run: one progress line each
 PRESET_CYCLES = 6             # PRESET held from the start

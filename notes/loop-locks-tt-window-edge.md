@@ -15,6 +15,32 @@ is 50.2 ps (win bench, S3): the pulse-width test at the PFD counts an error meas
 between REF's and FB's mid-swing crossings. The row's limit equals the window, so the figure
 sits at the window's edge whenever the loop comes in from far out (here from -290 ps after the
 injection cut). The settle bench's 32 cycles after the flag read 11.1 ps at tt, N = 16 (S3).
-Fix: open, first attempt. Ways: a lock count that starts once the error is inside a narrower
-window than the loss-of-lock one (the RTL of the next issue sets the count), or a window cell
-narrower at tt while the window rows hold at ss.
+The row asks for a loop that "reaches and holds lock" (the design review, section Review of the
+corners landing, K6): the cycles that set the flag show that it reached lock, not that it holds it.
+
+Fix (bench, K6): the run goes on eight REF cycles past the lock flag and the row is judged over
+the run's last 32 cycles, so that the judged cycles are the loop holding lock; power over the same
+32 cycles (whole REF periods). The run's cap is the lock flag's cap (the model's lock time + 32
+cycles + 20 %, at most 80) plus eight, so a loop that locks at its cap still gets its eight
+cycles. When the flag never rose, or rose too late for eight more, the bench prints the figures
+as phase_err_unheld_ps and power_unheld_mw with a note, and no phase_err_ps or power_mw: the rows
+then fail as not measured rather than pass on the cycles that set the flag.
+
+After the fix: `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16 --out
+build/signoff/loop.tt.16` (2026-12-21; this branch's cells with C1, C2 and the bias's Cc
+returned to VDD as an uncommitted scratch edit (K2); the bench's new start, notes/loop-start-caps-on-vdd.md):
+
+| figure | value |
+|---|---|
+| phase_err_ps (row locks_tt, the run's last 32 cycles) | 15.43 |
+| the same run's 32 cycles that set the flag | 46.91 (the first of them, -46.9 ps) |
+| held_cycles | 8 |
+| lock_us, cut_us | 0.207, 0.111 |
+| power_mw (row power) | 0.896 |
+| preset_err_mv | 0.029 |
+| run simulated, whole deck | 262 ns (flag at cycle 51 of 88 allowed) |
+| bench CPU, wall | 21.0 min, 21.1 min (loaded machine) |
+| Newton iterations, whole-deck run | 362033 (105685 points) |
+
+The cycles past the flag hold -9.5 to -11 ps (the static offset of K1). Not run here: N = 8 (see
+below if run), the corners other than tt (the row is tt only).
