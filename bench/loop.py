@@ -55,11 +55,11 @@ def bits(value, width, prefix):
 
 
 def control(vdd, tstop):
-    """The run in segments of SEG_CYCLES REF cycles: each writes its new points to seg_K (K = 1, 2,
-    ...) and says so. Once the lock flag has risen, the run ends HOLD_CYCLES - 1/4 REF cycles later: the
-    flag rises about 3/4 of a cycle after the REF edge it counted (sampled 1 ns after REF's fall),
-    so the end falls halfway between the eighth REF edge past the flag and the ninth. It also
-    ends at tstop, or where the transient stopped advancing (a failed run)."""
+    """The run in segments of SEG_CYCLES REF cycles: each writes its new points to seg_K
+    (K = 1, 2, ...) and says so. Once the lock flag has risen, the run ends HOLD_CYCLES - 1/4 REF
+    cycles later: the flag rises about 3/4 of a cycle after the REF edge it counted (sampled 1 ns
+    after REF's fall), so the end falls halfway between the eighth REF edge past the flag and the
+    ninth. It also ends at tstop, or where the transient stopped advancing (a failed run)."""
     lvl = vdd / 2
     return [
         ".control",
@@ -233,6 +233,8 @@ def run_deck(outdir, deck, vdd, v_pre, cycle_cap):
     argv = ["ngspice", "-b", deck]
     if shutil.which("stdbuf"):
         argv = ["stdbuf", "-oL"] + argv      # piped, ngspice holds its output to the end
+    else:
+        say("no stdbuf on PATH: the progress lines come when ngspice ends")
     prog = Progress(vdd, v_pre, outdir, cycle_cap)
     before = os.times()
     with open(os.path.join(outdir, "loop.log"), "w") as log:
