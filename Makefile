@@ -8,15 +8,15 @@ CONFIG := signoff/godwit.toml
 .PHONY: lock test pending plots loop_table
 
 # signoff sim prints nothing until the end: the bench's own lines (progress every four REF
-# cycles, then its figures) are shown from its command.log as they come. The table is printed
-# whatever the verdict; make's exit status is signoff's.
+# cycles, then its figures) are shown from its command.log as they come, then signoff's own
+# lines and the table, whatever the verdict; make fails when signoff sim does.
 LOCK_OUT := build/signoff/godwit.sim.loop
 lock:
-	@echo "signoff sim $(CONFIG) loop --corner tt --at ndiv=16"; start=$$(date +%s); \
-	signoff sim $(CONFIG) loop --corner tt --at ndiv=16 & sim=$$!; \
+	@echo "signoff sim $(CONFIG) loop --corner tt --at ndiv=16"; start=$$(date +%s); mkdir -p build; \
+	signoff sim $(CONFIG) loop --corner tt --at ndiv=16 > build/lock.log 2>&1 & sim=$$!; \
 	trap 'kill $$sim 2>/dev/null' INT TERM; \
 	python3 bench/follow.py '$(LOCK_OUT)/spec/loop/*/command.log' $$sim; \
-	wait $$sim; status=$$?; echo; \
+	wait $$sim; status=$$?; cat build/lock.log; echo; \
 	if [ -n "$$(find $(LOCK_OUT)/spec/table.md -newermt @$$start 2>/dev/null)" ]; then \
 	  cat $(LOCK_OUT)/spec/table.md; \
 	else echo "no table: signoff sim stopped before writing $(LOCK_OUT)/spec/table.md"; fi; \
