@@ -108,8 +108,8 @@ Set-up is two commands, from the project's root:
 `make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (38.8 CPU-minutes
 in the sign-off run named above, on a loaded machine). While it runs it shows the bench's own
 lines as they come (signoff writes them to the run's `command.log` and prints nothing itself
-until the end): a line every four REF cycles with the phase errors so far, then the figures.
-It prints the table whatever the verdict and exits with signoff's status. `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
+until the end): a line every four REF cycles with the phase errors so far, then the figures;
+then signoff's own lines and the table, whatever the verdict; make fails when signoff sim does. `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
 four corners (tt; ss at 0.665 V, 125 °C, passives +20 %; ss_cold, as ss at -40 °C; ff at 0.735 V,
 -40 °C, passives -20 %), the model and settle benches at every corner, and the whole transistor
 loop at tt, N = 8 and 16; the CPU time of each
