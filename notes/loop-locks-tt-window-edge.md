@@ -26,21 +26,29 @@ cycles. When the flag never rose, or rose too late for eight more, the bench pri
 as phase_err_unheld_ps and power_unheld_mw with a note, and no phase_err_ps or power_mw: the rows
 then fail as not measured rather than pass on the cycles that set the flag.
 
-After the fix: `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16 --out
-build/signoff/loop.tt.16` (2026-12-21; this branch's cells with C1, C2 and the bias's Cc
-returned to VDD as an uncommitted scratch edit (K2); the bench's new start, notes/loop-start-caps-on-vdd.md):
+After the fix (2026-12-21, this branch): three runs. A and C ran with C1, C2 and the bias's Cc
+returned to VDD as an uncommitted scratch edit (K2); B, `make lock` itself, ran the branch's cells
+as committed (C1, C2, Cc on VSS). All three start as in notes/loop-start-caps-on-vdd.md.
 
-| figure | value |
-|---|---|
-| phase_err_ps (row locks_tt, the run's last 32 cycles) | 15.43 |
-| the same run's 32 cycles that set the flag | 46.91 (the first of them, -46.9 ps) |
-| held_cycles | 8 |
-| lock_us, cut_us | 0.207, 0.111 |
-| power_mw (row power) | 0.896 |
-| preset_err_mv | 0.029 |
-| run simulated, whole deck | 262 ns (flag at cycle 51 of 88 allowed) |
-| bench CPU, wall | 21.0 min, 21.1 min (loaded machine) |
-| Newton iterations, whole-deck run | 362033 (105685 points) |
+- A: `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16 --out build/signoff/loop.tt.16`
+- B: `make lock` (`signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16`)
+- C: `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=8 --out build/signoff/loop.tt.8`
 
-The cycles past the flag hold -9.5 to -11 ps (the static offset of K1). Not run here: N = 8 (see
-below if run), the corners other than tt (the row is tt only).
+| figure | A: N = 16, K2 | B: N = 16 | C: N = 8, K2 |
+|---|---|---|---|
+| phase_err_ps (row locks_tt, the run's last 32 cycles) | 15.43 | 15.43 | 9.68 |
+| the same run's 32 cycles that set the flag | 46.91 | 46.91 | 39.8 |
+| held_cycles | 8 | 8 | 8 |
+| lock_us, cut_us | 0.207, 0.111 | 0.207, 0.111 | 0.139, 0.043 |
+| power_mw (row power) | 0.896 | 0.896 | not printed (N = 16 only) |
+| preset_err_mv | 0.029 | 0.029 | 0.028 |
+| whole deck simulated | 262 ns | 262 ns | 194 ns |
+| Newton iterations, whole deck | 362033 | 362029 | 252105 |
+| bench CPU, wall (loaded machine) | 21.0, 21.1 min | 32.3, 33.4 min | 20.5, 21.4 min |
+
+The cycles past the flag hold -9.5 to -11 ps at N = 16 and about -9 ps at N = 8 (the static
+offset of K1). With VDD held ideal, the rail C1 returns to makes no difference (A against B). The
+earlier lock than in S4 (0.247 and 0.263 us) comes from the start: the pumps' replica loops now
+start settled. Not run here: the other corners (the row is tt only). In C, `--at ndiv=8` also
+moves row power to N = 8, where the bench prints no power: that row reads "not measured" there and
+signoff sim exits 1; in the sign-off run the row stays at N = 16.
