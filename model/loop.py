@@ -528,7 +528,15 @@ def _type2(kp, ki, e0, n):
 
 
 def step_fit(loop, vctrl, step=5e-12, pre=64, post=160, fl_en=False):
-    """fN and zeta from the model's own response to a small REF phase step at vctrl."""
+    """fN and zeta from the model's own response to a small REF phase step at vctrl. Refuses a
+    loop at or past the sampled-loop limit, whose response the type-II recurrence can't fit."""
+    # injection acts on a step beyond t_win only (F5)
+    cf = closed_form(loop, vctrl, inject=bool(fl_en) and abs(step) > loop.t_win)
+    if not cf["limit_sum"] < 1.0:
+        raise ValueError("step_fit: limit sum 2 pi zeta x + pi^2 x^2 = %.3g at VCTRL = %.4g V (zeta"
+                         " %.3g, x = fN/fref = %.3g in closed form) is at least 1: past the"
+                         " sampled-loop limit 2 pi zeta x + pi^2 x^2 < 1, no fit"
+                         % (cf["limit_sum"], vctrl, cf["zeta"], cf["x"]))
     T = 1.0 / loop.f_ref
     n0 = loop.ndiv * loop.f_ref
     resp = []

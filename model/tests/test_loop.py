@@ -96,6 +96,23 @@ def test_step_fit_agrees_with_closed_form():
     assert step_fit(lp, v)["fn_hz"] == pytest.approx(closed_form(lp, v)["fn_hz"], rel=0.05)
 
 
+def test_step_fit_refuses_a_loop_past_the_sampled_limit():
+    # fN 30 MHz (I_CP1 x 5.76), zeta 2.2 (I_CP2 x 7.04): x = 0.12, 2 pi 2.2 x + pi^2 x^2 = 1.80;
+    # the recurrence's fit returned zeta 0.19 here (K9)
+    lp = linear_loop(i1=6.729e-6 * 5.76, i2=57.56e-6 * 7.04)
+    assert closed_form(lp, V_LOCK)["limit_sum"] == pytest.approx(1.80, abs=0.01)
+    with pytest.raises(ValueError, match=r"limit sum .* = 1\.8 .* at least 1: past the sampled-loop"
+                                         r" limit 2 pi zeta x \+ pi\^2 x\^2 < 1"):
+        step_fit(lp, V_LOCK)
+    # fN 12.5 MHz, zeta 3.5: limit sum 1.12, a bare linear-algebra error before
+    with pytest.raises(ValueError, match="limit sum"):
+        step_fit(linear_loop(i2=57.56e-6 * 3.5 / 0.75), V_LOCK)
+    # just inside: zeta 2.9, limit sum 0.94, still fitted
+    lp = linear_loop(i2=57.56e-6 * 2.9 / 0.75)
+    assert closed_form(lp, V_LOCK)["limit_sum"] < 1
+    assert step_fit(lp, V_LOCK)["zeta"] == pytest.approx(2.9, rel=0.1)
+
+
 def test_doubled_kv_is_seen():
     nominal, doubled = linear_loop(), linear_loop(kv=2 * NOM["kv"])
     window = (0.95 * 12.5e6, 1.05 * 12.5e6)
