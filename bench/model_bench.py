@@ -12,13 +12,14 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import ngrun  # noqa: E402
 from bench_time import print_bench_time  # noqa: E402
-from model import area, band_search, fit, measure_ring, noise  # noqa: E402
+from model import area, band_search, fit, measure_ring, measure_supply, noise  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
 
 F_REF = 250e6
 NS = range(8, 17)
 LIMIT_S = 1.5e-6             # all_n: lock within 1.5 us
+LIMIT_FAR_S = 3e-6           # lock from the far end of the band's usable range (K8)
 
 
 def fail(msg):
@@ -83,6 +84,47 @@ def main():
     figs["unlocked_plain_n"] = len(unlocked_plain)
     if unlocked:
         print("note: N that fail to lock (fast lock): %s" % unlocked)
+    # what fast lock gains where it acts (K8): from the far end of the chosen band's usable VCTRL
+    # range, and re-lock after a loss of lock (REF phase jumps), N = 16
+    b16, v16 = choice[16], fit.v_lock(ring, choice[16], 16)
+    try:
+        wide = measure_ring.band_wide(ctx, ring, b16, measure_ring.usable_range(ctx))
+    except (ngrun.SimError, ValueError) as e:
+        fail("band %d over the usable range: %s" % (b16, e))
+    ring_w = dict(ring, bands={b16: wide}, f_max=max(ring["f_max"], float(wide["f"].max())))
+    loop_w = fit.make_loop(ring_w, blocks, 16, b16, codes[16], v_op=v16)
+    v_far = max((float(wide["vctrl"][0]), float(wide["vctrl"][-1])), key=lambda x: abs(x - v16))
+    figs["vfar_n16_v"] = v_far
+    figs["ffar_n16_ghz"] = loop_w.ring_f(v_far, 0.0) / 1e9
+    for name, fl_en in (("lock_far_fast_us", True), ("lock_far_plain_us", False)):
+        lt = model_loop.lock_time(loop_w, v_far, fl_en, limit_s=LIMIT_FAR_S)
+        if lt["locked_all"]:
+            figs[name] = lt["worst_s"] * 1e6
+        else:
+            print("note: %s not measured: %d of 16 phases did not lock within %.1f us"
+                  % (name, sum(1 for x in lt["per_phase"] if not math.isfinite(x)), LIMIT_FAR_S * 1e6))
+    for name, fl_en in (("relock_fast_us", True), ("relock_plain_us", False)):
+        rl = model_loop.relock_time(loops[16], v16, fl_en, limit_s=LIMIT_S)
+        if rl["relocked_all"]:
+            figs[name] = rl["worst_s"] * 1e6
+        else:
+            print("note: %s not measured: %d REF phase jumps did not re-lock within %.1f us"
+                  % (name, sum(1 for x in rl["per_jump"] if not math.isfinite(x)), LIMIT_S * 1e6))
+        figs["relock_jumps_n"] = len(rl["jumps"])
+    # a 10 mV VDD step (K2): the ring's pushing in the loop's own configuration, then the phase
+    # error it causes in the closed loop
+    cpu0 = ngrun.CPU[0]
+    try:
+        sp = measure_supply.push(ctx, b16, codes[16], v16)
+    except (ngrun.SimError, ValueError) as e:
+        fail("supply step: %s" % e)
+    figs["supply_push_pct"] = 100 * sp["peak"]
+    figs["supply_push_settled_pct"] = 100 * sp["settled"]
+    figs["supply_pre_drift_pct"] = 100 * sp["drift"]
+    figs["supply_vctrl_move_mv"] = 1e3 * sp["vctrl_move"]
+    dp = model_loop.disturbance_peak(loops[16], v16, sp["t"], sp["frac"] * 16 * F_REF)
+    figs["supply_step_ps"] = dp["peak_s"] * 1e12
+    figs["supply_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
     # jitter at 4 GHz (an estimate), by source
     lp = loops[16]
     v = fit.v_lock(ring, choice[16], 16)

@@ -1,4 +1,5 @@
 """Sampled loop model of the Godwit-clock PLL, advanced from edge to edge in closed form."""
+import bisect
 import math
 from dataclasses import dataclass
 from typing import Callable, Optional
@@ -174,11 +175,11 @@ class _Piece:
     """Ring phase over [0, h] with ring_f linear in VCTRL and quadratic in dvbp."""
     __slots__ = ("f0", "a1", "fd", "fdd", "dd", "tau", "expo")
 
-    def __init__(self, f, fa, v, s, d, d_inf, tau, expo, h, f_off):
-        self.f0 = fa + f_off
-        self.a1 = 0.0                                # df/dt from the VCTRL ramp
+    def __init__(self, f, fa, v, s, d, d_inf, tau, expo, h, f_off, fx0=0.0, fx1=0.0):
+        self.f0 = fa + f_off + fx0                   # fx0 + fx1 t: the disturbance f_x
+        self.a1 = fx1                                # df/dt from f_x and the VCTRL ramp
         if s != 0.0 and h > 0.0:
-            self.a1 = (f(v + s * h, d) - fa) / h
+            self.a1 += (f(v + s * h, d) - fa) / h
         self.fd = self.fdd = 0.0
         self.dd = d_inf - d if expo else 0.0
         self.tau = tau
@@ -236,8 +237,11 @@ class _Piece:
 
 def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_offsets=None,
              hold=3, t_lol=None, lol_count=4, stop_at_lock=False, max_piece=None, v_rails=None,
-             t_tol=5e-15):
-    """Loop from the PFD's enable over `cycles` REF cycles, event to event."""
+             t_tol=5e-15, f_x=None, start_locked=False):
+    """Loop from the PFD's enable over `cycles` REF cycles, event to event. fl_en: the fast-lock
+    enable (FL_EN armed at the start and again at a loss of lock). f_x: (t, Hz), a disturbance
+    added to the ring's frequency, linear between its points and held beyond them. start_locked:
+    lock_detect starts in its locked state with injection cut (the PFD enabled long before)."""
     lp = loop
     T = 1.0 / lp.f_ref
     N = lp.ndiv
@@ -284,10 +288,31 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
     t_reset = math.inf            # end of the reset
     fb_pulse = None               # FB edge of the pulse in progress
     pending = []                  # REF edges waiting for an FB edge
+    # f_x: ring frequency disturbance, piecewise linear in time
+    if f_x is not None:
+        fx_t = [float(x) for x in f_x[0]]
+        fx_f = [float(x) for x in f_x[1]]
+        if len(fx_t) < 1 or len(fx_t) != len(fx_f) or any(b <= a for a, b in zip(fx_t, fx_t[1:])) \
+                or not all(math.isfinite(x) for x in fx_t + fx_f):
+            raise ValueError("simulate: f_x must be (t, Hz) of finite values, t rising")
+
+    def fx_at(tx):
+        """f_x's value and slope at tx, and its next point after tx."""
+        if f_x is None:
+            return 0.0, 0.0, math.inf
+        j = bisect.bisect_right(fx_t, tx)
+        if j == 0:
+            return fx_f[0], 0.0, fx_t[0]
+        if j == len(fx_t):
+            return fx_f[-1], 0.0, math.inf
+        b = (fx_f[j] - fx_f[j - 1]) / (fx_t[j] - fx_t[j - 1])
+        return fx_f[j - 1] + b * (tx - fx_t[j - 1]), b, fx_t[j]
+
     # lock_detect stand-in
-    armed = bool(fl_en)
+    locked = bool(start_locked)
+    armed = bool(fl_en) and not locked
+    hold = 0 if locked else hold
     cnt = ocnt = 0
-    locked = False
     lock_cycle = cut_cycle = lol_cycle = None
     lock_s = None
     # ring and divider
@@ -352,6 +377,8 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
             t_b = min(t_b, t_ref[k])
         if not first_done:
             t_b = min(t_b, t_fb_first)
+        fx0, fx1, t_fx = fx_at(t)
+        t_b = min(t_b, t_fx)                          # f_x linear inside a piece
         single = (up != dn) and lead is not None
         inj_on = armed and single and t >= lead + lp.t_win
         if armed and single and not inj_on:
@@ -375,18 +402,18 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
                 t_b, edge = t_hit, e_w
         h = max(t_b - t, 0.0)
         fa = ring_f(v, d)
-        pc = _Piece(ring_f, fa, v, s, d, d_inf, tau, expo, h, f_off)
+        pc = _Piece(ring_f, fa, v, s, d, d_inf, tau, expo, h, f_off, fx0, fx1)
         # halve where ring_f bends (band ends, table nodes) until the midpoint agrees
         for _ in range(30):
             if h <= 1e-15 or not (expo or s != 0.0):
                 break
             hm = 0.5 * h
             dm = d_inf + (d - d_inf) * math.exp(-hm / tau) if expo else d
-            fm = ring_f(v + s * hm, dm) + f_off
+            fm = ring_f(v + s * hm, dm) + f_off + fx0 + fx1 * hm
             if abs(pc.freq(hm) - fm) * h <= 1.5 * t_tol * max(abs(fm), 1.0):
                 break
             h, t_b, edge = hm, t + hm, None
-            pc = _Piece(ring_f, fa, v, s, d, d_inf, tau, expo, h, f_off)
+            pc = _Piece(ring_f, fa, v, s, d, d_inf, tau, expo, h, f_off, fx0, fx1)
         # FB edge inside the piece
         fb_now = False
         if not first_done:
@@ -602,3 +629,57 @@ def lock_time(loop, vctrl0, fl_en, phases=16, limit_s=1.5e-6, **kw):
             matched.append(False)
     return dict(worst_s=max(per), locked_all=all(math.isfinite(x) for x in per),
                 per_phase=per, vctrl_lock=vlock, matched_all=all(matched), over_range=over)
+
+
+def relock_time(loop, vctrl, fl_en, phases=16, pre=4, limit_s=1.5e-6, **kw):
+    """Re-lock after a loss of lock, worst over REF phase jumps evenly spread in a REF period.
+    The loop starts locked at vctrl with injection cut; REF jumps at edge `pre`; a jump that
+    keeps 4 cycles beyond t_lol raises lol (FL_EN re-armed with fl_en) and acquisition goes on
+    from where the loop is (no auto re-lock). Time from the lol flag to the lock flag."""
+    T = 1.0 / loop.f_ref
+    cycles = pre + int(math.ceil(limit_s / T)) + 1
+    per, jumps = [], []
+    for i in range(phases):
+        jump = (i / phases - 0.5) * T
+        offs = np.r_[np.zeros(pre), jump]
+        run = simulate(loop, vctrl, 0.0, cycles, fl_en=fl_en, f0=loop.ndiv * loop.f_ref,
+                       ref_offsets=offs, start_locked=True, stop_at_lock=True, **kw)
+        if run.lol_cycle is None:
+            continue                                  # lock held through the jump
+        jumps.append(jump)
+        t_lol_flag = _flag_time(loop, run, run.lol_cycle)
+        if run.lock_cycle is not None and run.lock_cycle > run.lol_cycle:
+            per.append(float(_flag_time(loop, run, run.lock_cycle) - t_lol_flag))
+        else:
+            per.append(math.inf)
+    if not per:
+        raise ValueError("relock_time: no REF phase jump raised lol")
+    return dict(worst_s=max(per), relocked_all=all(math.isfinite(x) for x in per),
+                per_jump=per, jumps=jumps)
+
+
+def _flag_time(loop, run, cycle):
+    """A flag set by cycle `cycle` rises at the next REF edge."""
+    if cycle + 1 < len(run.t_ref):
+        return run.t_ref[cycle + 1]
+    return run.t_ref[cycle] + 1.0 / loop.f_ref
+
+
+def disturbance_peak(loop, vctrl, t_x, f_x, phases=8, pre=32, post=64, fl_en=True):
+    """Largest |phase error| at the PFD that a ring frequency disturbance f_x(t_x) (Hz against s
+    from its onset) causes in the locked loop at vctrl: the difference of runs with and without
+    it, worst over onsets evenly spread in a REF period; FL_EN re-armed at a loss of lock."""
+    T = 1.0 / loop.f_ref
+    kw = dict(fl_en=fl_en, f0=loop.ndiv * loop.f_ref, start_locked=True)
+    base = simulate(loop, vctrl, 0.0, pre + post, **kw)
+    t_x = np.asarray(t_x, float)
+    worst, at = 0.0, None
+    for i in range(phases):
+        t0 = (pre + i / phases) * T
+        run = simulate(loop, vctrl, 0.0, pre + post, f_x=(t0 + t_x, f_x), **kw)
+        d = np.abs(run.err - base.err)
+        if not np.all(np.isfinite(d)):
+            raise ValueError("disturbance_peak: unresolved cycles (a slip) with onset %.3g s" % t0)
+        if d.max() > worst:
+            worst, at = float(d.max()), i
+    return dict(peak_s=worst, phase=at)

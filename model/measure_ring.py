@@ -246,3 +246,49 @@ def _window(bands, reach):
     if reach is not None:
         lo, hi = max(lo, reach[0]), min(hi, reach[1])
     return lo, hi
+
+
+
+WIDE_STEP = 0.05      # V, widest VCTRL gap of a band's curve over the whole usable range
+
+
+def band_wide(ctx, ring, band, lims=None):
+    """One band over the whole usable VCTRL range: the measured curve (V_PRE +-0.1 V) with points
+    added out to both ends, f with VBN and VBP following VCTRL and K_VBP with VBN held, in one
+    transient. The curve's own points stay as measured."""
+    vlo, vhi = lims if lims is not None else usable_range(ctx)
+    bd = ring["bands"][band]
+    vs = [float(x) for x in bd["vctrl"]]
+    new = []
+    if vs[0] - vlo > 1e-4:                            # fast side, vlo included
+        n = int(np.ceil((vs[0] - vlo) / WIDE_STEP))
+        new += [vlo + (vs[0] - vlo) * k / n for k in range(n)]
+    if vhi - vs[-1] > 1e-4:                           # slow side, vhi included
+        n = int(np.ceil((vhi - vs[-1]) / WIDE_STEP))
+        new += [vs[-1] + (vhi - vs[-1]) * k / n for k in range(1, n + 1)]
+    if not new:
+        return dict(bd)
+    bias = ring["bias"]
+    at = lambda v, k: float(np.interp(v, bias["vctrl"], bias[k]))
+    v_pre, f_pre = ring["v_pre"], bd["f_pre"]
+    # low estimates, as band_curves: the curve bends down on the slow side
+    fest = lambda v: 0.8 * f_pre * np.exp(-KV_LOG * (v - v_pre) * (1.0 if v < v_pre else 2.0))
+    segs = []
+    for v in new:
+        for dv in (0.0, DV_KVBP, -DV_KVBP):
+            segs.append((band, at(v, "vbp") + dv, at(v, "vbn"), _seg_len(fest(v + dv))))
+    f = _run_segments(ctx, "band%d_wide" % band, segs,
+                      1.5 * f_pre * np.exp(-KV_LOG * (min(new[0], vs[0]) - v_pre)))
+    if np.any(f <= 0):
+        raise ngrun.SimError("band %d: the ring gave no frequency over the usable range at VCTRL %s"
+                             % (band, [round(v, 3) for v, x in zip(new, f[0::3]) if x <= 0]))
+    fv, kv = f[0::3], (f[2::3] - f[1::3]) / (2 * DV_KVBP)
+    v_all = np.array(vs + new)
+    o = np.argsort(v_all)
+    out = dict(bd)
+    out["vctrl"] = v_all[o]
+    out["f"] = np.r_[bd["f"], fv][o]
+    out["k_vbp"] = np.r_[bd["k_vbp"], kv][o]
+    out["vbp"] = np.array([at(v, "vbp") for v in out["vctrl"]])
+    out["vbn"] = np.array([at(v, "vbn") for v in out["vctrl"]])
+    return out

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from model.loop import (Loop, closed_form, lock_time, settle_metrics, simulate,  # noqa: E402
-                        step_fit)
+from model.loop import (Loop, closed_form, disturbance_peak, lock_time,  # noqa: E402
+                        relock_time, settle_metrics, simulate, step_fit)
 
 F_REF = 250e6
 T = 1 / F_REF
@@ -256,6 +256,71 @@ def test_events_agree_with_a_fine_grid():
     run = simulate(lp, V_LOCK - 0.02, 0.6e-9, 2, fl_en=True)
     assert np.abs(run.dvbp_peak).max() == pytest.approx(0.15)
     assert run.err[1] == pytest.approx(ref[1], abs=0.1e-12)
+
+
+# ---- disturbances and loss of lock -----------------------------------------------------------
+
+def open_loop():
+    z = lambda v: 0.0
+    return linear_loop(i_up=z, i_dn=z, i2_up=z, i2_dn=z, il_up=z, il_dn=z, il2_up=z, il2_dn=z)
+
+
+def test_frequency_disturbance_open_loop():
+    # ring at 4 GHz, FB edge 0 at t = 0, no pump current
+    # +40 MHz from 1.5 to 1.6 ns: by 1.6 ns 6 + 0.4 + 0.5*40e6*0.1e-9 = 6.402 cycles; the other
+    # 9.598 at 4.04 GHz take 2.375743 ns: FB 1 at 3.975743 ns, err -24.257 ps; then each period
+    # 16/4.04 GHz = 3.960396 ns: -39.604 ps a cycle
+    r = simulate(open_loop(), V_LOCK, 0.0, 4, fl_en=False, f0=4e9, f_x=([1.5e-9, 1.6e-9], [0, 40e6]))
+    assert r.err[1] == pytest.approx(-24.257e-12, abs=0.002e-12)
+    assert np.diff(r.err[1:]) == pytest.approx([-39.604e-12] * 2, abs=0.002e-12)
+    # a ramp of 1e16 Hz/s from t = 0: 4e9 t + 0.5e16 t^2 = 16 at t = 3.980198 ns
+    r = simulate(open_loop(), V_LOCK, 0.0, 2, fl_en=False, f0=4e9, f_x=([0, 4e-9], [0, 40e6]))
+    assert r.err[1] == pytest.approx(-19.802e-12, abs=0.002e-12)
+
+
+def test_frequency_disturbance_closed_loop_hand_case():
+    # ring +1 % (40 MHz) from a REF edge on, nominal loop locked: Kp = 2 zeta wN T = 0.4712,
+    # Ki = (wN T)^2 = 0.09870, each FB period 39.60 ps short:
+    #   e[k+1] = (1 - Kp) e[k] - Ki sum(e[..k]) - 39.60 ps
+    #   e = 0, -39.60, -56.63, -60.05, -55.93 ps: peak 60.05 ps, 3 cycles on
+    # (continuous loop: 0.441 (df/f)/wN = 56.1 ps at zeta 0.75)
+    lp = linear_loop()
+    kp, ki, d = 2 * 0.75 * 2 * math.pi * 12.5e6 * T, (2 * math.pi * 12.5e6 * T) ** 2, 39.604e-12
+    e, acc = [0.0], 0.0
+    for _ in range(6):
+        acc += e[-1]
+        e.append((1 - kp) * e[-1] - ki * acc - d)
+    assert max(abs(x) for x in e) == pytest.approx(60.05e-12, abs=0.02e-12)
+    pk = disturbance_peak(lp, V_LOCK, [0.0], [40e6])
+    assert pk["peak_s"] == pytest.approx(60.05e-12, rel=0.03)
+    # twice the disturbance, twice the peak (the loop is linear here)
+    assert disturbance_peak(lp, V_LOCK, [0.0], [80e6])["peak_s"] \
+        == pytest.approx(2 * pk["peak_s"], rel=0.01)
+
+
+def test_loss_of_lock_and_relock():
+    # locked at the start, injection cut; REF 1 ns late from edge 4: OUTL in cycles 4, 5, 6, in
+    # window at 7 (65 ps), OUTL 8..11: lol completed by cycle 11, FL_EN re-armed from cycle 12;
+    # acquisition from where the loop is: cut after 8, lock after 32 in-window cycles
+    lp = linear_loop()
+    offs = np.r_[np.zeros(4), 1e-9]
+    r = simulate(lp, V_LOCK, 0.0, 80, fl_en=True, f0=4e9, ref_offsets=offs, start_locked=True)
+    assert not r.fl_en[:12].any()
+    assert r.lol_cycle == 11 and r.fl_en[12]
+    assert r.cut_cycle is not None and not r.fl_en[r.cut_cycle + 1:].any()
+    assert r.lock_cycle - r.lol_cycle >= 32
+    p = simulate(lp, V_LOCK, 0.0, 80, fl_en=False, f0=4e9, ref_offsets=offs, start_locked=True)
+    assert p.lol_cycle == 11 and not p.fl_en.any()
+    # 0.5 ns early: two cycles beyond t_lol, lock held
+    q = simulate(lp, V_LOCK, 0.0, 80, fl_en=True, f0=4e9, ref_offsets=np.r_[np.zeros(4), -0.5e-9],
+                 start_locked=True)
+    assert q.lol_cycle is None and q.lock_cycle is None and not q.fl_en.any()
+    # worst of the jumps that raise lol: lol flag to lock flag
+    rl = relock_time(lp, V_LOCK, True)
+    assert rl["relocked_all"] and 1e-9 in rl["jumps"] and -0.5e-9 not in rl["jumps"]
+    k = rl["jumps"].index(1e-9)
+    assert rl["per_jump"][k] == pytest.approx((r.lock_cycle - r.lol_cycle) * T)
+    assert rl["worst_s"] >= 32 * T
 
 
 # ---- settling figures ------------------------------------------------------------------------
