@@ -58,6 +58,38 @@ def table(title, rows, cols, note=""):
 cols_data = {}
 
 
+def fast_lock_gain(data):
+    """One sentence, computed from the model's figures, on what injection gains (K8)."""
+    starts = (("lock_far", "lock from the far end of the chosen band's usable V_CTRL range"),
+              ("relock", "re-lock after a loss of lock (lol flag to lock flag)"),
+              ("lock", "lock from a preset after band search"))
+    gains, used = {}, set()
+    for key, _ in starts:
+        g = []
+        for corner, figs in data.items():
+            fast, plain = figs.get(key + "_fast_us"), figs.get(key + "_plain_us")
+            if fast is not None and plain:
+                g.append(100.0 * (plain - fast) / plain)
+                used.add(corner)
+        gains[key] = g
+    if not all(gains.values()):
+        return ("What fast lock gains: not computed (the run printed no model lock figures with "
+                "and without injection for every start).\n")
+
+    def phrase(g, what):
+        lo, hi = min(g), max(g)
+        span = "%.0f %%" % lo if round(lo) == round(hi) else "%.0f..%.0f %%" % (lo, hi)
+        if max(abs(lo), abs(hi)) < 5:
+            return "gains almost nothing on %s (%s)" % (what, span)
+        if hi < 0:
+            return "lengthens %s by %s" % (what, span.replace("-", ""))
+        return "shortens %s by %s" % (what, span)
+    parts = [phrase(gains[k], what) for k, what in starts]
+    return ("Model, N = 16, worst of 16 start phases or REF phase jumps, at %s: fast lock %s, %s, "
+            "and %s (the design review, section Review of the corners landing, K8).\n"
+            % (", ".join(sorted(used)), parts[0], parts[1], parts[2]))
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -146,7 +178,16 @@ def main():
           ("jitter_ps", "rms jitter 10 kHz..100 MHz at 4 GHz, estimate (ps)"),
           ("jitter_ring_ps", "of it: ring (ps)"), ("jitter_pump_ps", "of it: pumps (ps)"),
           ("jitter_bias_ps", "of it: bias (ps)"), ("jitter_div_obuf_ps", "of it: divider and buffer (ps)"),
-          ("analog_area_um2", "analog area estimate (um2)")]),
+          ("analog_area_um2", "analog area estimate (um2)"),
+          ("vfar_n16_v", "far end of the chosen band's usable V_CTRL range, N = 16 (V)"),
+          ("ffar_n16_ghz", "ring there (GHz)"),
+          ("lock_far_fast_us", "lock from the far end, fast lock, N = 16, worst of 16 phases (us)"),
+          ("lock_far_plain_us", "lock from the far end, no injection, N = 16 (us)"),
+          ("relock_fast_us", "re-lock, lol flag to lock flag, fast lock, N = 16, worst REF phase jump (us)"),
+          ("relock_plain_us", "re-lock, no injection, N = 16 (us)"),
+          ("supply_push_pct", "ring pushing by a 10 mV VDD step in the loop's configuration, peak (%)"),
+          ("supply_push_settled_pct", "ring pushing, settled (%)"),
+          ("supply_step_ps", "peak phase error at the PFD after the 10 mV step (ps)")]),
         ("loop", "Whole transistor loop from a preset start (bench loop)",
          [("band", "band (band search stand-in, this corner)"), ("cpc", "CPC"),
           ("model_lock_us", "model's lock time, worst phase (us)"), ("cycle_cap", "REF cycles at most"), ("phase_err_ps", "largest absolute phase error, last 32 cycles (ps)"),
@@ -160,6 +201,8 @@ def main():
         if data:
             cols_data = data
             out.append(table(title, rows, list(data)))
+            if bench == "model":
+                out.append(fast_lock_gain(data))
     # bench times: each command bench prints its own CPU, wall and simulated time
     times = []
     for bench in ("ring", "drift", "div", "pump", "settle", "model", "loop"):

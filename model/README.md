@@ -16,9 +16,12 @@ advanced from event to event with closed-form pieces between events. No simulato
 | injection (F1) | I_CP1 → I_CP1 + I_LOCK, I_CP2 → I_CP2 + I_LOCK2; m = 1 + I_LOCK/I_CP1; ωN and ζ × √m when I_LOCK2/I_CP2 = I_LOCK/I_CP1 | `closed_form(inject=True)` |
 | VCTRL | C1·dV/dt = −i_up·UP + i_dn·DN − il_up·SPU + il_dn·SPD | `simulate` |
 | VBP excursion | C2·d(dvbp)/dt = −gm_b·dvbp − i2_up·UP + i2_dn·DN − il2_up·SPU + il2_dn·SPD, held in dvbp_window (A1) | `simulate` |
-| ring | f = ring_f(VCTRL, dvbp) + f_off; FB edge after N ring cycles | `simulate` |
+| ring | f = ring_f(VCTRL, dvbp) + f_off + f_x(t); FB edge after N ring cycles | `simulate` |
+| disturbance | f_x(t): a frequency added to the ring's, linear between its points (a piece ends at each), held beyond them | `simulate(f_x=)` |
 | sampled type-II loop | e[k+1] = (1 − Kp)·e[k] − Ki·Σ_{j≤k} e[j] | `step_fit` |
 | its gains | Kp = 2ζ·ωN·T = K_VBP·I_CP2/(gm_b·N·fref), Ki = (ωN·T)² = K_V·I_CP1/(N·C1·fref²) | `step_fit` |
+| its fit's domain | limit sum < 1, else `step_fit` raises ValueError naming the sum and the limit (K9) | `step_fit` |
+| with a disturbance | e[k+1] = (1 − Kp)·e[k] − Ki·Σ_{j≤k} e[j] − ∫_cycle f_x/f dt · T; a step Δf: −(Δf/f)·T a cycle | `disturbance_peak` |
 
 Signs: e = t(FB) − t(REF); e > 0 gives UP of e + t_rst and DN of t_rst. UP sinks from VCTRL and VBP,
 and a lower VCTRL or VBP speeds the ring, so K_V, K_VBP and all currents are positive in a loop with
@@ -61,8 +64,10 @@ t_tol = 5 fs of timing. The FB edge is the Newton root of φ(t) = N − φ insid
 | OUTL[k] | not paired, or \|err\| > t_lol = 3·t_win |
 | counters | clear for the first 3 cycles after the PFD's enable |
 | acquiring | kcut consecutive INW: FL_EN falls; lock_count consecutive INW: lock |
-| locked | 4 consecutive OUTL: loss of lock, FL_EN re-armed |
+| locked | 4 consecutive OUTL: loss of lock, FL_EN re-armed (fl_en: the fast-lock enable), acquiring |
+| start_locked | the run starts in the locked state, injection cut, counters not held |
 | lock time | REF edge after the cycle that completes lock_count, from REF edge 0 |
+| re-lock time | lol flag (REF edge after the 4th OUTL cycle) to the next lock flag |
 | over_range[k] | ring above f_div_max at any piece end in cycle k |
 
 err0 places the first FB edge (the ring's phase before it is not modelled). f0 sets the ring's start
@@ -113,6 +118,36 @@ print(closed_form(lp, 0.244), closed_form(lp, 0.244, inject=True), step_fit(lp, 
 print(lock_time(lp, 0.244 - 0.05 * 4e9 / 17.6e9, True))
 ```
 
+## Loss of lock, re-lock and a supply step
+
+Re-lock (`relock_time`, K8) is taken as the product meets it without auto re-lock: the loop
+locked at its lock level with injection cut, the reference's phase jumps at a REF edge, and a
+jump that keeps the error beyond t_lol for 4 consecutive cycles raises lol; FL_EN is re-armed
+(fast lock) or stays low (no injection) and acquisition goes on from where the loop is, no
+preset, no band search. Jumps are spread evenly over one REF period, (k/16 − ½)·T for k = 0..15;
+those that keep lock are left out, and the figure is the worst over the rest, lol flag to lock
+flag. Lock from the far end (`lock_time` from the end of the chosen band's usable VCTRL range
+farther from the lock level) runs the band's curve measured out to both ends of the range
+(`measure_ring.band_wide`); the loop's scalars stay those at the lock level.
+
+The supply step (`disturbance_peak`, K2) is the measured pushing of the ring as a disturbance
+f_x(t) = (Δf/f)(t)·N·fref on the loop locked at N = 16, injection cut and re-armed at a loss of
+lock: the peak of |err| minus the same run without f_x, worst over 8 onsets spread in a REF
+period. The pushing comes from `measure_supply.push`: bias, lf, idle cp and ilock (FL_EN low),
+ring and both obuf wired as in spice/pll.sp, the PFD off, the band band search picks for N = 16,
+VCTRL held at its lock level by a start-up aid for 3 ns, then on C1 alone; VDD +10 mV in 0.1 ns
+at 10 ns; f period by period from OP − ON over 30 ns after the step; peak over 1 ns averages,
+settled over the last 4 ns.
+
+Linear loop of the tests (fN 12.5 MHz, ζ 0.75, N = 16), ring +1 % from a REF edge on
+(`python3 -m pytest -q model/tests`, 2026-12-21):
+
+| figure | peak \|err\| |
+|---|---|
+| sampled recurrence, worked by hand | 60.05 ps, 3 cycles on |
+| `disturbance_peak` | 60.57 ps |
+| continuous loop, 0.441·(Δf/f)/ωN | 56.1 ps |
+
 ## What the model leaves out
 
 | left out | effect |
@@ -132,4 +167,6 @@ print(lock_time(lp, 0.244 - 0.05 * 4e9 / 17.6e9, True))
 (F7); a doubled K_V seen as √2 in fN; a pump of the wrong sign; injection × √m and I_LOCK on C1
 alone (F1); injection only beyond t_win (F5); lock_detect's counts; a cycle slip through the
 tri-state PFD; the VBP window (A1); divider over-range; settle_metrics worked by hand; a garbled
-Loop refused; the event engine against a 0.1 ps fixed-step integration of the same loop.
+Loop refused; the event engine against a 0.1 ps fixed-step integration of the same loop; step_fit
+refusing a loop past the sampled-loop limit (K9); a frequency disturbance worked by hand in open
+loop and through the sampled recurrence; loss of lock and re-lock from a REF phase jump.
