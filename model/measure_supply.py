@@ -14,6 +14,7 @@ T_AFTER = 30e-9       # over the bias amplifier's settling
 T_SETTLED = 4e-9      # settled: the last of T_AFTER
 T_AVG = 1e-9          # peak: f averaged over this (about four ring periods)
 STEP = 2.5e-12        # as the whole deck (known facts: larger steps go NaN)
+RETRY = 2             # a run stopped by "timestep too small" reruns at STEP / RETRY, once (ff)
 G_HOLD = 5e-3         # S, VCTRL's hold before T_HOLD
 
 
@@ -55,7 +56,7 @@ def _op(ctx, name, band, cpc, vctrl):
     return nodes
 
 
-def deck(ctx, band, cpc, vctrl, ics, name):
+def deck(ctx, band, cpc, vctrl, ics, name, step=STEP):
     d = ["* Godwit-clock supply step: VDD +%g mV in %g ns, band %d, VCTRL on C1 (bench model)"
          % (DV * 1e3, T_RISE * 1e9, band), ctx.incl().rstrip(), ".option method=trap",
          "Vdd VDD 0 pwl(0 {vdd} %.6g {vdd} %.6g {vdd+%g})" % (T_STEP, T_STEP + T_RISE, DV),
@@ -70,7 +71,7 @@ def deck(ctx, band, cpc, vctrl, ics, name):
         d.append(".ic " + " ".join("v(%s)=%.7g" % kv for kv in items[k:k + 6]))
     tend = T_STEP + T_AFTER
     d += [".save v(OP) v(ON) v(VCTRL) v(VBP) v(VBN) v(VDD)",
-          ".tran %.4g %.6g 0 %.4g uic" % (STEP, tend, STEP),
+          ".tran %.4g %.6g 0 %.4g uic" % (step, tend, step),
           ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           "wrdata %s.dat v(OP) v(ON) v(VCTRL) v(VBP) v(VBN) v(VDD)" % name, ".endc", ".end"]
     return "\n".join(d) + "\n", tend
@@ -81,7 +82,15 @@ def push(ctx, band, cpc, vctrl, name="supply"):
     onset), its peak (averaged over T_AVG) and settled value, and the drift before the step."""
     ics = _op(ctx, name + "_op", band, cpc, vctrl)
     d, tend = deck(ctx, band, cpc, vctrl, ics, name)
-    ctx.run(name, d, tend=tend)
+    try:
+        ctx.run(name, d, tend=tend)
+    except ngrun.SimError as e:
+        if "stopped at" not in str(e):
+            raise
+        # a Newton failure on the 2.5 ps grid (ff, at VBP), as the whole deck's at ff
+        print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * STEP / RETRY), flush=True)
+        d, tend = deck(ctx, band, cpc, vctrl, ics, name, step=STEP / RETRY)
+        ctx.run(name, d, tend=tend)
     w = ctx.data(name)
     t = w["time"]
     c = ngrun.edges(t, w["v(op)"] - w["v(on)"], 0.0)
