@@ -69,7 +69,7 @@ def fast_lock_gain(data):
         for corner, figs in data.items():
             fast, plain = figs.get(key + "_fast_us"), figs.get(key + "_plain_us")
             if fast is not None and plain:
-                g.append(100.0 * (plain - fast) / plain)
+                g.append((100.0 * (plain - fast) / plain, corner))
                 used.add(corner)
         gains[key] = g
     if not all(gains.values()):
@@ -77,12 +77,15 @@ def fast_lock_gain(data):
                 "and without injection for every start).\n")
 
     def phrase(g, what):
-        lo, hi = min(g), max(g)
+        (lo, c_lo), (hi, c_hi) = min(g), max(g)
         span = "%.0f %%" % lo if round(lo) == round(hi) else "%.0f..%.0f %%" % (lo, hi)
         if max(abs(lo), abs(hi)) < 5:
             return "gains almost nothing on %s (%s)" % (what, span)
-        if hi < 0:
+        if hi <= 0:
             return "lengthens %s by %s" % (what, span.replace("-", ""))
+        if lo < 0:
+            return ("shortens %s by up to %.0f %% (%s) and lengthens it by up to %.0f %% (%s)"
+                    % (what, hi, c_hi, -lo, c_lo))
         return "shortens %s by %s" % (what, span)
     parts = [phrase(gains[k], what) for k, what in starts]
     return ("Model, N = 16, worst of 16 start phases or REF phase jumps, at %s: fast lock %s, %s, "
