@@ -137,7 +137,8 @@ period. The pushing comes from `measure_supply.push`: bias, lf, idle cp and iloc
 ring and both obuf wired as in spice/pll.sp, the PFD off, the band band search picks for N = 16,
 VCTRL held at its lock level by a start-up aid for 3 ns, then on C1 alone; VDD +10 mV in 0.1 ns
 at 10 ns; f period by period from OP − ON over 30 ns after the step; peak over 1 ns averages,
-settled over the last 4 ns.
+settled over the last 4 ns. At 2.5 ps a step; a run stopped by "timestep too small" reruns once
+at 1.25 ps (ff). About 1.2..2.1 CPU-min a corner, 3.8..4.1 at ff with the rerun.
 
 Linear loop of the tests (fN 12.5 MHz, ζ 0.75, N = 16), ring +1 % from a REF edge on
 (`python3 -m pytest -q model/tests`, 2026-12-21):
