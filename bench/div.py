@@ -153,7 +153,9 @@ Xlf vctrl vbp pr vdd 0 lf
     tab = text.split("Node")[1].split("Source")[0] if "Node" in text else ""
     ic = {m.group(1): float(m.group(2)) for m in
           re.finditer(r"^\s*([a-z][a-z0-9_.]*)\s+([-+0-9.]+e[-+]\d+)\s*$", tab, re.M)}
-    ic = {k: v for k, v in ic.items() if k not in ("vdd", "en", "pr")}
+    # VDD kept: uic takes a capacitor's start from the node ICs alone, and lf's C1 and C2 and
+    # bias's Cc hang on VDD (K2)
+    ic = {k: v for k, v in ic.items() if k not in ("en", "pr")}
     if "vbp" not in ic:
         raise ngrun.SimError("bias_%s: no operating point" % tag)
     return ic
