@@ -95,15 +95,24 @@ Nh2 OH RH TH VSS nmos_lvt nfin=8 l=42n
 * k = 2: I1 into OHB
 Nh3 MH1 MH1 VDD VDD pmos_lvt nfin=4 l=42n
 Nh4 OHB MH1 VDD VDD pmos_lvt nfin=8 l=42n
-* k = 2: I2 out of OHB; weak inversion, so OHB sits near VSS once I1 < I2
+* k = 2: I2 out of OHB; wide, for a small drop in triode once I1 < I2
 Nh5 OH OH VDD VDD pmos_lvt nfin=4 l=42n
 Nh6 MH2 OH VDD VDD pmos_lvt nfin=8 l=42n
-Nh7 MH2 MH2 VSS VSS nmos_lvt nfin=8 l=42n
-Nh8 OHB MH2 VSS VSS nmos_lvt nfin=8 l=42n
+Nh7 MH2 MH2 VSS VSS nmos_lvt nfin=32 l=42n
+Nh8 OHB MH2 VSS VSS nmos_lvt nfin=32 l=42n
 * M ~ 50; rvt: 8 nA off at ss, 125 C; 0.3 mA at ss_cold with VCTRL 0.40 V
 Nhd OHB OHB VSS VSS nmos_rvt nfin=1 l=42n
 Nhc VCTRL OHB VSS VSS nmos_rvt nfin=32 l=21n
 Nhz OHB ENB VSS VSS nmos_lvt nfin=1 l=21n
+* keeper: OHB at VSS while I1 < 0.75 I2. Hazard: the pair's tail at 125 C (~100 mV a decade)
+* keeps OHB off VSS far inside the balance; without the keeper the clamps leaked 11 nA at
+* VCTRL = 0.35 V and 16 nA at 0.20 V at ss. It releases before the balance, never the clamp.
+Nhq1 QH MH1 VDD VDD pmos_lvt nfin=1 l=42n
+Nhq2 QH MH2 VSS VSS nmos_lvt nfin=3 l=42n
+Nhq3 QH ENB VSS VSS nmos_lvt nfin=1 l=21n
+Nhi1 KH QH VDD VDD pmos_lvt nfin=1 l=21n
+Nhi2 KH QH VSS VSS nmos_lvt nfin=1 l=21n
+Nhk OHB KH VSS VSS nmos_lvt nfin=1 l=21n
 * fast end: sources into VCTRL under RL; tail 2 I_RH
 Nlt TL RH VDD VDD pmos_slvt nfin=2 l=21n
 * pair 3:2: balance nVt ln 1.5 over RL
@@ -112,16 +121,23 @@ Nl2 OL RL TL VDD pmos_lvt nfin=8 l=42n
 * k = 2: I1 out of OLB
 Nl3 ML1 ML1 VSS VSS nmos_lvt nfin=4 l=42n
 Nl4 OLB ML1 VSS VSS nmos_lvt nfin=8 l=42n
-* k = 2: I2 into OLB; 16 fins for weak inversion (at 8, OLB sat 45 mV under VDD at ss, 0.2 V)
+* k = 2: I2 into OLB; wide, for a small drop in triode (at 8 fins OLB sat 45 mV under VDD at ss)
 Nl5 OL OL VSS VSS nmos_lvt nfin=4 l=42n
 Nl6 ML2 OL VSS VSS nmos_lvt nfin=8 l=42n
-Nl7 ML2 ML2 VDD VDD pmos_lvt nfin=16 l=42n
-Nl8 OLB ML2 VDD VDD pmos_lvt nfin=16 l=42n
+Nl7 ML2 ML2 VDD VDD pmos_lvt nfin=64 l=42n
+Nl8 OLB ML2 VDD VDD pmos_lvt nfin=64 l=42n
 * M = 32. sram, the kit's highest-Vt PMOS: least leakage per uA at ss (0.28 nA a fin off, 125 C;
 * rvt 0.9); 0.1 mA at ss with VCTRL 0.10 V
 Nld OLB OLB VDD VDD pmos_sram nfin=1 l=21n
 Nlc VCTRL OLB VDD VDD pmos_sram nfin=32 l=21n
 Nlz OLB EN VDD VDD pmos_lvt nfin=1 l=21n
+* keeper: OLB at VDD while I1 < 0.75 I2, as the slow side's
+Nlq1 QL ML1 VSS VSS nmos_lvt nfin=1 l=42n
+Nlq2 QL ML2 VDD VDD pmos_lvt nfin=6 l=42n
+Nlq3 QL EN VDD VDD pmos_lvt nfin=1 l=21n
+Nli1 KL QL VDD VDD pmos_lvt nfin=1 l=21n
+Nli2 KL QL VSS VSS nmos_lvt nfin=1 l=21n
+Nlk OLB KL VDD VDD pmos_lvt nfin=1 l=21n
 CRH RH 0 {cwire}
 CRL RL 0 {cwire}
 CND ND 0 {cwire}
@@ -139,6 +155,10 @@ CML1 ML1 0 {cwire}
 CML2 ML2 0 {cwire}
 COL OL 0 {cwire}
 COLB OLB 0 {cwire}
+CQH QH 0 {cwire}
+CKH KH 0 {cwire}
+CQL QL 0 {cwire}
+CKL KL 0 {cwire}
 Cgs gs 0 {cwire}
 CVBF VBF 0 {cwire}
 CX X 0 {cwire}
