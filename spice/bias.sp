@@ -127,7 +127,7 @@ Nl6 ML2 OL VSS VSS nmos_lvt nfin=8 l=42n
 Nl7 ML2 ML2 VDD VDD pmos_lvt nfin=64 l=42n
 Nl8 OLB ML2 VDD VDD pmos_lvt nfin=64 l=42n
 * M = 32. sram, the kit's highest-Vt PMOS: least leakage per uA at ss (0.28 nA a fin off, 125 C;
-* rvt 0.9); 0.1 mA at ss with VCTRL 0.10 V
+* rvt 0.9); 0.19 mA at ss with VCTRL at 0 V
 Nld OLB OLB VDD VDD pmos_sram nfin=1 l=21n
 Nlc VCTRL OLB VDD VDD pmos_sram nfin=32 l=21n
 Nlz OLB EN VDD VDD pmos_lvt nfin=1 l=21n
