@@ -20,14 +20,15 @@ VDD = float(os.environ.get("SIGNOFF_VDD") or ngrun.header_param(HEADER, "vdd"))
 MARGIN = 1.1            # test at 1.1 x the highest and the lowest / 1.1
 NS = range(8, 17)
 I_PUMP = 100e-6         # a pump's current, onto the VCTRL clamp
-VFIX_HI, VFIX_LO = 0.16, 0.71   # VCTRL held for bias's operating point: V, and x VDD; the pump
-                                # then takes it onto its clamp (0.12..0.16 V, 0.36..0.43 V)
+VGUESS_HI, VGUESS_LO = 0.14, 0.57   # the clamp's .op: VCTRL's nodeset, V and x VDD
+T_SETTLE = 3e-9         # ring runs judged from here: 0.1 % over the ring's 20 ns value at tt
+TOL_VCTRL = 3e-3        # VCTRL over the judged periods against the clamp's DC level
 H_TE = 0.55             # longest uniform step, in obuf output edge times (4 ps at tt)
 SPP = 50                # steps a period at the high end and at 4 GHz
 TRAMP = 0.1e-9          # supply ramp from the all-zero state
 TD = 1.1e-9             # pilot: the move to the slow clamp's bias starts here
 TD_HI = 0.3e-9          # fast end and 4 GHz: first drive edge
-NCROSS = 4              # ring runs: the kick's crossing, then two whole periods
+NCROSS = 3              # ring runs: two whole periods after T_SETTLE
 HI_SETTLE = 6           # judged from 2N + 6 periods after power-up (settling took up to 2N + 2)
 T_SET, T_RAMP, T_HOLD = 0.2e-9, 1e-9, 3.5e-9   # high to low: edges end, bias ramps, stage rests
 NPIL = 3                # pilot: periods from rest
@@ -135,45 +136,46 @@ def copy_rest(tag, p, n):
 
 
 # ---- step 1: the ring at its clamp points ----------------------------------------------------
-def bias_ic(tag, vfix):
-    """Bias and lf settled with VCTRL held at vfix: initial values for the ring run."""
-    deck = f"""* div bench: bias with VCTRL held, {tag}
+def clamp_state(tag, sink, guess):
+    """Bias and lf at DC with the pump's current on the clamp: VCTRL's level and every node."""
+    src = f"Ipump vctrl 0 {I_PUMP}" if sink else f"Ipump 0 vctrl {I_PUMP}"
+    deck = f"""* div bench: the {tag} clamp's level
 .include {HEADER}
 .include {NETLIST}
+.option rshunt=1e9 itl1=500 noopiter
 Vdd vdd 0 {VDD}
-Vfix vctrl 0 {vfix}
+{src}
 Ven en 0 {VDD}
 Vpr pr 0 0
 Xbias vctrl en vbp vbn vdd 0 bias
 Xlf vctrl vbp pr vdd 0 lf
+.nodeset v(vctrl)={guess:.4f}
 .op
 .end
 """
-    text = ngrun.run(WORK, "bias_" + tag, deck)
+    text = ngrun.run(WORK, "clamp_" + tag, deck)
     tab = text.split("Node")[1].split("Source")[0] if "Node" in text else ""
     ic = {m.group(1): float(m.group(2)) for m in
           re.finditer(r"^\s*([a-z][a-z0-9_.]*)\s+([-+0-9.]+e[-+]\d+)\s*$", tab, re.M)}
-    # VDD kept: uic takes a capacitor's start from the node ICs alone, and lf's C1 and C2 and
-    # bias's Cc hang on VDD (K2)
-    ic = {k: v for k, v in ic.items() if k not in ("en", "pr")}
-    if "vbp" not in ic:
-        raise ngrun.SimError("bias_%s: no operating point" % tag)
+    ic = {k: v for k, v in ic.items() if k not in ("en", "pr", "vdd")}
+    if "vbp" not in ic or "vctrl" not in ic:
+        raise ngrun.SimError("clamp_%s: no operating point" % tag)
     return ic
 
 
-def ring_extreme(tag, band, sink, vfix, step, tstop):
-    """Ring, bias, lf and both obuf, VCTRL pushed onto its clamp by a pump; the last two periods."""
-    ic = bias_ic(tag, vfix)
+def ring_extreme(tag, band, sink, state, step, tstop):
+    """Ring, bias, lf and both obuf, the pump on the clamp; the two periods after T_SETTLE."""
     b = [(band >> k) & 1 for k in range(3)]
     src = f"Ipump vctrl 0 {I_PUMP}" if sink else f"Ipump 0 vctrl {I_PUMP}"
     s3 = [DRV["inp"], DRV["inn"]]
     vecs = ["v(op)", "v(on)", "v(vbp)", "v(vbn)", "v(vctrl)", "v(ckdiv)"] + \
         ["v(xring.%s)" % x for x in s3 + INNER]
-    ics = " ".join(f"v({k})={v:.6g}" for k, v in ic.items())
+    vdc = state["vctrl"]
+    ns = " ".join(f"v({k})={v:.6g}" for k, v in state.items() if k != "vctrl")
     deck = f"""* div bench: ring at its {tag} clamp
 .include {HEADER}
 .include {NETLIST}
-.option method=trap
+.option method=trap rshunt=1e9 itl1=500 noopiter
 Vdd vdd 0 {VDD}
 {src}
 Ven en 0 {VDD}
@@ -192,18 +194,21 @@ Con on 0 {{cwire}}
 Cck ckout 0 20f
 * divider clock input
 Cdv ckdiv 0 2f
-* crossing counter: the run ends at the {NCROSS}th rising crossing of OP - ON
+* crossing counter from {T_SETTLE * 1e9:.1f} ns: the run ends past {NCROSS} rising crossings of OP - ON
 Bu u 0 V=0.5*(1+tanh((v(op)-v(on))/0.01))
-Bc 0 cnt I=max(ddt(v(u)),0)
+Bc 0 cnt I=u(time-{T_SETTLE:.4g})*max(ddt(v(u)),0)
 Ccnt cnt 0 1
 Rcnt cnt 0 1e12
-* outputs kicked apart; bias and lf from their operating point at VCTRL = {vfix:.3f} V
-.ic v(op)={VDD} v(on)=0 {ics}
-.tran {step} {tstop} 0 {step} uic
+* operating point with VCTRL at the clamp's own level and the outputs kicked apart.
+* Hazard: a uic start from bias's node voltages kicked the clamp's wide mirrors (their devices'
+* inner nodes start at 0 V) and left VCTRL 10..22 mV off the level for the whole run.
+.ic v(op)={VDD} v(on)=0 v(vctrl)={vdc:.6g}
+.nodeset {ns}
+.tran {step:.4g} {tstop:.4g} 0 {step:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(cnt) > {NCROSS - 0.05}
+stop when v(cnt) > {NCROSS + 0.5}
 run
 wrdata {tag}.dat {" ".join(vecs)}
 .endc
@@ -212,13 +217,14 @@ wrdata {tag}.dat {" ".join(vecs)}
     ngrun.run(WORK, "ring_" + tag, deck, tend=tstop)
     d = ngrun.wrdata(os.path.join(WORK, tag + ".dat"))
     t = d["time"]
-    tc = ngrun.edges(t, d["v(op)"] - d["v(on)"], 0.0)
+    tc0 = ngrun.edges(t, d["v(op)"] - d["v(on)"], 0.0)
+    tc = tc0[tc0 > T_SETTLE]
     if len(tc) < NCROSS:
-        raise ngrun.SimError("ring_%s: %d crossings in %.3g s: the ring stopped or is too slow"
-                             % (tag, len(tc), tstop))
+        raise ngrun.SimError("ring_%s: %d crossings after %.3g s in %.3g s: the ring stopped or "
+                             "is too slow" % (tag, len(tc), T_SETTLE, tstop))
     a, z = tc[-3], tc[-1]
     m = (t >= a) & (t <= z)
-    ext = {"f": 2 / (z - a), "p_first": tc[1] - tc[0]}
+    ext = {"f": 2 / (z - a), "p_first": tc0[1] - tc0[0], "vdc": vdc}
     for k in ("vbp", "vbn", "vctrl"):
         ext[k] = float(np.mean(d["v(%s)" % k][m]))
     ext["inner"] = {x: float(np.mean(d["v(xring.%s)" % x][m])) for x in INNER}
@@ -498,19 +504,6 @@ wrdata {name}.dat {" ".join("v(%s)" % x for x in nodes)}
     return judge(n, ph, 0.0, ta_h, tb_h, t, v, nodes), judge(n, pl, t_l, ta_l, tb_l, t, v, nodes)
 
 
-def retried(what, fn):
-    """A run that stops early is run once more at half the step (low end: windows twice as
-    wide)."""
-    for k in (1, 2):
-        try:
-            return fn(k)
-        except ngrun.SimError as e:
-            if k == 2:
-                FAILED.append(str(e))
-                return None
-            log(f"{what} stopped early, again at half the step: {e}")
-
-
 # ---- step 3: power at 4 GHz, N = 16 ----------------------------------------------------------
 def power(lo, hi, h):
     f, n = 4e9, 16
@@ -562,39 +555,42 @@ wrdata power.dat v(fb) v(ckout) i(vddd) i(vdo1) i(vdo2)
     return pw["vddd"], pw["vdo1"], pw["vdo2"], duty
 
 
+def said(what):
+    """A rerun at half the step, in the log."""
+    return lambda msg: log(f"{what} stopped early, again at half the step: {msg}")
+
+
 def main():
     os.makedirs(WORK, exist_ok=True)
     try:
-        hi = None
-        for k in (1, 2):
-            try:
-                hi = ring_extreme("hi", 7, True, VFIX_HI, 1e-12 / k, 5e-9)
-                break
-            except ngrun.SimError as e:
-                if k == 2 or "stopped at" not in str(e):
-                    raise
-                log(f"ring at the fast clamp stopped early, again at half the step: {e}")
+        st = clamp_state("hi", True, VGUESS_HI)
+        hi = ngrun.at_step(lambda k: ring_extreme("hi", 7, True, st, k, T_SETTLE + 5e-9), 1e-12,
+                           said("ring at the fast clamp"))
         h = H_TE * hi["te"]
-        lo = None
-        for k in (1, 2):
-            try:
-                lo = ring_extreme("lo", 0, False, VFIX_LO * VDD, h / k, 100e-9)
-                break
-            except ngrun.SimError as e:
-                if k == 2 or "stopped at" not in str(e):
-                    raise
-                log(f"ring at the slow clamp stopped early, again at half the step: {e}")
+        st = clamp_state("lo", False, VGUESS_LO * VDD)
+        lo = ngrun.at_step(lambda k: ring_extreme("lo", 0, False, st, k, T_SETTLE + 100e-9), h,
+                           said("ring at the slow clamp"))
         for tag, e in (("hi", hi), ("lo", lo)):
             log(f"ring at its {tag} clamp: {e['f'] / 1e9:.4f} GHz (first period "
-                f"{1e-9 / e['p_first']:.4f} GHz), VCTRL {e['vctrl']:.3f} V, VBP {e['vbp']:.3f} V, "
+                f"{1e-9 / e['p_first']:.4f} GHz), VCTRL {e['vctrl']:.4f} V (clamp's DC level "
+                f"{e['vdc']:.4f} V), VBP {e['vbp']:.3f} V, "
                 f"VBN {e['vbn']:.3f} V; stage-4 input {e['s3']['lo']:.3f}..{e['s3']['hi']:.3f} V, "
                 f"10-90 % {e['s3']['tr'] * 1e12:.0f}/{e['s3']['tf'] * 1e12:.0f} ps; OP "
                 f"{e['op']['lo']:.3f}..{e['op']['hi']:.3f} V, {e['op']['tr'] * 1e12:.0f}/"
                 f"{e['op']['tf'] * 1e12:.0f} ps")
         print(f"vctrl_hi_v = {hi['vctrl']:.4f}")
+        print(f"vctrl_dc_hi_v = {hi['vdc']:.4f}")
         print(f"vctrl_lo_v = {lo['vctrl']:.4f}")
+        print(f"vctrl_dc_lo_v = {lo['vdc']:.4f}")
+        off = [(abs(e["vctrl"] - e["vdc"]), tag) for tag, e in (("fast", hi), ("slow", lo))]
+        print(f"vctrl_off_mv = {max(off)[0] * 1e3:.2f}")
+        for dv, tag in off:
+            if dv > TOL_VCTRL:
+                raise ngrun.SimError(f"VCTRL at the {tag} clamp read {dv * 1e3:.1f} mV off the "
+                                     f"clamp's DC level (at most {TOL_VCTRL * 1e3:.0f} mV): the "
+                                     f"ring's frequency there is not the clamp's")
         f_hi, f_lo = hi["f"] * MARGIN, lo["f"] / MARGIN
-        pil = pilot(lo, hi, f_lo, h)
+        pil = ngrun.at_step(lambda k: pilot(lo, hi, f_lo, k), h, said("pilot"))
         log(f"drive at {f_lo / 1e9:.4f} GHz: OP {pil['op']['lo']:.3f}..{pil['op']['hi']:.3f} V, "
             f"10-90 % {pil['op']['tr'] * 1e12:.0f}/{pil['op']['tf'] * 1e12:.0f} ps; obuf delay "
             f"{pil['dck'] * 1e12:.0f} ps, moving from {pil['lead'] * 1e12:.0f} ps before its "
@@ -612,7 +608,13 @@ def main():
     errors = 0
     for n in NS:
         c0 = ngrun.CPU[0]
-        r = retried(f"N {n}", lambda k: case(n, hi, lo, f_hi, f_lo, pil, h / k, k))
+        # a rerun at half the step also widens the low end's fine windows
+        try:
+            r = ngrun.at_step(lambda k: case(n, hi, lo, f_hi, f_lo, pil, k, h / k), h,
+                              said(f"N {n}"))
+        except ngrun.SimError as e:
+            FAILED.append(str(e))
+            r = None
         if r is None:
             errors += 2
             log(f"N {n:2d}: FAIL simulation failed")
@@ -623,7 +625,7 @@ def main():
         log(f"N {n:2d}: {ngrun.CPU[0] - c0:.0f} CPU s")
     pwr = None
     try:
-        pwr = power(lo, hi, h)
+        pwr = ngrun.at_step(lambda k: power(lo, hi, k), h, said("power run"))
     except ngrun.SimError as e:
         FAILED.append(str(e))
     print(f"errors = {errors}")
@@ -631,6 +633,7 @@ def main():
     print(f"f_ring_lo_ghz = {lo['f'] / 1e9:.4f}")
     print(f"f_test_hi_ghz = {f_hi / 1e9:.4f}")
     print(f"f_test_lo_ghz = {f_lo / 1e9:.4f}")
+    print(f"reruns = {len(ngrun.RERUNS)}")
     if pwr is not None:
         print(f"power_div_mw = {pwr[0]:.4f}")
         print(f"power_obuf_mw = {pwr[1]:.4f}")
