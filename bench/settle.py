@@ -27,7 +27,8 @@ MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 2
                              # falling edge (notes/settle-timestep.md)
 STEP_PS = 40e-12             # the phase step after lock
 HELD = 32                    # REF cycles simulated after the lock flag: the settled window
-AFTER_STEP = 30              # REF cycles simulated after the step (settled by 16 at every corner)
+AFTER_STEP = 26              # REF cycles simulated after the step: the slowest 2 % settling in S4
+                             # (18 cycles, ss) and the 8 whose mean is the final value (K7)
 EDGE_K = 64                  # stand-in FB edge: tanh(64 sin): about 20 ps at 250 MHz
 FIT_DEG = 3                  # f, VBP level against VBN: cubic over the five levels (7.7 % off in
                              # band 0 at tt with a quadratic)
@@ -144,7 +145,10 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     t = w["time"]
     ref, err = phase_errors(w, ctx.vdd, T_EN)
     t_lock = ngrun.first_above(t, w["v(lock)"], ctx.vdd / 2)
-    t_cut = ngrun.first_above(t, ctx.vdd - w["v(fl_en)"], ctx.vdd / 2)
+    # FL_EN rises with the PFD's enable and falls at the cut
+    t_arm = ngrun.first_above(t, w["v(fl_en)"], ctx.vdd / 2)
+    t_cut = None if t_arm is None else ngrun.first_above(t[t > t_arm], ctx.vdd - w["v(fl_en)"][t > t_arm],
+                                                        ctx.vdd / 2)
     k_lock = None if t_lock is None else int(np.searchsorted(ref, t_lock))
     t_mark = ngrun.first_above(t, w["v(mark)"], ctx.vdd / 2) if "v(mark)" in w else None
     k_step = None if t_mark is None else int(np.searchsorted(ref, t_mark))
@@ -165,108 +169,183 @@ WD_STEP = 2.5e-12            # as the loop bench (notes/loop-timestep.md)
 WD_REF_EDGE = 30e-12         # REF source edges into the kit buffer (20 ps: Newton failures at ff)
 WD_RETRY = 2                 # a run stopped by "timestep too small" reruns at half the step, once
                              # (ff: REF buffer's node at a REF fall, notes/settle-ff-ref-edge.md)
-WD_CYCLES = 10               # REF cycles a run (A4)
+WD_CYCLES = 10               # REF cycles of the offset runs (A4)
+KICK_CYCLES = 3              # REF cycles of the +-1 ns runs: the kick and two corrections (K7)
 HOLD_NS = 8e-9               # start-up pass: VCTRL held, the ring starts, the pumps settle
-TRIM_NS = 4.5e-9             # a free-running pass from the settled state: at least one FB edge
-TRIM_TOL = 5e-4              # start frequency trimmed to 0.05 %
+HOLD_REF = (0.5e-9, 1.0e-9)  # one REF pulse in the hold: the REF buffer's delay
+HOLD_F_FROM = 4.5e-9         # the hold's frequency from CKOUT's edges after this
+HOLD_START = 2.5e-9          # the hold serves as a start after REF's pulse and the ring's start-up
+TRIM_NS = 5.8e-9             # a free-running pass: an FB edge 1.63 ns in or later (+-1 ns pair)
+TRIM_TOL = 5e-4              # start frequency trimmed to 0.05 % (N = 16)
 TRIM_PASSES = 4
+EN_LEAD = 0.5e-9             # PFD enabled before the first REF or FB edge
+START_LEAD = 0.1e-9          # a run starts this far before the PFD's enable
 STOP_GAP = 10e-9             # a ring period beyond this is a stopped ring (0.1 GHz, as kick_runs)
+RELAXED = ".option reltol=5e-3 vntol=1e-4"
+CHECK_NS = 2e-9              # accuracy check: the start pass's last 2 ns again from its state,
+CHECK_TOL = 0.5e-12          # relaxed; CKOUT and FB edges within 0.5 ps (1 % of the +-30 ps
+                             # runs' 60 ps difference), else the defaults stay
 
 
-def whole_deck(ctx, name, ndiv, band, cpc, tstop, start, ref_edges=(), t_en=None, fl_en=False,
-               tsave=0.0, step=WD_STEP):
-    """spice/pll.sp, PRESET off, REF held low until its first placed edge, the PFD enabled at
-    t_en (never when None). start: ('hold', VCTRL, VBP) powers up with VCTRL held by the bench,
-    or ('state', {node: V}) starts from a settled state (every node's voltage). ('hold', VCTRL,
-    {node: V}) powers up with VCTRL held by the bench and those nodes started there."""
+def whole_deck(ctx, name, ndiv, band, cpc, tstop, ics, ref_pulses=(), t_en=None, fl_en=False,
+               step=WD_STEP, hold_v=None, full=False, relaxed=False, uic=False):
+    """spice/pll.sp, PRESET off, started from ics, REF low but for ref_pulses (rise, fall), the
+    PFD enabled at t_en (never when None), FL_EN raised with it when fl_en. hold_v: VCTRL held
+    there by the bench. full: every node saved (binary raw, a start for later runs). Without uic
+    the ics hold every node in an operating point that settles the devices' internal nodes: with
+    uic these started at 0 V and moved the ring's edges by 5..8 ps over the first 2 ns."""
     pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
-    d = ["* Godwit-clock settle bench: %s, whole transistor loop started in lock, N = %d, corner %s,"
-         " band %d, CPC = %d (written by bench/settle.py)" % (name, ndiv, ctx.corner, band, cpc),
+    d = ["* Godwit-clock settle bench: %s, whole transistor loop, N = %d, corner %s, band %d,"
+         " CPC = %d (written by bench/settle.py)" % (name, ndiv, ctx.corner, band, cpc),
          ctx.incl().rstrip(), ".include %s" % os.path.join(ROOT, "spice", "pll.sp"),
          ".option method=trap"]
-    if ref_edges:
+    if relaxed:
+        d.append(RELAXED)
+    if ref_pulses:
         pts = ["0 0"]
-        for t0 in ref_edges:
-            pts.append("%.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0" % (t0, t0 + WD_REF_EDGE, t0 + T_REF / 2,
-                                                            t0 + T_REF / 2 + WD_REF_EDGE))
+        for a, b in ref_pulses:
+            pts.append("%.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0" % (a, a + WD_REF_EDGE, b, b + WD_REF_EDGE))
         d.append("Vrefi REFI 0 pwl(%s)" % " ".join(pts))
     else:
         d.append("Vrefi REFI 0 0")
     d.append(deckparts.buffer("xref", "REFI", "REF").rstrip())
     for nm, val in pins:
         d.append("V%s %s 0 %s" % (nm, nm, "{vdd}" if val else "0"))
-    d += ["Vbias_en BIAS_EN 0 {vdd}", "Vpreset PRESET 0 0",
-          "Vfl_en FL_EN 0 %s" % ("{vdd}" if fl_en else "0"),
-          "Vpfd_en PFD_EN 0 %s" % ("0" if t_en is None else
-                                    "pwl(0 0 %.6g 0 %.6g {vdd})" % (t_en, t_en + 20e-12)),
+    en = "0" if t_en is None else "pwl(0 0 %.6g 0 %.6g {vdd})" % (t_en, t_en + 20e-12)
+    d += ["Vdd VDD 0 {vdd}", "Vbias_en BIAS_EN 0 {vdd}", "Vpreset PRESET 0 0",
+          "* FL_EN armed with the PFD's enable, as the start-up sequence arms it (K5)",
+          "Vfl_en FL_EN 0 %s" % (en if fl_en else "0"),
+          "Vpfd_en PFD_EN 0 %s" % en,
           "xpll REF N0 N1 N2 N3 N4 B0 B1 B2 CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 PRESET PFD_EN FL_EN"
           " BIAS_EN CKOUT FB INW OUTL VCTRL VBP VDD 0 pll",
           "Cload CKOUT 0 20f"]
-    if start[0] == "hold":
-        d += ["Vdd VDD 0 {vdd}",
-              "* VCTRL held at the locked level by the bench while everything settles",
-              "Bhold VCTRL 0 i = 5m*(v(VCTRL)-%.6g)" % start[1],
-              ".ic v(xpll.op)=0.6 v(xpll.on)=0.3"]
-        items = sorted(start[2].items())
-        for k in range(0, len(items), 6):
-            d.append(".ic " + " ".join("v(%s)=%.6g" % kv for kv in items[k:k + 6]))
-        d += [
-              ".save all",
-              ".tran %.4g %.6g %.6g %.4g uic" % (step, tstop, tsave, step),
-              ".control", "run", "set filetype=ascii", "write %s.raw" % name, ".endc", ".end"]
-        return "\n".join(d) + "\n"
-    d.append("Vdd VDD 0 {vdd}")
-    items = sorted(start[1].items())
+    if hold_v is not None:
+        d += ["* VCTRL held at the locked level by the bench", "Bhold VCTRL 0 i = 5m*(v(VCTRL)-%.6g)" % hold_v]
+    items = sorted(ics.items())
     for k in range(0, len(items), 6):
         d.append(".ic " + " ".join("v(%s)=%.7g" % kv for kv in items[k:k + 6]))
-    d += [".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)",
-          ".tran %.4g %.6g 0 %.4g uic" % (step, tstop, step),
-          ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          "wrdata %s.dat v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)" % name, ".endc", ".end"]
+    tran = ".tran %.4g %.6g 0 %.4g%s" % (step, tstop, step, " uic" if uic else "")
+    if full:
+        d += [".save all", tran,
+              ".control", "run", "write %s.raw" % name, ".endc", ".end"]
+    else:
+        d += [".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)", tran,
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "wrdata %s.dat v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) i(Vdd)" % name, ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
+WD_SIM = [0.0]               # simulated time of the whole-deck runs
+
+
 def wd_run(ctx, name, deck_at, tend):
-    """A whole-deck run at WD_STEP; stopped early, again at WD_STEP / WD_RETRY (said so)."""
+    """A whole-deck run at WD_STEP; stopped early, again at WD_STEP / WD_RETRY (said so). Each
+    run's simulated time goes to the bench's log."""
+    sim0, it0 = ngrun.SIM[0], ngrun.ITER[0]
     try:
-        return ctx.run(name, deck_at(WD_STEP), tend=tend)
-    except ngrun.SimError as e:
-        if "stopped at" not in str(e):
+        try:
+            return ctx.run(name, deck_at(WD_STEP), tend=tend)
+        except ngrun.SimError as e:
+            if "stopped at" in str(e):
+                print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * WD_STEP / WD_RETRY), flush=True)
+                return ctx.run(name, deck_at(WD_STEP / WD_RETRY), tend=tend)
+            deck = deck_at(WD_STEP)
+            if not re.search(r"^\.tran .* uic$", deck, re.M) and re.search(r"operating point|op failed|"
+                                                                          r"no convergence", str(e), re.I):
+                print("note: %s; rerun with uic (its start then moves the ring's edges by a few ps)"
+                      % e, flush=True)
+                return ctx.run(name, re.sub(r"^(\.tran .*)$", r"\1 uic", deck, flags=re.M), tend=tend)
             raise
-        print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * WD_STEP / WD_RETRY), flush=True)
-        return ctx.run(name, deck_at(WD_STEP / WD_RETRY), tend=tend)
+    finally:
+        WD_SIM[0] += ngrun.SIM[0] - sim0
+        print("note: whole-deck run %s: %.2f ns simulated, %d Newton iterations"
+              % (name, 1e9 * (ngrun.SIM[0] - sim0), ngrun.ITER[0] - it0), flush=True)
 
 
-def read_state(path):
-    """Every node voltage at the last point of an ascii raw file (device-internal nodes left out)."""
-    with open(path) as fh:
-        lines = fh.read().splitlines()
+def read_raw(path):
+    """Names, types and points (points x variables) of a binary raw file of real data."""
+    with open(path, "rb") as fh:
+        blob = fh.read()
+    k = blob.find(b"Binary:\n")
+    if k < 0:
+        raise ngrun.SimError("%s is not a binary raw file" % path)
+    head = blob[:k].decode("latin-1").splitlines()
     try:
-        nv = int([l for l in lines if l.startswith("No. Variables:")][-1].split(":")[1])
-        iv = max(i for i, l in enumerate(lines) if l.startswith("Variables:"))
-        ival = max(i for i, l in enumerate(lines) if l.startswith("Values:"))
+        nv = int([l for l in head if l.startswith("No. Variables:")][-1].split(":")[1])
+        np_ = int([l for l in head if l.startswith("No. Points:")][-1].split(":")[1])
+        iv = head.index("Variables:")
     except (ValueError, IndexError):
-        fail("%s is not an ascii raw file" % path)
-    names = [lines[iv + 1 + k].split() for k in range(nv)]
-    vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
-    last = [float(x) for x in vals[-nv:]]
-    state = {}
-    for (idx, nm, typ), v in zip(names, last):
-        if typ == "voltage" and "#" not in nm and nm.lower() != "0":
-            state[nm.lower().replace("v(", "").replace(")", "")] = v
+        raise ngrun.SimError("%s: no variable list" % path)
+    var = [head[iv + 1 + j].split() for j in range(nv)]
+    data = np.frombuffer(blob, dtype="<f8", offset=k + 8)
+    if data.size < nv * np_:
+        raise ngrun.SimError("%s holds %d of %d points" % (path, data.size // nv, np_))
+    data = data[:nv * np_].reshape(np_, nv)
+    names = [v[1].lower().replace("v(", "").replace(")", "") for v in var]
+    return names, [v[2] for v in var], data
+
+
+def start_pass(ctx, name, ndiv, band, cpc, ics, tstop, hold_v=None, ref_pulses=(), t_min=0.0,
+               uic=False):
+    """A pass with the PFD off that later runs start from: every node saved; FB, CKOUT and REF
+    edges; its frequency over CKOUT's edges after t_min."""
+    def deck(st, relaxed=False, ics_=ics, tstop_=tstop, nm=name, pulses=ref_pulses, full=True, uic_=uic):
+        return whole_deck(ctx, nm, ndiv, band, cpc, tstop_, ics_, pulses, None, False, st,
+                          hold_v=hold_v, full=full, relaxed=relaxed, uic=uic_)
+    wd_run(ctx, name, deck, tstop)
+    path = os.path.join(ctx.workdir, name + ".raw")
+    names, types, data = read_raw(path)
+    os.remove(path)                      # tens of MB; its deck and log stay
+    col = {n: j for j, n in enumerate(names)}
+    for n in ("time", "fb", "ckout", "ref", "vctrl"):
+        if n not in col:
+            fail("%s: no vector %s in its raw file" % (name, n))
+    t = data[:, col["time"]]
+    if t[-1] < 0.999 * tstop:
+        fail("%s ended at %.4g s of %.4g s" % (name, t[-1], tstop))
+    ck = ngrun.edges(t, data[:, col["ckout"]], ctx.vdd / 2)
+    sel = ck[ck > t_min]
+    if len(sel) < 3:
+        fail("%s: CKOUT has %d edges after %.3g ns" % (name, len(sel), t_min * 1e9))
+    keep = [j for j, (n, ty) in enumerate(zip(names, types))
+            if ty == "voltage" and "#" not in n and n != "0"]
+    return dict(name=name, t=t, data=data[:, keep], nodes=[names[j] for j in keep], t_min=t_min,
+                fb=ngrun.edges(t, data[:, col["fb"]], ctx.vdd / 2), ck=ck,
+                ref=ngrun.edges(t, data[:, col["ref"]], ctx.vdd / 2),
+                f=(len(sel) - 1) / (sel[-1] - sel[0]), deck=deck, tstop=tstop)
+
+
+def state_at(src, ts):
+    """Every node voltage of a start pass at ts (linear between its points)."""
+    t = src["t"]
+    j = int(np.clip(np.searchsorted(t, ts), 1, len(t) - 1))
+    a = (ts - t[j - 1]) / (t[j] - t[j - 1])
+    row = src["data"][j - 1] * (1 - a) + src["data"][j] * a
+    state = dict(zip(src["nodes"], (float(x) for x in row)))
     if "vctrl" not in state or "xpll.op" not in state:
-        fail("%s holds no VCTRL or ring node" % path)
+        fail("%s holds no VCTRL or ring node" % src["name"])
     return state
 
 
+def start_at(src, lead):
+    """The latest point of a start pass, at t_min or later, from which the next FB edge is lead
+    away: (state, FB edges from there), or None."""
+    fb = src["fb"][src["fb"] - lead >= src["t_min"]]
+    if not len(fb):
+        return None
+    ts = float(fb[-1] - lead)
+    return state_at(src, ts), src["fb"][src["fb"] > ts] - ts
+
+
 def idle_state(ctx, vctrl, cpc, prefix="xpll."):
-    """Every node of bias, cp, ilock and lf with VCTRL held and the pumps idle (.op), named as in
-    the loop (prefix: 'xpll.' for spice/pll.sp, '' for the settle deck). The pumps' replica loops
-    charge their dummy nodes (200 fF, 1 pF) from a few uA: from 0 V they took over 100 ns."""
+    """Every node of bias, cp, ilock and lf with VCTRL held, the pumps idle and FL_EN low (.op),
+    named as in the loop (prefix: 'xpll.' for spice/pll.sp, '' for the settle deck). The pumps'
+    replica loops charge their dummy nodes (200 fF, 1 pF) from a few uA: from 0 V they took over
+    100 ns."""
     pins = "".join("Vc%d c%d 0 %s\n" % (i, i, "{vdd}" if (cpc >> i) & 1 else "0") for i in range(6))
     d = ("* bias, pumps, injection and filter idle at VCTRL %.5f\n" % vctrl + ctx.incl() +
          "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vctrl 0 %.5f\nVup up 0 0\nVupb upb 0 {vdd}\n" % vctrl +
-         "Vdn dn 0 0\nVdnb dnb 0 {vdd}\nVspu spu 0 0\nVspd spd 0 0\nVfl fl 0 {vdd}\nVpr pr 0 0\n" + pins +
+         "Vdn dn 0 0\nVdnb dnb 0 {vdd}\nVspu spu 0 0\nVspd spd 0 0\nVfl fl 0 0\nVpr pr 0 0\n" + pins +
          "xbias vctrl en vbp vbn vdd 0 bias\n"
          "xcp up upb dn dnb c0 c1 c2 c3 c4 c5 vbn vctrl vbp vdd 0 cp\n"
          "xil spu spd fl vbp vbn vctrl vdd 0 ilock\nxlf vctrl vbp pr vdd 0 lf\n"
@@ -289,79 +368,86 @@ def idle_state(ctx, vctrl, cpc, prefix="xpll."):
     return nodes
 
 
-def settle_state(ctx, ndiv, band, cpc, vctrl, vbp):
-    """The deck powered up with VCTRL held (the bias and the pumps' VBP low-passes started at
-    their operating point), its last point as the start of every run."""
-    name = "hold"
+def hold_pass(ctx, ndiv, band, cpc, vctrl):
+    """The deck powered up with VCTRL held (bias, pumps, injection and filter started at their
+    operating point, FL_EN low), one REF pulse for the REF buffer's delay: its frequency, and the
+    start of the runs at N = 8 and of the trim passes."""
     ics = idle_state(ctx, vctrl, cpc)
-    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, HOLD_NS, ("hold", vctrl, ics),
-                                            tsave=HOLD_NS - 20e-12, step=st), HOLD_NS)
-    return read_state(os.path.join(ctx.workdir, name + ".raw"))
+    ics.update({"xpll.op": 0.6, "xpll.on": 0.3})
+    src = start_pass(ctx, "hold", ndiv, band, cpc, ics, HOLD_NS, hold_v=vctrl, ref_pulses=[HOLD_REF],
+                     t_min=HOLD_START, uic=True)
+    ref = src["ref"][src["ref"] > HOLD_REF[0]]
+    if not len(ref):
+        fail("hold: no REF edge at the PFD")
+    src["f"] = float((lambda c: (len(c) - 1) / (c[-1] - c[0]))(src["ck"][src["ck"] > HOLD_F_FROM]))
+    return src, float(ref[0] - HOLD_REF[0])
 
 
-def free_run(ctx, name, ndiv, band, cpc, state):
-    """From state with the PFD off: CKOUT's frequency over the pass, and FB's edges."""
-    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, TRIM_NS, ("state", state),
-                                            step=st), TRIM_NS)
-    w = ctx.data(name)
-    t = w["time"]
-    ck = ngrun.edges(t, w["v(ckout)"], ctx.vdd / 2)
-    ck = ck[ck > 0.5e-9]
-    if len(ck) < 3:
-        fail("%s: CKOUT has %d edges" % (name, len(ck)))
-    f = (len(ck) - 1) / (ck[-1] - ck[0])
-    return f, ngrun.edges(t, w["v(fb)"], ctx.vdd / 2)
-
-
-def trim(ctx, ndiv, band, cpc, state, k_v):
-    """VCTRL's start level for a free-running frequency within TRIM_TOL of N f_REF (secant)."""
+def trim(ctx, ndiv, band, cpc, hold, k_vbp):
+    """Free-running passes from the hold's end, VCTRL moved until the frequency is within TRIM_TOL
+    of N f_REF (secant from the hold's own frequency at the locked level). The first step takes
+    K_VBP: within a pass VBN lags VCTRL's move (tt: 13.5 GHz/V seen against K_V 18.1)."""
     target = ndiv * F_REF
-    hist = []
-    st = dict(state)
+    st = state_at(hold, hold["t"][-1])
+    hist = [(st["vctrl"], hold["f"])]
+    slope = -k_vbp
     for k in range(TRIM_PASSES):
-        f, fb = free_run(ctx, "trim%d" % k, ndiv, band, cpc, st)
-        hist.append((st["vctrl"], f))
-        if abs(f / target - 1) < TRIM_TOL:
-            return st, f, fb, hist
         if len(hist) >= 2 and hist[-1][1] != hist[-2][1]:
             slope = (hist[-1][1] - hist[-2][1]) / (hist[-1][0] - hist[-2][0])
-        else:
-            slope = -k_v
-        st["vctrl"] = st["vctrl"] + (target - f) / slope
+        st = dict(st)
+        st["vctrl"] = hist[-1][0] + (target - hist[-1][1]) / slope
+        src = start_pass(ctx, "trim%d" % k, ndiv, band, cpc, st, TRIM_NS, t_min=0.0)
+        hist.append((st["vctrl"], src["f"]))
+        print("note: trim%d: VCTRL %.5f V, %.6f GHz (the hold: %.5f V, %.6f GHz)"
+              % (k, st["vctrl"], src["f"] / 1e9, hist[0][0], hist[0][1] / 1e9), flush=True)
+        if abs(src["f"] / target - 1) < TRIM_TOL:
+            return src, hist
     fail("start frequency not trimmed to %.2g %% in %d passes: %s" % (
         100 * TRIM_TOL, TRIM_PASSES, ", ".join("%.4f V %.5f GHz" % (v, f / 1e9) for v, f in hist)))
 
 
-def ref_delay(ctx, ndiv, band, cpc, state):
-    """REF's source edge to the PFD's REF input (the kit buffer's delay): one edge, PFD off."""
-    t1 = 1e-9
-    name = "ref_delay"
-    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, t1 + 0.3e-9, ("state", state),
-                                            [t1], None, False, step=st), t1 + 0.3e-9)
+def check_relaxed(ctx, src):
+    """The start pass's last CHECK_NS again from its state there, with RELAXED: the largest move
+    of a CKOUT or FB edge (s), or None when the run stopped or an edge went missing."""
+    tc = src["tstop"] - CHECK_NS
+    name = "check_relaxed"
+    try:
+        wd_run(ctx, name, lambda st: src["deck"](st, relaxed=True, ics_=state_at(src, tc), tstop_=CHECK_NS,
+                                                 nm=name, pulses=(), full=False, uic_=False), CHECK_NS)
+    except ngrun.SimError as e:
+        print("note: the relaxed options' check did not run through (%s)" % e, flush=True)
+        return None
     w = ctx.data(name)
-    e = ngrun.edges(w["time"], w["v(ref)"], ctx.vdd / 2)
-    e = e[e > t1]
-    if not len(e):
-        fail("ref_delay: no REF edge at the PFD")
-    return float(e[0] - t1)
+    worst = 0.0
+    for n, ref in (("v(ckout)", src["ck"]), ("v(fb)", src["fb"])):
+        a = ngrun.edges(w["time"], w[n], ctx.vdd / 2) + tc
+        a = a[(a > tc + 0.1e-9) & (a < src["tstop"] - 0.05e-9)]
+        b = ref[(ref > tc + 0.1e-9) & (ref < src["tstop"] - 0.05e-9)]
+        if len(a) != len(b):
+            print("note: the relaxed options' check: %s has %d edges against %d" % (n, len(a), len(b)))
+            return None
+        if len(a):
+            worst = max(worst, float(np.max(np.abs(a - b))))
+    return worst
 
 
-def locked_run(ctx, name, ndiv, band, cpc, state, fb_free, e0, fl_en, d_ref):
-    """Ten REF cycles, the first REF edge at the PFD e0 before the FB edge (e = t_FB - t_REF):
-    the source leads by d_ref, the REF buffer's delay."""
-    fb = fb_free[fb_free > abs(e0) + d_ref + 0.6e-9]
+def locked_run(ctx, name, ndiv, band, cpc, start, e0, d_ref, fl_en=False, cycles=WD_CYCLES, relaxed=False):
+    """cycles REF cycles from a start (state, FB edges from it), the first REF edge at the PFD
+    e0 before the FB edge (e = t_FB - t_REF): the source leads by d_ref, the REF buffer's delay."""
+    state, fb_free = start
+    fb = fb_free[fb_free > abs(e0) + d_ref + EN_LEAD + START_LEAD - 1e-12]
     if not len(fb):
-        fail("%s: no FB edge in the free-running pass to place REF on" % name)
+        fail("%s: no FB edge in the start pass to place REF on" % name)
     t1 = fb[0] - e0 - d_ref
-    edges = [t1 + k * T_REF for k in range(WD_CYCLES + 1)]
-    t_en = min(t1, fb[0]) - 0.5e-9
-    tstop = t1 + WD_CYCLES * T_REF + 0.3e-9
-    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, ("state", state), edges,
-                                            t_en, fl_en, step=st), tstop)
+    pulses = [(t1 + k * T_REF, t1 + (k + 0.5) * T_REF) for k in range(cycles + 1)]
+    t_en = min(t1, fb[0]) - EN_LEAD
+    tstop = t1 + cycles * T_REF + 0.3e-9
+    wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, state, pulses, t_en,
+                                            fl_en, st, relaxed=relaxed), tstop)
     w = ctx.data(name)
     t = w["time"]
     ref, err = phase_errors(w, ctx.vdd, t_en)
-    ref, err = ref[:WD_CYCLES], err[:WD_CYCLES]
+    ref, err = ref[:cycles], err[:cycles]
     fbe = ngrun.edges(t, w["v(fb)"], ctx.vdd / 2)
     ck = ngrun.edges(t, w["v(ckout)"], ctx.vdd / 2)
     fbw = fbe[fbe >= t_en]
@@ -491,9 +577,11 @@ def main():
         whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown)
     except ngrun.SimError as e:
         figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+        figs["whole_deck_sim_ns"] = WD_SIM[0] * 1e9
         show(figs, shown)
         fail("whole transistor deck: %s" % e)
     figs["whole_deck_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+    figs["whole_deck_sim_ns"] = WD_SIM[0] * 1e9
     show(figs, shown)
     print_bench_time(start)
 
@@ -507,30 +595,48 @@ def show(figs, shown):
 
 
 def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
-    """Hold, trim and the ten-cycle runs; figures into figs."""
+    """Hold, trim (N = 16), the relaxed options' check and the runs started in lock; figures
+    into figs."""
     k1 = s["k_step"] if s["k_step"] is not None else len(s["ref"])
     v_lock = float(np.mean(s["vctrl"][max(0, k1 - 8):k1]))
-    vbp_lock = float(np.mean(s["vbp"][max(0, k1 - 8):k1]))
-    state = settle_state(ctx, ndiv, band, cpc, v_lock, vbp_lock)
-    state, f_free, fb_free, hist = trim(ctx, ndiv, band, cpc, state, bd["k_v_pre"])
-    v0 = state["vctrl"]
-    figs.update(trim_passes=len(hist), start_f_err_pct=100 * (f_free / (ndiv * F_REF) - 1),
-                vctrl_lock_v=v_lock)
-    show(figs, shown)
-    # offsets from the loop's rest: the settling run's static offset (same pfd, cp, bias, ilock, lf)
-    d_ref = ref_delay(ctx, ndiv, band, cpc, state)
-    figs.update(ref_delay_ps=d_ref * 1e12, e_rest_ps=s["e_rest"] * 1e12)
-    runs = {}
-    plan = [(+30e-12, False), (-30e-12, False)]
+    hold, d_ref = hold_pass(ctx, ndiv, band, cpc, v_lock)
+    figs.update(vctrl_lock_v=v_lock, ref_delay_ps=d_ref * 1e12, e_rest_ps=s["e_rest"] * 1e12)
     if ndiv == 16:
-        plan = [(0.0, False)] + plan + [(+1e-9, True), (-1e-9, True)]
-    for e0, inj in plan:
-        name = "wd_%+dps" % round(e0 * 1e12)
-        runs[e0] = locked_run(ctx, name, ndiv, band, cpc, state, fb_free, s["e_rest"] + e0, inj, d_ref)
-        if e0 == 0.0:
-            spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
-            figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
-            show(figs, shown)
+        src, hist = trim(ctx, ndiv, band, cpc, hold, bd["k_vbp_pre"])
+        passes = len(hist) - 1
+    else:
+        # untrimmed: the rows at N = 8 are judged on differences of runs that share their start
+        src, passes = hold, 0
+    f_free = src["f"]
+    figs.update(trim_passes=passes, start_f_err_pct=100 * (f_free / (ndiv * F_REF) - 1))
+    show(figs, shown)
+    worst = check_relaxed(ctx, src)
+    relaxed = worst is not None and worst <= CHECK_TOL
+    if worst is not None:
+        figs["relaxed_check_ps"] = worst * 1e12
+    figs["relaxed_used"] = int(relaxed)
+    show(figs, shown)
+    # offsets from the loop's rest: the settling run's static offset (same pfd, cp, bias, ilock, lf);
+    # each pair from one start, the PFD enabled EN_LEAD before its first edge
+    plan = [((+30e-12, -30e-12), False, WD_CYCLES, relaxed)]
+    if ndiv == 16:
+        plan = ([((0.0,), False, WD_CYCLES, False)] + plan +
+                [((+1e-9, -1e-9), True, KICK_CYCLES, relaxed)])
+    runs, starts = {}, {}
+    for offs, inj, cycles, rel in plan:
+        lead = max(abs(s["e_rest"] + e0) for e0 in offs) + d_ref + EN_LEAD + START_LEAD
+        start = start_at(src, lead)
+        if start is None:
+            fail("%s: no FB edge %.3g ns or more into it" % (src["name"], 1e9 * lead))
+        for e0 in offs:
+            name = "wd_%+dps" % round(e0 * 1e12)
+            starts[e0] = start
+            runs[e0] = locked_run(ctx, name, ndiv, band, cpc, start, s["e_rest"] + e0, d_ref, inj,
+                                  cycles, rel)
+            if e0 == 0.0:
+                spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
+                figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
+                show(figs, shown)
     wrong = {}
     wrong["miscounts"] = sum(r["miscounts"] for r in runs.values())
     wrong["stops"] = sum(r["stopped"] for r in runs.values())
@@ -541,6 +647,7 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
         figs["tr_" + k] = v
     figs["tr_wrong"] = sum(wrong.values())
     if ndiv == 16:
+        v0 = starts[+30e-12][0]["vctrl"]
         d_tr = runs[+30e-12]["err"] - runs[-30e-12]["err"]
         # the model from each run's first error (the REF buffer's delay shifts both alike)
         mp = model_loop.simulate(loop, v0, float(runs[+30e-12]["err"][0]), WD_CYCLES, fl_en=False, f0=f_free)
