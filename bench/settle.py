@@ -170,21 +170,25 @@ WD_REF_EDGE = 30e-12         # REF source edges into the kit buffer (20 ps: Newt
 WD_RETRY = 2                 # a run stopped by "timestep too small" reruns at half the step, once
                              # (ff: REF buffer's node at a REF fall, notes/settle-ff-ref-edge.md)
 WD_CYCLES = 10               # REF cycles of the offset runs (A4)
-KICK_CYCLES = 3              # REF cycles of the +-1 ns runs: the kick and two corrections (K7)
+KICK_CYCLES = 3              # REF cycles of the +-1 ns runs: the kick, two corrections, and 10 ns
+                             # after the kick, as a stopped ring is judged (STOP_GAP) (K7)
 HOLD_NS = 8e-9               # start-up pass: VCTRL held, the ring starts, the pumps settle
 HOLD_REF = (0.5e-9, 1.0e-9)  # one REF pulse in the hold: the REF buffer's delay
 HOLD_F_FROM = 4.5e-9         # the hold's frequency from CKOUT's edges after this
 HOLD_START = 2.5e-9          # the hold serves as a start after REF's pulse and the ring's start-up
-TRIM_NS = 5.8e-9             # a free-running pass: an FB edge 1.63 ns in or later (+-1 ns pair)
+TRIM_NS = 5.8e-9             # a free-running pass: an FB edge 1.63 ns in or later (+1 ns run)
+TRIM_F_FROM = 1e-9           # its frequency after this: VBP still moves in its first ns
 TRIM_TOL = 5e-4              # start frequency trimmed to 0.05 % (N = 16)
 TRIM_PASSES = 4
 EN_LEAD = 0.5e-9             # PFD enabled before the first REF or FB edge
 START_LEAD = 0.1e-9          # a run starts this far before the PFD's enable
 STOP_GAP = 10e-9             # a ring period beyond this is a stopped ring (0.1 GHz, as kick_runs)
 RELAXED = ".option reltol=5e-3 vntol=1e-4"
-CHECK_NS = 2e-9              # accuracy check: the start pass's last 2 ns again from its state,
+CHECK_NS = 1.5e-9            # accuracy check: the start pass's last 1.5 ns again from its state,
 CHECK_TOL = 0.5e-12          # relaxed; CKOUT and FB edges within 0.5 ps (1 % of the +-30 ps
                              # runs' 60 ps difference), else the defaults stay
+TAIL_NS = 0.15e-9            # a ten-cycle run past its tenth REF cycle: the FB edge closing it
+KICK_TAIL_NS = 0.3e-9         # the +-1 ns runs: as before
 
 
 def whole_deck(ctx, name, ndiv, band, cpc, tstop, ics, ref_pulses=(), t_en=None, fl_en=False,
@@ -286,9 +290,9 @@ def read_raw(path):
 
 
 def start_pass(ctx, name, ndiv, band, cpc, ics, tstop, hold_v=None, ref_pulses=(), t_min=0.0,
-               uic=False):
-    """A pass with the PFD off that later runs start from: every node saved; FB, CKOUT and REF
-    edges; its frequency over CKOUT's edges after t_min."""
+               uic=False, f_from=None):
+    """A pass with the PFD off that later runs start from (at t_min or later): every node saved;
+    FB, CKOUT and REF edges; its frequency over CKOUT's edges after f_from (t_min if None)."""
     def deck(st, relaxed=False, ics_=ics, tstop_=tstop, nm=name, pulses=ref_pulses, full=True, uic_=uic):
         return whole_deck(ctx, nm, ndiv, band, cpc, tstop_, ics_, pulses, None, False, st,
                           hold_v=hold_v, full=full, relaxed=relaxed, uic=uic_)
@@ -304,9 +308,9 @@ def start_pass(ctx, name, ndiv, band, cpc, ics, tstop, hold_v=None, ref_pulses=(
     if t[-1] < 0.999 * tstop:
         fail("%s ended at %.4g s of %.4g s" % (name, t[-1], tstop))
     ck = ngrun.edges(t, data[:, col["ckout"]], ctx.vdd / 2)
-    sel = ck[ck > t_min]
+    sel = ck[ck > (t_min if f_from is None else f_from)]
     if len(sel) < 3:
-        fail("%s: CKOUT has %d edges after %.3g ns" % (name, len(sel), t_min * 1e9))
+        fail("%s: CKOUT has %d edges in the frequency's window" % (name, len(sel)))
     keep = [j for j, (n, ty) in enumerate(zip(names, types))
             if ty == "voltage" and "#" not in n and n != "0"]
     return dict(name=name, t=t, data=data[:, keep], nodes=[names[j] for j in keep], t_min=t_min,
@@ -325,6 +329,12 @@ def state_at(src, ts):
     if "vctrl" not in state or "xpll.op" not in state:
         fail("%s holds no VCTRL or ring node" % src["name"])
     return state
+
+
+def lead_of(e0, d_ref):
+    """How far before its first FB edge a run starts: the PFD enabled EN_LEAD before the first
+    REF or FB edge at the PFD, START_LEAD into the run."""
+    return START_LEAD + EN_LEAD + max(0.0, e0 + d_ref)
 
 
 def start_at(src, lead):
@@ -396,7 +406,7 @@ def trim(ctx, ndiv, band, cpc, hold, k_vbp):
             slope = (hist[-1][1] - hist[-2][1]) / (hist[-1][0] - hist[-2][0])
         st = dict(st)
         st["vctrl"] = hist[-1][0] + (target - hist[-1][1]) / slope
-        src = start_pass(ctx, "trim%d" % k, ndiv, band, cpc, st, TRIM_NS, t_min=0.0)
+        src = start_pass(ctx, "trim%d" % k, ndiv, band, cpc, st, TRIM_NS, t_min=0.0, f_from=TRIM_F_FROM)
         hist.append((st["vctrl"], src["f"]))
         print("note: trim%d: VCTRL %.5f V, %.6f GHz (the hold: %.5f V, %.6f GHz)"
               % (k, st["vctrl"], src["f"] / 1e9, hist[0][0], hist[0][1] / 1e9), flush=True)
@@ -435,13 +445,13 @@ def locked_run(ctx, name, ndiv, band, cpc, start, e0, d_ref, fl_en=False, cycles
     """cycles REF cycles from a start (state, FB edges from it), the first REF edge at the PFD
     e0 before the FB edge (e = t_FB - t_REF): the source leads by d_ref, the REF buffer's delay."""
     state, fb_free = start
-    fb = fb_free[fb_free > abs(e0) + d_ref + EN_LEAD + START_LEAD - 1e-12]
+    fb = fb_free[fb_free > lead_of(e0, d_ref) - 1e-12]
     if not len(fb):
         fail("%s: no FB edge in the start pass to place REF on" % name)
     t1 = fb[0] - e0 - d_ref
     pulses = [(t1 + k * T_REF, t1 + (k + 0.5) * T_REF) for k in range(cycles + 1)]
     t_en = min(t1, fb[0]) - EN_LEAD
-    tstop = t1 + cycles * T_REF + 0.3e-9
+    tstop = t1 + cycles * T_REF + (TAIL_NS if cycles == WD_CYCLES else KICK_TAIL_NS)
     wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, state, pulses, t_en,
                                             fl_en, st, relaxed=relaxed), tstop)
     w = ctx.data(name)
@@ -617,14 +627,15 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
     figs["relaxed_used"] = int(relaxed)
     show(figs, shown)
     # offsets from the loop's rest: the settling run's static offset (same pfd, cp, bias, ilock, lf);
-    # each pair from one start, the PFD enabled EN_LEAD before its first edge
+    # the +-30 ps pair from one start; the +-1 ns runs each from its own point of the same pass
+    # (one start cost the -1 ns run 1 ns more)
     plan = [((+30e-12, -30e-12), False, WD_CYCLES, relaxed)]
     if ndiv == 16:
         plan = ([((0.0,), False, WD_CYCLES, False)] + plan +
-                [((+1e-9, -1e-9), True, KICK_CYCLES, relaxed)])
+                [((+1e-9,), True, KICK_CYCLES, relaxed), ((-1e-9,), True, KICK_CYCLES, relaxed)])
     runs, starts = {}, {}
     for offs, inj, cycles, rel in plan:
-        lead = max(abs(s["e_rest"] + e0) for e0 in offs) + d_ref + EN_LEAD + START_LEAD
+        lead = max(lead_of(s["e_rest"] + e0, d_ref) for e0 in offs)
         start = start_at(src, lead)
         if start is None:
             fail("%s: no FB edge %.3g ns or more into it" % (src["name"], 1e9 * lead))
