@@ -117,13 +117,13 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
     return "\n".join(d) + "\n"
 
 
-def phase_errors(w, vdd, t_from):
+def phase_errors(w, vdd, t_from, least=4):
     """(REF rising edges after t_from, FB edge nearest each minus the REF edge)."""
     t = w["time"]
     ref = ngrun.edges(t, w["v(ref)"], vdd / 2)
     fb = ngrun.edges(t, w["v(fb)"], vdd / 2)
     ref = ref[ref > t_from]
-    if len(ref) < 4 or len(fb) < 4:
+    if len(ref) < least or len(fb) < least:
         fail("too few REF (%d) or FB (%d) edges" % (len(ref), len(fb)))
     err = []
     for tr in ref:
@@ -456,7 +456,7 @@ def locked_run(ctx, name, ndiv, band, cpc, start, e0, d_ref, fl_en=False, cycles
                                             fl_en, st, relaxed=relaxed), tstop)
     w = ctx.data(name)
     t = w["time"]
-    ref, err = phase_errors(w, ctx.vdd, t_en)
+    ref, err = phase_errors(w, ctx.vdd, t_en, least=min(4, cycles))
     ref, err = ref[:cycles], err[:cycles]
     fbe = ngrun.edges(t, w["v(fb)"], ctx.vdd / 2)
     ck = ngrun.edges(t, w["v(ckout)"], ctx.vdd / 2)
