@@ -396,7 +396,7 @@ def hold_pass(ctx, ndiv, band, cpc, vctrl):
 def trim(ctx, ndiv, band, cpc, hold, k_vbp):
     """Free-running passes from the hold's end, VCTRL moved until the frequency is within TRIM_TOL
     of N f_REF (secant from the hold's own frequency at the locked level). The first step takes
-    K_VBP: within a pass VBN lags VCTRL's move (tt: 13.5 GHz/V seen against K_V 18.1)."""
+    K_VBP: within a pass VBN lags VCTRL's move (tt: 13.7 GHz/V seen against K_V 18.1)."""
     target = ndiv * F_REF
     st = state_at(hold, hold["t"][-1])
     hist = [(st["vctrl"], hold["f"])]
