@@ -33,6 +33,7 @@ Attempts:
 | 2 | gear at 2.5 ps (scratch, ff whole deck) | - | stops where trap stops |
 | 3 | settling run 30 cycles after the step, not 40 (settled by cycle 16 at every corner) | 40 ns a corner at N = 16, about 1.2 CPU-min | kept |
 | 3 | REF source edges 30 ps into the kit buffer, not 20 ps: every ten-cycle run at ff had stopped at a REF fall and rerun at 1.25 ps | whole deck at ff, N = 16: 47.8 CPU-min with the reruns (notes/settle-ff-ref-edge.md) | kept |
+| 4 | settle: whole-deck time cut to what the rows judge (K7; below) | whole deck 255 ns a corner against about 350; settle CPU at tt 32 + 17 min against 55 + 29 in S4 | kept |
 
 Left: the budget stays missed (pending ci-budget) with its best figure from the latest sign-off
 run. Within the limits file's runs it can only be met by a faster simulator or device model, or
@@ -43,3 +44,42 @@ Sign-off runs after the attempts (`.ci/run` on clean clones, 8 cores, 2026-12-21
 CPU-minutes and 77 min wall, the settle bench 344 of them, loop 78, div 36, model 34, ring 33,
 drift 7 (each bench's own CPU figure). The work was the same (figures equal to the digit), so
 the 45 % more CPU in S4 is the machine's speed between the two runs (not measured further).
+
+## Attempt 4: the settle bench's whole-deck time (K7)
+
+The cost is simulated time times devices: device evaluation is 92 % of a whole-deck run, options
+move it by under 8 % (the design review, section Review of the corners landing, K7). S4 did not
+tally simulated time; from its run lengths (an 8 ns hold, trim passes of 4.5 ns, a 1.3 ns REF
+delay pass, seven ten-cycle runs with 0.6..4.6 ns of free running each before the PFD's enable)
+it was about 350 ns a corner. What changed:
+
+| change | saves a corner |
+|---|---|
+| the +-1 ns injection runs judged over three cycles, not ten | about 60 ns |
+| N = 8 untrimmed: its rows are judged on differences of runs that share their start | the N = 8 trim passes (9..14 ns) |
+| each run starts from a point of its start pass 0.6 ns before its first edge, not from the pass's start (restart without uic: notes/settle-restart-uic.md) | about 2 ns a run |
+| the hold gives the REF buffer's delay (one REF pulse) and the first trim step | 1.3 ns a N and, mostly, one trim pass |
+| the settling run 26 cycles after the step, not 30 (behavioural ring, not whole deck) | 16 ns of settling run |
+
+`reltol=5e-3 vntol=1e-4` (the offset and kick runs) where a check passes: the start pass's last
+1.5 ns again from its state with them, every CKOUT and FB edge within 0.5 ps of the default run.
+Measured: 0.004..0.12 ps (tt, ss, ff; N = 8 and 16), 4..5 % fewer Newton iterations a run.
+
+The floor, a corner (figures: `signoff sim signoff/godwit.toml settle --corner ff --at ndiv=16`
+and `--corner tt --at ndiv=8`, 2026-12-21, the cells of branch h13-settle; each run's simulated
+time is in the bench's log):
+
+| N | run | serves | length (ns) |
+|---|---|---|---|
+| 16 | hold | power-up with VCTRL held at the settling run's locked level; REF buffer's delay; first trim step | 8.00 |
+| 16 | trim passes | start frequency within 0.05 % (offset-free run; agree_short's model start); an FB edge 1.62 ns in or later | 5.80 each, 1 or 2 |
+| 16 | check_relaxed | the relaxed options' check | 1.50 |
+| 16 | wd_+0ps | spur, power; lock_check (counts, stops) | 40.75 |
+| 16 | wd_+30ps, wd_-30ps | agree_short; lock_check (sign, counts, stops) | 40.75 + 40.81 |
+| 16 | wd_+1000ps, wd_-1000ps | lock_check with injection armed: the kick, two corrections, and 10 ns after the kick, as a stop is judged | 12.90 + 13.88 |
+| 8 | hold | power-up with VCTRL held; REF buffer's delay; the start of its runs | 8.00 |
+| 8 | check_relaxed | the relaxed options' check | 1.50 |
+| 8 | wd_+30ps, wd_-30ps | lock_check (sign, counts, stops) | 40.75 + 40.81 |
+
+Sum: 164.4 + 91.1 = 255.5 ns with one trim pass, 261.3 ns with two. The ten-cycle runs are 203.9
+of it (the rows name ten cycles), each start pass at least one FB period plus its lead.

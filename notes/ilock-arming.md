@@ -56,3 +56,8 @@ The amplifier now settles with the bias at power-up (VPL within 5 mV of its leve
 0.17, 0.72 us after the supply ramp at ff, tt, ss, ss_cold; at ss_cold its NMOS pair sits near
 VCTRL = 0.22 V with a starved tail, so it slews slowly, yet well before the PFD's enable) and
 follows a 10 mV step of VCTRL to 90 % in 27..68 ns. Not run: the arming transient at ff.
+
+Cost: the reference and the amplifier now draw current in lock too. The settle bench's run at rest
+(whole deck, tt, N = 16, the same deck with either ilock, 2026-12-21) drew 0.948 mW against
+0.895 mW with the cell before; at ss and ff (`signoff sim signoff/godwit.toml settle --corner C
+--at ndiv=16`, 2026-12-21) 0.594 and 1.336 mW against 0.562 and 1.26 mW in sign-off run S4.
