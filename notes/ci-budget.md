@@ -33,7 +33,7 @@ Attempts:
 | 2 | gear at 2.5 ps (scratch, ff whole deck) | - | stops where trap stops |
 | 3 | settling run 30 cycles after the step, not 40 (settled by cycle 16 at every corner) | 40 ns a corner at N = 16, about 1.2 CPU-min | kept |
 | 3 | REF source edges 30 ps into the kit buffer, not 20 ps: every ten-cycle run at ff had stopped at a REF fall and rerun at 1.25 ps | whole deck at ff, N = 16: 47.8 CPU-min with the reruns (notes/settle-ff-ref-edge.md) | kept |
-| 4 | settle: whole-deck time cut to what the rows judge (K7; below) | whole deck 255 ns a corner against about 350; settle CPU at tt 32 + 17 min against 55 + 29 in S4 | kept |
+| 4 | settle: whole-deck time cut to what the rows judge (K7; below) | whole deck 255.5 ns a corner at tt against about 350; settle at tt 29.3 + 18.8 CPU-min (N = 16 + 8, a loaded machine) against 55.2 + 28.5 in S4 | kept |
 
 Left: the budget stays missed (pending ci-budget) with its best figure from the latest sign-off
 run. Within the limits file's runs it can only be met by a faster simulator or device model, or
@@ -83,3 +83,7 @@ time is in the bench's log):
 
 Sum: 164.4 + 91.1 = 255.5 ns with one trim pass, 261.3 ns with two. The ten-cycle runs are 203.9
 of it (the rows name ten cycles), each start pass at least one FB period plus its lead.
+
+At tt the settle bench took 29.3 + 18.8 CPU-min (N = 16 and 8, above): four corners at that rate
+are about 190 CPU-min against S4's 344 (an estimate from one corner on a loaded machine; no
+sign-off run made). The other benches are unchanged, so the sign-off run stays over its budget.

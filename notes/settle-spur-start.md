@@ -28,11 +28,11 @@ matched switch drive).
 Left: the figure still moves with the start by more than its margin. Bench runs of this branch
 (`signoff sim signoff/godwit.toml settle --corner C --at ndiv=16`, 2026-12-21):
 
-| corner | S4 | trimmed in two passes (b74ef0f) | in one pass (24c7801) |
+| corner | S4 | commit b74ef0f | commit 24c7801 |
 |---|---|---|---|
-| tt | -40.71 | -34.65 (one pass there) | -34.61 |
-| ss | -30.84 | -32.43 (VCTRL 0.25672 V) | -35.07 (VCTRL 0.25695 V) |
-| ff | -38.68 | - | -36.20 |
+| tt | -40.71 | -34.65 (one trim pass) | -34.61 (one pass) |
+| ss | -30.84 | -32.43 (two passes, VCTRL 0.25672 V) | -35.07 (one pass, 0.25695 V) |
+| ff | -38.68 | -36.18 (one pass) | -36.20 (one pass) |
 
 A spur read at the loop's rest needs the run started there: VBN and the filters' low-passes
 settled at the trimmed VCTRL, which the 5.8 ns trim pass does not give (not done).
