@@ -32,6 +32,7 @@ Left: the figure still moves with the start by more than its margin. Bench runs 
 |---|---|---|---|
 | tt | -40.71 | -34.65 (one trim pass) | -34.61 (one pass) |
 | ss | -30.84 | -32.43 (two passes, VCTRL 0.25672 V) | -35.07 (one pass, 0.25695 V) |
+| ss_cold | -48.86 | - | -38.93 (one pass) |
 | ff | -38.68 | -36.18 (one pass) | -36.20 (one pass) |
 
 A spur read at the loop's rest needs the run started there: VBN and the filters' low-passes
