@@ -43,7 +43,7 @@ Cw_inw inw 0 {cwire}
 Cw_outl outl 0 {cwire}
 * pump and ilock bias nodes near their operating point; uic: the dynamic nodes have none (pfd at ff)
 * uic takes a capacitor's starting voltage against 0 V, so nodes with a capacitor to VDD get V - vdd
-.ic v(xil.vbps)=0.24 v(xcp.vbps)={0.24-vdd} v(xil.vbi)=0.39
+.ic v(xil.vbps)={0.24-vdd} v(xcp.vbps)={0.24-vdd} v(xil.vbi)=0.39
 + v(xcp.vr1)={0.24-vdd} v(xcp.vr2)={0.24-vdd} v(xil.vpl)={0.37-vdd}
 + v(xcp.vpc)=0.45 v(xcp.vpcz)={0.45-vdd} v(xcp.vpb2)=0.39 v(xcp.vpbz)={0.39-vdd}
 * chgtol: the default 1e-14 C exceeds a fin's whole gate charge, so the step ran unchecked into
