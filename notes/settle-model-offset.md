@@ -32,7 +32,7 @@ Then (attempt 3): the 2 % settling time is read where the error's distance from 
 crosses the band, linearly between the last sample outside and the next (model/loop.py,
 settle_metrics), not at the last sample outside: one REF cycle is 4 ns, 8 to 10 % of a settling
 time, and a whole cycle moved on small changes (ff: 44 against 52 ns, 18.2 %). Recomputed the
-same way on this session's settling runs (`signoff sim signoff/godwit.toml settle --corner C --at
+same way on the settling runs of that day (`signoff sim signoff/godwit.toml settle --corner C --at
 ndiv=16`, 2026-12-21; the measurements redone by a scratch script on each run's settle.dat):
 
 | corner | settle_err | overshoot_err | static offset |
@@ -46,7 +46,7 @@ Left: at ss the model is still more damped than the transistors (overshoot 17.8 
 21.9 %, settling 76 ns against 64 ns). Likely cause, measured but not yet in the model: the bias
 amplifier's pole. In the model VBN and VBP's replica level follow VCTRL at once; in the cells they
 lag, most at ss, 125 C (scratch AC of bias with ring, pumps, lf and ilock as loaded in the loop,
-VCTRL at V_PRE, the cells of this session, 2026-12-21):
+VCTRL at V_PRE, the cells of commit 5c4f946, 2026-12-21):
 
 | corner | VBN / VCTRL at 1 MHz | at 20 MHz | at 100 MHz |
 |---|---|---|---|

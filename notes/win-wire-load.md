@@ -20,4 +20,4 @@ not scale, holds only while the wire is small beside the gate.
 Fix, not made yet: make the wire a smaller share of each cell's capacitance: lower R and raise the
 gate load in the same ratio, and buffer Xb before Rd1 so that the XNOR's output resistance stays
 small beside R; then recentre t_win and t_lol at tt and rerun all four corners at both wire loads.
-Open: pending row for the lead (doubled-wire-load).
+Open: pending row doubled-wire-load.
