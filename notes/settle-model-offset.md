@@ -46,7 +46,7 @@ Left: at ss the model is still more damped than the transistors (overshoot 17.8 
 21.9 %, settling 76 ns against 64 ns). Likely cause, measured but not yet in the model: the bias
 amplifier's pole. In the model VBN and VBP's replica level follow VCTRL at once; in the cells they
 lag, most at ss, 125 C (scratch AC of bias with ring, pumps, lf and ilock as loaded in the loop,
-VCTRL at V_PRE, the cells of commit 5c4f946, 2026-12-21):
+VCTRL at V_PRE, the cells of commit bf0898a, 2026-12-21):
 
 | corner | VBN / VCTRL at 1 MHz | at 20 MHz | at 100 MHz |
 |---|---|---|---|
