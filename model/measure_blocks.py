@@ -321,6 +321,10 @@ def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):
     deck += "Ci inw 0 1f\nCo outl 0 1f\n"
     for net in ("up", "upb", "dn", "dnb", "spu", "spd"):
         deck += "Cw_%s %s 0 {cwire}\n" % (net, net)
+    # idle logic levels: with cp's drivers (K1) and ilock's gating (K5) the operating point failed
+    # at tt by every stepping method without them
+    deck += (".nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(spu)=0 v(spd)=0 v(ref1)={vdd}"
+             " v(ref)=0 v(fb1)={vdd} v(fb)=0\n")
     tend = (n + 0.95) * T_EDGE
     deck += ".option method=trap\n.tran 1p %.6g 0 %g\n" % (tend, step)
     deck += ".control\nrun\n"
