@@ -25,6 +25,8 @@ T_EN = PRESET_CYCLES * T_REF + 60e-12   # PFD enable: 60 ps after a REF rising e
 T_REL = T_EN - 2e-9          # preset released half a cycle before
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
+STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
+                             # wanders by ~1 ps of phase, over the 2 % band (notes/settle-fine-step.md)
 STEP_PS = 40e-12             # the phase step after lock
 HELD = 32                    # REF cycles simulated after the lock flag: the settled window
 AFTER_STEP = 26              # REF cycles simulated after the step: the slowest 2 % settling in S4
@@ -109,7 +111,8 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
                              for k in range(0, len(ics), 6)] + [
           ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH) v(DONE)%s"
           % (" v(MARK)" if step else ""),
-          ".tran %.4g %.6g 0 %.4g uic" % (MAX_STEP, tstop, MAX_STEP),
+          ".tran %.4g %.6g 0 %.4g uic" % ((STEP_FINE if step else MAX_STEP), tstop,
+                                          (STEP_FINE if step else MAX_STEP)),
           ".control", "stop when v(DONE) > %.4g" % (ctx.vdd / 2), "run",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           "wrdata settle.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK)%s" % (" v(MARK)" if step else ""),
