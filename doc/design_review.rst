@@ -2,10 +2,15 @@ Design review: findings and the runs that show their fixes
 ==========================================================
 
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
-of the first transistor loop, A1..A5 of the amended plan; the design review, all sections) and of
-the project's own reviews (P1..P5), with its failing case, severity, the fix the design carries
-or why there is none yet, and the test or run that shows it. Runs named here:
+of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing; the
+design review, all sections) and of the project's own reviews (P1..P8), with its failing case,
+severity, the fix the design carries or why there is none yet, and the test or run that shows it.
+Runs named here:
 
+- **S5**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 9718ade, with an empty HOME, 2026-12-21), corners tt, ss, ss_cold, ff:
+  SIGNOFF OPEN, every built row met, 37 min wall and 264 CPU-minutes on 8 cores; figures in
+  ``doc/datasheet.md``, generated from it.
 - **S4**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 6e1911e, 2026-12-21), corners tt, ss, ss_cold, ff; figures in
   ``doc/datasheet.md``, generated from it.
@@ -81,8 +86,9 @@ figure's meaning is at risk; *low*, cost or clarity.
      - pump matching, ``bench/cp_match.sp`` at tt on the cp as changed for R1 (D, 2026-12-21, VBN from
        a 0.45 V source): up/down error at most 0.72 % (main) and 0.70 % (resistor pump) over
        0.15..0.48 V, Δt_eff at most 0.17 ps from the currents and 3.1 ps from the charge at 0.48 V;
-       ss and ff not rerun; at the transistor loop's rest the dynamic balance points still differ
-       (main pump -10.2 ps, resistor pump +3.9 ps at ss, D): row ``spur`` missed at ss (S4, P5)
+       the deck is now part of the pump bench (``bench/pump.py``): up/down mismatch at most 1.2 %
+       (main, CPC 5, ss) and 0.53 % (resistor pump) over the usable range (S5); the dynamic balance
+       points, K1
    * - F9
      - mismatch σ wrong for multiplied devices
      - medium
@@ -121,10 +127,9 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - ring tail split onto VBF (``notes/ring-proportional-path.md``); y = 12/12 from the model
        bench's ζ at every corner (was 10/12: ζ 0.52..0.70)
-     - model rows ``zeta_n8``, ``zeta_n16`` met at every corner, 0.77..0.88 (S4); row ``locks`` met
+     - model rows ``zeta_n8``, ``zeta_n16`` met at every corner, 0.77..0.88 (S5); row ``locks`` met
        at every corner; the whole loop at tt (``locks_tt``) locks at N = 8 and 16 with no limit
-       cycle, 30.9 ps at N = 8, and misses at N = 16 by its first counted cycle, 51.9 ps at the
-       lock window's edge (``notes/loop-locks-tt-window-edge.md``; pending) (S4)
+       cycle: 3.9 and 7.9 ps over its last 32 cycles, eight past the lock flag (S5; K6)
    * - R2
      - bands at the preset miss the targets over process
      - high
@@ -135,12 +140,11 @@ figure's meaning is at risk; *low*, cost or clarity.
      - CI time
      - high
      - the settle bench at every corner (ring and divider fitted, ten-cycle whole-deck runs started
-       at the loop's rest), the loop bench at tt only, stopping at the lock flag; ring and drift
-       benches stepped through bands in one transient; three recorded attempts at the budget
+       at the loop's rest), the loop bench at tt only, eight REF cycles past the lock flag; ring
+       and drift benches stepped through bands in one transient; the cuts of K7
        (``notes/ci-budget.md``)
-     - S4: 533 CPU-minutes (user) and 77 min wall on 8 cores; over the 200 CPU-minute budget after
-       three attempts: the runs the locked rows name cost more than it by themselves (pending
-       ``ci-budget``)
+     - S5: 264 CPU-minutes (user) and 37 min wall on 8 cores, under the 90 min of the
+       architecture (S4: 533 and 77); a 2-core machine would need at least 132 min
    * - R4
      - band search stand-in uses the typical corner's curve at every corner
      - high
@@ -212,16 +216,15 @@ figure's meaning is at risk; *low*, cost or clarity.
      - the settle bench judges sign and agreement on the difference of the +-30 ps runs, from a
        start trimmed to 0.05 %, REF placed at the loop's rest (the settling run's static offset
        and the REF buffer's delay, measured in the run)
-     - rows ``lock_check`` and ``agree_short`` met at every corner (S4); row ``spur`` met at tt,
-       ss_cold, ff and missed at ss, -30.8 dBc, after three attempts
-       (``notes/loop-spur-static-offset.md``; pending)
+     - rows ``lock_check`` and ``agree_short`` (at most 9.1 %, ff) met at every corner (S5); row
+       ``spur`` met at every corner, -37.9 dBc at ss (S5; K1)
    * - A5
      - the CPU budget does not hold as planned
      - high
      - the loop bench's length is a count of REF cycles from the model's lock time (+32, +20 %,
        at most 80); every command bench prints its CPU time
-     - loop bench at tt (S4): N = 8 39.6 CPU-min, N = 16 38.8 CPU-min; the whole run 533
-       CPU-minutes, over budget (pending ``ci-budget``; ``doc/datasheet.md``, section Bench times)
+     - loop bench at tt (S5): N = 8 13.7 CPU-min, N = 16 17.5 CPU-min (206 and 258 ns of whole
+       deck); the whole run 264 CPU-minutes (``doc/datasheet.md``, section Bench times)
    * - P1
      - the settle bench's whole-deck runs stop at ff on a REF fall, and the bench then printed no
        figure (S2)
@@ -244,14 +247,121 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - P4
      - the VCTRL clamps cycle under a pump's 100 uA (a comparator and a switch)
      - medium
-     - proportional clamps on branch h11-clamp (``notes/bias-vctrl-clamp-cycle.md``), not in S4
-     - ring, div and drift at the four corners on that branch (D); pending
-       ``bias-vctrl-clamp-cycle``
+     - proportional clamps: the pair's difference current mirrored into the clamp device through
+       a diode, no high-impedance node, a keeper on each diode node against leakage inside the
+       range (``notes/bias-vctrl-clamp-cycle.md``)
+     - scratch decks of bias and lf, 100 uA in and out of VCTRL at the four corners (D, named in
+       the note): VCTRL settles within 1.6..3.5 ns, no cycling; rows of ring, drift and div met at
+       every corner (S5)
    * - P5
      - reference spur at ss: the loop rests 6..12 ps off and the resistor pump kicks VBP every
        cycle
      - high
      - leakage onto VCTRL cut from 61 to 13 nA at ss (the fast clamp's device rvt); the pumps'
-       balance points measured; local drivers for the main pump tried and not kept
-       (``notes/loop-spur-static-offset.md``)
-     - row ``spur`` missed at ss, -30.8 dBc (S4); pending after three attempts
+       balance points measured; local drivers for the main pump tried and not kept; the cause
+       named in K1 and fixed there (``notes/loop-spur-static-offset.md``, attempt 4)
+     - row ``spur`` met at every corner: -46.2 / -37.9 / -71.5 / -53.2 dBc at tt / ss / ss_cold /
+       ff (S5)
+   * - K1
+     - each pump's complementary switches driven one inverter apart: main pump balanced near
+       -10 ps and the resistor pump near +4 ps at ss; 0.7 fC on VBP a cycle, spur -30.8 dBc at ss
+       (S4)
+     - high
+     - one matched-complement generator each for UP and DN (an inverter against a pass gate, a
+       weak cross-coupled pair, equal buffers), fed from UPB and DNB, drives the switches of both
+       pumps (``notes/cp-switch-skew.md``)
+     - pump bench at every corner (S5): main pump's balance -0.19..+0.50 ps (row ``pump_balance``,
+       within ±2 ps), the two pumps 0.90..1.73 ps apart (row ``pump_gap``, at most 3 ps; before:
+       -7.1..-9.5 ps and 9.3..12.9 ps on the cell as landed, D in the note); row ``spur`` met at
+       every corner, settling run's static offset -1.62..+1.68 ps (S5)
+   * - K2
+     - C1, C2 and the bias amplifier's Cc returned to VSS while the ring runs on VDD - VCTRL: a
+       10 mV VDD step leaves t_lol
+     - high
+     - C1 and C2 (lf), Cc (bias), the VBP low-pass Cf (cp, ilock), cp's Cc1, Cc2, Cr1, Cr2 and
+       ilock's Cx returned to VDD (``notes/lf-supply-return.md``)
+     - model bench, row ``supply_step`` (the ring's pushing by a 10 mV step in the loop's own
+       configuration, the model's peak phase error): 12.9 / 48.7 / 29.0 / 25.1 ps at ff / ss /
+       ss_cold / tt, below 105 ps (S5); 277..321 ps with the capacitors on VSS (model bench runs
+       of 2026-12-21, ``notes/model-supply-step.md``)
+   * - K3
+     - obuf's single-fin inputs cannot hold the duty cycle under mismatch (mean ± 3σ 45.6..55.0 %
+       at tt, obuf alone)
+     - high
+     - not built here: inputs and mirrors of at least 8 fins, with the buffer bench of the logic
+       issue
+     - rows ``duty_low``, ``duty_high``: not built yet (pending)
+   * - K4
+     - the pumps' replica loops had 2.3..24 degrees of phase margin; a lone 1 ns UP rang VR1 for
+       over 200 ns
+     - high
+     - 20 kohm in series with Cc1 and Cc2 (``notes/cp-replica-loop-margin.md``)
+     - pump bench, row ``replica_pm`` (loop broken at each PMOS source's gate, double injection, at
+       CPC 5 and 51): least margin 55.8° (ss) to 73.9° (ff) (S5); the lone pulse settles within
+       1 mV in 18 ns at tt (D, in the note)
+   * - K5
+     - fast lock sourced almost nothing for its first 110..600 ns (the first 1 uA): ilock's
+       reference and amplifier were powered by FL_EN
+     - high
+     - reference and amplifier run with the bias; FL_EN gates the switch legs only; lvt switches
+       against leakage (``notes/ilock-arming.md``)
+     - scratch arming decks at tt, ss, ss_cold (D, in the note): SPD sources 3.9..6.0 uA 1 ns
+       after FL_EN rises, against at most 0.10 uA at 50 ns before; the settle and loop benches raise
+       FL_EN with the PFD's enable from the powered-up state: rows ``locks``, ``lock_check`` and
+       ``locks_tt`` met (S5)
+   * - K6
+     - row ``locks_tt`` judged on the cycles that set the lock flag: 51.9 ps at the window's edge
+       (S4)
+     - high
+     - the loop bench runs eight REF cycles past the flag and judges the last 32
+       (``notes/loop-locks-tt-window-edge.md``)
+     - row ``locks_tt`` met: 7.9 ps at N = 16, 3.9 ps at N = 8 (S5)
+   * - K7
+     - the sign-off's cost is simulated time times devices
+     - medium
+     - ±1 ns runs over three cycles, N = 8 untrimmed, the settling run 26 cycles after the step,
+       whole-deck restarts from a settled point of a pass, ``reltol=5e-3 vntol=1e-4`` where a 1.5 ns
+       rerun keeps every edge within 0.5 ps (``notes/ci-budget.md``)
+     - S5: 264 CPU-minutes and 37 min wall (S4: 533 and 77); whole deck 255.5 ns a corner at ss and
+       ss_cold, 261.3 ns at tt and ff against the 260 ns target (pending
+       ``settle-whole-deck-time``); every row met in S4 still met
+   * - K8
+     - fast lock buys almost nothing where the rows measure it
+     - low
+     - none for the rows; the model bench prints lock from the far end of the chosen band's usable
+       range and re-lock after a loss of lock, with and without injection
+     - model bench (S5): from the far end 0.20..0.22 us with injection against 0.244..0.264 us
+       without; re-lock 0.14..0.19 against 0.15..0.18 us; from a preset 0.188..0.204 against
+       0.184..0.204 us; the datasheet's sentence
+   * - K9
+     - the step fit accepted a loop past the sampled-loop limit
+     - medium
+     - ``step_fit`` refuses a loop whose limit sum is at least 1 (``notes/model-step-fit-limit.md``)
+     - model tests (pytest, ``model/tests/test_loop.py``), in ``make test`` (S5: 55 passed)
+   * - K10
+     - power-down leaves the buffers drawing about 0.1 mA
+     - low
+     - not built: waits for the power-down mode
+     - pending ``power-down-current``
+   * - P6
+     - the div bench read the ring's highest frequency off the soft clamp's level (0.3..1.2 % low;
+       early periods at ff)
+     - medium
+     - each ring run starts from the clamp's own operating point; VCTRL over the read periods
+       printed against the clamp's DC level, the bench fails beyond 3 mV
+       (``notes/div-fast-end-start.md``)
+     - div bench at every corner (S5): errors 0, VCTRL within 0.1 mV of the clamp's level
+   * - P7
+     - the model's edge decks found no operating point at tt with cp's drivers and ilock's gating
+       together: model, settle and loop exited 1 there
+     - high
+     - the logic nets' idle levels as nodesets (``notes/model-edge-deck-op.md``)
+     - model, settle and loop at tt (S5)
+   * - P8
+     - the settling run rested 1.9 ps apart before and after the phase step at ff: agree rows
+       missed (50.4 %, 29.5 %)
+     - high
+     - the settling run with the step at 1.25 ps a step; at 2.5 ps the pump's charge near zero
+       error wandered by about 1 ps of phase (``notes/settle-fine-step.md``)
+     - rows ``agree_settle`` (at most 16.4 %, ff) and ``agree_overshoot`` (at most 12.2 %, ss) met
+       at every corner (S5)

@@ -1,4 +1,4 @@
-# CI: the sign-off run over its 200 CPU-minute budget
+# CI: the sign-off run over its CPU budget, and the floor of the settle bench
 
 What failed: the sign-off run S2 (`.ci/run` on a clean clone of 6a2747c, 8 cores, 2026-12-21)
 took 438 CPU-minutes (user) and 83 min wall; a 2-core machine would need well over CI's 120 min.
@@ -87,3 +87,28 @@ of it (the rows name ten cycles), each start pass at least one FB period plus it
 At tt the settle bench took 29.3 + 18.8 CPU-min (N = 16 and 8, above): four corners at that rate
 are about 190 CPU-min against S4's 344 (an estimate from one corner on a loaded machine; no
 sign-off run made). The other benches are unchanged, so the sign-off run stays over its budget.
+
+## Sign-off run S5 (after attempt 4)
+
+`.ci/run` on a clean clone of 9718ade (2026-12-21, 8 cores, empty HOME): SIGNOFF OPEN, 37 min
+26 s of wall time, 264 CPU-minutes (user), every built row met. Each bench's CPU, wall and simulated
+time is in the datasheet, section Bench times. Against S4 (533 CPU-minutes, 77 min wall):
+
+| bench | S4 CPU-min | S5 CPU-min | S5 whole deck a corner (ns) |
+|---|---|---|---|
+| settle | 344 | 169 | 255.5 (ss, ss_cold), 261.3 (tt, ff: two trim passes) |
+| loop | 78 | 31 | 258 (N = 16), 206 (N = 8) |
+| model | 34 | 25 | - |
+| div | 36 | 19 | - |
+| ring | 33 | 15 | - |
+| drift | 7 | 4 | - |
+| pump | - | 1 | - |
+
+The settling run with the phase step now runs at 1.25 ps a step (notes/settle-fine-step.md), about
+18 CPU-min a corner at N = 16 of the settle bench's 28..30.
+
+The architecture's budget, under 90 min of wall time on 8 cores, holds (37 min). A 2-core machine
+would need at least 264 / 2 = 132 min, over CI's 120: the whole-deck runs that the locked rows name
+(about 93 CPU-min in S5: settle 62, loop 31) and the settling runs (about 96) are the floor.
+The settle bench's whole-deck target, 260 ns a corner, is missed by 1.3 ns at tt and ff, where the
+start frequency took a second trim pass (pending settle-whole-deck-time).

@@ -60,3 +60,23 @@ pump's through local inverters. Tried: local inverters for the main pump's switc
 The offset changed sign and the spur did not follow the balance points' gap: ss_cold lost 20 dB.
 Not kept. Row spur stays missed at ss after three recorded attempts; the static phase error's
 bench (next issue) will separate the PFD's, the switches' and the replica loops' shares.
+
+## Attempt 4: matched switch drive in both pumps (K1), met (2026-12-21)
+
+Cause named by the design review, section Review of the corners landing, K1: each pump's
+complementary switches were driven one inverter apart (the PFD's flip-flop node against its
+inverter), the main pump's in one order and the resistor pump's local inverters in the other, so
+the main pump balanced near -10 ps and the resistor pump near +4 ps at ss, and at rest the resistor
+pump left about 0.7 fC on VBP every cycle. Fix: one matched-complement generator each for UP and DN
+drives the switches of both pumps (notes/cp-switch-skew.md). With it, and with the whole-deck runs
+started from a settled point of their start pass rather than with uic (notes/settle-restart-uic.md,
+notes/settle-spur-start.md), sign-off run S5 (`.ci/run` on a clean clone of 9718ade, 2026-12-21):
+
+| corner | main / resistor pump balance (pump bench, CPC 16, ps) | static offset, settling run (ps) | spur (dBc) | S4 spur (dBc) |
+|---|---|---|---|---|
+| tt | +0.39 / -0.98 | -0.22 | -46.2 | -40.7 |
+| ss | +0.50 / -1.24 | +1.68 | -37.9 | -30.8 |
+| ss_cold | -0.19 / -1.73 | -1.62 | -71.5 | -48.9 |
+| ff | +0.11 / -0.79 | +1.16 | -53.2 | -38.7 |
+
+Row spur met at every corner; ss keeps the least margin (2.9 dB).
