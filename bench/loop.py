@@ -160,16 +160,6 @@ def write_deck(path, ctx, header, netlist, ndiv, band, cpc, ics, tstop):
         fh.write("\n".join(lines) + "\n")
 
 
-def phase_errors(ref_e, fb_e):
-    """FB's edge nearest each REF edge, less the REF edge."""
-    errs = []
-    for tr in ref_e:
-        j = np.searchsorted(fb_e, tr)
-        cands = [fb_e[k] for k in (j - 1, j) if 0 <= k < len(fb_e)]
-        errs.append(min(cands, key=lambda x: abs(x - tr)) - tr if cands else math.nan)
-    return np.array(errs)
-
-
 class Progress:
     """Edges gathered segment by segment; one line a segment: the REF cycles done, their phase
     errors, injection and lock."""
@@ -210,7 +200,7 @@ class Progress:
         # cycles whose FB edge can no longer move: REF edges half a cycle before the segment's end
         done = self.ref[(self.ref > T_EN) & (self.ref <= t[-1] - T_REF / 2)]
         new = done[len(self.errs):]
-        errs = phase_errors(new, self.fb)
+        errs = ngrun.nearest_errors(new, self.fb)
         self.errs += list(zip(new, errs))
         last32 = np.array([e for _, e in self.errs[-deckparts.LOCK_COUNT:]])
         state = ("lock flag at cycle %d" % self.cycle(self.flag) if self.flag is not None else
@@ -262,7 +252,7 @@ def analyse(dat, vdd, ndiv, tstop, outdir):
     ref_e = ref_e[(ref_e > T_EN) & (ref_e <= t_end - T_REF / 4)]
     if len(ref_e) < deckparts.LOCK_COUNT + 2 or len(fb_e) < 4:
         fail("too few REF (%d) or FB (%d) edges" % (len(ref_e), len(fb_e)))
-    errs = phase_errors(ref_e, fb_e)
+    errs = ngrun.nearest_errors(ref_e, fb_e)
     t_lock = ngrun.first_above(t, w["v(lock)"], vdd / 2)
     cuts = ngrun.edges(t, w["v(fl_en)"], vdd / 2, rising=False)
     cuts = cuts[cuts > T_EN]

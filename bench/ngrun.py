@@ -158,6 +158,16 @@ def edges(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def nearest_errors(ref, fb):
+    """For each REF edge, the FB edge nearest it less the REF edge (nan with no FB edge)."""
+    err = []
+    for tr in ref:
+        j = np.searchsorted(fb, tr)
+        c = [fb[k] for k in (j - 1, j) if 0 <= k < len(fb)]
+        err.append(min(c, key=lambda x: abs(x - tr)) - tr if c else np.nan)
+    return np.array(err)
+
+
 def first_above(t, v, level):
     """First time v is above level, or None."""
     idx = np.nonzero(v > level)[0]

@@ -128,12 +128,7 @@ def phase_errors(w, vdd, t_from, least=4):
     ref = ref[ref > t_from]
     if len(ref) < least or len(fb) < least:
         fail("too few REF (%d) or FB (%d) edges" % (len(ref), len(fb)))
-    err = []
-    for tr in ref:
-        j = np.searchsorted(fb, tr)
-        c = [fb[k] for k in (j - 1, j) if 0 <= k < len(fb)]
-        err.append(min(c, key=lambda x: abs(x - tr)) - tr)
-    return ref, np.array(err)
+    return ref, ngrun.nearest_errors(ref, fb)
 
 
 def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):

@@ -283,15 +283,10 @@ RETRIES = []            # edge decks rerun at half the step, for the benches to 
 def _edge_run(ctx, name, build):
     """An edge deck (build(step) -> deck, tend) at STEP_EDGE; stopped early by "timestep too
     small", again at STEP_EDGE / 2 (ff, REF's second rise, with the K1 switch drivers)."""
-    deck, tend = build(STEP_EDGE)
-    try:
-        ctx.run(name, deck, tend=tend)
-    except ngrun.SimError as e:
-        if "stopped at" not in str(e):
-            raise
-        RETRIES.append("%s; rerun at %.3g ps a step" % (e, 0.5e12 * STEP_EDGE))
-        deck, tend = build(0.5 * STEP_EDGE)
-        ctx.run(name, deck, tend=tend)
+    def run_at(step):
+        deck, tend = build(step)
+        return ctx.run(name, deck, tend=tend)
+    ngrun.at_step(run_at, STEP_EDGE, say=RETRIES.append)
 
 
 def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):

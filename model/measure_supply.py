@@ -81,16 +81,12 @@ def push(ctx, band, cpc, vctrl, name="supply"):
     """The ring's fractional frequency change after the step, period by period (t from the step's
     onset), its peak (averaged over T_AVG) and settled value, and the drift before the step."""
     ics = _op(ctx, name + "_op", band, cpc, vctrl)
-    d, tend = deck(ctx, band, cpc, vctrl, ics, name)
-    try:
-        ctx.run(name, d, tend=tend)
-    except ngrun.SimError as e:
-        if "stopped at" not in str(e):
-            raise
-        # a Newton failure on the 2.5 ps grid (ff, at VBP), as the whole deck's at ff
-        print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * STEP / RETRY), flush=True)
-        d, tend = deck(ctx, band, cpc, vctrl, ics, name, step=STEP / RETRY)
-        ctx.run(name, d, tend=tend)
+    tend = T_STEP + T_AFTER
+
+    def run_at(step):
+        return ctx.run(name, deck(ctx, band, cpc, vctrl, ics, name, step)[0], tend=tend)
+    # a Newton failure on the 2.5 ps grid (ff, at VBP), as the whole deck's at ff: rerun
+    ngrun.at_step(run_at, STEP, say=lambda m: print("note: " + m, flush=True), factor=RETRY)
     w = ctx.data(name)
     t = w["time"]
     c = ngrun.edges(t, w["v(op)"] - w["v(on)"], 0.0)
