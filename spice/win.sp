@@ -24,16 +24,18 @@ Nxp4 Xb DN xs3 VDD pmos_lvt nfin=2 l=21n
 Nxip X Xb VDD VDD pmos_lvt nfin=1 l=21n
 Nxin X Xb VSS VSS nmos_lvt nfin=1 l=21n
 * ---- delay line: Xb -> R -> inv2 (T1) -> R -> inv3 (T2) -> R -> inv4 (T3)
-* Rd and the nfin=3 gate load of the next inverter set one cell to 50 ps at tt.
-Rd1 Xb n1 {100k*rscale}
-Nd2p T1 n1 VDD VDD pmos_lvt nfin=3 l=21n
-Nd2n T1 n1 VSS VSS nmos_lvt nfin=3 l=21n
-Rd2 T1 n2 {100k*rscale}
-Nd3p T2 n2 VDD VDD pmos_lvt nfin=3 l=21n
-Nd3n T2 n2 VSS VSS nmos_lvt nfin=3 l=21n
-Rd3 T2 n3 {100k*rscale}
-Nd4p T3 n3 VDD VDD pmos_lvt nfin=3 l=21n
-Nd4n T3 n3 VSS VSS nmos_lvt nfin=3 l=21n
+* Each cell's R against a 12-fin gate: the gate, not {cwire}, sets the delay, so doubled wire
+* loads move it little (at 3 fins and 100k, 0.15 fF more moved t_win by 15 ps at tt).
+* Rd1 below Rd2, Rd3: the XNOR's own delay counts once in t_win and once in t_lol.
+Rd1 Xb n1 {30k*rscale}
+Nd2p T1 n1 VDD VDD pmos_lvt nfin=12 l=21n
+Nd2n T1 n1 VSS VSS nmos_lvt nfin=12 l=21n
+Rd2 T1 n2 {37k*rscale}
+Nd3p T2 n2 VDD VDD pmos_lvt nfin=12 l=21n
+Nd3n T2 n2 VSS VSS nmos_lvt nfin=12 l=21n
+Rd3 T2 n3 {37k*rscale}
+Nd4p T3 n3 VDD VDD pmos_lvt nfin=12 l=21n
+Nd4n T3 n3 VSS VSS nmos_lvt nfin=12 l=21n
 * ---- injection gates: SPU = UP.DNi.T1, SPD = DN.UPi.T1 (NAND3 + inverter)
 Nsu1 SPUb UP VDD VDD pmos_lvt nfin=1 l=21n
 Nsu2 SPUb DNi VDD VDD pmos_lvt nfin=1 l=21n
