@@ -5,7 +5,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/godwit.toml
 
-.PHONY: lock test pending plots loop_table
+.PHONY: lock test pending plots loop_table wire2
 
 # signoff sim prints nothing until the end: the bench's own lines (progress every four REF
 # cycles, then its figures) are shown from its command.log as they come, then signoff's own
@@ -44,3 +44,19 @@ loop_table:
 	python3 bench/size_loop.py build/signoff/godwit.sim.ring/spec/ring/tt/command.log \
 	  "the ring bench at tt (signoff sim signoff/godwit.toml ring --corner tt, $$(date -u +%F))" > build/loop_table_tt.csv
 	mv build/loop_table_tt.csv bench/loop_table_tt.csv
+
+# Doubled wire loads (outside CI): every bench at each corner its rows name, with cwire = 0.3 fF,
+# JOBS runs at once (longest first), each into build/wire2/BENCH.CORNER; then doc/wire_load.md
+# against the last sign-off run (RUN names it). A run that fails leaves its rows without figures,
+# listed in the document; make wire2 then exits non-zero after writing it.
+JOBS ?= 4
+wire2:
+	@rm -rf build/wire2; mkdir -p build/wire2; \
+	python3 doc/wire_load.py plan | awk '{k = ($$1 == "settle") ? 0 : ($$1 == "loop" || $$1 == "model") ? 1 : 2; print k, $$0}' \
+	  | sort -s -k1,1n | cut -d' ' -f2- > build/wire2/plan; \
+	status=0; xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(CONFIG) $$0 --corner $$1 --at cwire=0.3e-15 \
+	  --out build/wire2/$$0.$$1 > build/wire2/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"' \
+	  < build/wire2/plan | tee build/wire2/exits || status=1; \
+	python3 doc/wire_load.py write build/signoff/godwit "$(RUN)" build/wire2 \
+	  "make wire2 (signoff sim $(CONFIG) BENCH --corner C --at cwire=0.3e-15) on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
+	! grep -qv ": exit 0$$" build/wire2/exits && exit $$status
