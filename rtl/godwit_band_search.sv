@@ -13,7 +13,7 @@ module godwit_band_search (
   output logic [2:0] band,
   output logic       done,         // one cycle; count, timeout and cal_fail valid
   output logic [9:0] count,
-  output logic       timeout,      // a handshake timed out: count 0 (F6)
+  output logic       timeout,      // a handshake timed out: that count 0 (F6)
   output logic       cal_fail      // kept band's count beyond CAL_TOL of WINDOW
 );
   localparam int unsigned SETTLE     = 8;    // REF cycles after a band change
@@ -61,7 +61,7 @@ module godwit_band_search (
   logic [2:0] band_q, keep_q, other_q;
   logic [9:0] keep_cnt_q;
   logic [9:0] cnt_now;
-  logic       to_now;
+  logic       to_now, to_any;
   logic [2:0] try_bit;
   logic [2:0] kept;
   logic       le_win;
@@ -90,6 +90,7 @@ module godwit_band_search (
       keep_cnt_q  <= 10'd0;
       cnt_now     <= 10'd0;
       to_now      <= 1'b0;
+      to_any      <= 1'b0;
       run_q       <= 1'b0;
       done        <= 1'b0;
       count       <= 10'd0;
@@ -105,6 +106,7 @@ module godwit_band_search (
           BS_IDLE: begin
             timer_q <= 7'd0;
             to_now  <= 1'b0;
+            to_any  <= 1'b0;
             if (check) begin
               mode_search <= 1'b0;
               band_q      <= 3'd7;
@@ -125,6 +127,7 @@ module godwit_band_search (
             end
           end
           BS_SETTLE: begin
+            to_now  <= 1'b0;
             timer_q <= timer_q + 7'd1;
             if (timer_q == 7'(SETTLE - 1)) begin
               timer_q <= 7'd0;
@@ -137,6 +140,7 @@ module godwit_band_search (
             if (timer_q == 7'(HS_TIMEOUT - 1) && !ack_r) begin
               run_q   <= 1'b0;             // the FB domain never answered
               to_now  <= 1'b1;
+              to_any  <= 1'b1;
               cnt_now <= 10'd0;
               timer_q <= 7'd0;
               state_q <= BS_NEXT;
@@ -154,6 +158,7 @@ module godwit_band_search (
               state_q <= BS_NEXT;
             end else if (timer_q == 7'(HS_TIMEOUT - 1)) begin
               to_now  <= 1'b1;
+              to_any  <= 1'b1;
               cnt_now <= 10'd0;
               timer_q <= 7'd0;
               state_q <= BS_NEXT;
@@ -161,7 +166,8 @@ module godwit_band_search (
           end
           default: begin                   // BS_NEXT: one count done
             state_q <= BS_IDLE;
-            if (!mode_search || to_now) begin
+            // a count that timed out reads 0 (too slow) and the search goes on
+            if (!mode_search) begin
               done     <= 1'b1;
               count    <= cnt_now;
               timeout  <= to_now;
@@ -190,7 +196,7 @@ module godwit_band_search (
                     band_q   <= kept;
                     done     <= 1'b1;
                     count    <= le_win ? cnt_now : keep_cnt_q;
-                    timeout  <= 1'b0;
+                    timeout  <= to_any;
                     cal_fail <= gap(le_win ? cnt_now : keep_cnt_q) > 10'(CAL_TOL);
                   end
                 end else begin
@@ -212,13 +218,13 @@ module godwit_band_search (
                 band_q   <= 3'd0;
                 done     <= 1'b1;
                 count    <= cnt_now;
-                timeout  <= 1'b0;
+                timeout  <= to_any;
                 cal_fail <= dist_now > 10'(CAL_TOL);
               end
             end else begin
               // neighbour counted: keep the nearer to WINDOW (F4)
               done    <= 1'b1;
-              timeout <= 1'b0;
+              timeout <= to_any;
               if (dist_now < dist_keep) begin
                 band_q   <= other_q;
                 count    <= cnt_now;

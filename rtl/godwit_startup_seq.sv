@@ -66,8 +66,7 @@ module godwit_startup_seq (
                     end
                   end
       ST_SEARCH:  if (bs_done) begin
-                    if (bs_timeout) rerun = 1'b1;
-                    else if (bs_cal_fail)
+                    if (bs_cal_fail)
                       state_d = (tries_q == 3'(CAL_TRIES - 1)) ? ST_HALT : ST_BIAS;
                     else state_d = ST_CODE;
                   end
@@ -103,7 +102,7 @@ module godwit_startup_seq (
       if (state_d != state_q || (state_q == ST_RUN && lock)) timer_q <= 10'd0;
       else if (timer_q != '1) timer_q <= timer_q + 10'd1;
       if (state_d == ST_OFF || state_d == ST_HALT || restart) tries_q <= 3'd0;
-      else if (state_q == ST_SEARCH && bs_done && !bs_timeout && bs_cal_fail) tries_q <= tries_q + 3'd1;
+      else if (state_q == ST_SEARCH && bs_done && bs_cal_fail) tries_q <= tries_q + 3'd1;
       else if (state_d == ST_CODE) tries_q <= 3'd0;
       bias_en      <= state_d != ST_OFF;
       preset       <= state_d != ST_RELEASE && state_d != ST_RUN;
@@ -115,7 +114,7 @@ module godwit_startup_seq (
                                              || state_d == ST_HALT);
       no_osc_evt   <= bs_done && bs_timeout && (state_q == ST_OSC || state_q == ST_SEARCH)
                       || bs_done && state_q == ST_OSC && bs_count < 10'(OSC_MIN);
-      cal_fail_evt <= bs_done && state_q == ST_SEARCH && !bs_timeout && bs_cal_fail;
+      cal_fail_evt <= bs_done && state_q == ST_SEARCH && bs_cal_fail;
       timeout_evt  <= state_q == ST_RUN && !lock && timer_q == 10'(ACQ_TIMEOUT - 1);
     end
   end
