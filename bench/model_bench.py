@@ -14,6 +14,7 @@ import ngrun  # noqa: E402
 from bench_time import print_bench_time  # noqa: E402
 from model import area, band_search, fit, measure_blocks, measure_ring, measure_supply, noise  # noqa: E402
 from model import loop as model_loop  # noqa: E402
+from model import plant  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
 
 F_REF = 250e6
@@ -43,7 +44,9 @@ def main():
         blocks = fit.measure_all(ctx, sorted(set(codes.values()), key=lambda c: codes[16] != c))
         measure_ring.add_reach(ctx, ring, fit.vbp_push(blocks))
         loops = {n: fit.make_loop(ring, blocks, n, choice[n], codes[n]) for n in NS}
-    except (ngrun.SimError, ValueError) as e:
+        # the measured dicts, for the logic bench's plant (model/plant_table.py)
+        plant.save_measured(os.path.join(os.path.dirname(ctx.workdir), "measured.json"), ring, blocks)
+    except (ngrun.SimError, ValueError, OSError) as e:
         fail(str(e))
     for r in measure_blocks.RETRIES:
         print("note: %s" % r)

@@ -242,14 +242,44 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
     enable (FL_EN armed at the start and again at a loss of lock). f_x: (t, Hz), a disturbance
     added to the ring's frequency, linear between its points and held beyond them. start_locked:
     lock_detect starts in its locked state with injection cut (the PFD enabled long before)."""
-    lp = loop
+    ev = events(loop, vctrl0, err0, cycles, fl_en, dvbp0, f0, ref_offsets, hold, t_lol,
+                lol_count, stop_at_lock, max_piece, v_rails, t_tol, f_x, start_locked)
+    try:
+        while True:
+            next(ev)
+    except StopIteration as stop:
+        return stop.value
+
+
+class Control:
+    """The logic's outputs for the stepping form of the loop (events with ctl): the loop of the
+    present band, N and CPC, PFD_EN, PRESET (VCTRL held at v_pre, no VCTRL ramp) and FL_EN. Read
+    after each REF edge; FL_EN and the window flags then follow the logic, not lock_detect's
+    stand-in, and EN = 0 forces INW = OUTL = 0 (F2)."""
+
+    def __init__(self, loop, v_pre, pfd_en=False, preset=True, fl_en=False):
+        self.loop, self.v_pre = loop, float(v_pre)
+        self.pfd_en, self.preset, self.fl_en = bool(pfd_en), bool(preset), bool(fl_en)
+        self.k = 0                 # REF edges done
+        self.rec = None            # the run's records, filled by events
+
+
+def events(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_offsets=None,
+           hold=3, t_lol=None, lol_count=4, stop_at_lock=False, max_piece=None, v_rails=None,
+           t_tol=5e-15, f_x=None, start_locked=False, ctl=None):
+    """simulate's event loop as a generator; returns its Run. With ctl (a Control) it yields after
+    each REF edge and takes the loop, PFD_EN, PRESET and FL_EN from ctl for the next cycle."""
+    lp = loop if ctl is None else ctl.loop
     T = 1.0 / lp.f_ref
     N = lp.ndiv
     tau = lp.c2 / lp.gm_b
     dlo, dhi = lp.dvbp_window
+    t_lol_arg = t_lol
     t_lol = 3.0 * lp.t_win if t_lol is None else t_lol
     max_piece = 0.125 * T if max_piece is None else max_piece
     ring_f = lp.ring_f
+    pfd = True if ctl is None else ctl.pfd_en
+    held = False if ctl is None else ctl.preset
     if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
         raise ValueError("simulate: cycles = %r must be a positive integer" % (cycles,))
     if not (math.isfinite(vctrl0) and math.isfinite(err0) and math.isfinite(dvbp0)):
@@ -280,7 +310,12 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
     outl = np.zeros(cycles, bool)
     over = np.zeros(cycles, bool)
     paired = np.zeros(cycles, bool)
+    enrec = np.ones(cycles, bool)      # PFD enabled in cycle k
     t_fb = []
+    if ctl is not None:
+        enrec[0] = pfd
+        ctl.rec = dict(t_ref=t_ref, err=err, inw=inw, outl=outl, t_fb=t_fb, vctrl=vrec,
+                       f_ring=frec, over=over, en=enrec)
 
     # PFD: UP, DN flops; a single-sided pulse has a lead time; reset t_rst after both
     up = dn = False
@@ -311,6 +346,10 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
     # lock_detect stand-in
     locked = bool(start_locked)
     armed = bool(fl_en) and not locked
+    if ctl is not None:
+        armed = ctl.fl_en
+        if held:
+            v = ctl.v_pre
     hold = 0 if locked else hold
     cnt = ocnt = 0
     lock_cycle = cut_cycle = lol_cycle = None
@@ -344,6 +383,10 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
         e = err[c]
         inw[c] = paired[c] and abs(e) < lp.t_win
         outl[c] = not (paired[c] and abs(e) <= t_lol)
+        if ctl is not None:                           # the logic counts (F2: EN = 0, no flags)
+            inw[c] = inw[c] and enrec[c]
+            outl[c] = outl[c] and enrec[c]
+            return
         if c < hold:                                  # counters clear after enable
             cnt = ocnt = 0
         elif not locked:                              # acquiring counts INW
@@ -390,7 +433,7 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
             t_b = min(t_b, t + max_piece)
             # currents at the piece's middle VCTRL
             i1, i2 = pump(v + 0.5 * (t_b - t) * i1 / lp.c1, up, dn, spu, spd)
-        s = i1 / lp.c1                                # VCTRL ramp
+        s = 0.0 if held else i1 / lp.c1               # VCTRL ramp; PRESET holds it
         d_inf = i2 / lp.gm_b                          # VBP's target
         # VBP held inside the window
         expo = not ((d >= dhi and d_inf >= dhi) or (d <= dlo and d_inf <= dlo) or d == d_inf)
@@ -455,7 +498,7 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
             first_done = True
             phi = 0.0
             t_fb.append(t)
-            if not dn:                                # else lost: DN high or in the reset
+            if pfd and not dn:                        # else lost: DN high or in the reset
                 dn = True
                 fb_pulse = t
                 if up:                                # REF led
@@ -478,7 +521,9 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
             vrec[k] = v
             frec[k] = fq
             flrec[k] = armed
-            if up and dn:
+            if not pfd:
+                pass                                  # PFD off: UP = DN = 0
+            elif up and dn:
                 err[k] = fb_pulse - t_ref[k]          # lost in the reset
             elif up:
                 pending.append(k)                     # lost: UP already high
@@ -493,6 +538,29 @@ def simulate(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_off
                     pending = [k]
                     lead = t
             k += 1
+            if ctl is not None and k < cycles:
+                ctl.k = k
+                yield k
+                # the logic's outputs for cycle k - 1 (after REF edge k - 1)
+                if ctl.loop is not lp:
+                    lp = ctl.loop
+                    N = lp.ndiv
+                    tau = lp.c2 / lp.gm_b
+                    dlo, dhi = lp.dvbp_window
+                    t_lol = 3.0 * lp.t_win if t_lol_arg is None else t_lol_arg
+                    ring_f = lp.ring_f
+                    d = min(max(d, dlo), dhi)
+                if pfd and not ctl.pfd_en:            # EN = 0 clears the PFD
+                    up = dn = False
+                    t_reset = math.inf
+                    lead = fb_pulse = None
+                    pending = []
+                pfd = ctl.pfd_en
+                enrec[k - 1] = pfd
+                held = ctl.preset
+                if held:
+                    v = ctl.v_pre
+                armed = ctl.fl_en
         if t >= t_end and k >= cycles:
             finalize(cycles - 1)
             break
