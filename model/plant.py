@@ -91,20 +91,21 @@ class Plant:
                   f_pre=f_pre)
         f_at = float(np.interp(self.v_pre, v, bd["f"]))
         bd["f"] = [x * f_pre / f_at for x in bd["f"]]  # through f(V_PRE) exactly
-        ring = dict(self.ring, bands=dict(self.ring["bands"], **{band: bd}))
-        return ring, False
+        bands = dict(self.ring["bands"])
+        bands[band] = bd
+        return dict(self.ring, bands=bands), False
 
     def _blocks_for(self, cpc):
+        """The blocks with pump currents for code cpc: a code the model bench did not measure
+        scales its nearest measured code's (the DAC is linear in CPC, I_CP1 = CPC 2I_D/K)."""
         pump = self.blocks["pump"]
         if cpc in pump["i_up"]:
             return self.blocks
         near = min(pump["i_up"], key=lambda c: abs(c - cpc))
-        note = "CPC %d not measured: code %d's pump currents scaled by %d/%d" % (cpc, near, cpc, near)
-        if note not in self.notes:
-            self.notes.append(note)
         p = dict(pump)
-        p["i_up"] = dict(pump["i_up"], **{cpc: [x * cpc / near for x in pump["i_up"][near]]})
-        p["i_dn"] = dict(pump["i_dn"], **{cpc: [x * cpc / near for x in pump["i_dn"][near]]})
+        for key in ("i_up", "i_dn"):
+            p[key] = dict(pump[key])
+            p[key][cpc] = [x * cpc / near for x in pump[key][near]]
         return dict(self.blocks, pump=p)
 
     def loop_for(self, band, ndiv, cpc):
@@ -121,6 +122,10 @@ class Plant:
         if pfd_en and not measured:
             raise ValueError("plant: PFD enabled in band %d, which the model bench did not measure"
                              " over VCTRL" % band)
+        if pfd_en and int(cpc) not in self.blocks["pump"]["i_up"]:
+            note = "PFD enabled with CPC %d, not measured: the nearest code's currents scaled" % cpc
+            if note not in self.notes:
+                self.notes.append(note)
         self._ctl.loop = lp
         self._ctl.preset, self._ctl.pfd_en, self._ctl.fl_en = bool(preset), bool(pfd_en), bool(fl_en)
 
@@ -159,3 +164,7 @@ class Plant:
     def record(self, key):
         """A record of the run so far (t_ref, err, vctrl, f_ring, inw, outl, en, over)."""
         return self._ctl.rec[key][:self._ctl.k]
+
+    def jump(self, dt):
+        """REF's phase steps by dt (s) from the next REF edge on (a loss of lock)."""
+        self._ctl.rec["t_ref"][self._ctl.k:] += float(dt)

@@ -28,9 +28,10 @@ a 50 ps window cell until the loop has stayed in the window for a set count of c
 ```
 
 One SPICE subcircuit a block in `spice/` (pfd, cp, lf, bias, ring, obuf, div, win, ilock), wired
-by `spice/pll.sp`. The sampled loop model is in `model/`. The logic (SystemVerilog) is not built
-yet; the loop and settle benches stand in for band search and the lock detector (named
-stand-ins in `model/band_search.py` and `bench/deckparts.py`).
+by `spice/pll.sp`. The sampled loop model is in `model/`. The logic is in `rtl/` (SystemVerilog,
+its registers in `rtl/README.md`), checked by the logic bench against the model; the loop and
+settle benches still stand in for band search and the lock detector (named stand-ins in
+`model/band_search.py` and `bench/deckparts.py`).
 
 ## Results
 
@@ -144,7 +145,7 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with the OSDI BSIM-CMG
 model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest
-(`.ci/run` installs both); `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
+(`.ci/run` installs both), and for the logic bench Icarus Verilog and cocotb; `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list: the design is not signed off.
 
@@ -153,7 +154,8 @@ list: the design is not signed off.
 | folder | what |
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
-| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
+| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `logic.py` (the RTL on Icarus through cocotb, its loop closed around the model's plant, cases in `logic_tests.py`), `size_loop.py` (loop sizing from the ring bench) |
+| `rtl/` | the control logic godwit_ctrl (SystemVerilog, one module a file), its register table and the generator of its defaults |
 | `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's stand-in, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |

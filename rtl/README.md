@@ -38,7 +38,9 @@ allow for h up to 2.12, 17 and 12 of the 72 default codes differ from round(K·h
 table's h; hundredths give all 72, and CPC stays within 6 bits for every h of 1..255.
 
 STATUS flags: LOL, loss of lock (4 consecutive OUTL cycles in the locked state); NOOSC, fewer than 16
-FB edges in 64 REF cycles or a count handshake that timed out (8 REF cycles); CALFAIL, the band kept
+FB edges in 64 REF cycles or a count handshake that timed out (8 REF cycles: about two FB periods
+and two REF cycles, so counts under about 25 time out; in band search such a count reads 0, too slow,
+and the search goes on); CALFAIL, the band kept
 by band search counts more than 12 from 64 (no band presets near the target; start-up retried, four
 searches, then halted until a restart); TIMEOUT, no lock 512 REF cycles after the PFD's enable (start-up
 rerun).
