@@ -29,8 +29,9 @@ module godwit_startup_seq (
   localparam int unsigned OSC_MIN   = 16;    // FB edges in 64 REF cycles (F6)
   localparam int unsigned CAL_TRIES = 4;     // band searches before the sequencer halts
   // Acquisition time-out (second review, case 4): 512 REF cycles, 2.048 us, about 8 times the
-  // model's worst lock time (0.264 us, far end of the band, no injection, ss_cold) and above the
-  // specification's 1.5 us lock limit, so that no loop that would lock is cut short.
+  // model's worst lock time in sign-off run S5 (0.264 us: far end of the band, no injection,
+  // ss_cold) and above the specification's 1.5 us lock limit, so that no loop that would lock
+  // is cut short.
   localparam int unsigned ACQ_TIMEOUT = 512;
 
   localparam logic [2:0] ST_OFF     = 3'd0;
