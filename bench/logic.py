@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench")
 sys.path[:0] = [BENCH, ROOT]          # the runner hands sys.path to the simulator's Python
 
-CASES = 27 + 9            # startup_lock at 3 plants x 9 N, and nine single cases
+CASES = 27 + 10           # startup_lock at 3 plants x 9 N, and ten single cases
 
 
 def fail(msg):

@@ -254,6 +254,33 @@ async def startup_lock(dut, corner, ndiv):
     c.done()
 
 
+# ---- manual band, KCUT ----
+
+@cocotb.test()
+async def manual_band(dut):
+    """CTRL.MAN with BAND = the stand-in's band at tt, N = 12, KCUT = 31: no band search (the
+    oscillation check's count only), lock in that band, injection held 31 in-window cycles and cut
+    before lock."""
+    h = Harness(dut, "tt")
+    c = Checks(h.log)
+    await h.start()
+    band, _ = band_search.search(h.ring["f_pre"], 12)
+    await h.write(A_BAND, band)
+    await h.write(A_KCUT, 31)
+    k0, n = await enable_and_lock(h, 12, ctrl=EN | FL | MAN | RELOCK)
+    c(n is not None, "locks in the manual band")
+    run = h.since(k0)
+    counts = sum(o["bs"] == 4 for o in run)
+    c(counts == 1, "one count (the oscillation check), no band search (%d)" % counts)
+    c(run[-1]["band"] == band and run[-1]["cpc"] == band_search.cpc(K_DAC, H, band, 12),
+      "band %s, CPC %s as written and computed" % (run[-1]["band"], run[-1]["cpc"]))
+    fl_k = [o["k"] for o in run if o["fl_en"] == 1]
+    lock_k = [o["k"] for o in run if o["lock"] == 1]
+    c(fl_k and lock_k and len(fl_k) >= 31 and fl_k[-1] < lock_k[0],
+      "FL_EN high %d cycles, cut before LOCK" % len(fl_k))
+    c.done()
+
+
 # ---- a target no band reaches ----
 
 @cocotb.test()

@@ -43,8 +43,9 @@ figure's meaning is at risk; *low*, cost or clarity.
      - lock detector counts when there are no pulses
      - high
      - win: EN = PFD_EN forces INW = OUTL = 0; INW needs both UP and DN pulsed
-     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench: not
-       built yet
+     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): case
+       ``pfd_off`` (PFD off 300 cycles with INW and OUTL forced high: no lock, no LOL, no FL_EN),
+       no LOL in any pull-in of ``startup_lock``, LOL only from the locked state in ``loss_of_lock``
    * - F3
      - divider slower than the ring can run
      - high
@@ -60,7 +61,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - ring bench at every corner (S4): rows ``band_overlap`` (least 88.5 %, ss), ``preset_reach``,
        ``band_cover`` (at most 12.1 %, ss), ``band_margin`` (least 9.6 %, ss) met, the usable
        range ending at each corner's measured clamps; model row ``all_n``: every N locks at every
-       corner (S4); the logic's neighbour count: not built yet
+       corner (S4); the logic's neighbour count: logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed), case ``startup_lock`` at every N on the
+       tt, ss and ff plants: band and CPC equal to the stand-in's
    * - F5
      - injection and window measure different pulses
      - medium
@@ -69,8 +71,9 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - F6
      - a dead ring hangs the sequencer
      - high
-     - in the logic (oscillation check, handshake time-out)
-     - not built yet (logic bench)
+     - in the logic (oscillation check in band 7, handshake time-out of 8 REF cycles: count 0)
+     - logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): cases ``fb_still``, ``fb_single_edge``, ``fb_stops``: no-oscillation flagged, no count
+       longer than its window and handshakes, the check retried
    * - F7
      - loop equation off by 2π
      - high
@@ -114,8 +117,11 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - case 4
      - an acquisition that cannot lock is never retried
      - high
-     - in the logic: auto re-lock reruns start-up with band search; acquisition time-out
-     - not built yet (logic bench)
+     - in the logic: auto re-lock reruns start-up with band search; acquisition time-out of 512
+       REF cycles (2.048 us) reruns start-up
+     - logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): cases ``acquisition_timeout`` (TIMEOUT after 512 cycles, start-up rerun, then lock),
+       ``loss_of_lock`` (a 2 ns REF step: LOL, start-up rerun with band search, lock), and
+       ``no_band_reaches`` (calibration failure, four searches, halt)
    * - case 5
      - a long DN pulse with injection drives VBP far enough to stop the ring
      - high
