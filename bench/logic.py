@@ -57,7 +57,7 @@ def main():
     passed, failed = [], []
     for tc in tree.iter("testcase"):
         name = tc.get("name")
-        bad = tc.find("failure") is not None or tc.find("error") is not None
+        bad = any(tc.find(x) is not None for x in ("failure", "error", "skipped"))  # skipped: not run
         (failed if bad else passed).append(name)
     missing = CASES - len(passed) - len(failed)
     for name in passed:
@@ -72,6 +72,10 @@ def main():
     t = os.times()
     print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
     print("bench_wall_s = %.0f" % (time.time() - start))
+    if missing:
+        print("logic bench error: %d cases ran, %d expected (the simulation stopped?)"
+              % (len(passed) + len(failed), CASES), file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
