@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""buffer bench: CKOUT's duty cycle at 4 GHz through ring, bias and obuf #1, under seeded mismatch."""
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import mismatch  # noqa: E402
+import ngrun  # noqa: E402
+from bench_time import print_bench_time  # noqa: E402
+from model import band_search, measure_ring  # noqa: E402
+from model.ctx import Ctx  # noqa: E402
+
+F_OUT = 4e9             # CKOUT frequency
+NDIV = 16               # band search's N for 4 GHz
+SEEDS = range(1, 31)    # fixed seeds, one flattened netlist each
+NPAR = int(os.environ.get("GODWIT_NPAR", "2"))   # ngspice processes at once
+TUNE_STEPS = 4          # secant steps on ln f for VCTRL at 4 GHz, ideal netlist
+TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
+STEP = 2e-12            # 125 steps a cycle at 4 GHz
+T_SETTLE = 2e-9         # start-up kick and the bias's settling
+N_MEAS = 8              # CKOUT cycles measured
+
+
+def fail(msg):
+    print("buffer bench error: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def deck(ctx, name, band, vctrl, bias0, step):
+    """Bias at a held VCTRL, ring in band, obuf #1 into 20 fF and obuf #2 into the divider's
+    stand-in (2 fF), as measure_ring loads it; a charge kick starts the ring."""
+    b = [ctx.vdd * ((band >> k) & 1) for k in range(3)]
+    d = "* buffer bench: CKOUT duty, band %d, VCTRL %.5f V\n" % (band, vctrl) + ctx.incl()
+    d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.6f\n" % vctrl
+    d += "Vb0 b0 0 %g\nVb1 b1 0 %g\nVb2 b2 0 %g\n" % tuple(b)
+    d += "Xb vc en vbp vbn vdd 0 bias\nXr vbp vbn b0 b1 b2 op on vdd 0 ring\n"
+    d += "Xo1 op on ck1 vdd 0 obuf\nXo2 op on ck2 vdd 0 obuf\nCck1 ck1 0 20f\nCck2 ck2 0 2f\n"
+    for net in ("vbp", "vbn", "op", "on", "ck1", "ck2"):
+        d += "Cw_%s %s 0 {cwire}\n" % (net, net)
+    d += "Ik op 0 pulse(0 200u 10p 5p 5p 30p 1)\n"
+    # the bias loop's start (the -40 C operating point fails without it)
+    d += (".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=%.4f v(xb.y)=0.3\n" % (vctrl, bias0[0], bias0[1])
+          + ".nodeset v(xb.oh)=%.4f v(xb.ohb)=0 v(xb.ol)=0 v(xb.olb)=%.4f\n" % (ctx.vdd, ctx.vdd))
+    tend = T_SETTLE + (N_MEAS + 1.5) / F_OUT
+    d += ".option method=trap rshunt=1e9 itl1=500 noopiter\n.tran %.4g %.6g 0 %.4g\n" % (step, tend, step)
+    d += ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+    d += "wrdata %s.dat v(op) v(on) v(ck1)\n.endc\n.end\n" % name
+    return d, tend
+
+
+def measure(ctx, name, band, vctrl, bias0):
+    """(ring frequency, CKOUT duty) over N_MEAS cycles after T_SETTLE."""
+    def run_at(step):
+        d, tend = deck(ctx, name, band, vctrl, bias0, step)
+        return ctx.run(name, d, tend=tend)
+    ngrun.at_step(run_at, STEP)
+    w = ctx.data(name)
+    t = w["time"]
+    ck = w["v(ck1)"]
+    if not np.all(np.isfinite(ck)):
+        raise ngrun.SimError("%s: CKOUT is not finite" % name)
+    r = ngrun.edges(t, ck, ctx.vdd / 2)
+    f = ngrun.edges(t, ck, ctx.vdd / 2, rising=False)
+    r = r[r > T_SETTLE]
+    if len(r) < N_MEAS + 1:
+        raise ngrun.SimError("%s: %d CKOUT rising edges after %.1f ns, %d needed"
+                             % (name, len(r), T_SETTLE * 1e9, N_MEAS + 1))
+    r = r[:N_MEAS + 1]
+    duty = []
+    for k in range(N_MEAS):
+        fk = f[(f > r[k]) & (f < r[k + 1])]
+        if len(fk) != 1:
+            raise ngrun.SimError("%s: %d falling CKOUT edges in cycle %d" % (name, len(fk), k))
+        duty.append((fk[0] - r[k]) / (r[k + 1] - r[k]))
+    freq = N_MEAS / (r[-1] - r[0])
+    return freq, float(np.mean(duty)), float(np.std(duty))
+
+
+def tune(ctx, band, v_pre, f_pre, bias):
+    """VCTRL that puts the ring at 4 GHz in band on the ideal netlist: a log-linear first guess
+    from the band's preset frequency, then TUNE_STEPS secant steps on ln f."""
+    at = lambda v: (float(np.interp(v, bias["vctrl"], bias["vbp"])),
+                    float(np.interp(v, bias["vctrl"], bias["vbn"])))
+    vlo, vhi = bias["vctrl"][0], bias["vctrl"][-1]
+    pts = []
+    v = min(max(v_pre + math.log(f_pre / F_OUT) / measure_ring.KV_LOG, vlo), vhi)
+    for k in range(TUNE_STEPS + 1):
+        f, duty, _ = measure(ctx, "tune%d" % k, band, v, at(v))
+        pts.append((v, f, duty))
+        if len(pts) == 1:
+            nxt = v + math.log(f / F_OUT) / measure_ring.KV_LOG
+        else:
+            (v0, f0, _), (v1, f1, _) = pts[-2], pts[-1]
+            slope = (math.log(f1) - math.log(f0)) / (v1 - v0) if v1 != v0 else -measure_ring.KV_LOG
+            if not slope < 0:
+                slope = -measure_ring.KV_LOG
+            nxt = v1 + (math.log(F_OUT) - math.log(f1)) / slope
+        v = min(max(nxt, vlo), vhi)
+    best = min(pts, key=lambda p: abs(p[1] / F_OUT - 1))
+    if abs(best[1] / F_OUT - 1) > TUNE_TOL:
+        raise ngrun.SimError("band %d: the ring reaches %.4f GHz at best (VCTRL %.4f V) after %d steps"
+                             % (band, best[1] / 1e9, best[0], TUNE_STEPS))
+    return best, pts, at(best[0])
+
+
+def main():
+    start = time.time()
+    ctx = Ctx.from_env("buffer")
+    try:
+        v_pre = measure_ring.vpre(ctx)
+        bias = measure_ring.bias_dc(ctx)
+        f_pre, _, _ = measure_ring.presets(ctx, v_pre, bias)
+        band, _ = band_search.search(f_pre, NDIV)
+        (vctrl, f_nom, duty_nom), pts, bias0 = tune(ctx, band, v_pre, f_pre[band], bias)
+
+        def one(seed):
+            c = mismatch.seeded_ctx(ctx, seed, "s%02d" % seed)
+            f, duty, spread = measure(c, "duty", band, vctrl, bias0)
+            return seed, f, duty, spread, mismatch.summary(c.draws)
+
+        with ThreadPoolExecutor(NPAR) as ex:
+            res = list(ex.map(one, SEEDS))
+    except (ngrun.SimError, ValueError, OSError, KeyError) as e:
+        fail(str(e))
+    print("note: band %d (band search's choice for N = %d at V_PRE = %.4f V, %.3f GHz there); "
+          "VCTRL for 4 GHz on the ideal netlist:" % (band, NDIV, v_pre, f_pre[band] / 1e9))
+    for k, (v, f, d) in enumerate(pts):
+        print("note: step %d: VCTRL %.5f V, %.4f GHz, duty %.3f %%" % (k, v, f / 1e9, 100 * d))
+    print("note: CKOUT duty over %d cycles after %.1f ns, obuf #1 into 20 fF; flattened and seeded: "
+          "bias, ring and both obufs, delvtrand sigma %.0f mV/sqrt(nfin*nf*m) a device instance"
+          % (N_MEAS, T_SETTLE * 1e9, 1e3 * mismatch.SIGMA_1FIN))
+    for seed, f, d, s, summ in res:
+        print("note: seed %d (%s): %.4f GHz, duty %.3f %% (cycle to cycle %.3f %%)"
+              % (seed, summ, f / 1e9, 100 * d, 100 * s))
+    duty = 100 * np.array([d for _, _, d, _, _ in res])
+    freq = np.array([f for _, f, _, _, _ in res]) / 1e9
+    figs = {
+        "band": band,
+        "vctrl_v": vctrl,
+        "f_nominal_ghz": f_nom / 1e9,
+        "duty_nominal_pct": 100 * duty_nom,
+        "f_seed_min_ghz": float(freq.min()),
+        "f_seed_max_ghz": float(freq.max()),
+        "sigma_1fin_mv": 1e3 * mismatch.SIGMA_1FIN,
+        "seeds": len(duty),
+        "seed_first": SEEDS[0],
+        "seed_last": SEEDS[-1],
+        "duty_mean_pct": float(np.mean(duty)),
+        "duty_sigma_pct": float(np.std(duty, ddof=1)),
+        "duty_min_pct": float(duty.min()),
+        "duty_max_pct": float(duty.max()),
+    }
+    figs["duty_low_pct"] = figs["duty_mean_pct"] - 3 * figs["duty_sigma_pct"]
+    figs["duty_high_pct"] = figs["duty_mean_pct"] + 3 * figs["duty_sigma_pct"]
+    for k, val in figs.items():
+        if not math.isfinite(val):
+            fail("%s is not finite" % k)
+        print("%s = %.6g" % (k, val))
+    if ngrun.RERUNS:
+        print("note: reruns at a smaller step: %s" % "; ".join(ngrun.RERUNS))
+    print("reruns = %d" % len(ngrun.RERUNS))
+    print_bench_time(start)
+
+
+if __name__ == "__main__":
+    main()
