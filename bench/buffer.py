@@ -2,6 +2,7 @@
 """buffer bench: CKOUT's duty cycle at 4 GHz through ring, bias and obuf #1, under seeded mismatch."""
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,9 +34,11 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(ctx, name, band, vctrl, bias0, step):
+def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False):
     """Bias at a held VCTRL, ring in band, obuf #1 into 20 fF and obuf #2 into the divider's
-    stand-in (2 fF), as measure_ring loads it; a charge kick starts the ring."""
+    stand-in (2 fF), as measure_ring loads it. nodes: every node's
+    voltage at the ideal netlist's operating point, as nodesets (a seeded deck's operating point
+    failed at the bias's node x from the rough guess alone)."""
     b = [ctx.vdd * ((band >> k) & 1) for k in range(3)]
     d = "* buffer bench: CKOUT duty, band %d, VCTRL %.5f V\n" % (band, vctrl) + ctx.incl()
     d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.6f\n" % vctrl
@@ -44,10 +47,17 @@ def deck(ctx, name, band, vctrl, bias0, step):
     d += "Xo1 op on ck1 vdd 0 obuf\nXo2 op on ck2 vdd 0 obuf\nCck1 ck1 0 20f\nCck2 ck2 0 2f\n"
     for net in ("vbp", "vbn", "op", "on", "ck1", "ck2"):
         d += "Cw_%s %s 0 {cwire}\n" % (net, net)
-    d += "Ik op 0 pulse(0 200u 10p 5p 5p 30p 1)\n"
-    # the bias loop's start (the -40 C operating point fails without it)
-    d += (".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=%.4f v(xb.y)=0.3\n" % (vctrl, bias0[0], bias0[1])
-          + ".nodeset v(xb.oh)=%.4f v(xb.ohb)=0 v(xb.ol)=0 v(xb.olb)=%.4f\n" % (ctx.vdd, ctx.vdd))
+    # 100 uA out of OP holds the ring off its balanced point for the operating point, released
+    # at 10 ps: from the balanced point a seeded deck's operating point failed (seed 4, tt)
+    d += "Ik op 0 pulse(100u 0 10p 5p 5p 1 2)\n"
+    if nodes:
+        d += "".join(".nodeset v(%s)=%.6f\n" % kv for kv in sorted(nodes.items()))
+    else:
+        # the bias loop's start (the -40 C operating point fails without it)
+        d += (".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=%.4f v(xb.y)=0.3\n" % (vctrl, bias0[0], bias0[1])
+              + ".nodeset v(xb.oh)=%.4f v(xb.ohb)=0 v(xb.ol)=0 v(xb.olb)=%.4f\n" % (ctx.vdd, ctx.vdd))
+    if op_only:
+        return d + ".option rshunt=1e9 itl1=500 noopiter\n.control\nop\nprint all\n.endc\n.end\n", None
     tend = T_SETTLE + (N_MEAS + 1.5) / F_OUT
     d += ".option method=trap rshunt=1e9 itl1=500 noopiter\n.tran %.4g %.6g 0 %.4g\n" % (step, tend, step)
     d += ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
@@ -55,10 +65,22 @@ def deck(ctx, name, band, vctrl, bias0, step):
     return d, tend
 
 
-def measure(ctx, name, band, vctrl, bias0):
+def op_nodes(ctx, band, vctrl, bias0):
+    """Every node's voltage at the deck's operating point on the ideal netlist."""
+    d, _ = deck(ctx, "op", band, vctrl, bias0, STEP, op_only=True)
+    log = ctx.run("op", d)
+    skip = ("vdd", "en", "vc", "b0", "b1", "b2")
+    nodes = dict((k, float(v)) for k, v in re.findall(r"^([a-z][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$",
+                                                      log, re.M) if k not in skip)
+    if "vbp" not in nodes or "xb.x" not in nodes:
+        raise ngrun.SimError("op: no operating point of the ideal deck in its log")
+    return nodes
+
+
+def measure(ctx, name, band, vctrl, bias0, nodes=None):
     """(ring frequency, CKOUT duty) over N_MEAS cycles after T_SETTLE."""
     def run_at(step):
-        d, tend = deck(ctx, name, band, vctrl, bias0, step)
+        d, tend = deck(ctx, name, band, vctrl, bias0, step, nodes)
         return ctx.run(name, d, tend=tend)
     ngrun.at_step(run_at, STEP)
     w = ctx.data(name)
@@ -119,10 +141,11 @@ def main():
         f_pre, _, _ = measure_ring.presets(ctx, v_pre, bias)
         band, _ = band_search.search(f_pre, NDIV)
         (vctrl, f_nom, duty_nom), pts, bias0 = tune(ctx, band, v_pre, f_pre[band], bias)
+        nodes = op_nodes(ctx, band, vctrl, bias0)
 
         def one(seed):
             c = mismatch.seeded_ctx(ctx, seed, "s%02d" % seed)
-            f, duty, spread = measure(c, "duty", band, vctrl, bias0)
+            f, duty, spread = measure(c, "duty", band, vctrl, bias0, nodes)
             return seed, f, duty, spread, mismatch.summary(c.draws)
 
         with ThreadPoolExecutor(NPAR) as ex:

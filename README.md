@@ -153,7 +153,7 @@ list: the design is not signed off.
 | folder | what |
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
-| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
+| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `pfdcp.py` (static phase error under seeded mismatch), `buffer.py` (CKOUT's duty cycle at 4 GHz under seeded mismatch), `mismatch.py` (the seeded, flattened netlist; its tests in `bench/tests`, pytest), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
 | `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's stand-in, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |
