@@ -27,6 +27,7 @@ TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
 STEP = 2e-12            # 125 steps a cycle at 4 GHz
 T_SETTLE = 2e-9         # start-up kick and the bias's settling
 N_MEAS = 8              # CKOUT cycles measured
+F_LOW = 0.85            # a seeded ring may run this much slower (seed 5 at tt: 0.96)
 
 
 def fail(msg):
@@ -58,7 +59,7 @@ def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False):
               + ".nodeset v(xb.oh)=%.4f v(xb.ohb)=0 v(xb.ol)=0 v(xb.olb)=%.4f\n" % (ctx.vdd, ctx.vdd))
     if op_only:
         return d + ".option rshunt=1e9 itl1=500 noopiter\n.control\nop\nprint all\n.endc\n.end\n", None
-    tend = T_SETTLE + (N_MEAS + 1.5) / F_OUT
+    tend = T_SETTLE + (N_MEAS + 2) / (F_LOW * F_OUT)
     d += ".option method=trap rshunt=1e9 itl1=500 noopiter\n.tran %.4g %.6g 0 %.4g\n" % (step, tend, step)
     d += ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
     d += "wrdata %s.dat v(op) v(on) v(ck1)\n.endc\n.end\n" % name

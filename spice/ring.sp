@@ -113,16 +113,17 @@ X2 p1 n1 p2 n2 VBP VBN VBF VDD VSS ring_stage
 X3 p2 n2 p3 n3 VBP VBN VBF VDD VSS ring_stage
 X4 p3 n3 OP ON VBP VBN VBF VDD VSS ring_stage
 * fixed load 2.7 fF per stage output sets band 7 near 6.1 GHz at tt (the devices alone run near 30 GHz)
-* OP, ON: 1.6 fF less, the two obufs' 8-fin inputs (K3); band 7 at V_PRE as with 1-fin inputs
-* (6.22 against 6.21 GHz at tt, +1.0 % at ss, -1.6 % at ff)
+* OP, ON: 1.35 fF less for the two obufs' 8-fin inputs (K3), set at ss: band search's N = 16 counts
+* of bands 6 and 7 tie once band 7 runs 0.4 % faster there (band 6 then misses fN and zeta).
+* Band 7 at V_PRE against 1-fin inputs: -0.2 % at ss, about -1.3 % at tt, -2.5 % at ff.
 Cf1 p1 VSS {2.7f*cscale}
 Cf2 n1 VSS {2.7f*cscale}
 Cf3 p2 VSS {2.7f*cscale}
 Cf4 n2 VSS {2.7f*cscale}
 Cf5 p3 VSS {2.7f*cscale}
 Cf6 n3 VSS {2.7f*cscale}
-Cf7 OP VSS {2.7f*cscale-1.6f}
-Cf8 ON VSS {2.7f*cscale-1.6f}
+Cf7 OP VSS {2.7f*cscale-1.35f}
+Cf8 ON VSS {2.7f*cscale-1.35f}
 * VBF: the tail's fast part from VBP (a PMOS at VBP into a 4-fin diode); bias
 * builds the same from VCTRL for its replicas. pmos_lvt 3 fins into nmos_lvt 4 fins l=42n follows the
 * replica's VBN(VCTRL) within 25 mV over 0.15..0.5 V at every corner, slope -0.6 V/V at tt.
