@@ -24,6 +24,9 @@ SEEDS = range(1, 31)    # fixed seeds, one flattened netlist each
 NPAR = int(os.environ.get("GODWIT_NPAR", "2"))   # ngspice processes at once
 TUNE_STEPS = 4          # secant steps on ln f for VCTRL at 4 GHz, ideal netlist
 TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
+SEED_STEPS = 2          # the same on each seeded netlist, from the ideal netlist's VCTRL
+SEED_TOL = 0.01         # |f / 4 GHz - 1| of a seeded ring after them (one seed ran 9 % fast untuned)
+DONE = 2e-4             # secant steps stop this near 4 GHz
 STEP = 2e-12            # 125 steps a cycle at 4 GHz
 T_SETTLE = 2e-9         # start-up kick and the bias's settling
 N_MEAS = 8              # CKOUT cycles measured
@@ -106,31 +109,48 @@ def measure(ctx, name, band, vctrl, bias0, nodes=None):
     return freq, float(np.mean(duty)), float(np.std(duty))
 
 
+def secant(ctx, name, band, v, slope, steps, lims, at, nodes=None):
+    """VCTRL for 4 GHz in band: a run at v, then at most steps secant steps on ln f (the first
+    with slope, d ln f / d VCTRL), stopping within DONE of 4 GHz. Returns every (VCTRL, f, duty)."""
+    pts = []
+    for k in range(steps + 1):
+        f, duty, _ = measure(ctx, "%s%d" % (name, k), band, v, at(v), nodes)
+        pts.append((v, f, duty))
+        if abs(f / F_OUT - 1) < DONE or k == steps:
+            break
+        if len(pts) > 1:
+            (v0, f0, _), (v1, f1, _) = pts[-2], pts[-1]
+            if v1 != v0 and (math.log(f1) - math.log(f0)) / (v1 - v0) < 0:
+                slope = (math.log(f1) - math.log(f0)) / (v1 - v0)
+        v = min(max(v + (math.log(F_OUT) - math.log(f)) / slope, lims[0]), lims[1])
+    return pts
+
+
+def nearest(pts, tol, what):
+    """The point of pts nearest 4 GHz; fails beyond tol."""
+    best = min(pts, key=lambda p: abs(p[1] / F_OUT - 1))
+    if abs(best[1] / F_OUT - 1) > tol:
+        raise ngrun.SimError("%s: the ring reaches %.4f GHz at best (VCTRL %.4f V) after %d runs"
+                             % (what, best[1] / 1e9, best[0], len(pts)))
+    return best
+
+
 def tune(ctx, band, v_pre, f_pre, bias):
     """VCTRL that puts the ring at 4 GHz in band on the ideal netlist: a log-linear first guess
-    from the band's preset frequency, then TUNE_STEPS secant steps on ln f."""
+    from the band's preset frequency, then at most TUNE_STEPS secant steps on ln f. Returns the
+    point, all points, VBP and VBN there, the slope d ln f / d VCTRL and the VCTRL limits."""
     at = lambda v: (float(np.interp(v, bias["vctrl"], bias["vbp"])),
                     float(np.interp(v, bias["vctrl"], bias["vbn"])))
-    vlo, vhi = bias["vctrl"][0], bias["vctrl"][-1]
-    pts = []
-    v = min(max(v_pre + math.log(f_pre / F_OUT) / measure_ring.KV_LOG, vlo), vhi)
-    for k in range(TUNE_STEPS + 1):
-        f, duty, _ = measure(ctx, "tune%d" % k, band, v, at(v))
-        pts.append((v, f, duty))
-        if len(pts) == 1:
-            nxt = v + math.log(f / F_OUT) / measure_ring.KV_LOG
-        else:
-            (v0, f0, _), (v1, f1, _) = pts[-2], pts[-1]
-            slope = (math.log(f1) - math.log(f0)) / (v1 - v0) if v1 != v0 else -measure_ring.KV_LOG
-            if not slope < 0:
-                slope = -measure_ring.KV_LOG
-            nxt = v1 + (math.log(F_OUT) - math.log(f1)) / slope
-        v = min(max(nxt, vlo), vhi)
-    best = min(pts, key=lambda p: abs(p[1] / F_OUT - 1))
-    if abs(best[1] / F_OUT - 1) > TUNE_TOL:
-        raise ngrun.SimError("band %d: the ring reaches %.4f GHz at best (VCTRL %.4f V) after %d steps"
-                             % (band, best[1] / 1e9, best[0], TUNE_STEPS))
-    return best, pts, at(best[0])
+    lims = (bias["vctrl"][0], bias["vctrl"][-1])
+    v = min(max(v_pre + math.log(f_pre / F_OUT) / measure_ring.KV_LOG, lims[0]), lims[1])
+    pts = secant(ctx, "tune", band, v, -measure_ring.KV_LOG, TUNE_STEPS, lims, at)
+    best = nearest(pts, TUNE_TOL, "band %d, ideal netlist" % band)
+    slope = -measure_ring.KV_LOG
+    if len(pts) > 1:
+        (v0, f0, _), (v1, f1, _) = pts[-2], pts[-1]
+        if v1 != v0 and (math.log(f1) - math.log(f0)) / (v1 - v0) < 0:
+            slope = (math.log(f1) - math.log(f0)) / (v1 - v0)
+    return best, pts, at, slope, lims
 
 
 def main():
@@ -141,13 +161,14 @@ def main():
         bias = measure_ring.bias_dc(ctx)
         f_pre, _, _ = measure_ring.presets(ctx, v_pre, bias)
         band, _ = band_search.search(f_pre, NDIV)
-        (vctrl, f_nom, duty_nom), pts, bias0 = tune(ctx, band, v_pre, f_pre[band], bias)
-        nodes = op_nodes(ctx, band, vctrl, bias0)
+        (vctrl, f_nom, duty_nom), pts, at, slope, lims = tune(ctx, band, v_pre, f_pre[band], bias)
+        nodes = op_nodes(ctx, band, vctrl, at(vctrl))
 
         def one(seed):
             c = mismatch.seeded_ctx(ctx, seed, "s%02d" % seed)
-            f, duty, spread = measure(c, "duty", band, vctrl, bias0, nodes)
-            return seed, f, duty, spread, mismatch.summary(c.draws)
+            sp = secant(c, "duty", band, vctrl, slope, SEED_STEPS, lims, at, nodes)
+            v, f, duty = nearest(sp, SEED_TOL, "seed %d" % seed)
+            return seed, f, duty, v, len(sp), sp[0][1], mismatch.summary(c.draws)
 
         with ThreadPoolExecutor(NPAR) as ex:
             res = list(ex.map(one, SEEDS))
@@ -158,13 +179,16 @@ def main():
     for k, (v, f, d) in enumerate(pts):
         print("note: step %d: VCTRL %.5f V, %.4f GHz, duty %.3f %%" % (k, v, f / 1e9, 100 * d))
     print("note: CKOUT duty over %d cycles after %.1f ns, obuf #1 into 20 fF; flattened and seeded: "
-          "bias, ring and both obufs, delvtrand sigma %.0f mV/sqrt(nfin*nf*m) a device instance"
-          % (N_MEAS, T_SETTLE * 1e9, 1e3 * mismatch.SIGMA_1FIN))
-    for seed, f, d, s, summ in res:
-        print("note: seed %d (%s): %.4f GHz, duty %.3f %% (cycle to cycle %.3f %%)"
-              % (seed, summ, f / 1e9, 100 * d, 100 * s))
-    duty = 100 * np.array([d for _, _, d, _, _ in res])
-    freq = np.array([f for _, f, _, _, _ in res]) / 1e9
+          "bias, ring and both obufs, delvtrand sigma %.0f mV/sqrt(nfin*nf*m) a device instance; "
+          "each seeded ring brought to 4 GHz by VCTRL (at most %d secant steps), as the loop would"
+          % (N_MEAS, T_SETTLE * 1e9, 1e3 * mismatch.SIGMA_1FIN, SEED_STEPS))
+    for seed, f, d, v, n, f0, summ in res:
+        print("note: seed %d (%s): %.4f GHz at the ideal VCTRL, %.4f GHz at VCTRL %.5f V after %d "
+              "runs: duty %.3f %%" % (seed, summ, f0 / 1e9, f / 1e9, v, n, 100 * d))
+    duty = 100 * np.array([r[2] for r in res])
+    freq = np.array([r[1] for r in res]) / 1e9
+    freq0 = np.array([r[5] for r in res]) / 1e9
+    vs = np.array([r[3] for r in res])
     figs = {
         "band": band,
         "vctrl_v": vctrl,
@@ -172,6 +196,11 @@ def main():
         "duty_nominal_pct": 100 * duty_nom,
         "f_seed_min_ghz": float(freq.min()),
         "f_seed_max_ghz": float(freq.max()),
+        "f_untuned_min_ghz": float(freq0.min()),
+        "f_untuned_max_ghz": float(freq0.max()),
+        "vctrl_seed_min_v": float(vs.min()),
+        "vctrl_seed_max_v": float(vs.max()),
+        "runs": len(pts) + 1 + sum(r[4] for r in res),
         "sigma_1fin_mv": 1e3 * mismatch.SIGMA_1FIN,
         "seeds": len(duty),
         "seed_first": SEEDS[0],
