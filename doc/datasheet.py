@@ -146,6 +146,21 @@ def main():
           ("inw_en0", "INW with EN = 0 (V)"), ("outl_en0", "OUTL with EN = 0 (V)")]),
         ("drift", "Band held from one temperature and supply extreme to the other (bench drift)",
          [("drift_margin_pct", "least margin (%)"), ("drift_fail_n", "divide ratios out of reach")]),
+        ("pfdcp", "Static phase error under seeded threshold mismatch (bench pfdcp)",
+         [("seeds", "seeds"), ("seed_first", "first seed"), ("seed_last", "last seed"),
+          ("sigma_1fin_mv", "delvtrand sigma of a 1-fin device (mV)"),
+          ("nominal_balance_ps", "main pump's balance, no mismatch (ps)"),
+          ("spe_mean_ps", "static phase error, mean (ps)"), ("spe_sigma_ps", "static phase error, sigma (ps)"),
+          ("spe_3sigma_ps", "abs(mean) + 3 sigma (ps)"), ("spe_min_ps", "least seed (ps)"),
+          ("spe_max_ps", "greatest seed (ps)"), ("gap_max_ps", "largest gap of the two pumps' balances (ps)")]),
+        ("buffer", "CKOUT duty cycle at 4 GHz under seeded threshold mismatch (bench buffer)",
+         [("seeds", "seeds"), ("band", "band"), ("vctrl_v", "VCTRL for 4 GHz, ideal netlist (V)"),
+          ("duty_nominal_pct", "duty, no mismatch (%)"), ("duty_mean_pct", "duty, mean (%)"),
+          ("duty_sigma_pct", "duty, sigma (%)"), ("duty_low_pct", "mean - 3 sigma (%)"),
+          ("duty_high_pct", "mean + 3 sigma (%)"), ("duty_min_pct", "least seed (%)"),
+          ("duty_max_pct", "greatest seed (%)"),
+          ("f_untuned_min_ghz", "seeded ring at the ideal VCTRL, least (GHz)"),
+          ("f_untuned_max_ghz", "seeded ring at the ideal VCTRL, greatest (GHz)")]),
         ("settle", "The loop at every corner (bench settle: settling run with the ring and divider "
          "fitted from this corner's measurement; whole transistor deck started in lock)",
          [("band", "band (band search stand-in, this corner)"), ("cpc", "CPC"),
@@ -219,7 +234,7 @@ def main():
                 out.append(fast_lock_gain(data))
     # bench times: each command bench prints its own CPU, wall and simulated time
     times = []
-    for bench in ("ring", "drift", "div", "pump", "settle", "model", "loop"):
+    for bench in ("ring", "drift", "div", "pump", "pfdcp", "buffer", "settle", "model", "loop"):
         for run, figs in runs(root, bench).items():
             if "bench_cpu_s" in figs:
                 times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s"),
@@ -240,8 +255,7 @@ def main():
                 for b, r, c, w, sn, wn, it in times]
         out.append("")
     out += ["### Not yet run", "",
-            "Doubled wire loads (cwire = 0.3 fF), mismatch (static phase error, duty cycle) and the "
-            "logic: see signoff/pending.", ""]
+            "Doubled wire loads (cwire = 0.3 fF) and the logic: see signoff/pending.", ""]
     with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
         fh.write("\n".join(out))
 
