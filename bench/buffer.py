@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -27,6 +28,7 @@ TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
 SEED_STEPS = 2          # the same on each seeded netlist, from the ideal netlist's VCTRL
 SEED_TOL = 0.01         # |f / 4 GHz - 1| of a seeded ring after them (one seed ran 9 % fast untuned)
 DONE = 2e-4             # secant steps stop this near 4 GHz
+OP_RETRIES, OP_LOCK = [], threading.Lock()   # seeded runs rerun from the rough operating point
 STEP = 2e-12            # 125 steps a cycle at 4 GHz
 T_SETTLE = 2e-9         # start-up kick and the bias's settling
 N_MEAS = 8              # CKOUT cycles measured
@@ -83,10 +85,19 @@ def op_nodes(ctx, band, vctrl, bias0):
 
 def measure(ctx, name, band, vctrl, bias0, nodes=None):
     """(ring frequency, CKOUT duty) over N_MEAS cycles after T_SETTLE."""
-    def run_at(step):
-        d, tend = deck(ctx, name, band, vctrl, bias0, step, nodes)
+    def run_at(step, ns=nodes):
+        d, tend = deck(ctx, name, band, vctrl, bias0, step, ns)
         return ctx.run(name, d, tend=tend)
-    ngrun.at_step(run_at, STEP)
+    try:
+        ngrun.at_step(run_at, STEP)
+    except ngrun.SimError as e:
+        # from the ideal deck's nodesets seed 3 at ff lost its operating point at a retuned
+        # VCTRL; it runs once more from the rough guess of the bias's nodes alone
+        if not nodes or "operating point" not in str(e):
+            raise
+        with OP_LOCK:
+            OP_RETRIES.append("%s (%s)" % (name, ctx.workdir))
+        ngrun.at_step(lambda st: run_at(st, None), STEP)
     w = ctx.data(name)
     t = w["time"]
     ck = w["v(ck1)"]
@@ -219,6 +230,9 @@ def main():
     if ngrun.RERUNS:
         print("note: reruns at a smaller step: %s" % "; ".join(ngrun.RERUNS))
     print("reruns = %d" % len(ngrun.RERUNS))
+    if OP_RETRIES:
+        print("note: rerun from the rough operating point: %s" % "; ".join(OP_RETRIES))
+    print("op_retries = %d" % len(OP_RETRIES))
     print_bench_time(start)
 
 

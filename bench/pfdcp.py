@@ -20,6 +20,9 @@ from model.ctx import Ctx  # noqa: E402
 SEEDS = range(1, 31)    # fixed seeds, one flattened netlist each
 NPAR = int(os.environ.get("GODWIT_NPAR", "2"))   # ngspice processes at once
 FLAT_TOL = 0.05e-12     # flattened with every draw zero against the hierarchical deck
+# a seed whose main pump does not change sign over the pump bench's errors (-24..+16 ps) runs once
+# more over these (seed 28 at ss_cold did not)
+WIDE_ERRS_PS = (0, -16, 16, -32, 32, -48, 48, -64, 0, -4, 4)
 
 
 def fail(msg):
@@ -40,8 +43,13 @@ def main():
 
         def one(seed):
             c = mismatch.seeded_ctx(ctx, seed, "s%02d" % seed)
-            b = pump.balance(c, vp, pump.CPC_BAL)
-            return seed, b["main"], b["res"], mismatch.summary(c.draws)
+            try:
+                b, wide = pump.balance(c, vp, pump.CPC_BAL), False
+            except ngrun.SimError as e:
+                if "changes sign 0 times" not in str(e):
+                    raise
+                b, wide = pump.balance(c, vp, pump.CPC_BAL, WIDE_ERRS_PS), True
+            return seed, b["main"], b["res"], mismatch.summary(c.draws), wide
 
         with ThreadPoolExecutor(NPAR) as ex:
             res = list(ex.map(one, SEEDS))
@@ -51,10 +59,11 @@ def main():
           "bench's balance deck at VCTRL = V_PRE = %.4f V, CPC %d, flattened and seeded; "
           "delvtrand sigma %.0f mV/sqrt(nfin*nf*m) a device instance"
           % (vp, pump.CPC_BAL, 1e3 * mismatch.SIGMA_1FIN))
-    for seed, m, r, s in res:
-        print("note: seed %d (%s): main %+.3f ps, resistor pump %+.3f ps" % (seed, s, m * 1e12, r * 1e12))
-    spe = np.array([m for _, m, _, _ in res]) * 1e12
-    gap = np.array([abs(m - r) for _, m, r, _ in res]) * 1e12
+    for seed, m, r, s, wide in res:
+        print("note: seed %d (%s): main %+.3f ps, resistor pump %+.3f ps%s"
+              % (seed, s, m * 1e12, r * 1e12, ", over errors of -64..+48 ps" if wide else ""))
+    spe = np.array([r[1] for r in res]) * 1e12
+    gap = np.array([abs(r[1] - r[2]) for r in res]) * 1e12
     figs = {
         "vctrl_v": vp,
         "nominal_balance_ps": nominal["main"] * 1e12,
@@ -69,6 +78,7 @@ def main():
         "spe_max_ps": float(np.max(spe)),
         "gap_mean_ps": float(np.mean(gap)),
         "gap_max_ps": float(np.max(gap)),
+        "wide_reruns": sum(r[4] for r in res),
     }
     figs["spe_3sigma_ps"] = abs(figs["spe_mean_ps"]) + 3 * figs["spe_sigma_ps"]
     for k, val in figs.items():

@@ -73,10 +73,10 @@ def _held(vctrl):
             "Ehold vbpe 0 vbpb 0 1\nVqb vbp vbpe 0\n" % vctrl)
 
 
-def balance_deck(ctx, vctrl, code):
+def balance_deck(ctx, vctrl, code, errs=ERRS_PS):
     """pfd driving cp, win and ilock as in spice/pll.sp; REF and FB from ideal edges through kit
-    buffers; FB edge k at REF edge k + ERRS_PS[k-1]."""
-    n = len(ERRS_PS)
+    buffers; FB edge k at REF edge k + errs[k-1] (ps)."""
+    n = len(errs)
     d = measure_blocks._head(ctx, "pump: charge per cycle against phase error, CPC %d" % code)
     d += _held(vctrl)
     # PFD_EN low at the operating point (UP = DN = 0, pumps idle, dummy nodes balanced), on
@@ -84,7 +84,7 @@ def balance_deck(ctx, vctrl, code):
     d += "Ven en 0 pwl(0 0 200p 0 220p {vdd})\nVfl fl 0 0\n"
     d += "Vrefi refi 0 pulse(0 {vdd} %g 20p 20p %g %g)\n" % (T_REF - 10e-12, T_REF / 2 - 20e-12, T_REF)
     pts = ["0 0"]
-    for k, e in enumerate(ERRS_PS):
+    for k, e in enumerate(errs):
         t = (k + 1) * T_REF + e * 1e-12 - 10e-12
         pts += ["%.6g 0" % t, "%.6g {vdd}" % (t + 20e-12), "%.6g {vdd}" % (t + T_REF / 2 - 20e-12),
                 "%.6g 0" % (t + T_REF / 2)]
@@ -105,14 +105,14 @@ def balance_deck(ctx, vctrl, code):
     return d, tend
 
 
-def balance(ctx, vctrl, code):
+def balance(ctx, vctrl, code, errs=ERRS_PS):
     """Each pump's charge a cycle against the PFD error; the errors at which it is zero."""
     name = "bal_%d" % code
-    d, tend = balance_deck(ctx, vctrl, code)
+    d, tend = balance_deck(ctx, vctrl, code, errs)
     ctx.run(name, d, tend=tend)
     a = ctx.data(name)
     t, vh = a["time"], ctx.vdd / 2
-    n = len(ERRS_PS)
+    n = len(errs)
     ref = ngrun.edges(t, measure_blocks._col(a, "v(ref)", name), vh)
     fb = ngrun.edges(t, measure_blocks._col(a, "v(fb)", name), vh)
     if len(ref) < n or len(fb) < n:
