@@ -18,7 +18,8 @@ pump measurement, measure_blocks.pump, on the seeded netlist; scratch run 2026-1
 5.46 uA against DN 3.71 uA (ideal netlist 4.04 and 4.04 uA; seed 27: 4.70 and 4.46 uA), so the
 replica loop does not hold up/down matching with that seed's offsets at ss_cold, and the pump
 balances 38 ps off. Its charge did not change sign over -24..+16 ps; the bench reran it over
--64..+48 ps. Without seed 28 the other 29 give about 5.5 ps sigma.
+-64..+48 ps. Without seed 28 the other 29 give -1.19 ps mean and 6.56 ps sigma, 20.87 ps: the row
+misses at ss_cold on them as well, by less (seeds at -20.3 and -15.6 ps).
 
 Fix: not made within the task (cp was not this task's cell). To look at: the replica
 amplifier's and the source mirror's headroom at ss_cold under an offset of a few sigma, and
