@@ -19,6 +19,9 @@ Runs named here:
 - **S2**: the sign-off run of commit 6a2747c (clean clone, 2026-12-21).
 - **S**: the sign-off run of issue 2 (clean clone of commit 08a3af1, 2026-12-21).
 - **D**: scratch decks of 2026-12-20 and 2026-12-21, each named in the note cited.
+- **M**: ``signoff sim signoff/godwit.toml BENCH --corner C`` runs of 2026-12-21 on the branch that
+  built the mismatch benches (pfdcp and buffer at tt, ss, ss_cold, ff; ring, div at every corner,
+  drift at tt, model at tt and ss after K3's obuf), each named in the note cited.
 
 Severity: *high*, the loop fails to lock or a binding row fails; *medium*, a row's margin or a
 figure's meaning is at risk; *low*, cost or clarity.
@@ -93,13 +96,17 @@ figure's meaning is at risk; *low*, cost or clarity.
      - mismatch σ wrong for multiplied devices
      - medium
      - σ = 15 mV/√(nfin·nf·m) read from each instance
-     - not built yet (mismatch benches)
+     - the writer's unit test (``bench/tests``, pytest): σ read from nfin, nf and m of the line,
+       1-fin against 16-fin draws 4x apart, an unread line fails; pfdcp and buffer benches print σ
+       of their figure (M)
    * - case 1
      - one mismatch draw per netlist line: instances of a subcircuit shift alike
      - medium
      - flattened netlist, one draw a device instance
-     - four-line deck (D, 2026-12-20): two instances drew the same offset; the writer's unit test:
-       not built yet
+     - four-line deck (D, 2026-12-20): two instances drew the same offset; the writer's unit test
+       (``bench/tests``): two instances of one subcircuit draw apart, nested instances under
+       hierarchical names; flattened with every draw zero the pump bench's balance deck gives
+       its figures to every digit (M)
    * - case 2
      - buffer feeding the divider at pull-in frequencies
      - high
@@ -288,9 +295,11 @@ figure's meaning is at risk; *low*, cost or clarity.
      - obuf's single-fin inputs cannot hold the duty cycle under mismatch (mean ± 3σ 45.6..55.0 %
        at tt, obuf alone)
      - high
-     - not built here: inputs and mirrors of at least 8 fins, with the buffer bench of the logic
-       issue
-     - rows ``duty_low``, ``duty_high``: not built yet (pending)
+     - inputs 8 fins, mirrors 24 fins, 1.35 fF off the ring's OP and ON
+       (``notes/ring-obuf-load-band-tie.md``); not enough: the ring's own output offset sets most
+       of the spread (``notes/obuf-duty-mismatch.md``)
+     - buffer bench, rows ``duty_low``, ``duty_high`` at tt: 45.35 / 54.53 % (missed; σ 1.53 %,
+       against 2.66 % with 1-fin inputs), ring and bias alone σ 1.49 %, obufs alone 0.74 % (M)
    * - K4
      - the pumps' replica loops had 2.3..24 degrees of phase margin; a lone 1 ns UP rang VR1 for
        over 200 ns
