@@ -28,7 +28,12 @@ TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
 SEED_STEPS = 2          # the same on each seeded netlist, from the ideal netlist's VCTRL
 SEED_TOL = 0.01         # |f / 4 GHz - 1| of a seeded ring after them (one seed ran 9 % fast untuned)
 DONE = 2e-4             # secant steps stop this near 4 GHz
-OP_RETRIES, OP_LOCK = [], threading.Lock()   # seeded runs rerun from the rough operating point
+# starts of a seeded run, tried in turn while its operating point fails: (the ideal deck's
+# nodesets or the bias's rough guess, the current out of OP). Each failed once where the one
+# before ran (seed 3 at ff from the first, seed 17 at ff from the first two).
+STARTS = ((True, "pulse(100u 0 10p 5p 5p 1 2)"), (False, "pulse(100u 0 10p 5p 5p 1 2)"),
+          (True, "pulse(0 200u 10p 5p 5p 30p 1)"), (True, "pulse(300u 0 10p 5p 5p 1 2)"))
+OP_RETRIES, OP_LOCK = [], threading.Lock()   # seeded runs started again, a later start
 STEP = 2e-12            # 125 steps a cycle at 4 GHz
 T_SETTLE = 2e-9         # start-up kick and the bias's settling
 N_MEAS = 8              # CKOUT cycles measured
@@ -40,7 +45,7 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False):
+def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False, kick=None):
     """Bias at a held VCTRL, ring in band, obuf #1 into 20 fF and obuf #2 into the divider's
     stand-in (2 fF), as measure_ring loads it. nodes: every node's
     voltage at the ideal netlist's operating point, as nodesets (a seeded deck's operating point
@@ -55,7 +60,7 @@ def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False):
         d += "Cw_%s %s 0 {cwire}\n" % (net, net)
     # 100 uA out of OP holds the ring off its balanced point for the operating point, released
     # at 10 ps: from the balanced point a seeded deck's operating point failed (seed 4, tt)
-    d += "Ik op 0 pulse(100u 0 10p 5p 5p 1 2)\n"
+    d += "Ik op 0 %s\n" % (kick or STARTS[0][1])
     if nodes:
         d += "".join(".nodeset v(%s)=%.6f\n" % kv for kv in sorted(nodes.items()))
     else:
@@ -85,19 +90,19 @@ def op_nodes(ctx, band, vctrl, bias0):
 
 def measure(ctx, name, band, vctrl, bias0, nodes=None):
     """(ring frequency, CKOUT duty) over N_MEAS cycles after T_SETTLE."""
-    def run_at(step, ns=nodes):
-        d, tend = deck(ctx, name, band, vctrl, bias0, step, ns)
+    def run_at(step, k):
+        use, kick = STARTS[k]
+        d, tend = deck(ctx, name, band, vctrl, bias0, step, nodes if use else None, kick=kick)
         return ctx.run(name, d, tend=tend)
-    try:
-        ngrun.at_step(run_at, STEP)
-    except ngrun.SimError as e:
-        # from the ideal deck's nodesets seed 3 at ff lost its operating point at a retuned
-        # VCTRL; it runs once more from the rough guess of the bias's nodes alone
-        if not nodes or "operating point" not in str(e):
-            raise
-        with OP_LOCK:
-            OP_RETRIES.append("%s (%s)" % (name, ctx.workdir))
-        ngrun.at_step(lambda st: run_at(st, None), STEP)
+    for k in range(len(STARTS) if nodes else 1):
+        try:
+            ngrun.at_step(lambda st: run_at(st, k), STEP)
+            break
+        except ngrun.SimError as e:
+            if "operating point" not in str(e) or k == len(STARTS) - 1 or not nodes:
+                raise
+            with OP_LOCK:
+                OP_RETRIES.append("%s start %d (%s)" % (name, k + 1, ctx.workdir))
     w = ctx.data(name)
     t = w["time"]
     ck = w["v(ck1)"]
@@ -231,7 +236,7 @@ def main():
         print("note: reruns at a smaller step: %s" % "; ".join(ngrun.RERUNS))
     print("reruns = %d" % len(ngrun.RERUNS))
     if OP_RETRIES:
-        print("note: rerun from the rough operating point: %s" % "; ".join(OP_RETRIES))
+        print("note: started again after a failed operating point: %s" % "; ".join(OP_RETRIES))
     print("op_retries = %d" % len(OP_RETRIES))
     print_bench_time(start)
 
