@@ -8,9 +8,10 @@ all devices seeded, 30 seeds, 15 mV/sqrt(nfin) a device instance).
 |---|---|---|---|---|---|---|
 | 0 | S5's obuf (1-fin inputs, 3-fin mirrors) | bench/buffer.py at tt by hand on 01a0579's cells, seeds untuned (3.63..4.43 GHz) | 49.72 % | 2.66 % | 41.74 % | 57.69 % |
 | 1 | inputs 8 fins, mirrors 24 fins, 1.35 fF off the ring's OP and ON (K3) | signoff sim signoff/godwit.toml buffer --corner tt, each seed at 4 GHz | 49.94 % | 1.53 % | 45.35 % | 54.53 % |
-
-Attempt 1 at ss, ss_cold and ff: see the report of the same day (signoff sim ... buffer
---corner C).
+| 1 | the same | same, --corner ss | 49.26 % | 1.57 % | 44.54 % | 53.98 % |
+| 1 | the same | same, --corner ss_cold | 50.21 % | 1.59 % | 45.44 % | 54.98 % |
+| 1 | the same | same, --corner tt --at cwire=0.3e-15 (band 6) | 49.96 % | 1.56 % | 45.26 % | 54.65 % |
+| 1 | the same | same, --corner ff (16 runs started again after a failed operating point) | 50.13 % | 1.54 % | 45.49 % | 54.76 % |
 
 Cause: after K3's fix the ring's own mismatch sets most of the spread. Attempt 1's decks at tt
 rerun with the obufs' draws set to zero, then with the ring's and bias's set to zero (scratch,
