@@ -25,7 +25,7 @@ lock:
 # Exits non-zero only on SIGNOFF FAIL (1) or SIGNOFF ERROR (2); SIGNOFF OPEN lists what is
 # still open, which is printed after it.
 test:
-	python3 -m pytest -q model/tests
+	python3 -m pytest -q model/tests bench/tests
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending (rows not met or not built yet) =="; cat signoff/pending; \
 	exit $$status
