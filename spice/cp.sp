@@ -11,10 +11,11 @@ Ngp VBFP VBPS gs VDD pmos_lvt nfin=3 l=21n
 Ngn VBFP VBFP VSS VSS nmos_lvt nfin=4 l=42n
 Nb1 pb VBN VSS VSS nmos_lvt nfin=1 l=42n
 Nb1f pb VBFP VSS VSS nmos_lvt nfin=3 l=42n
-* 2I_D/3 -> /16 (PMOS) -> /4 (NMOS) = 2I_D/192 a fin at VBU
+* 2I_D/3 -> x4/16 (PMOS) -> /16 (NMOS) = 2I_D/192 a fin at VBU. Nb3 and Nb4 run in weak
+* inversion at ss_cold: at 1 and 4 fins their draws cut one seed's pump current to 14 %.
 Nb2 pb pb VDD VDD pmos_lvt nfin=16 l=42n
-Nb3 VBU pb VDD VDD pmos_lvt nfin=1 l=42n
-Nb4 VBU VBU VSS VSS nmos_lvt nfin=4 l=42n
+Nb3 VBU pb VDD VDD pmos_lvt nfin=4 l=42n
+Nb4 VBU VBU VSS VSS nmos_lvt nfin=16 l=42n
 * resistor pump reference: 2I_D/6 into 2 fins, VB2 at the ring's tail density (2I_D/12 a fin)
 Nb5 VB2 pb VDD VDD pmos_lvt nfin=8 l=42n
 Nb6 VB2 VB2 VSS VSS nmos_lvt nfin=2 l=42n
@@ -75,14 +76,16 @@ Npc PS VPC VDD VDD pmos_lvt nfin=24 l=42n
 Nsd1 PS gdb VCTRL VDD pmos_slvt nfin=4 l=21n
 Nsd2 PS gd VR1 VDD pmos_slvt nfin=4 l=21n
 * ---- amplifier 1: VPC rises when VR1 > VCTRL (less source current). slvt input pair so the
-* common mode reaches 0.15 V; tail 2I_D/12 from VBN.
-Na1 oa1 VR1 ta1 VSS nmos_slvt nfin=2 l=42n
-Na2 VPC VCTRL ta1 VSS nmos_slvt nfin=2 l=42n
-Na3 oa1 oa1 VDD VDD pmos_lvt nfin=2 l=42n
-Na4 VPC oa1 VDD VDD pmos_lvt nfin=2 l=42n
+* common mode reaches 0.15 V; tail 2I_D/12 from VBN. Pair and loads 8 fins: its offset puts
+* VR1 off VCTRL, and NS and PS then carry that step's charge into VCTRL at each pulse.
+Na1 oa1 VR1 ta1 VSS nmos_slvt nfin=8 l=42n
+Na2 VPC VCTRL ta1 VSS nmos_slvt nfin=8 l=42n
+Na3 oa1 oa1 VDD VDD pmos_lvt nfin=8 l=42n
+Na4 VPC oa1 VDD VDD pmos_lvt nfin=8 l=42n
 Na5 ta1 VBN VSS VSS nmos_lvt nfin=1 l=42n
 * replica loop 1: VPC and VR1 both integrate; Rz1 puts a zero at 20 MHz (tt), under the
-* crossover at every corner and CPC 5..51: 56..83 deg of phase margin (K4).
+* crossover at every corner and CPC 5..51: 66..84 deg of phase margin (K4; pump bench,
+* 2026-12-22).
 * Cr1 holds VR1 while a lone UP or DN pulse leaves one current in it (10 uA x 100 ps = 5 mV);
 * both capacitors to VDD, as VCTRL's C1 (K2)
 Cc1 VPCZ VDD {400f*cscale}
