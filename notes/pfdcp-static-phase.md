@@ -1,26 +1,84 @@
 # pfdcp: static phase error under seeded mismatch misses 20 ps at ss_cold
 
 What failed: row static_phase (|mean| + 3 sigma at most 20 ps), pfdcp bench (the pump bench's
-balance deck, pfd driving cp, win and ilock, VCTRL at V_PRE, CPC 16; every device seeded,
-30 seeds, 15 mV/sqrt(nfin) a device instance), cells of commit 01a0579 for pfd, cp, win,
-ilock and bias (not changed since).
+balance deck, pfd driving cp, win and ilock, VCTRL at V_PRE, CPC 16; every device seeded, 30
+seeds, 15 mV/sqrt(nfin) a device instance), cells of commit 01a0579 for pfd, cp, win, ilock and
+bias (not changed since).
 
-| attempt | corner | run (2026-12-21) | mean | sigma | abs(mean) + 3 sigma | seeds beyond 10 ps |
+| attempt | corner | run (2026-12-21 unless named) | mean | sigma | abs(mean) + 3 sigma | seeds beyond 10 ps |
 |---|---|---|---|---|---|---|
 | 1 | tt | signoff sim signoff/godwit.toml pfdcp --corner tt | -1.03 ps | 4.78 ps | 15.36 ps (met) | 3 (-11.6, -11.8, -12.9) |
 | 1 | ss | same, --corner ss | -0.86 ps | 5.24 ps | 16.57 ps (met) | 2 (-12.7, -15.1) |
 | 1 | ff | same, --corner ff | -0.97 ps | 3.97 ps | 12.87 ps (met) | 1 (-12.5) |
 | 1 | ss_cold | same, --corner ss_cold | -2.42 ps | 9.31 ps | 30.33 ps (missed) | 4 (seed 28: -37.9; -20.3, -15.6, +10.4) |
 | 1 | tt, cwire = 0.3 fF | same, --corner tt --at cwire=0.3e-15 | -2.26 ps | 6.48 ps | 21.68 ps (missed) | 3 (-16.5, -16.3, -20.2) |
+| 2 | tt | signoff sim signoff/godwit.toml pfdcp --corner tt (2026-12-22) | -0.33 ps | 2.21 ps | 6.95 ps (met) | 0 (least -6.4) |
+| 2 | ss | same, --corner ss (2026-12-22) | -0.53 ps | 2.80 ps | 8.93 ps (met) | 0 (least -8.2) |
+| 2 | ff | same, --corner ff (2026-12-22) | -0.41 ps | 1.69 ps | 5.47 ps (met) | 0 (least -4.8) |
+| 2 | ss_cold | same, --corner ss_cold (2026-12-22) | -0.81 ps | 3.25 ps | 10.56 ps (met) | 0 (seed 4: -9.1; seed 28: -7.2) |
+| 2 | tt, cwire = 0.3 fF | same, --corner tt --at cwire=0.3e-15 (2026-12-22) | -1.28 ps | 2.97 ps | 10.19 ps (met) | 0 (least -9.4) |
 
-Cause (ss_cold): one seed. Seed 28's main pump at VCTRL = V_PRE, CPC 16, held on (the model's
-pump measurement, measure_blocks.pump, on the seeded netlist; scratch run 2026-12-21): UP
-5.46 uA against DN 3.71 uA (ideal netlist 4.04 and 4.04 uA; seed 27: 4.70 and 4.46 uA), so the
-replica loop does not hold up/down matching with that seed's offsets at ss_cold, and the pump
-balances 38 ps off. Its charge did not change sign over -24..+16 ps; the bench reran it over
--64..+48 ps. Without seed 28 the other 29 give -1.19 ps mean and 6.56 ps sigma, 20.87 ps: the row
-misses at ss_cold on them as well, by less (seeds at -20.3 and -15.6 ps).
+Cause (ss_cold), found in attempt 2: two, compounding in seed 28 (scratch runs of the pfdcp
+bench's own flattened balance deck for that seed, ss_cold, 2026-12-22: its operating point at
+rest with PFD_EN low, and its balance over -64..+48 ps).
 
-Fix: not made within the task (cp was not this task's cell). To look at: the replica
-amplifier's and the source mirror's headroom at ss_cold under an offset of a few sigma, and
-the 1-fin devices of cp's reference chain (Nb1, Nb3: 15 mV sigma each).
+1. The main pump's current. Seed 28's sink (and so its replica-matched source) carries 0.57 uA at
+   rest against 4.04 uA on the ideal netlist. cp's reference chain runs in weak inversion at
+   ss_cold (VBU 0.272 V ideal), where about 15 mV of threshold halves a current: Nb2 takes 9.26
+   uA against 16.26 uA (VBN 23 mV low from the bias's own draws), the 1-fin Nb3 (-18.7 mV) passes
+   0.33 uA where 16:1 gives 0.58 uA, and the 4-fin Nb4 (+16.6 mV) against Nu4 cuts the rest to
+   0.57 uA. A fixed charge a cycle then costs 7 times the phase error it costs at 4 uA.
+2. Replica amplifier 1's offset. Its input pair and loads, 2 fins each (about 19 mV sigma of
+   input offset by the fin count), hold VR1 at 0.2184 V against VCTRL 0.2390 V in seed 28 (Na1
+   +23.7 mV); ideal VR1 is 0.3 mV off. At rest NS and PS sit at VR1's level, and each pulse steps
+   them to VCTRL, carrying that step's charge into C1 whatever the pump's current.
+
+The amplifier's headroom did not limit: its tail (Na5) sits at 24 mV, the same in the ideal and
+the seeded decks (seeds 27 and 28), and its loop holds there. Attempt 1's reading of UP 5.46 uA
+against DN 3.71 uA was not one pump: measure_blocks.pump puts the UP and DN polarities on two cp
+instances, which a seeded netlist draws apart.
+
+Seed 28's balance over -64..+48 ps, one change after another (same draws, since a draw scales
+with its sigma; the bench's own run of attempt 2 gives -7.24 ps over its first errors):
+
+| cells | sink at rest | VR1 - VCTRL | main pump balance |
+|---|---|---|---|
+| as in attempt 1 | 0.57 uA | -20.6 mV | -37.90 ps |
+| Nb3 4 fins, Nb4 16 fins | 1.10 uA | -20.9 mV | -22.40 ps |
+| and Na1, Na2 8 fins | 1.10 uA | -10.8 mV | -8.00 ps |
+| and Na3, Na4 8 fins (attempt 2) | 1.10 uA | -10.6 mV | -7.70 ps |
+| ideal netlist, attempt 2 | 4.04 uA | -0.1 mV | -0.04 ps |
+
+Fix (attempt 2, cp): the reference chain's second mirror at four times the fins with its ratios
+kept (Nb3 4 fins, Nb4 16 fins: 2I_D/192 a fin at VBU as before, 2I_D/12 in that branch), and
+replica amplifier 1's pair and loads at 8 fins (Na1..Na4). Amplifier 2 (the resistor pump's,
+about 80 uA) is unchanged: that pump balances within -4.9..+0.8 ps over the 30 seeds at ss_cold.
+pfdcp bench above, every corner met.
+
+Pump bench with attempt 2 against the cells of attempt 1 (signoff sim signoff/godwit.toml pump
+--corner C, 2026-12-22; attempt 1 from a copy of commit b7345ef):
+
+| corner | pump_balance (ps), 1 / 2 | pump_gap (ps), 1 / 2 | replica_pm (deg), 1 / 2 | idle power, CPC 51 (uW), 1 / 2 |
+|---|---|---|---|---|
+| tt | 0.389 / 0.288 | 1.370 / 1.269 | 64.7 / 73.4 | 114.8 / 119.1 |
+| ss | 0.492 / 0.023 | 1.733 / 1.263 | 55.8 / 66.2 | 82.4 / 85.8 |
+| ss_cold | -0.195 / -0.237 | 1.537 / 1.494 | 60.3 / 71.6 | 67.5 / 70.2 |
+| ff | 0.101 / 0.024 | 0.901 / 0.824 | 73.9 / 70.7 | 178.0 / 184.7 |
+
+Every row met at every corner (limits: -2..+2 ps, 3 ps, 45 deg); the pumps' idle power stays
+within the architecture's 0.2 mW. Model bench at tt (signoff sim signoff/godwit.toml model
+--corner tt, 2026-12-22): every row met, against the same bench on a copy of commit b7345ef
+(attempt 1's cells):
+
+| figure, tt | attempt 1 | attempt 2 |
+|---|---|---|
+| fN, N = 8 / 16 (MHz) | 12.8665 / 12.6790 | 12.8668 / 12.6793 |
+| zeta, N = 8 / 16 | 0.7712 / 0.7539 | 0.7711 / 0.7539 |
+| lock, fast / no injection (us) | 0.188 / 0.188 | 0.188 / 0.188 |
+| N that fail | 0 | 0 |
+| jitter (ps), of it the pumps | 4.035, 0.745 | 4.042, 0.779 |
+| supply_step (ps) | 21.70 | 21.70 |
+| analog area (um2) | 2966.51 | 2966.68 |
+
+The stretch row jitter_stretch (4 ps) misses at tt with both (4.035 and 4.042 ps); not run: the
+model bench at ss, ss_cold and ff, the settle, loop and buffer benches.
