@@ -1,7 +1,12 @@
-"""Deck pieces shared by the loop benches: the REF drive and the lock-detect stand-in."""
+"""Deck pieces shared by the loop benches: the REF drive, the logic's RTL (d_cosim), and the
+bench's timers after lock."""
+import glob
+import re
+import os
+import subprocess
 
-KCUT = 8              # in-window cycles before injection is cut (register default)
-LOCK_COUNT = 32       # consecutive in-window cycles for lock
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOCK_COUNT = 32       # consecutive in-window cycles for lock (the logic's count)
 
 
 def buffer(name, inp, out, nfin=4):
@@ -16,55 +21,96 @@ def buffer(name, inp, out, nfin=4):
                name, out, name, nfin, name, out, name, nfin, name, name))
 
 
-def lock_detect(inw="INW", ref="REF", fl_en="FL_EN", lock="LOCK", sample_delay=1e-9,
-                edge="fall", done_after=None, mark_after=None, arm="PFD_EN"):
-    """Stand-in of lock_detect (XSPICE; the RTL replaces it): INW sampled sample_delay after
-    each REF edge (edge 'fall' or 'rise'); FL_EN rises with arm (the PFD's enable, as the start-up
-    sequence arms it, K5) and falls after KCUT consecutive in-window samples, LOCK rises after
-    LOCK_COUNT; DONE and MARK rise done_after and mark_after after LOCK."""
+# ---- the logic's RTL in the deck (ngspice d_cosim running Icarus) --------------------------------
+CTRL_IN = ["clk_ref", "fb", "inw", "outl"]
+CTRL_OUT = [("N%d" % i) for i in (4, 3, 2, 1, 0)] + [("CPC%d" % i) for i in (5, 4, 3, 2, 1, 0)] + \
+    [("B%d" % i) for i in (2, 1, 0)] + ["PRESET", "PFD_EN", "FL_EN", "BIAS_EN", "LOCK", "LOL"]
+CTRL_TCQ = 50e-12       # the logic's clock to output (XSPICE's default would be 1 ns)
+CTRL_TIN = 1e-12        # input bridges
+CTRL_EDGE = 20e-12      # output bridges' edges
+LOGIC_LOAD = 0.5e-15    # a logic input's load on each output
+
+
+class CtrlError(RuntimeError):
+    """The harness did not compile, or the logic's outputs are not as loaded."""
+
+
+def ctrl_compile(outdir, start, ndiv, band=0, hold=0.0, rtl_dir=None):
+    """bench/ctrl_deck.sv and the RTL compiled (iverilog) into outdir/ctrl.vvp. start 0: power-on
+    reset; 1: the sequencer as band search leaves it with band loaded, held to hold (s)."""
+    rtl_dir = rtl_dir or os.path.join(ROOT, "rtl")
+    files = sorted(glob.glob(os.path.join(rtl_dir, "**", "*.sv"), recursive=True))
+    if not files:
+        raise CtrlError("no RTL under %s" % rtl_dir)
+    vvp = os.path.join(outdir, "ctrl.vvp")
+    argv = ["iverilog", "-g2012", "-s", "ctrl_deck", "-o", vvp,
+            "-P", "ctrl_deck.START=%d" % start, "-P", "ctrl_deck.NDIV=%d" % ndiv,
+            "-P", "ctrl_deck.BAND=%d" % band, "-P", "ctrl_deck.HOLD_PS=%d" % round(hold * 1e12),
+            os.path.join(ROOT, "bench", "ctrl_deck.sv")] + files
+    r = subprocess.run(argv, capture_output=True, text=True)
+    with open(os.path.join(outdir, "ctrl_compile.log"), "w") as fh:
+        fh.write(" ".join(argv) + "\n" + r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        raise CtrlError("iverilog: %s" % (r.stderr.strip().splitlines() or ["exit %d" % r.returncode])[0])
+    return vvp
+
+
+def ctrl(vvp, ref="REF", fb="FB", inw="INW", outl="OUTL"):
+    """godwit_ctrl (ctrl_deck.sv) clocked by REF, with FB, INW and OUTL in (its own
+    synchronisers); it drives N, CPC, B, PRESET, PFD_EN, FL_EN, BIAS_EN, LOCK and LOL."""
+    dig = ["lg_" + n.lower() for n in CTRL_OUT]
     lines = [
-        "* ---- stand-in of lock_detect (behavioural, XSPICE; the RTL replaces it) ----",
-        "ald_in [%s %s %s] [ld_inw ld_ref ld_arm] ld_adc" % (inw, ref, arm),
+        "* ---- the logic: godwit_ctrl's RTL (bench/ctrl_deck.sv, Icarus through d_cosim) ----",
+        "alg_in [%s %s %s %s] [%s] lg_adc" % (ref, fb, inw, outl, " ".join("lg_" + n for n in CTRL_IN)),
+        "alg [%s] [%s] null lg_rtl" % (" ".join("lg_" + n for n in CTRL_IN), " ".join(dig)),
+        "alg_out [%s] [%s] lg_dac" % (" ".join(dig), " ".join(CTRL_OUT)),
+        "* a logic input's load on each output: an unloaded dac_bridge output stopped a run",
     ]
-    if edge == "fall":
-        lines.append("ald_refn ld_ref ld_refn ld_inv")
-        lines.append("ald_clk ld_refn ld_clk ld_dly")
-    else:
-        lines.append("ald_clk ld_ref ld_clk ld_dly")
-    lines.append("ald_zero ld_zero ld_low")
-    prev = "ld_inw"
-    for k in range(1, LOCK_COUNT + 1):
-        lines.append("ald_s%d %s ld_clk null null ld_q%d null ld_dff" % (k, prev, k))
-        prev = "ld_q%d" % k
+    lines += ["Clg_%s %s 0 %g" % (n.lower(), n, LOGIC_LOAD) for n in CTRL_OUT]
     lines += [
-        "ald_cut [%s] ld_cut_set ld_and" % " ".join("ld_q%d" % k for k in range(1, KCUT + 1)),
-        "ald_lock [%s] ld_lock_set ld_and" % " ".join(
-            "ld_q%d" % k for k in range(1, LOCK_COUNT + 1)),
-        "ald_cutl ld_zero ld_zero ld_cut_set null ld_cut ld_fl_en ld_dff",
-        "ald_lockl ld_zero ld_zero ld_lock_set null ld_lock null ld_dff",
-        "* FL_EN armed with the PFD, cut after KCUT in-window cycles",
-        "ald_arm [ld_arm ld_fl_en] ld_fl_arm ld_and",
-        "ald_out [ld_fl_arm ld_lock] [%s %s] ld_dac" % (fl_en, lock),
-        "* a logic input's load on each flag: an unloaded dac_bridge output stopped a run",
-        "Cld_fl %s 0 0.5f" % fl_en,
-        "Cld_lock %s 0 0.5f" % lock,
-        ".model ld_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
-        ".model ld_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
-        ".model ld_dly d_buffer(rise_delay=%g fall_delay=%g)" % (sample_delay, sample_delay),
-        ".model ld_inv d_inverter(rise_delay=1p fall_delay=1p)",
-        ".model ld_low d_pulldown(load=0)",
-        ".model ld_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
-        ".model ld_and d_and(rise_delay=1p fall_delay=1p)",
+        ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=%g fall_delay=%g)"
+        % (CTRL_TIN, CTRL_TIN),
+        ".model lg_rtl d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=%g)" % (vvp, CTRL_TCQ),
+        ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=%g t_fall=%g)"
+        % (CTRL_EDGE, CTRL_EDGE),
     ]
-    for name, after in (("done", done_after), ("mark", mark_after)):
-        if after:
-            lines += ["ald_%s ld_lock ld_%s ld_w%s" % (name, name, name),
-                      "ald_%so [ld_%s] [%s] ld_dac" % (name, name, name.upper()),
-                      "Cld_%s %s 0 0.5f" % (name, name.upper()),
-                      ".model ld_w%s d_buffer(rise_delay=%g fall_delay=%g)" % (name, after, after)]
     return "\n".join(lines) + "\n"
 
 
-def held_fl_en(fl_en="FL_EN"):
-    """FL_EN held high (injection armed) with no lock detector."""
-    return "Vfl_en %s 0 {vdd}\n" % fl_en
+def timers(lock="LOCK", done_after=None, mark_after=None):
+    """DONE and MARK rise done_after and mark_after after the logic's lock flag (behavioural:
+    when the bench stops, when it steps REF)."""
+    lines = ["* ---- bench timers off the lock flag (behavioural, XSPICE) ----",
+             "atm_in [%s] [tm_lock] tm_adc" % lock,
+             ".model tm_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+             ".model tm_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)"]
+    for name, after in (("done", done_after), ("mark", mark_after)):
+        if after:
+            lines += ["atm_%s tm_lock tm_%s tm_w%s" % (name, name, name),
+                      "atm_%so [tm_%s] [%s] tm_dac" % (name, name, name.upper()),
+                      "Ctm_%s %s 0 0.5f" % (name, name.upper()),
+                      ".model tm_w%s d_buffer(rise_delay=%g fall_delay=%g)" % (name, after, after)]
+    return "\n".join(lines) + "\n"
+
+
+def ctrl_states(log):
+    """The harness's lines in a run's log: [(t in s, {output: value})]."""
+    out = []
+    for m in re.finditer(r"^ctrl_deck (\d+) ps: (.*)$", log, re.M):
+        vals = dict((k, int(v, 2) if k not in ("ndiv", "cpc", "band") else int(v))
+                    for k, v in re.findall(r"(\w+) (\d+)", m.group(2)))
+        out.append((int(m.group(1)) * 1e-12, vals))
+    return out
+
+
+def ctrl_check(log, ndiv, band):
+    """The logic's outputs once the PFD is enabled: N and band as loaded, else CtrlError. Returns
+    that state."""
+    st = [v for _, v in ctrl_states(log) if v.get("pfd_en") == 1]
+    if not st:
+        raise CtrlError("the logic never enabled the PFD (no harness line with pfd_en 1 in the log)")
+    for v in st:
+        if v["ndiv"] != ndiv or v["band"] != band:
+            raise CtrlError("the logic drove N %d, band %d with the PFD on (N %d, band %d loaded)"
+                            % (v["ndiv"], v["band"], ndiv, band))
+    return st[0]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop from a preset start, run on eight REF cycles past the
-lock flag (K6)."""
+"""Loop bench: the whole transistor loop and the logic's RTL from a preset start, run on eight REF
+cycles past the lock flag (K6)."""
 import math
 import os
 import re
@@ -31,10 +31,10 @@ CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; with the p
                               # more, 376 ns: about 50 CPU-min at S4's 134 CPU-min a simulated us
 HOLD_CYCLES = 8               # REF cycles judged past the lock flag (K6)
 SEG_CYCLES = 4                # REF cycles a segment of the run: one progress line each
-PRESET_CYCLES = 6             # PRESET held from the start
+PRESET_CYCLES = 6             # the logic held with PRESET on from the start
 PRESET_TOL = 2e-3             # VCTRL within 2 mV of V_PRE when PRESET releases
-T_EN = PRESET_CYCLES * T_REF + 60e-12   # PFD enable: 60 ps after a REF rising edge
-T_REL = T_EN - 2e-9           # preset released half a cycle before
+T_HOLD = (PRESET_CYCLES - 0.5) * T_REF   # the logic's start state released, between REF edges
+T_EN_GUESS = T_HOLD + 2.5 * T_REF        # the first segment's end: the logic's PFD enable or later
 
 
 def fail(msg, proc=None):
@@ -56,10 +56,10 @@ def bits(value, width, prefix):
 
 def control(vdd, tstop):
     """The run in segments of SEG_CYCLES REF cycles: each writes its new points to seg_K
-    (K = 1, 2, ...) and says so. Once the lock flag has risen, the run ends HOLD_CYCLES - 1/4 REF
-    cycles later: the flag rises about 3/4 of a cycle after the REF edge it counted (sampled 1 ns
-    after REF's fall), so the end falls halfway between the eighth REF edge past the flag and the
-    ninth. It also ends at tstop, or where the transient stopped advancing (a failed run)."""
+    (K = 1, 2, ...) and says so. Once the lock flag has risen, the run ends HOLD_CYCLES + 1/2 REF
+    cycles later less the logic's clock to output: the flag rises that long after a REF edge, so
+    the end falls halfway between the eighth REF edge past the flag and the ninth. It also ends at
+    tstop, or where the transient stopped advancing (a failed run)."""
     lvl = vdd / 2
     return [
         ".control",
@@ -68,7 +68,7 @@ def control(vdd, tstop):
         "let t_cap = %.6g" % tstop,
         "let t_end = t_cap",
         "let t_flag = 0",
-        "let t_seg = %.6g" % (T_EN + SEG_CYCLES * T_REF),
+        "let t_seg = %.6g" % (T_EN_GUESS + SEG_CYCLES * T_REF),
         "let n0 = 0",
         "let k = 0",
         "stop when time > $&t_seg",
@@ -83,16 +83,18 @@ def control(vdd, tstop):
         "  let s_vctrl = v(VCTRL)[n0,n1]",
         "  let s_fl_en = v(FL_EN)[n0,n1]",
         "  let s_lock = v(LOCK)[n0,n1]",
+        "  let s_preset = v(PRESET)[n0,n1]",
+        "  let s_pfd_en = v(PFD_EN)[n0,n1]",
         "  let k = k + 1",
         "  setscale s_t",
-        "  wrdata seg_$&k s_ref s_fb s_vctrl s_fl_en s_lock",
+        "  wrdata seg_$&k s_ref s_fb s_vctrl s_fl_en s_lock s_preset s_pfd_en",
         "  setscale time",
         "  echo \"loop_segment $&k $&t_now\"",
         "  let n0 = n1",
         "  if (t_flag = 0) & (vecmax(v(LOCK)) > %.4g)" % lvl,
         "    meas tran t_lock when v(LOCK)=%.4g rise=1" % lvl,
         "    let t_flag = t_lock",
-        "    let t_end = t_flag + %.6g" % ((HOLD_CYCLES - 0.25) * T_REF),
+        "    let t_end = t_flag + %.6g" % ((HOLD_CYCLES + 0.5) * T_REF - deckparts.CTRL_TCQ),
         "    if t_end > t_cap",
         "      let t_end = t_cap",
         "    end",
@@ -111,20 +113,20 @@ def control(vdd, tstop):
         "  let t_now = time[length(time)-1]",
         "end",
         "option numdgt=12",
-        "wrdata loop.dat v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) i(Vdd)",
+        "wrdata loop.dat v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PFD_EN)"
+        " v(PRESET) i(Vdd)",
         "echo \"loop_tend $&t_now\"",
         "rusage all",
         ".endc",
     ]
 
 
-def write_deck(path, ctx, header, netlist, ndiv, band, cpc, ics, tstop):
+def write_deck(path, ctx, header, netlist, ndiv, band, cpc, ics, tstop, vvp):
     f_out = ndiv * F_REF
     tmax = min(1.0 / (STEPS_PER_CYCLE * f_out), MAX_STEP)
-    pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
     lines = [
-        "* Godwit-clock loop bench: N = %d, corner %s, band %d, CPC = %d (written by bench/loop.py)"
-        % (ndiv, ctx["corner"], band, cpc),
+        "* Godwit-clock loop bench: N = %d, corner %s, band %d loaded into the logic, CPC = %d"
+        " (written by bench/loop.py)" % (ndiv, ctx["corner"], band, cpc),
         ".include %s" % header,
         ".include %s" % netlist,
         ".include %s" % os.path.join(ROOT, "spice", "pll.sp"),
@@ -136,24 +138,20 @@ def write_deck(path, ctx, header, netlist, ndiv, band, cpc, ics, tstop):
         "* REF: 250 MHz through a kit inverter pair, first rising edge at t = 0",
         "Vrefi REFI 0 pulse(0 {vdd} 0 20p 20p %.4g %.4g)" % (T_REF / 2 - 20e-12, T_REF),
         deckparts.buffer("xref", "REFI", "REF").rstrip(),
-    ]
-    for name, val in pins:
-        lines.append("V%s %s 0 %s" % (name, name, "{vdd}" if val else "0"))
-    lines += [
-        "Vbias_en BIAS_EN 0 {vdd}",
-        "Vpreset PRESET 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (T_REL, T_REL + 20e-12),
-        "Vpfd_en PFD_EN 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_EN, T_EN + 20e-12),
+        "* N, band, CPC, PRESET, PFD_EN, FL_EN, BIAS_EN and LOCK from the logic, started as band",
+        "* search leaves it (bench/ctrl_deck.sv, START = 1)",
+        deckparts.ctrl(os.path.basename(vvp)).rstrip(),
         "xpll REF N0 N1 N2 N3 N4 B0 B1 B2 CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 PRESET PFD_EN FL_EN"
         " BIAS_EN CKOUT FB INW OUTL VCTRL VBP VDD 0 pll",
         "Cload CKOUT 0 20f",
-        deckparts.lock_detect().rstrip(),
         ".ic v(xpll.op)=0.6 v(xpll.on)=0.3",
     ]
     items = sorted(ics.items())
     for k in range(0, len(items), 6):
         lines.append(".ic " + " ".join("v(%s)=%.7g" % kv for kv in items[k:k + 6]))
     lines += [
-        ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) i(Vdd)",
+        ".save v(REF) v(FB) v(CKOUT) v(VCTRL) v(VBP) v(INW) v(OUTL) v(FL_EN) v(LOCK) v(PFD_EN)"
+        " v(PRESET) i(Vdd)",
         ".tran %.4g %.6g 0 %.4g uic" % (tmax, tstop, tmax),
     ] + control(ctx["vdd"], tstop) + [".end"]
     with open(path, "w") as fh:
@@ -169,6 +167,7 @@ class Progress:
         self.ref, self.fb = np.zeros(0), np.zeros(0)
         self.errs = []                   # (REF edge, error) of every cycle reported
         self.cut = self.flag = None
+        self.t_rel = self.t_en = None     # the logic's PRESET release and PFD enable
         self.vctrl_rel = None             # VCTRL at PRESET's release
         self.t0 = time.time()
 
@@ -185,20 +184,28 @@ class Progress:
         lvl = self.vdd / 2
         self.ref = np.concatenate([self.ref, ngrun.edges(t, w["s_ref"], lvl)])
         self.fb = np.concatenate([self.fb, ngrun.edges(t, w["s_fb"], lvl)])
-        if self.vctrl_rel is None and t[-1] >= T_REL:
-            self.vctrl_rel = float(np.interp(T_REL, t, w["s_vctrl"]))
+        if self.t_rel is None:
+            e = ngrun.edges(t, w["s_preset"], lvl, rising=False)
+            self.t_rel = float(e[0]) if len(e) else None
+        if self.t_en is None:
+            e = ngrun.edges(t, w["s_pfd_en"], lvl)
+            self.t_en = float(e[0]) if len(e) else None
+        if self.vctrl_rel is None and self.t_rel is not None:
+            self.vctrl_rel = float(np.interp(self.t_rel, t, w["s_vctrl"]))
             if abs(self.vctrl_rel - self.v_pre) > PRESET_TOL:
                 fail("PRESET left VCTRL at %.4f V against V_PRE %.4f V at its release (more than"
                      " %.0f mV off): not a preset start" % (self.vctrl_rel, self.v_pre,
                                                             PRESET_TOL * 1e3), proc)
+        if self.t_en is None:
+            return
         if self.cut is None:
             e = ngrun.edges(t, w["s_fl_en"], lvl, rising=False)
-            e = e[e > T_EN]
+            e = e[e > self.t_en]
             self.cut = float(e[0]) if len(e) else None
         if self.flag is None:
             self.flag = ngrun.first_above(t, w["s_lock"], lvl)
         # cycles whose FB edge can no longer move: REF edges half a cycle before the segment's end
-        done = self.ref[(self.ref > T_EN) & (self.ref <= t[-1] - T_REF / 2)]
+        done = self.ref[(self.ref > self.t_en) & (self.ref <= t[-1] - T_REF / 2)]
         new = done[len(self.errs):]
         errs = ngrun.nearest_errors(new, self.fb)
         self.errs += list(zip(new, errs))
@@ -214,7 +221,7 @@ class Progress:
                    (time.time() - self.t0) / 60))
 
     def cycle(self, t):
-        return int(np.sum(self.ref[self.ref > T_EN] < t))
+        return int(np.sum(self.ref[self.ref > self.t_en] < t))
 
 
 def run_deck(outdir, deck, vdd, v_pre, cycle_cap):
@@ -248,14 +255,17 @@ def analyse(dat, vdd, ndiv, tstop, outdir):
     t_end = float(t[-1])
     ref_e = ngrun.edges(t, w["v(ref)"], vdd / 2)
     fb_e = ngrun.edges(t, w["v(fb)"], vdd / 2)
+    t_en = ngrun.first_above(t, w["v(pfd_en)"], vdd / 2)
+    if t_en is None:
+        fail("the logic never enabled the PFD")
     # the run's cycles: REF edges after the PFD's enable, the last a quarter cycle before the end
-    ref_e = ref_e[(ref_e > T_EN) & (ref_e <= t_end - T_REF / 4)]
+    ref_e = ref_e[(ref_e > t_en) & (ref_e <= t_end - T_REF / 4)]
     if len(ref_e) < deckparts.LOCK_COUNT + 2 or len(fb_e) < 4:
         fail("too few REF (%d) or FB (%d) edges" % (len(ref_e), len(fb_e)))
     errs = ngrun.nearest_errors(ref_e, fb_e)
     t_lock = ngrun.first_above(t, w["v(lock)"], vdd / 2)
     cuts = ngrun.edges(t, w["v(fl_en)"], vdd / 2, rising=False)
-    cuts = cuts[cuts > T_EN]
+    cuts = cuts[cuts > t_en]
     held = 0 if t_lock is None else int(np.sum(ref_e > t_lock))
     ok = held >= HOLD_CYCLES
     # the last 32 cycles, as whole REF periods: from the edge before the first to the last
@@ -268,9 +278,9 @@ def analyse(dat, vdd, ndiv, tstop, outdir):
     figs["vctrl_final_v"] = float(np.mean(w["v(vctrl)"][sel]))
     figs["vbp_final_v"] = float(np.mean(w["v(vbp)"][sel]))
     if t_lock is not None:
-        figs["lock_us"] = (t_lock - T_EN) * 1e6
+        figs["lock_us"] = (t_lock - t_en) * 1e6
     if len(cuts):
-        figs["cut_us"] = (float(cuts[0]) - T_EN) * 1e6
+        figs["cut_us"] = (float(cuts[0]) - t_en) * 1e6
     ck_e = ngrun.edges(t, w["v(ckout)"], vdd / 2)
     ck_w = ck_e[(ck_e >= t_a) & (ck_e <= t_b)]
     if len(ck_w) > 16:
@@ -298,7 +308,8 @@ def analyse(dat, vdd, ndiv, tstop, outdir):
 
 
 def choose(ndiv):
-    """Band search's stand-in on this corner's ring, CPC from the register defaults, and the
+    """Band search's model on this corner's ring (the band loaded into the logic), CPC from the
+    register defaults (the idle state's pumps; the logic sets its own), and the
     cycles allowed for the lock flag from the model's lock time on this corner's blocks
     (+ 32 cycles + 20 %)."""
     ctx = Ctx.from_env("meas")
@@ -330,7 +341,7 @@ def main():
     if ndiv not in (8, 16):
         fail("N = %d is not a divide ratio of this bench (8 or 16)" % ndiv)
     start = time.time()
-    say("N = %d, corner %s: measuring this corner's ring and blocks (band search's stand-in, CPC,"
+    say("N = %d, corner %s: measuring this corner's ring and blocks (band search's model, CPC,"
         " the model's lock time, the preset state)" % (ndiv, os.environ.get("SIGNOFF_CORNER", "?")))
     try:
         ctx, band, cpc, ring, t_model, cycles, ics = choose(ndiv)
@@ -338,16 +349,25 @@ def main():
         fail(str(e))
     meas_cpu = ngrun.CPU[0]
     run_cycles = cycles + HOLD_CYCLES
-    tstop = T_EN + run_cycles * T_REF
+    tstop = T_EN_GUESS + run_cycles * T_REF
     deck = os.path.join(outdir, "loop.sp")
+    try:
+        vvp = deckparts.ctrl_compile(outdir, 1, ndiv, band, T_HOLD)
+    except deckparts.CtrlError as e:
+        fail(str(e))
     write_deck(deck, dict(corner=ctx.corner, vdd=ctx.vdd), header, netlist, ndiv, band, cpc, ics,
-               tstop)
+               tstop, vvp)
     for f in os.listdir(outdir):
         if f == "loop.dat" or f.startswith("seg_"):
             os.remove(os.path.join(outdir, f))
-    say("band %d, CPC %d, V_PRE %.4f V; the whole transistor loop: PRESET for %d REF cycles, then"
-        " the lock flag within %d cycles and %d more (at most %.0f ns), a line every %d cycles"
-        % (band, cpc, ring["v_pre"], PRESET_CYCLES, cycles, HOLD_CYCLES, tstop * 1e9, SEG_CYCLES))
+    say("band %d, CPC %d, V_PRE %.4f V; the whole transistor loop: the logic held with PRESET on"
+        " for %.1f REF cycles, then the lock flag within %d cycles and %d more (at most %.0f ns), a"
+        " line every %d cycles" % (band, cpc, ring["v_pre"], T_HOLD / T_REF, cycles, HOLD_CYCLES,
+                                   tstop * 1e9, SEG_CYCLES))
+    say("RTL: godwit_ctrl (d_cosim, Icarus) from band search's end: PRESET's release, the PFD's"
+        " enable, injection's arming and cut, the lock flag, N, band and CPC")
+    say("model: band search (model/band_search.py's choice on this corner's ring, band %d, loaded"
+        " into the RTL at its start)" % band)
     rc, t_cpu, prog = run_deck(outdir, deck, ctx.vdd, ring["v_pre"], run_cycles)
     dat = os.path.join(outdir, "loop.dat")
     text = open(os.path.join(outdir, "loop.log"), errors="replace").read()
@@ -357,11 +377,16 @@ def main():
     if prog.vctrl_rel is None:
         fail("no segment of the run reached PRESET's release; see %s/loop.log" % outdir)
     figs, held, t_lock = analyse(dat, ctx.vdd, ndiv, tstop, outdir)
+    try:
+        rtl = deckparts.ctrl_check(text, ndiv, band)
+    except deckparts.CtrlError as e:
+        fail(str(e))
     iters = re.findall(r"^Transient iterations = (\d+)", text, re.M)
     if not iters:
         fail("no Newton iteration count (rusage) in %s/loop.log" % outdir)
     print("band = %d" % band)
-    print("cpc = %d" % cpc)
+    print("cpc = %d" % rtl["cpc"])
+    print("cpc_model = %d" % cpc)
     print("vpre_v = %.4f" % ring["v_pre"])
     print("fpre_ghz = %.4f" % (ring["f_pre"][band] / 1e9))
     print("preset_err_mv = %.3f" % ((prog.vctrl_rel - ring["v_pre"]) * 1e3))

@@ -20,9 +20,11 @@ from model.ctx import Ctx  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
-PRESET_CYCLES = 3            # PRESET held from power-up (C1 starts at V_PRE; the bias starts)
-T_EN = PRESET_CYCLES * T_REF + 60e-12   # PFD enable: 60 ps after a REF rising edge
-T_REL = T_EN - 2e-9          # preset released half a cycle before
+PRESET_CYCLES = 3            # the logic held with PRESET on from power-up (C1 starts at V_PRE;
+                             # the bias starts)
+T_HOLD = (PRESET_CYCLES - 0.5) * T_REF  # the logic's start state released, between REF edges
+T_EN_GUESS = T_HOLD + 2.5 * T_REF       # the run's length counts from here: the logic's PFD enable
+                                        # or later
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
@@ -69,12 +71,13 @@ def ring_expr(bd, window):
     return "min(max(%s,%.5f),%.5f)" % (f, fmin, fmax), fit_err
 
 
-def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
+def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
     """The settling run; it goes on HELD cycles after the lock flag (or stops at tstop). With step,
-    REF's edges then move step later (MARK) and the run goes on for AFTER_STEP cycles."""
-    pins = bits(ndiv, 5, "N") + bits(band, 3, "B") + bits(cpc, 6, "CPC")
-    d = ["* Godwit-clock settle bench: settling run, N = %d, corner %s, band %d, CPC = %d"
-         " (written by bench/settle.py)" % (ndiv, ctx.corner, band, cpc), ctx.incl().rstrip(),
+    REF's edges then move step later (MARK) and the run goes on for AFTER_STEP cycles. The logic's
+    RTL (vvp) runs the loop from band search's end with band loaded."""
+    d = ["* Godwit-clock settle bench: settling run, N = %d, corner %s, band %d loaded into the"
+         " logic, CPC = %d (written by bench/settle.py)" % (ndiv, ctx.corner, band, cpc),
+         ctx.incl().rstrip(),
          ".option method=trap",
          "* supply on, bias, pumps, injection and filter at their preset operating point (.ic)",
          "Vdd VDD 0 {vdd}",
@@ -82,13 +85,11 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
          "* REF is low (an alter of a pulse source between stop and resume stopped the run)",
          "Brefi REFI 0 v = {vdd}/2*(1+tanh(64*sin(6.283185307*%.6g*(time-%.4g*v(%s)/{vdd}))))"
          % (F_REF, step, "MARK" if step else "LOCK"),
-         deckparts.buffer("xref", "REFI", "REF").rstrip()]
-    for name, val in pins:
-        d.append("V%s %s 0 %s" % (name, name, "{vdd}" if val else "0"))
-    d += ["Vbias_en BIAS_EN 0 {vdd}",
-          "Vpreset PRESET 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (T_REL, T_REL + 20e-12),
-          "Vpfd_en PFD_EN 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_EN, T_EN + 20e-12),
-          "* the loop's transistor blocks, wired as in spice/pll.sp",
+         deckparts.buffer("xref", "REFI", "REF").rstrip(),
+         "* N, band, CPC, PRESET, PFD_EN, FL_EN, BIAS_EN and LOCK from the logic, started as band",
+         "* search leaves it (bench/ctrl_deck.sv, START = 1); N and band reach no block here",
+         deckparts.ctrl(os.path.basename(vvp)).rstrip()]
+    d += ["* the loop's transistor blocks, wired as in spice/pll.sp",
           "xpfd  REF FB PFD_EN UP UPB DN DNB VDD 0 pfd",
           "xcp   UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD 0 cp",
           "xlf   VCTRL VBP PRESET VDD 0 lf",
@@ -105,17 +106,18 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step):
           "* series resistor: the buffer's gate current through Bfb alone stopped a run (bfb#branch)",
           "Rfb FBS FBI 200",
           deckparts.buffer("xfb", "FBI", "FB").rstrip(),
-          deckparts.lock_detect(done_after=(HELD + (AFTER_STEP if step else 0)) * T_REF,
-                                mark_after=HELD * T_REF if step else None).rstrip(),
+          deckparts.timers(done_after=(HELD + (AFTER_STEP if step else 0)) * T_REF,
+                           mark_after=HELD * T_REF if step else None).rstrip(),
           ".ic v(PH)=0"] + [".ic " + " ".join("v(%s)=%.6g" % kv for kv in sorted(ics.items())[k:k + 6])
                              for k in range(0, len(ics), 6)] + [
-          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PH) v(DONE)%s"
+          ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PFD_EN) v(PH) v(DONE)%s"
           % (" v(MARK)" if step else ""),
           ".tran %.4g %.6g 0 %.4g uic" % ((STEP_FINE if step else MAX_STEP), tstop,
                                           (STEP_FINE if step else MAX_STEP)),
           ".control", "stop when v(DONE) > %.4g" % (ctx.vdd / 2), "run",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-          "wrdata settle.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK)%s" % (" v(MARK)" if step else ""),
+          "wrdata settle.dat v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PFD_EN)%s"
+          % (" v(MARK)" if step else ""),
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -135,13 +137,27 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     bd = ring["bands"][band]
     fexpr, fit_err = ring_expr(bd, ring["dvbp_window"])
     cin = measure_ring.ring_cin(ctx, band, bd["vbp"][2], bd["vbn"][2])
-    tstop = T_EN + (max_cycles + HELD + (AFTER_STEP if step else 0)) * T_REF
+    tstop = T_EN_GUESS + (max_cycles + HELD + (AFTER_STEP if step else 0)) * T_REF
     ics = idle_state(ctx, ring["v_pre"], cpc, prefix="")
-    deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step)
-    ctx.run("settle", deck)
+    try:
+        vvp = deckparts.ctrl_compile(ctx.workdir, 1, ndiv, band, T_HOLD)
+    except deckparts.CtrlError as e:
+        fail(str(e))
+    deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp)
+    log = ctx.run("settle", deck)
+    try:
+        rtl = deckparts.ctrl_check(log, ndiv, band)
+    except deckparts.CtrlError as e:
+        fail(str(e))
     w = ctx.data("settle")
     t = w["time"]
-    ref, err = phase_errors(w, ctx.vdd, T_EN)
+    t_en = ngrun.first_above(t, w["v(pfd_en)"], ctx.vdd / 2)
+    if t_en is None:
+        fail("the settling run: the logic never enabled the PFD")
+    if rtl["cpc"] != cpc:
+        fail("the settling run: the logic set CPC %d, band search's table gives %d for band %d, N = %d"
+             " (the model and the whole-deck runs use the table's)" % (rtl["cpc"], cpc, band, ndiv))
+    ref, err = phase_errors(w, ctx.vdd, t_en)
     t_lock = ngrun.first_above(t, w["v(lock)"], ctx.vdd / 2)
     # FL_EN rises with the PFD's enable and falls at the cut
     t_arm = ngrun.first_above(t, w["v(fl_en)"], ctx.vdd / 2)
@@ -156,8 +172,8 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     e_rest = float(np.mean(err[max(0, end - 8):end]))     # the loop's static offset at rest
     return dict(fit_err_pct=100 * fit_err, cin=cin, ref=ref, err=err, k_lock=k_lock, k_step=k_step,
                 phase_err_ps=float(np.max(np.abs(before)) * 1e12), e_rest=e_rest,
-                lock_us=None if t_lock is None else (t_lock - T_EN) * 1e6,
-                cut_us=None if t_cut is None else (t_cut - T_EN) * 1e6,
+                lock_us=None if t_lock is None else (t_lock - t_en) * 1e6,
+                cut_us=None if t_cut is None else (t_cut - t_en) * 1e6, cpc_rtl=rtl["cpc"],
                 vctrl=np.interp(ref, t, w["v(vctrl)"]), vbp=np.interp(ref, t, w["v(vbp)"]),
                 t=t, w=w, workdir=ctx.workdir)
 
@@ -534,7 +550,7 @@ def main():
         fail(str(e))
     figs = {}
     try:
-        # this corner's ring; band search's stand-in chooses from it (R4)
+        # this corner's ring; band search's model chooses from it (R4)
         ring = measure_ring.measure(ctx, lambda fp: [band_search.search(fp, ndiv)[0]])
         band, counts = band_search.search(ring["f_pre"], ndiv)
         cpc = band_search.cpc(k_dac, h, band, ndiv)
@@ -558,6 +574,11 @@ def main():
     figs.update(model_lock_us=lt["worst_s"] * 1e6, settle_cycle_cap=cap)
     shown = set()
     show(figs, shown)
+    print("note: RTL: godwit_ctrl (d_cosim, Icarus) in the settling run from band search's end: PRESET's"
+          " release, the PFD's enable, injection's arming and cut, the lock flag, CPC", flush=True)
+    print("note: model: band search (model/band_search.py's choice on this corner's ring, band %d,"
+          " loaded into the RTL at its start); ring and divider fitted; DONE and MARK timers off the"
+          " RTL's lock flag; the whole-deck runs' PFD enable and injection arming" % band, flush=True)
     try:
         s = settling_run(ctx, ndiv, band, cpc, ring, cap, STEP_PS if ndiv == 16 else 0.0)
     except ngrun.SimError as e:

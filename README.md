@@ -28,9 +28,10 @@ a 50 ps window cell until the loop has stayed in the window for a set count of c
 ```
 
 One SPICE subcircuit a block in `spice/` (pfd, cp, lf, bias, ring, obuf, div, win, ilock), wired
-by `spice/pll.sp`. The sampled loop model is in `model/`. The logic (SystemVerilog) is not built
-yet; the loop and settle benches stand in for band search and the lock detector (named
-stand-ins in `model/band_search.py` and `bench/deckparts.py`).
+by `spice/pll.sp`. The sampled loop model is in `model/`. The logic (SystemVerilog, `rtl/`) runs
+in the decks of the loop bench and of the settle bench's settling run through ngspice's d_cosim
+(Icarus; harness `bench/ctrl_deck.sv`), from band search's end: the band is band search's model's
+choice (`model/band_search.py`), loaded into the logic at its start.
 
 ## Results
 
@@ -153,8 +154,8 @@ list: the design is not signed off.
 | folder | what |
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
-| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `loop.py` (the whole loop), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
-| `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's stand-in, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
+| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `loop.py` (the whole loop with the logic's RTL), `ctrl_deck.sv` (the logic's harness in a deck), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `size_loop.py` (loop sizing from the ring bench) |
+| `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's model, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |
 | `notes/` | one note a design failure met: what failed, its cause, the fix |
