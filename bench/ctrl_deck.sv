@@ -1,10 +1,11 @@
-// ctrl_deck: godwit_ctrl in the transistor loop (ngspice d_cosim, Icarus)
+// ctrl_deck: godwit_ctrl in a transistor deck (ngspice d_cosim, Icarus)
 `timescale 1ps/1ps
 module ctrl_deck #(
-  parameter int START = 0,          // 0 power-on reset; 1 preset start after band search
+  parameter int START = 0,          // 0 power-on reset, then N and CTRL written; 1 band search's end
   parameter int NDIV = 16,
-  parameter int BAND = 0,           // band loaded at START = 1
-  parameter int HOLD_PS = 0         // START = 1: state held until then
+  parameter int BAND = 0,           // START = 1: the band band search kept
+  parameter int CPC = 0,            // START = 1: that band's CPC at NDIV
+  parameter int HOLD_PS = 0         // START = 1: start state held to here
 ) (
   input  logic clk_ref, fb, inw, outl,
   output logic [4:0] ndiv,
@@ -13,31 +14,48 @@ module ctrl_deck #(
   output logic preset, pfd_en, fl_en, bias_en, lock, lol
 );
   logic rst_n;
-  logic [7:0] reg_rdata;
-  godwit_ctrl u (.clk_ref, .rst_n, .fb, .inw, .outl, .reg_addr(4'd0), .reg_wdata(8'd0),
-                 .reg_we(1'b0), .reg_rdata, .ndiv, .cpc, .band, .preset, .pfd_en, .fl_en,
-                 .bias_en, .lock, .lol);
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0, reg_rdata;
+  logic reg_we = 1'b0;
+  godwit_ctrl u (.clk_ref, .rst_n, .fb, .inw, .outl, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+                 .ndiv, .cpc, .band, .preset, .pfd_en, .fl_en, .bias_en, .lock, .lol);
 
-  // power-on reset for the first picosecond
+  // power-on reset for the first picosecond (x to 0 is the negedge; an initialiser makes none)
   initial begin
     rst_n = 1'b0;
     #1 rst_n = 1'b1;
   end
 
-  // START = 1: the sequencer as band search leaves it (band loaded, preset held), held there
-  // to HOLD_PS by force, then released to run on by itself
-  if (START == 1) begin : preset_start
+  if (START == 0) begin : power_on
+    // N, then CTRL = EN, FL, RELOCK, written between REF edges once the reset is released
     initial begin
-      #1;
-      force u.n_q = NDIV[4:0];
-      force u.band_q = BAND[2:0];
-      force u.state = u.S_SEARCH;
-      force u.timer = 8'd200;
-      #(HOLD_PS - 1);
-      release u.n_q;
-      release u.band_q;
-      release u.state;
-      release u.timer;
+      wait (u.rst_ref_n);
+      @(negedge clk_ref) begin reg_addr = 4'h1; reg_wdata = 8'(NDIV); reg_we = 1'b1; end
+      @(negedge clk_ref) begin reg_addr = 4'h0; reg_wdata = 8'h0B; end
+      @(negedge clk_ref) reg_we = 1'b0;
+    end
+  end else begin : band_search_end
+    // Start state: band search has kept BAND (CTRL.EN set, N written) and the sequencer waits
+    // in CODE, bias on and PRESET held, for the CPC pass of the new band; forced from t = 0
+    // through the reset's release to HOLD_PS, then released to run on by itself.
+    initial begin
+      force u.u_regs.en = 1'b1;
+      force u.u_regs.ndiv = 5'(NDIV);
+      force u.u_regs.cpc = 6'(CPC);
+      force u.u_bs.band_q = 3'(BAND);
+      force u.u_seq.state_q = u.u_seq.ST_CODE;
+      force u.u_seq.bias_en = 1'b1;
+      force u.u_seq.preset = 1'b1;
+      force u.u_seq.pfd_en = 1'b0;
+      #(HOLD_PS);
+      release u.u_regs.en;
+      release u.u_regs.ndiv;
+      release u.u_regs.cpc;
+      release u.u_bs.band_q;
+      release u.u_seq.state_q;
+      release u.u_seq.bias_en;
+      release u.u_seq.preset;
+      release u.u_seq.pfd_en;
     end
   end
 

@@ -35,18 +35,22 @@ class CtrlError(RuntimeError):
     """The harness did not compile, or the logic's outputs are not as loaded."""
 
 
-def ctrl_compile(outdir, start, ndiv, band=0, hold=0.0, rtl_dir=None):
+def ctrl_compile(outdir, start, ndiv, band=0, cpc=0, hold=0.0, rtl_dir=None):
     """bench/ctrl_deck.sv and the RTL compiled (iverilog) into outdir/ctrl.vvp. start 0: power-on
-    reset; 1: the sequencer as band search leaves it with band loaded, held to hold (s)."""
+    reset, then N and CTRL written; 1: band search's end with band kept and cpc its code, held to
+    hold (s)."""
     rtl_dir = rtl_dir or os.path.join(ROOT, "rtl")
-    files = sorted(glob.glob(os.path.join(rtl_dir, "**", "*.sv"), recursive=True))
+    files = sorted(glob.glob(os.path.join(rtl_dir, "*.sv")))
     if not files:
-        raise CtrlError("no RTL under %s" % rtl_dir)
+        raise CtrlError("no RTL in %s" % rtl_dir)
     vvp = os.path.join(outdir, "ctrl.vvp")
-    argv = ["iverilog", "-g2012", "-s", "ctrl_deck", "-o", vvp,
+    argv = ["iverilog", "-g2012", "-s", "ctrl_deck", "-o", vvp, "-I", rtl_dir,
             "-P", "ctrl_deck.START=%d" % start, "-P", "ctrl_deck.NDIV=%d" % ndiv,
-            "-P", "ctrl_deck.BAND=%d" % band, "-P", "ctrl_deck.HOLD_PS=%d" % round(hold * 1e12),
+            "-P", "ctrl_deck.BAND=%d" % band, "-P", "ctrl_deck.CPC=%d" % cpc,
+            "-P", "ctrl_deck.HOLD_PS=%d" % round(hold * 1e12),
             os.path.join(ROOT, "bench", "ctrl_deck.sv")] + files
+    if os.path.exists(vvp):
+        os.remove(vvp)
     r = subprocess.run(argv, capture_output=True, text=True)
     with open(os.path.join(outdir, "ctrl_compile.log"), "w") as fh:
         fh.write(" ".join(argv) + "\n" + r.stdout + r.stderr)

@@ -31,10 +31,10 @@ CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; with the p
                               # more, 376 ns: about 50 CPU-min at S4's 134 CPU-min a simulated us
 HOLD_CYCLES = 8               # REF cycles judged past the lock flag (K6)
 SEG_CYCLES = 4                # REF cycles a segment of the run: one progress line each
-PRESET_CYCLES = 6             # the logic held with PRESET on from the start
 PRESET_TOL = 2e-3             # VCTRL within 2 mV of V_PRE when PRESET releases
-T_HOLD = (PRESET_CYCLES - 0.5) * T_REF   # the logic's start state released, between REF edges
-T_EN_GUESS = T_HOLD + 2.5 * T_REF        # the first segment's end: the logic's PFD enable or later
+T_HOLD = 2.5 * T_REF          # the logic's start state held past its reset's release (REF edge 1)
+T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable: its first CPC pass ends at REF edge 8,
+                                   # PRESET falls at 9, PFD_EN rises at 10 (edge 0 at t = 0)
 
 
 def fail(msg, proc=None):
@@ -352,7 +352,7 @@ def main():
     tstop = T_EN_GUESS + run_cycles * T_REF
     deck = os.path.join(outdir, "loop.sp")
     try:
-        vvp = deckparts.ctrl_compile(outdir, 1, ndiv, band, T_HOLD)
+        vvp = deckparts.ctrl_compile(outdir, 1, ndiv, band, cpc, T_HOLD)
     except deckparts.CtrlError as e:
         fail(str(e))
     write_deck(deck, dict(corner=ctx.corner, vdd=ctx.vdd), header, netlist, ndiv, band, cpc, ics,
@@ -360,10 +360,10 @@ def main():
     for f in os.listdir(outdir):
         if f == "loop.dat" or f.startswith("seg_"):
             os.remove(os.path.join(outdir, f))
-    say("band %d, CPC %d, V_PRE %.4f V; the whole transistor loop: the logic held with PRESET on"
-        " for %.1f REF cycles, then the lock flag within %d cycles and %d more (at most %.0f ns), a"
-        " line every %d cycles" % (band, cpc, ring["v_pre"], T_HOLD / T_REF, cycles, HOLD_CYCLES,
-                                   tstop * 1e9, SEG_CYCLES))
+    say("band %d, CPC %d, V_PRE %.4f V; the whole transistor loop: the logic from band search's end"
+        " (PRESET on until its CPC pass), then the lock flag within %d cycles and %d more (at most"
+        " %.0f ns), a line every %d cycles" % (band, cpc, ring["v_pre"], cycles, HOLD_CYCLES,
+                                               tstop * 1e9, SEG_CYCLES))
     say("RTL: godwit_ctrl (d_cosim, Icarus) from band search's end: PRESET's release, the PFD's"
         " enable, injection's arming and cut, the lock flag, N, band and CPC")
     say("model: band search (model/band_search.py's choice on this corner's ring, band %d, loaded"

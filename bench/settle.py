@@ -20,11 +20,10 @@ from model.ctx import Ctx  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
-PRESET_CYCLES = 3            # the logic held with PRESET on from power-up (C1 starts at V_PRE;
-                             # the bias starts)
-T_HOLD = (PRESET_CYCLES - 0.5) * T_REF  # the logic's start state released, between REF edges
-T_EN_GUESS = T_HOLD + 2.5 * T_REF       # the run's length counts from here: the logic's PFD enable
-                                        # or later
+T_HOLD = 2.5 * T_REF         # the logic's start state held past its reset's release (REF edge 1)
+T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable, from which the run's length counts: its
+                                   # first CPC pass ends at REF edge 8, PRESET falls at 9, PFD_EN
+                                   # rises at 10 (edge 0 at t = 0)
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
@@ -140,7 +139,7 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     tstop = T_EN_GUESS + (max_cycles + HELD + (AFTER_STEP if step else 0)) * T_REF
     ics = idle_state(ctx, ring["v_pre"], cpc, prefix="")
     try:
-        vvp = deckparts.ctrl_compile(ctx.workdir, 1, ndiv, band, T_HOLD)
+        vvp = deckparts.ctrl_compile(ctx.workdir, 1, ndiv, band, cpc, T_HOLD)
     except deckparts.CtrlError as e:
         fail(str(e))
     deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp)
