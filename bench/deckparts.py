@@ -26,6 +26,8 @@ CTRL_IN = ["clk_ref", "fb", "inw", "outl"]
 CTRL_OUT = [("N%d" % i) for i in (4, 3, 2, 1, 0)] + [("CPC%d" % i) for i in (5, 4, 3, 2, 1, 0)] + \
     [("B%d" % i) for i in (2, 1, 0)] + ["PRESET", "PFD_EN", "FL_EN", "BIAS_EN", "LOCK", "LOL"]
 CTRL_TCQ = 50e-12       # the logic's clock to output (XSPICE's default would be 1 ns)
+CTRL_TCQ_RERUN = 51e-12 # a settling run stopped at a logic output ("timestep too small", 1.25 ps
+                        # steps) runs once more with this (notes/settle-logic-output-stop.md)
 CTRL_TIN = 1e-12        # input bridges
 CTRL_EDGE = 20e-12      # output bridges' edges
 LOGIC_LOAD = 0.5e-15    # a logic input's load on each output
@@ -59,9 +61,10 @@ def ctrl_compile(outdir, start, ndiv, band=0, cpc=0, hold=0.0, rtl_dir=None):
     return vvp
 
 
-def ctrl(vvp, ref="REF", fb="FB", inw="INW", outl="OUTL"):
+def ctrl(vvp, ref="REF", fb="FB", inw="INW", outl="OUTL", tcq=CTRL_TCQ):
     """godwit_ctrl (ctrl_deck.sv) clocked by REF, with FB, INW and OUTL in (its own
-    synchronisers); it drives N, CPC, B, PRESET, PFD_EN, FL_EN, BIAS_EN, LOCK and LOL."""
+    synchronisers); it drives N, CPC, B, PRESET, PFD_EN, FL_EN, BIAS_EN, LOCK and LOL tcq after
+    its clock."""
     dig = ["lg_" + n.lower() for n in CTRL_OUT]
     lines = [
         "* ---- the logic: godwit_ctrl's RTL (bench/ctrl_deck.sv, Icarus through d_cosim) ----",
@@ -74,23 +77,22 @@ def ctrl(vvp, ref="REF", fb="FB", inw="INW", outl="OUTL"):
     lines += [
         ".model lg_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=%g fall_delay=%g)"
         % (CTRL_TIN, CTRL_TIN),
-        ".model lg_rtl d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=%g)" % (vvp, CTRL_TCQ),
+        ".model lg_rtl d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=%g)" % (vvp, tcq),
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=%g t_fall=%g)"
         % (CTRL_EDGE, CTRL_EDGE),
     ]
     return "\n".join(lines) + "\n"
 
 
-def timers(lock="LOCK", done_after=None, mark_after=None):
+def timers(done_after=None, mark_after=None):
     """DONE and MARK rise done_after and mark_after after the logic's lock flag (behavioural:
-    when the bench stops, when it steps REF)."""
-    lines = ["* ---- bench timers off the lock flag (behavioural, XSPICE) ----",
-             "atm_in [%s] [tm_lock] tm_adc" % lock,
-             ".model tm_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+    when the bench stops, when it steps REF), from the flag's digital node: through an adc_bridge
+    on LOCK's dac output a settling run stopped at the flag ("timestep too small")."""
+    lines = ["* ---- bench timers off the logic's lock flag (behavioural, XSPICE) ----",
              ".model tm_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)"]
     for name, after in (("done", done_after), ("mark", mark_after)):
         if after:
-            lines += ["atm_%s tm_lock tm_%s tm_w%s" % (name, name, name),
+            lines += ["atm_%s lg_lock tm_%s tm_w%s" % (name, name, name),
                       "atm_%so [tm_%s] [%s] tm_dac" % (name, name, name.upper()),
                       "Ctm_%s %s 0 0.5f" % (name, name.upper()),
                       ".model tm_w%s d_buffer(rise_delay=%g fall_delay=%g)" % (name, after, after)]

@@ -32,9 +32,10 @@ CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; with the p
 HOLD_CYCLES = 8               # REF cycles judged past the lock flag (K6)
 SEG_CYCLES = 4                # REF cycles a segment of the run: one progress line each
 PRESET_TOL = 2e-3             # VCTRL within 2 mV of V_PRE when PRESET releases
+# the logic starts at band search's end with the model's band, as in the settle bench
 T_HOLD = 2.5 * T_REF          # the logic's start state held past its reset's release (REF edge 1)
-T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable: its first CPC pass ends at REF edge 8,
-                                   # PRESET falls at 9, PFD_EN rises at 10 (edge 0 at t = 0)
+T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable or later: after its first CPC pass
+                                   # PRESET falls at 32 ns and PFD_EN rises at 36 ns (tt)
 
 
 def fail(msg, proc=None):

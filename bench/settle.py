@@ -20,10 +20,15 @@ from model.ctx import Ctx  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
+# The logic starts at band search's end with the model's band (model/band_search.py; the logic
+# bench checks the RTL's choice equals it). From power-on the RTL releases PRESET 1.82..1.88 us in
+# (the RTL alone, FB at the tt presets, every N), and this deck costs 18 CPU-min a us with PRESET
+# on at 2.5 ps (about twice at 1.25 ps): band search here would add some 100 CPU-min a corner
+# (scratch runs, tt, 2026-12-21).
 T_HOLD = 2.5 * T_REF         # the logic's start state held past its reset's release (REF edge 1)
-T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable, from which the run's length counts: its
-                                   # first CPC pass ends at REF edge 8, PRESET falls at 9, PFD_EN
-                                   # rises at 10 (edge 0 at t = 0)
+T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable or later, from which the run's length
+                                   # counts: after its first CPC pass PRESET falls at 32 ns and
+                                   # PFD_EN rises at 36 ns (tt)
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
@@ -70,7 +75,7 @@ def ring_expr(bd, window):
     return "min(max(%s,%.5f),%.5f)" % (f, fmin, fmax), fit_err
 
 
-def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
+def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp, tcq=deckparts.CTRL_TCQ):
     """The settling run; it goes on HELD cycles after the lock flag (or stops at tstop). With step,
     REF's edges then move step later (MARK) and the run goes on for AFTER_STEP cycles. The logic's
     RTL (vvp) runs the loop from band search's end with band loaded."""
@@ -87,7 +92,7 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
          deckparts.buffer("xref", "REFI", "REF").rstrip(),
          "* N, band, CPC, PRESET, PFD_EN, FL_EN, BIAS_EN and LOCK from the logic, started as band",
          "* search leaves it (bench/ctrl_deck.sv, START = 1); N and band reach no block here",
-         deckparts.ctrl(os.path.basename(vvp)).rstrip()]
+         deckparts.ctrl(os.path.basename(vvp), tcq=tcq).rstrip()]
     d += ["* the loop's transistor blocks, wired as in spice/pll.sp",
           "xpfd  REF FB PFD_EN UP UPB DN DNB VDD 0 pfd",
           "xcp   UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD 0 cp",
@@ -105,8 +110,10 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
           "* series resistor: the buffer's gate current through Bfb alone stopped a run (bfb#branch)",
           "Rfb FBS FBI 200",
           deckparts.buffer("xfb", "FBI", "FB").rstrip(),
+          "* MARK half a REF cycle past HELD: the logic's flag rises just after a REF rising edge,",
+          "* and REF's edges move while REF is low",
           deckparts.timers(done_after=(HELD + (AFTER_STEP if step else 0)) * T_REF,
-                           mark_after=HELD * T_REF if step else None).rstrip(),
+                           mark_after=(HELD + 0.5) * T_REF if step else None).rstrip(),
           ".ic v(PH)=0"] + [".ic " + " ".join("v(%s)=%.6g" % kv for kv in sorted(ics.items())[k:k + 6])
                              for k in range(0, len(ics), 6)] + [
           ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PFD_EN) v(PH) v(DONE)%s"
@@ -142,8 +149,15 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
         vvp = deckparts.ctrl_compile(ctx.workdir, 1, ndiv, band, cpc, T_HOLD)
     except deckparts.CtrlError as e:
         fail(str(e))
-    deck = settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp)
-    log = ctx.run("settle", deck)
+    try:
+        log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp))
+    except ngrun.SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        print("note: %s; rerun with the logic's clock to output at %.0f ps" % (e, deckparts.CTRL_TCQ_RERUN
+                                                                           * 1e12), flush=True)
+        log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp,
+                                            deckparts.CTRL_TCQ_RERUN))
     try:
         rtl = deckparts.ctrl_check(log, ndiv, band)
     except deckparts.CtrlError as e:
