@@ -110,10 +110,10 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp, tcq=dec
           "* series resistor: the buffer's gate current through Bfb alone stopped a run (bfb#branch)",
           "Rfb FBS FBI 200",
           deckparts.buffer("xfb", "FBI", "FB").rstrip(),
-          "* MARK half a REF cycle past HELD: the logic's flag rises just after a REF rising edge,",
-          "* and REF's edges move while REF is low",
+          "* MARK 3/4 of a REF cycle past HELD: the logic's flag rises just after a REF rising edge,",
+          "* and REF's edges move in the middle of REF's low half (REFI flat there)",
           deckparts.timers(done_after=(HELD + (AFTER_STEP if step else 0)) * T_REF,
-                           mark_after=(HELD + 0.5) * T_REF if step else None).rstrip(),
+                           mark_after=(HELD + 0.75) * T_REF if step else None).rstrip(),
           ".ic v(PH)=0"] + [".ic " + " ".join("v(%s)=%.6g" % kv for kv in sorted(ics.items())[k:k + 6])
                              for k in range(0, len(ics), 6)] + [
           ".save v(REF) v(FB) v(VCTRL) v(VBP) v(INW) v(FL_EN) v(LOCK) v(PFD_EN) v(PH) v(DONE)%s"
