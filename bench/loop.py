@@ -51,10 +51,6 @@ def say(msg):
     print("loop: " + msg, flush=True)
 
 
-def bits(value, width, prefix):
-    return [("%s%d" % (prefix, i), (value >> i) & 1) for i in range(width)]
-
-
 def control(vdd, tstop):
     """The run in segments of SEG_CYCLES REF cycles: each writes its new points to seg_K
     (K = 1, 2, ...) and says so. Once the lock flag has risen, the run ends HOLD_CYCLES + 1/2 REF
