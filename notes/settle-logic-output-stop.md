@@ -10,6 +10,8 @@ Cause: not found. The step left, 1.6e-24 s, says two breakpoints a hair apart at
 instant; the flag's path was not it: with the bench's timers off the flag's digital node (no
 adc_bridge on LOCK) it stopped at the same instant, and so it did with the output bridges' edges
 at 25 ps instead of 20 (scratch rerun of the deck). With the clock to output at 51 ps the run
-went past the flag.
+went past the flag and through (the bench's rerun, same command, 2026-12-21: phase_err_ps 0.233,
+static_offset_ps -0.233, settle_err_pct 12.5, overshoot_err_pct 3.0; the settling run's CPU 26.5
+min with the stopped attempt, against 16.2 in S5). At ss, N = 16, the first attempt ran through.
 Fix (bench): a settling run that stops with "timestep too small" runs once more with the logic's
 clock to output at 51 ps, said so in the bench's output; the timers take the flag's digital node.
