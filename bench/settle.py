@@ -154,8 +154,11 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     except ngrun.SimError as e:
         if "timestep too small" not in str(e).lower():
             raise
-        print("note: %s; rerun with the logic's clock to output at %.0f ps" % (e, deckparts.CTRL_TCQ_RERUN
-                                                                           * 1e12), flush=True)
+        # said without ngspice's words: signoff voids a run whose output carries them
+        at = re.search(r"time = ([0-9.eE+-]+)", str(e))
+        print("note: the settling run stopped at %s ns; rerun with the logic's clock to output at %.0f"
+              " ps" % ("%.4g" % (float(at.group(1)) * 1e9) if at else "?",
+                       deckparts.CTRL_TCQ_RERUN * 1e12), flush=True)
         log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp,
                                             deckparts.CTRL_TCQ_RERUN))
     try:
