@@ -22,9 +22,10 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 # The logic starts at band search's end with the model's band (model/band_search.py; the logic
 # bench checks the RTL's choice equals it). From power-on the RTL releases PRESET 1.82..1.88 us in
-# (the RTL alone, FB at the tt presets, every N), and this deck costs 18 CPU-min a us with PRESET
-# on at 2.5 ps (about twice at 1.25 ps): band search here would add some 100 CPU-min a corner
-# (scratch runs, tt, 2026-12-21).
+# (the RTL alone, FB at the tt presets, every N); this deck from power-on at tt, N = 8, the ring
+# stand-in switched by band, chose the model's band 2 and released PRESET at 1.856 us after 34.1
+# CPU-min at 2.5 ps (1.25 ps at N = 16 doubles it): some 100 CPU-min a corner more, against 42 for
+# the whole bench in S5 (scratch runs, tt, 2026-12-21).
 T_HOLD = 2.5 * T_REF         # the logic's start state held past its reset's release (REF edge 1)
 T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable or later, from which the run's length
                                    # counts: after its first CPC pass PRESET falls at 32 ns and
