@@ -28,8 +28,8 @@ T_REF = 1.0 / F_REF
 # the whole bench in S5 (scratch runs, tt, 2026-12-21).
 T_HOLD = 2.5 * T_REF         # the logic's start state held past its reset's release (REF edge 1)
 T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable or later, from which the run's length
-                                   # counts: after its first CPC pass PRESET falls at 32 ns and
-                                   # PFD_EN rises at 36 ns (tt)
+                                   # counts: after its first CPC pass PRESET falls at 36 ns and
+                                   # PFD_EN rises at 40 ns (tt)
 MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
 STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
