@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import mismatch  # noqa: E402
 import ngrun  # noqa: E402
-from bench_time import print_bench_time  # noqa: E402
+from bench_time import print_bench_time, print_figures  # noqa: E402
 from model import band_search, measure_ring  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
 
@@ -228,10 +228,7 @@ def main():
     }
     figs["duty_low_pct"] = figs["duty_mean_pct"] - 3 * figs["duty_sigma_pct"]
     figs["duty_high_pct"] = figs["duty_mean_pct"] + 3 * figs["duty_sigma_pct"]
-    for k, val in figs.items():
-        if not math.isfinite(val):
-            fail("%s is not finite" % k)
-        print("%s = %.6g" % (k, val))
+    print_figures(figs, fail)
     if ngrun.RERUNS:
         print("note: reruns at a smaller step: %s" % "; ".join(ngrun.RERUNS))
     print("reruns = %d" % len(ngrun.RERUNS))

@@ -54,7 +54,8 @@ class Harness:
         self.last_rise = None
         self.log = dut._log
 
-    async def start(self):
+    async def reset_in(self):
+        """Inputs idle, REF running, then rst_n falls (an edge: Icarus's flops need one)."""
         dut = self.dut
         dut.rst_n.value = 1
         dut.fb.value = 0
@@ -66,12 +67,18 @@ class Harness:
         cocotb.start_soon(Clock(dut.clk_ref, T_PS, unit="ps").start())
         await Timer(T_PS // 4, unit="ps")
         dut.rst_n.value = 0
-        await Timer(2 * T_PS, unit="ps")
-        dut.rst_n.value = 1
-        cocotb.start_soon(self._drive(self.fbq, self.fbev, dut.fb))
+
+    def run_plant(self):
+        cocotb.start_soon(self._drive(self.fbq, self.fbev, self.dut.fb))
         cocotb.start_soon(self._drive_flags())
         cocotb.start_soon(self._loop())
-        await ClockCycles(dut.clk_ref, 4)
+
+    async def start(self):
+        await self.reset_in()
+        await Timer(2 * T_PS, unit="ps")
+        self.dut.rst_n.value = 1
+        self.run_plant()
+        await ClockCycles(self.dut.clk_ref, 4)
 
     async def _drive(self, q, ev, sig):
         while True:
@@ -554,25 +561,14 @@ async def reset_outputs(dut):
     h = Harness(dut, "tt")
     c = Checks(h.log)
     d = dut
-    d.rst_n.value = 1
-    d.fb.value = 0
-    d.inw.value = 0
-    d.outl.value = 0
-    d.reg_we.value = 0
-    d.reg_addr.value = 0
-    d.reg_wdata.value = 0
-    cocotb.start_soon(Clock(d.clk_ref, T_PS, unit="ps").start())
-    await Timer(T_PS // 4, unit="ps")
-    d.rst_n.value = 0
+    await h.reset_in()
     await Timer(10, unit="ps")
     bad = [k for k in OUTPUTS if val(getattr(d, k)) is None]
     c(not bad, "in reset: outputs with X or Z: %s" % bad)
     await Timer(2 * T_PS, unit="ps")
     d.rst_n.value = 1
     h.t0 = None
-    cocotb.start_soon(h._drive(h.fbq, h.fbev, d.fb))
-    cocotb.start_soon(h._drive_flags())
-    cocotb.start_soon(h._loop())
+    h.run_plant()
     worst = []
     for addr in range(16):
         d.reg_addr.value = addr

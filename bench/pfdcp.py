@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """pfdcp bench: static phase error of pfd and cp, win and ilock loading them, under seeded mismatch."""
-import math
 import os
 import sys
 import time
@@ -14,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import mismatch  # noqa: E402
 import ngrun  # noqa: E402
 import pump  # noqa: E402
-from bench_time import print_bench_time  # noqa: E402
+from bench_time import print_bench_time, print_figures  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
 
 SEEDS = range(1, 31)    # fixed seeds, one flattened netlist each
@@ -81,10 +80,7 @@ def main():
         "wide_reruns": sum(r[4] for r in res),
     }
     figs["spe_3sigma_ps"] = abs(figs["spe_mean_ps"]) + 3 * figs["spe_sigma_ps"]
-    for k, val in figs.items():
-        if not math.isfinite(val):
-            fail("%s is not finite" % k)
-        print("%s = %.6g" % (k, val))
+    print_figures(figs, fail)
     print_bench_time(start)
 
 

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import ngrun  # noqa: E402
-from bench_time import print_bench_time  # noqa: E402
+from bench_time import print_bench_time, print_figures  # noqa: E402
 from deckparts import buffer  # noqa: E402
 from model import band_search, measure_blocks  # noqa: E402
 from model.ctx import Ctx  # noqa: E402
@@ -277,10 +277,7 @@ def main():
     for k, e in enumerate(b["err"]):
         print("note: error %+.2f ps: main %+.4f fC, res %+.4f fC"
               % (e * 1e12, b["q_main"][k] * 1e15, b["q_res"][k] * 1e15))
-    for k, val in figs.items():
-        if not math.isfinite(val):
-            fail("%s is not finite" % k)
-        print("%s = %.6g" % (k, val))
+    print_figures(figs, fail)
     print_bench_time(start)
 
 

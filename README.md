@@ -122,7 +122,17 @@ corner against a 260 ns target).
 | VCTRL, VBP | out | filter nodes, for observation only |
 | VDD, VSS | supply | 0.7 V ±5 % |
 
-Control inputs are CMOS levels at VDD, from the logic (not built yet; the benches drive them).
+Control inputs are CMOS levels at VDD, from the logic `godwit_ctrl` (`rtl/`), whose registers,
+start-up sequence and state encodings are tabled in `rtl/README.md`:
+
+| logic port | to / from the pll pins |
+|---|---|
+| clk_ref, fb, inw, outl | REF, FB, INW, OUTL (each through a two-flop synchroniser) |
+| rst_n | reset, active low, released on a REF edge |
+| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | register bus, clocked by REF |
+| ndiv[4:0], band[2:0], cpc[5:0] | N4..N0, B2..B0, CPC5..CPC0 |
+| preset, pfd_en, fl_en, bias_en | PRESET, PFD_EN, FL_EN, BIAS_EN |
+| lock, lol | lock flag, loss of lock (also in STATUS) |
 
 ## Commands
 
@@ -144,8 +154,9 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with the OSDI BSIM-CMG
-model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest
-(`.ci/run` installs both), and for the logic bench Icarus Verilog and cocotb; `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
+model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest,
+Icarus Verilog 13 (the logic bench, and d_cosim's `ivlng` in the loop and settle decks) and
+cocotb 2.1 (`.ci/run` installs NumPy, pytest and cocotb); `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list: the design is not signed off.
 
