@@ -50,7 +50,9 @@ Cw_outl outl 0 {cwire}
 * edges and stopped on "timestep too small"; at 1e-18 C the truncation error sets the step.
 .option method=trap chgtol=1e-18
 .control
-tran 1.5p 19600p 0 25p uic
+* max step 10 ps: at 25 ps the run at ff stopped on "timestep too small" at 13.2 ns, in the REF
+* buffer, once cp's reference chain and replica amplifier had more fins (notes/win-ff-timestep.md)
+tran 1.5p 19600p 0 10p uic
 let vh = v(vdd)[0]/2
 let sp = (v(spu) gt vh) + (v(spd) gt vh)
 * REF rising edges at the cell, R1..R4
