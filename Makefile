@@ -48,7 +48,8 @@ loop_table:
 # Doubled wire loads (outside CI): every bench at each corner its rows name, with cwire = 0.3 fF,
 # JOBS runs at once (longest first), each into build/wire2/BENCH.CORNER; then doc/wire_load.md
 # against the last sign-off run (RUN names it). A run that fails leaves its rows without figures,
-# listed in the document; make wire2 then exits non-zero after writing it.
+# listed in the document; make wire2 exits non-zero after writing it when any run failed or
+# missed a row (signoff sim's exit status).
 JOBS ?= 4
 wire2:
 	@rm -rf build/wire2; mkdir -p build/wire2; \

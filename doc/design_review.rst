@@ -3,10 +3,19 @@ Design review: findings and the runs that show their fixes
 
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
 of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing; the
-design review, all sections) and of the project's own reviews (P1..P8), with its failing case,
+design review, all sections) and of the project's own reviews (P1..P13), with its failing case,
 severity, the fix the design carries or why there is none yet, and the test or run that shows it.
 Runs named here:
 
+- **S8**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit f8c90b3, with an empty HOME, 2026-12-22), corners tt, ss, ss_cold, ff;
+  figures in ``doc/datasheet.md``, generated from it. It differs from S7 only in the win bench's
+  maximum step.
+- **S7**: the same on commit 30189d1 (2026-12-22): SIGNOFF FAIL, the win bench at ff stopped on
+  "timestep too small" (P13); every other row as in S8.
+- **W**: ``make wire2`` (every bench at each corner its rows name, ``--at cwire=0.3e-15``), started
+  on commit c72d48b, which differs from f8c90b3 only in bench/win.sp, whose runs started after that
+  file changed (2026-12-22); ``doc/wire_load.md``, generated from it against S8.
 - **S5**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 9718ade, with an empty HOME, 2026-12-21), corners tt, ss, ss_cold, ff:
   SIGNOFF OPEN, every built row met, 37 min wall and 264 CPU-minutes on 8 cores; figures in
@@ -46,7 +55,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - lock detector counts when there are no pulses
      - high
      - win: EN = PFD_EN forces INW = OUTL = 0; INW needs both UP and DN pulsed
-     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): case
+     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench (S7: 37 cases, 0 failed): case
        ``pfd_off`` (PFD off 300 cycles with INW and OUTL forced high: no lock, no LOL, no FL_EN),
        no LOL in any pull-in of ``startup_lock``, LOL only from the locked state in ``loss_of_lock``
    * - F3
@@ -64,7 +73,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - ring bench at every corner (S4): rows ``band_overlap`` (least 88.5 %, ss), ``preset_reach``,
        ``band_cover`` (at most 12.1 %, ss), ``band_margin`` (least 9.6 %, ss) met, the usable
        range ending at each corner's measured clamps; model row ``all_n``: every N locks at every
-       corner (S4); the logic's neighbour count: logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed), case ``startup_lock`` at every N on the
+       corner (S4); the logic's neighbour count: logic bench (S7: 37 cases, 0 failed), case ``startup_lock`` at every N on the
        tt, ss and ff plants: band and CPC equal to the stand-in's
    * - F5
      - injection and window measure different pulses
@@ -75,7 +84,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - a dead ring hangs the sequencer
      - high
      - in the logic (oscillation check in band 7, handshake time-out of 8 REF cycles: count 0)
-     - logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): cases ``fb_still``, ``fb_single_edge``, ``fb_stops``: no-oscillation flagged, no count
+     - logic bench (S7: 37 cases, 0 failed): cases ``fb_still``, ``fb_single_edge``, ``fb_stops``: no-oscillation flagged, no count
        longer than its window and handshakes, the check retried
    * - F7
      - loop equation off by 2π
@@ -126,7 +135,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - in the logic: auto re-lock reruns start-up with band search; acquisition time-out of 512
        REF cycles (2.048 us) reruns start-up
-     - logic bench (``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-21, 36 cases, 0 failed): cases ``acquisition_timeout`` (TIMEOUT after 512 cycles, start-up rerun, then lock),
+     - logic bench (S7: 37 cases, 0 failed): cases ``acquisition_timeout`` (TIMEOUT after 512 cycles, start-up rerun, then lock),
        ``loss_of_lock`` (a 2 ns REF step: LOL, start-up rerun with band search, lock), and
        ``no_band_reaches`` (calibration failure, four searches, halt)
    * - case 5
@@ -303,9 +312,12 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - inputs 8 fins, mirrors 24 fins, 1.35 fF off the ring's OP and ON
        (``notes/ring-obuf-load-band-tie.md``); not enough: the ring's own output offset sets most
-       of the spread (``notes/obuf-duty-mismatch.md``)
-     - buffer bench, rows ``duty_low``, ``duty_high`` at tt: 45.35 / 54.53 % (missed; σ 1.53 %,
-       against 2.66 % with 1-fin inputs), ring and bias alone σ 1.49 %, obufs alone 0.74 % (M)
+       of the spread; inputs AC-coupled at the ring's common mode (attempt 2, scratch cell) met at
+       tt and missed duty_low at ss, and its coupling caps' start broke the div bench: not landed
+       (``notes/obuf-duty-mismatch.md``)
+     - buffer bench, rows ``duty_low``, ``duty_high`` at every corner (S7): 44.54..45.49 % and
+       53.98..54.98 % (missed, pending; σ 1.53..1.59 %, against 2.66 % with 1-fin inputs); ring
+       and bias alone σ 1.49 %, obufs alone 0.74 % (M)
    * - K4
      - the pumps' replica loops had 2.3..24 degrees of phase margin; a lone 1 ns UP rang VR1 for
        over 200 ns
@@ -380,3 +392,40 @@ figure's meaning is at risk; *low*, cost or clarity.
        error wandered by about 1 ps of phase (``notes/settle-fine-step.md``)
      - rows ``agree_settle`` (at most 16.4 %, ff) and ``agree_overshoot`` (at most 12.2 %, ss) met
        at every corner (S5)
+   * - P9
+     - the window cell's delays grew with the wire load: at ss with 0.3 fF, t_win 75.0 ps and
+       t_lol 206.1 ps, both rows missed
+     - medium
+     - each delay cell 30 or 37 kohm into a 12-fin gate (was 100 kohm into 3 fins), so the gate,
+       not the wire, sets the delay (``notes/win-wire-load.md``)
+     - win bench at every corner at 0.15 and 0.3 fF (``notes/win-ff-timestep.md``, 2026-12-22):
+       t_win 44.0..59.2 ps, t_lol 130.5..175.6 ps; S8; W
+   * - P10
+     - static phase error under mismatch missed at ss_cold (30.3 ps): one seed's main pump at
+       0.57 uA, cp's reference chain in weak inversion, and replica amplifier 1's offset
+     - high
+     - cp: Nb3 4 fins and Nb4 16 (ratios kept), Na1..Na4 8 fins (``notes/pfdcp-static-phase.md``)
+     - pfdcp bench, row ``static_phase`` at every corner (S7): 5.47 (ff) to 10.56 ps (ss_cold);
+       pump rows met (S7: balance within 0.29 ps, gap at most 1.49 ps, replica margin at least
+       66.2°)
+   * - P11
+     - cutting 1.6 fF off the ring's OP and ON for obuf's larger inputs made band 7 1 % faster at
+       ss: band search tied bands 6 and 7 at N = 16, and fN, ζ, jitter and supply_step missed there
+     - high
+     - 1.35 fF cut, set at ss (``notes/ring-obuf-load-band-tie.md``); 0.4 % from the tie
+     - model bench at every corner (S7): fN 10.22..14.03 MHz, ζ 0.75..0.88, every N locks,
+       supply_step at most 43.5 ps (ss)
+   * - P12
+     - the settling run stopped ("timestep too small") at the instant the logic's lock flag left
+       d_cosim, at tt (N = 16) and in S7 also at ss_cold (N = 16) and ff (N = 8)
+     - low
+     - the bench reruns that settling run once with the logic's clock-to-output at 51 ps, and says
+       so; cause not found (``notes/settle-logic-output-stop.md``); it costs about 9 CPU-minutes a
+       rerun
+     - settle bench at every corner (S7): every row met after the rerun
+   * - P13
+     - the win bench at ff stopped on "timestep too small" in the REF buffer after cp's change
+       (P10): rows window and window_lol without figures (S7)
+     - high
+     - maximum step 10 ps in bench/win.sp (``notes/win-ff-timestep.md``)
+     - win bench at every corner at 0.15 and 0.3 fF (2026-12-22); S8
