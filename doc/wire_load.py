@@ -121,14 +121,14 @@ def write(run_folder, run_name, wire_folder, wire_name):
                 missed.append("%s at %s: %s %s" % (row["name"], w, fmt(b), row.get("unit", "")))
             else:
                 state = "met"
-            if mv is not None and ma:
+            if mv is not None and ma and ma > 0 and not row.get("stretch"):
                 moves.append((abs(mv) / abs(ma), row["name"], w, ma, mb, row.get("unit", "")))
             out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |"
                        % (row["name"], w, limit(row), fmt(a), fmt(b), fmt(ma), fmt(mb),
                           "-" if mv is None else "%+.3g" % mv, state))
     out += ["", "## Rows missed at 0.3 fF", ""]
     out += ["- " + m for m in missed] if missed else ["None."]
-    out += ["", "## Margins that move most (share of the margin at 0.15 fF)", ""]
+    out += ["", "## Margins that move most (share of the margin at 0.15 fF; rows met there, stretch rows left out)", ""]
     for share, name, w, ma, mb, u in sorted(moves, reverse=True)[:5]:
         out.append("- %s at %s: %.4g → %.4g %s (%.0f %%)" % (name, w, ma, mb, u, 100 * share))
     with open(os.path.join(ROOT, "doc", "wire_load.md"), "w") as fh:
