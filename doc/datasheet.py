@@ -8,11 +8,14 @@ signoff/godwit.toml`); each bench run under RUN_FOLDER/spec/<bench>/<corner...>/
 as `name = number` lines in command.log (command benches) or run.log (deck benches). Every figure
 in the datasheet is copied from there; RUN NAME says which run it was (command, date).
 """
+import json
 import os
 import re
 import sys
 
 DOC = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, DOC)
+import wire_load  # noqa: E402  rows, limits and margins, as the wire-load document reads them
 PAT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -93,6 +96,142 @@ def fast_lock_gain(data):
             % (", ".join(sorted(used)), parts[0], parts[1], parts[2]))
 
 
+def rows_table(root):
+    """Every row: its limit, its figure at each corner and setting, its least margin."""
+    path = os.path.join(root, "spec", "values.csv")
+    if not os.path.exists(path):
+        return ["### Rows", "", "No spec/values.csv in the run folder: no row figures.", ""]
+    vals = wire_load.values(path)
+    corners, rows, _ = wire_load.config()
+    out = ["### Rows", "",
+           "Every row of the specification and the project's own, its limit, the figure at each "
+           "corner it is judged at (at N = 16 and N = 8 where the row is judged at both), and the "
+           "least margin to the nearer limit in the row's unit (negative: missed), with where it "
+           "falls.", "",
+           "| row | limit | " + " | ".join(corners) + " | least margin | where |",
+           "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for r in rows:
+        got = {w: v for (n, w), v in vals.items() if n == r["name"]}
+        cells = []
+        for c in corners:
+            mine = sorted(((w, v) for w, v in got.items() if w.split()[0] == c),
+                          key=lambda wv: -int(wv[0].split("ndiv=")[1]) if "ndiv=" in wv[0] else 0)
+            if not mine:
+                cells.append("-")
+            elif len(mine) == 1 and " " not in mine[0][0]:
+                cells.append(fmt(mine[0][1]))
+            else:
+                cells.append(", ".join("%s: %s" % (w.split(" ", 1)[1].replace("ndiv=", "N = ")
+                                                    if " " in w else "", fmt(v)) for w, v in mine))
+        ms = [(wire_load.margin(r, v), w) for w, v in got.items() if wire_load.margin(r, v) is not None]
+        m, mw = min(ms) if ms else (None, "not measured" if not got else "no limit")
+        name = r["name"] + (" (stretch)" if r.get("stretch") else "")
+        out.append("| %s | %s | %s | %s | %s |" % (name, wire_load.limit(r), " | ".join(cells),
+                                                     fmt(m), mw))
+    return out + [""]
+
+
+def first(data, key):
+    """A figure from the first run (in sorted order) that printed it, with that run's name."""
+    for run, figs in sorted(data.items(), key=lambda rf: rf[0] != "tt"):
+        if key in figs:
+            return figs[key], run
+    return None, None
+
+
+def power_table(root):
+    """Power at 4 GHz by block at tt: each block's own bench, and the whole loop's."""
+    ring, div = runs(root, "ring").get("tt", {}), runs(root, "div").get("tt", {})
+    win, pump = runs(root, "win").get("tt", {}), runs(root, "pump").get("tt", {})
+    whole = runs(root, "loop").get("tt_ndiv_16", {}).get("power_mw")
+    parts = [("ring, near 4 GHz", ring.get("power_ring_mw"), "ring, tt"),
+             ("divider, N = 16", div.get("power_div_mw"), "div, tt"),
+             ("output buffer #1, 20 fF", div.get("power_obuf_mw"), "div, tt"),
+             ("output buffer #2, into the divider", div.get("power_obuf2_mw"), "div, tt"),
+             ("window cell", None if win.get("power_win_uw") is None else win["power_win_uw"] / 1e3,
+              "win, tt"),
+             ("both pumps and their replica amplifiers, idle, greatest CPC",
+              None if pump.get("power_idle_hi_uw") is None else pump["power_idle_hi_uw"] / 1e3,
+              "pump, tt")]
+    out = ["### Power by block at 4 GHz (tt)", "",
+           "Each block from its own bench at tt; the whole loop from the loop bench at tt, N = 16, "
+           "over its last 32 REF cycles. The rest (bias, PFD, filter, injection, and the blocks' "
+           "operating points differing between benches) is the whole less the listed blocks.", "",
+           "| block | power (mW) | bench |", "|---|---|---|"]
+    listed = 0.0
+    for label, v, bench in parts:
+        out.append("| %s | %s | %s |" % (label, fmt(v), bench))
+        listed += v or 0.0
+    out.append("| whole loop | %s | loop, tt, N = 16 |" % fmt(whole))
+    out.append("| rest | %s | whole less the listed |" % fmt(None if whole is None else whole - listed))
+    return out + [""]
+
+
+def jitter_table(root):
+    data = runs(root, "model")
+    out = ["### Jitter by source at 4 GHz (bench model)", "",
+           "rms, integrated from 10 kHz to 100 MHz, from each source's device noise through the "
+           "sampled loop; the sources add in power. The reference is taken noise-free.", "",
+           "| source | " + " | ".join(data) + " |", "|---|" + "---|" * len(data)]
+    for key, label in [("jitter_ring_ps", "ring (ps)"), ("jitter_pump_ps", "pumps (ps)"),
+                       ("jitter_bias_ps", "bias (ps)"), ("jitter_div_obuf_ps", "divider and buffer (ps)"),
+                       ("jitter_ps", "total (ps)")]:
+        out.append("| %s | %s |" % (label, " | ".join(fmt(f.get(key)) for f in data.values())))
+    return out + ["", "Phase noise by source at ss: ![phase noise](phase_noise_ss.png)", ""]
+
+
+def area_table(root):
+    a, arun = first(runs(root, "model"), "analog_area_um2")
+    f, frun = first(runs(root, "flow"), "core_area_um2")
+    out = ["### Area", "",
+           "| part | area (um2) | from |", "|---|---|---|",
+           "| analog blocks, devices and ideal capacitors at the stated density (estimate) | %s | "
+           "model bench, %s |" % (fmt(a), arun or "not run"),
+           "| logic, routed core | %s | flow bench, %s |" % (fmt(f), frun or "not run")]
+    if a is not None and f is not None:
+        out.append("| total | %s | sum |" % fmt(a + f))
+    return out + [""]
+
+
+def wire_table():
+    path = os.path.join(DOC, "wire_load.md")
+    out = ["### Doubled wire loads", "",
+           "Every row at 0.15 and 0.3 fF, its margins and how they moved: doc/wire_load.md "
+           "(generated by doc/wire_load.py from `make wire2` against a sign-off run, both named "
+           "there). Its summary, copied:", ""]
+    if not os.path.exists(path):
+        return out + ["doc/wire_load.md is missing.", ""]
+    text = open(path).read()
+    for head in ("## Rows missed at 0.3 fF", "## Margins that move most"):
+        i = text.find(head)
+        if i < 0:
+            out += ["(doc/wire_load.md has no section '%s'.)" % head[3:], ""]
+            continue
+        j = text.find("\n## ", i + 3)
+        out += ["#" + text[i:j if j > 0 else None].strip(), ""]
+    return out
+
+
+def faults_table(root):
+    path = os.path.join(root, "report.json")
+    out = ["### Planted faults", ""]
+    if not os.path.exists(path):
+        return out + ["No report.json in the run folder.", ""]
+    rep = json.load(open(path))
+    c = rep.get("checks", {}).get("faults")
+    if c is None:
+        return out + ["The run's report has no faults check.", ""]
+    out += ["Each fault is a patch in tests/faults/, planted by signoff in a copy of the project; it "
+            "must turn a passing row into a failing one. The faults check: %s." % c.get("status", "-"),
+            "", "| fault | result | what signoff said |", "|---|---|---|"]
+    for it in c.get("items", []):
+        out.append("| %s | %s | %s |" % (it.get("name", "-"), it.get("status", "-"),
+                                         it.get("text", "").replace("|", "/").replace("\n", " ")))
+    if not c.get("items"):
+        out.append("| - | %s | %s |" % (c.get("status", "-"), "; ".join(c.get("notes", [])) or "-"))
+    return out + [""]
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -101,9 +240,18 @@ def main():
            "",
            "Generated by doc/datasheet.py from the bench folders of one sign-off run; do not edit by "
            "hand. Run: %s. A '-' is a figure the run did not print (the bench printed no such line, "
-           "or the run did not get that far); the rows and their limits are in the README's table "
-           "and what is unmet is in signoff/pending." % name,
+           "or the run did not get that far); what is unmet or not built yet is in signoff/pending, "
+           "with its reason." % name,
            ""]
+    out += rows_table(root)
+    out += area_table(root)
+    out += power_table(root)
+    out += jitter_table(root)
+    out += ["### Plots", "",
+            "Tuning curves at the four corners (bench ring): ![tuning](tuning.png)", "",
+            "Lock transient at tt, N = 16 (bench loop): ![lock](lock_n16_tt.png)", "",
+            "Phase noise by source at ss (bench model): ![phase noise](phase_noise_ss.png)", "",
+            "Drawn by `make plots` and doc/plot_noise.py from the same run's folders.", ""]
     global cols_data
     ring = runs(root, "ring")
     if ring:
@@ -255,13 +403,8 @@ def main():
                                                           opt(sn, "%.0f"), opt(wn, "%.0f"), opt(it, "%.0f"))
                 for b, r, c, w, sn, wn, it in times]
         out.append("")
-    out += ["### Doubled wire loads", "",
-            "Every row at 0.15 and 0.3 fF, its margins and how they moved: doc/wire_load.md "
-            "(generated by doc/wire_load.py from `make wire2` against a sign-off run, both named "
-            "there).", "",
-            "### Not yet run", "",
-            "The logic's flow (setup, hold, DRC, area), the planted faults and the crossings: see "
-            "signoff/pending.", ""]
+    out += wire_table()
+    out += faults_table(root)
     with open(os.path.join(DOC, "datasheet.md"), "w") as fh:
         fh.write("\n".join(out))
 
