@@ -21,6 +21,21 @@ def fail(msg):
     sys.exit(1)
 
 
+def startup(path):
+    """Start-up times of the startup_lock cases, REF cycles from the CTRL.EN write."""
+    if not os.path.exists(path):
+        print("note: no start-up times (no startup_lock case reached lock)")
+        return
+    rows = [line.split() for line in open(path) if line.strip()]
+    for name, col in (("release", 2), ("pfd_en", 3), ("lock", 4)):
+        ks = [int(r[col]) for r in rows]
+        print("startup_%s_cycles_min = %d" % (name, min(ks)))
+        print("startup_%s_cycles_max = %d" % (name, max(ks)))
+    print("note: start-up from the CTRL.EN write, REF cycles (PRESET release / PFD_EN / LOCK), "
+          "%d startup_lock cases: %s" % (len(rows), "; ".join(
+              "%s N = %s: %s / %s / %s" % tuple(r) for r in rows)))
+
+
 def main():
     start = time.time()
     work = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")), "sim")
@@ -36,8 +51,10 @@ def main():
         fail("no RTL under rtl/")
     runner = get_runner("icarus")
     results = os.path.join(work, "results.xml")
-    if os.path.exists(results):
-        os.remove(results)
+    times = os.path.join(work, "startup_times.txt")
+    for f in (results, times):
+        if os.path.exists(f):
+            os.remove(f)
     try:
         runner.build(sources=sources, includes=[os.path.join(ROOT, "rtl")],
                      hdl_toplevel="godwit_ctrl", build_dir=work, timescale=("1ps", "1ps"),
@@ -69,6 +86,7 @@ def main():
     nfail = len(failed) + max(missing, 0)
     print("failures = %d" % nfail)
     print("%d passed, %d failed" % (len(passed), nfail))
+    startup(times)
     t = os.times()
     print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
     print("bench_wall_s = %.0f" % (time.time() - start))

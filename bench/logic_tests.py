@@ -258,6 +258,10 @@ async def startup_lock(dut, corner, ndiv):
     c(st is not None and st & (S_LOL | S_NOOSC | S_CALFAIL | S_TIMEOUT) == 0 and st & S_LOCK,
       "%s N = %d: STATUS 0x%02x: LOCK, no LOL, NOOSC, CALFAIL, TIMEOUT" % (corner, ndiv, st or 0))
     c(not h.plant.notes, "%s N = %d: every CPC measured (%s)" % (corner, ndiv, h.plant.notes))
+    rel_k = [o["k"] for o in run if o["preset"] == 0]
+    if lock_k and rel_k and pfd_k:
+        with open("startup_times.txt", "a") as fh:      # read by bench/logic.py
+            fh.write("%s %d %d %d %d\n" % (corner, ndiv, rel_k[0] - k0, pfd_k[0] - k0, lock_k[0] - k0))
     c.done()
 
 
