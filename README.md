@@ -136,6 +136,36 @@ start-up sequence and state encodings are tabled in `rtl/README.md`:
 | preset, pfd_en, fl_en, bias_en | PRESET, PFD_EN, FL_EN, BIAS_EN |
 | lock, lol | lock flag, loss of lock (also in STATUS) |
 
+## Using the IP
+
+The logic `godwit_ctrl` runs the PLL from its registers; the analog pins in the table above are
+driven by it and need nothing from the user.
+
+| step | what to do | what follows |
+|---|---|---|
+| 1 | run REF, hold `rst_n` low, release it on a REF edge | outputs at rest: BIAS_EN 0, PRESET 1, PFD_EN 0, FL_EN 0, LOCK 0; CTRL = 0x0A (fast lock and auto re-lock on, EN off) |
+| 2 | write N (0x1) with the divide ratio 8..16 (CKOUT = N × 250 MHz) | a value outside 8..16 is refused, STATUS.REFUSED set |
+| 3 | write CTRL (0x0) = 0x0B: EN, FL, RELOCK | bias start, oscillation check, band search, CPC, PRESET release, PFD enable, fast lock |
+| 4 | poll STATUS (0x4) for LOCK | LOCK 501..590 REF cycles (2.0..2.4 us) after the EN write, N = 8..16 at the tt, ss and ff plants (logic bench, `signoff sim signoff/godwit.toml logic --corner tt`, 2026-12-22); of that, PRESET is released 453..544 cycles in |
+| 5 | to change N, write N with EN set | start-up reruns from the preset; LOCK falls until it is back |
+| 6 | on LOL (STATUS bit 1, sticky) | with RELOCK set the start-up reruns by itself; write 1 to clear the flag |
+| 7 | to stop, write CTRL.EN = 0 | BIAS_EN, PFD_EN and FL_EN fall, PRESET is held; the ring's outputs park high (the power-down current is open: signoff/pending, power-down-current) |
+
+| STATUS bit | flag | meaning |
+|---|---|---|
+| 0 | LOCK | in lock: 32 consecutive in-window REF cycles |
+| 1 | LOL | loss of lock: 4 consecutive cycles out of the 150 ps threshold (sticky) |
+| 2 | SEARCHING | start-up or band search in progress |
+| 3 | NOOSC | the ring did not oscillate (fewer than 16 FB edges in 64 REF cycles); start-up retried |
+| 4 | REFUSED | a write out of its register's range was refused |
+| 5 | CALFAIL | no band presets near the target after four searches; halted until a restart |
+| 6 | TIMEOUT | no lock 512 REF cycles after the PFD's enable; start-up rerun |
+
+Manual band: CTRL.MAN with BAND (0x2) skips band search. KCUT (0x3) sets the in-window cycles
+before the injection is cut (default 8). H0..H7 (0x8..0xF) hold each band's gain factor, from
+which the main pump's code CPC = round(192·h/N) follows; the defaults come from the tt
+characterisation. The full register table, sequence and timing are in `rtl/README.md`.
+
 ## Commands
 
 Set-up is two commands, from the project's root:
