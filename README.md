@@ -176,3 +176,4 @@ list: the design is not signed off.
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |
 | `notes/` | one note a design failure met: what failed, its cause, the fix |
+| `tests/faults/` | planted faults for the sign-off's faults check: one slip a patch, each named in `signoff/godwit.toml` with the row that catches it |
