@@ -16,9 +16,9 @@ Runs named here:
 - **W**: the runs of ``make wire2`` (``signoff sim signoff/godwit.toml BENCH --corner C --at
   cwire=0.3e-15 --out build/wire2/BENCH.C``), 2026-12-22, on code equal to f8c90b3 for every bench
   (ring, drift, model and loop from ``make wire2`` started on c72d48b, which differs only in
-  bench/win.sp; win, pump, logic, div, pfdcp and buffer the same command by hand, after S8); the
-  settle bench's four runs were stopped unfinished to let S8 end; ``doc/wire_load.md``, generated
-  from it against S8, lists them.
+  bench/win.sp; win, pump, logic, div, pfdcp and buffer the same command by hand, after S8; settle
+  the same command at the four corners on c4a8b7d, whose cells, benches and logic equal
+  f8c90b3's); ``doc/wire_load.md``, generated from it against S8, holds every row.
 - **S5**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 9718ade, with an empty HOME, 2026-12-21), corners tt, ss, ss_cold, ff:
   SIGNOFF OPEN, every built row met, 37 min wall and 264 CPU-minutes on 8 cores; figures in

@@ -102,9 +102,12 @@ eight past the lock flag; the static phase error under mismatch is at most 10.6 
 (ss_cold); the reference spur is -36.4 dBc at ss and -46.0 / -63.9 / -67.2 dBc at tt / ss_cold /
 ff; power at 4 GHz 1.24 mW; a 10 mV supply step costs at most 43.5 ps of phase error (ss); the
 model meets fN, ζ, lock time, every N and jitter (4.86 ps at ss; the stretch 4 ps missed at tt,
-ss and ss_cold). Open (signoff/pending): the duty cycle, the logic's flow, the planted faults,
-the doubled wire loads' run (partly made), the crossings, the power-down mode, and the settle
-bench's whole-deck time (261.2 ns at tt and 302.8 ns at ff against 260 ns).
+ss and ss_cold). With every wire load doubled (`doc/wire_load.md`, run W) the rows that miss
+are ζ at N = 16 (0.58 at ss and ss_cold), band_cover at ss_cold (23.8 %), the spur at ss and
+ss_cold (-24.5 and -30.5 dBc), the settle agreement at ss_cold (26.7 %) and the duty rows.
+Open (signoff/pending): the duty cycle, the logic's flow, the layout's planted fault, the
+crossings, the power-down mode, and the settle bench's whole-deck time (261.2 ns at tt and
+302.8 ns at ff against 260 ns).
 
 ## Pins (subcircuit `pll`, spice/pll.sp)
 

@@ -384,6 +384,9 @@ Every row at 0.15 and 0.3 fF, its margins and how they moved: doc/wire_load.md (
 - zeta_n16 at ss_cold: 0.5823 
 - jitter_stretch at tt: 4.108 ps
 - jitter_stretch at ss: 4.745 ps
+- spur at ss ndiv=16: -24.54 dBc
+- spur at ss_cold ndiv=16: -30.53 dBc
+- agree_settle at ss_cold ndiv=16: 26.74 %
 - duty_low at tt: 45.26 %
 - duty_low at ss: 45.2 %
 - duty_low at ss_cold: 45.93 %
@@ -396,11 +399,11 @@ Every row at 0.15 and 0.3 fF, its margins and how they moved: doc/wire_load.md (
 
 ### Margins that move most (share of the margin at 0.15 fF; rows met there, stretch rows left out)
 
+- spur at ss ndiv=16: 1.449 → -10.46 dBc (822 %)
 - band_cover at ss_cold: 4.35 → -8.82 % (303 %)
+- agree_settle at ss_cold ndiv=16: 6.792 → -6.736 % (199 %)
 - zeta_n8 at ss_cold: 0.03906 → 0.09371  (140 %)
 - zeta_n16 at ff: 0.04847 → 0.1152  (138 %)
-- zeta_n16 at ss: 0.07729 → -0.01712  (122 %)
-- zeta_n16 at ss_cold: 0.1269 → -0.01766  (114 %)
 
 ### Planted faults
 
