@@ -2,10 +2,11 @@
 #   make lock   the transistor loop at tt, N = 16, from a preset start; prints the table
 #   make test   the model's tests (pytest), the sign-off run (signoff run signoff/godwit.toml),
 #               then the pending list
+#   make flow   the logic through the asap7 flow into build/flow
 SHELL := /bin/bash
 CONFIG := signoff/godwit.toml
 
-.PHONY: lock test pending plots loop_table wire2
+.PHONY: lock test pending plots loop_table wire2 flow
 
 # signoff sim prints nothing until the end: the bench's own lines (progress every four REF
 # cycles, then its figures) are shown from its command.log as they come, then signoff's own
@@ -32,6 +33,11 @@ test:
 
 pending:
 	@cat signoff/pending
+
+# The logic godwit_ctrl through the asap7 flow (flow/run.sh): GDS, the flow's DRC deck, routed
+# timing at the slow and fast library corners; FLOW_CORES cores (default 2).
+flow:
+	flow/run.sh build/flow
 
 # Datasheet plots (doc/*.png) from the last sign-off run's ring (every corner) and loop (tt, N = 16)
 # folders (needs matplotlib); RUN names the run in the plots' titles.

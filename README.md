@@ -154,14 +154,15 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
-last sign-off run; `make plots` redraws the datasheet's plots.
+last sign-off run; `make plots` redraws the datasheet's plots; `make flow` runs the logic through
+the asap7 flow into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with the OSDI BSIM-CMG
 model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest,
 Icarus Verilog 13 (the logic bench, and d_cosim's `ivlng` in the loop and settle decks) and
-cocotb 2.1 (`.ci/run` installs NumPy, pytest and cocotb); `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
+cocotb 2.1 (`.ci/run` installs NumPy, pytest and cocotb), OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys, OpenROAD and KLayout (the flow bench, `make flow`); `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list: the design is not signed off.
 
@@ -170,9 +171,11 @@ list: the design is not signed off.
 | folder | what |
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
-| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `pfdcp.py` (static phase error under seeded mismatch), `buffer.py` (CKOUT's duty cycle at 4 GHz under seeded mismatch), `mismatch.py` (the seeded, flattened netlist; its tests in `bench/tests`, pytest), `loop.py` (the whole loop with the logic's RTL), `ctrl_deck.sv` (the logic's harness in a deck), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `logic.py` (the RTL on Icarus through cocotb, its loop closed around the model's plant, cases in `logic_tests.py`), `size_loop.py` (loop sizing from the ring bench) |
+| `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `pfdcp.py` (static phase error under seeded mismatch), `buffer.py` (CKOUT's duty cycle at 4 GHz under seeded mismatch), `mismatch.py` (the seeded, flattened netlist; its tests in `bench/tests`, pytest), `loop.py` (the whole loop with the logic's RTL), `ctrl_deck.sv` (the logic's harness in a deck), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `logic.py` (the RTL on Icarus through cocotb, its loop closed around the model's plant, cases in `logic_tests.py`), `flow.py` (the logic's flow: routed slack at the slow and fast library corners, DRC, area), `size_loop.py` (loop sizing from the ring bench) |
+| `flow/` | the logic's asap7 flow: `config.mk` (OpenROAD-flow-scripts), the constraints `godwit_ctrl.sdc`, `run.sh`, routed timing at one library corner `sta.tcl` |
 | `rtl/` | the control logic godwit_ctrl (SystemVerilog, one module a file), its register table and the generator of its defaults |
 | `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's model, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
 | `doc/` | datasheet (generated), the review table (`design_review.rst`), plots and their generators |
 | `notes/` | one note a design failure met: what failed, its cause, the fix |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project and whose row must then fail (`[[fault]]` in `signoff/godwit.toml`) |

@@ -1,0 +1,21 @@
+# logic: 2.5 times the architecture's cell budget in the asap7 flow
+
+What failed: the architecture's budget for the logic is 800 cells (section Budgets). The asap7 flow
+maps godwit_ctrl to 2009 cells (266 um2, synthesis at the slow library) and places 2580 besides
+taps (signoff sim signoff/godwit.toml flow --corner tt, run flow_clean1, 2026-12-22).
+
+| class | cells | um2 |
+|---|---|---|
+| registers (DFFASRHQNx1) | 279 | 105.8 |
+| tie cells (each register's unused set or reset pin; two constant D pins) | 281 | 12.3 |
+| gates | 1267 | 133.8 |
+| inverters | 307 | 13.6 |
+| timing repair buffers (mostly hold, register bus) | 175 | 13.0 |
+| clock tree buffers and inverters | 35 | 7.5 |
+
+Cause: 279 registers (the eight 8-bit H registers alone are 64), each the library's only
+asynchronous-reset flip-flop with a tie cell on its unused set or reset pin (558 cells before any
+gate), and the CPC division, band search and the counters around them.
+Fix: none yet; the RTL's function is unchanged by the flow. Open for the architecture: a smaller
+register file (H in fewer registers), synchronous resets where the sequence allows, or a budget
+that counts the registers.
