@@ -2,8 +2,9 @@
 
 What failed: row drc. The detailed router ends with 0 violations, but the flow's KLayout deck
 (`make drc`, the platform's asap7.lydrc) gives 78 markers on the routed logic (signoff sim
-signoff/godwit.toml flow --corner tt, run flow_clean1, 2026-12-22; 100 in the first trial run of
-the same floorplan), so drc_violations = 78 against 0.
+signoff/godwit.toml flow --corner tt on commit 8efeeaf, 2026-12-22; 100 in a first trial run of
+the same floorplan before the constraints' last form, 71 with the planted fault), so
+drc_violations = 78 against 0.
 
 | rule | markers | where |
 |---|---|---|

@@ -1,8 +1,8 @@
 # logic: 2.5 times the architecture's cell budget in the asap7 flow
 
 What failed: the architecture's budget for the logic is 800 cells (section Budgets). The asap7 flow
-maps godwit_ctrl to 2009 cells (266 um2, synthesis at the slow library) and places 2580 besides
-taps (signoff sim signoff/godwit.toml flow --corner tt, run flow_clean1, 2026-12-22).
+maps godwit_ctrl to 2009 cells (266 um2, synthesis at the slow library) and places 2344 besides
+taps and fill (signoff sim signoff/godwit.toml flow --corner tt on commit 8efeeaf, 2026-12-22).
 
 | class | cells | um2 |
 |---|---|---|
