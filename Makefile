@@ -5,7 +5,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/godwit.toml
 
-.PHONY: lock test pending plots loop_table wire2
+.PHONY: lock test pending plots loop_table wire2 crossings
 
 # signoff sim prints nothing until the end: the bench's own lines (progress every four REF
 # cycles, then its figures) are shown from its command.log as they come, then signoff's own
@@ -61,3 +61,15 @@ wire2:
 	python3 doc/wire_load.py write build/signoff/godwit "$(RUN)" build/wire2 \
 	  "make wire2 (signoff sim $(CONFIG) BENCH --corner C --at cwire=0.3e-15) on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
 	! grep -qv ": exit 0$$" build/wire2/exits && exit $$status
+
+# Crossings of the specification's ranges that the four corners leave out (outside CI): each
+# block's shortest bench once at each setting (python3 doc/crossings.py plan), at most JOBS ngspice
+# processes at once (a ring bench run counts as its two), each into build/crossings/BENCH.SETTING;
+# then doc/crossings.md. make crossings exits non-zero after writing it when any run failed or
+# missed a row (signoff sim's exit status).
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings; status=0; \
+	name="make crossings JOBS=$(JOBS) (signoff sim $(CONFIG) BENCH --corner C --at NAME=VALUE ...) on commit $$(git describe --always --dirty), started $$(date -u '+%F %H:%M') UTC"; \
+	python3 doc/crossings.py run $(JOBS) build/crossings || status=1; \
+	python3 doc/crossings.py write build/crossings "$$name" || status=1; \
+	exit $$status

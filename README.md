@@ -154,7 +154,9 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
-last sign-off run; `make plots` redraws the datasheet's plots.
+last sign-off run; `make crossings` runs each block's shortest bench once at each crossing of
+the specification's ranges that the four corners leave out and writes `doc/crossings.md`;
+`make plots` redraws the datasheet's plots.
 
 ## Tools
 
