@@ -1,0 +1,25 @@
+# model bench: the PFD deck's operating point fails at fast transistors with large passives
+
+What failed: `signoff sim signoff/godwit.toml model --corner ff --at rscale=1.2 --at cscale=1.2
+--out build/crossings/model.ff_large_rc` (make crossings, commit ddd506a, 2026-12-22) stopped in
+its PFD measurement (meas/pfd.sp: pfd, cp, win, ilock with VCTRL 0.257 V, VBP 0.2563 V, VBN
+0.3986 V held): "Transient op failed, timestep too small ... initial timepoint: trouble with node
+ref1" after "source stepping failed", so none of the model's twelve rows has a figure there.
+
+Scratch reruns of that deck (build/pfdx, 2026-12-22):
+
+| deck | operating point | run |
+|---|---|---|
+| as written (noopiter gminsteps=0: source stepping only) | failed | none |
+| as written, passives 0.8 in the header | failed | none |
+| VBN 0.390 V | failed | none |
+| VBN 0.395, 0.402, 0.410 V | source stepping completed | to its end |
+| gmin stepping allowed (noopiter, as the bias decks) | gmin stepping failed, then source stepping completed | to its end; UP and DN 20..24 ps at the second edge |
+
+Cause: the edge decks' source stepping alone (the measurement's OP_SRC, chosen because gmin
+stepping took up to 4000 iterations at ss) misses the operating point for a narrow band of the
+held VBN; the passives themselves play no part, and the PFD works once the point is found. The
+block does not stop.
+
+Fix: open; the edge decks' start (the operating point's method, or uic with a supply ramp as at
+ss_cold) is the bench's, unchanged by make crossings.
