@@ -187,8 +187,10 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
-last sign-off run; `make plots` redraws the datasheet's plots; `make flow` runs the logic through
-the asap7 flow into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
+last sign-off run; `make crossings` runs each block's shortest bench once at each crossing of
+the specification's ranges that the four corners leave out and writes `doc/crossings.md`;
+`make plots` redraws the datasheet's plots; `make flow` runs the logic through the asap7 flow
+into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
 
 ## Tools
 
