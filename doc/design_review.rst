@@ -369,10 +369,13 @@ figure's meaning is at risk; *low*, cost or clarity.
      - ``step_fit`` refuses a loop whose limit sum is at least 1 (``notes/model-step-fit-limit.md``)
      - model tests (pytest, ``model/tests/test_loop.py``), in ``make test`` (S5: 55 passed)
    * - K10
-     - power-down leaves the buffers drawing about 0.1 mA
-     - low
-     - not built: waits for the power-down mode
-     - pending ``power-down-current``
+     - power-down leaves the buffers drawing about 0.1 mA (1.63 mA at tt with K3's 8-fin inputs)
+     - medium
+     - open: a buffer gated by BIAS_EN (attempt 1, scratch) took the loop to 56 uA at tt but broke
+       the buffer and div benches' operating points, not landed
+       (``notes/obuf-power-down-current.md``)
+     - scratch decks of the whole loop with BIAS_EN = 0 at tt, ss, ff (2026-12-22); pending
+       ``power-down-current``
    * - P6
      - the div bench read the ring's highest frequency off the soft clamp's level (0.3..1.2 % low;
        early periods at ff)
