@@ -283,10 +283,19 @@ RETRIES = []            # edge decks rerun at half the step, for the benches to 
 def _edge_run(ctx, name, build):
     """An edge deck (build(step) -> deck, tend) at STEP_EDGE; stopped early by "timestep too
     small", again at STEP_EDGE / 2 (ff, REF's second rise, with the K1 switch drivers)."""
-    def run_at(step):
+    def run_at(step, op=OP_SRC):
         deck, tend = build(step)
-        return ctx.run(name, deck, tend=tend)
-    ngrun.at_step(run_at, STEP_EDGE, say=RETRIES.append)
+        return ctx.run(name, deck.replace(OP_SRC, op, 1), tend=tend)
+    try:
+        ngrun.at_step(run_at, STEP_EDGE, say=RETRIES.append)
+    except ngrun.SimError as e:
+        # source stepping alone missed the point in a narrow band of the held VBN (ff, passives
+        # 1.2, notes/crossings-model-pfd-op-ff-large-passives.md): once more with gmin stepping
+        if "op failed" not in str(e) and "operating point" not in str(e):
+            raise
+        RETRIES.append("%s: operating point by source stepping failed (%s); again with gmin "
+                       "stepping" % (name, str(e)[:120]))
+        ngrun.at_step(lambda step: run_at(step, OP_GMIN), STEP_EDGE, say=RETRIES.append)
 
 
 def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):

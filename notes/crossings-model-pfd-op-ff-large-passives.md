@@ -21,5 +21,9 @@ stepping took up to 4000 iterations at ss) misses the operating point for a narr
 held VBN; the passives themselves play no part, and the PFD works once the point is found. The
 block does not stop.
 
-Fix: open; the edge decks' start (the operating point's method, or uic with a supply ramp as at
-ss_cold) is the bench's, unchanged by make crossings.
+Fix: an edge deck whose operating point fails by source stepping runs once more with gmin
+stepping allowed (model/measure_blocks.py, _edge_run), and the bench says so in a note. Rerun
+(`signoff sim signoff/godwit.toml model --corner ff --at rscale=1.2 --at cscale=1.2`, 2026-12-22,
+after doc/crossings.md was written): the pfd and win decks took the second start, every row met
+(fN 13.13 / 13.32 MHz, zeta 0.807 / 0.800 at N = 8 / 16, jitter 3.05 ps, supply step 18.4 ps);
+the model bench at tt gave the same figures as S8 (no deck there needed the second start).
