@@ -40,6 +40,7 @@ SKIPPED = {
     "loop": "the whole transistor loop, judged at tt only",
     "settle": "the whole transistor deck at every corner; the loop as a whole is covered by model",
     "logic": "a digital simulation with no corners",
+    "flow": "the logic's layout flow, timed at the kit's own slow and fast library corners",
 }
 OUT_LINES = 12     # last lines of a failed run's logs in the document
 
