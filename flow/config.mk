@@ -23,3 +23,20 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+
+# the platform's dont-use list, plus cells whose layout or pin access trips the flow's DRC deck:
+# AO211x2 (GATE.ACTIVE.S.4 inside it); AND3x1, OR3x1, AOI21x1, OAI21x1 (M1.S.2, M1.S.6 and
+# V1.S.4 where the router lands V1 on their pins)
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+  AO211x2_ASAP7_75t_R AND3x1_ASAP7_75t_R OR3x1_ASAP7_75t_R AOI21x1_ASAP7_75t_R OAI21x1_ASAP7_75t_R
+
+# supply grid whose vias the flow's DRC deck accepts (flow/pdn.tcl)
+export PDN_TCL = $(GODWIT_ROOT)/flow/pdn.tcl
+
+# signal and clock routing on M2 and M3 only: the deck's M4 tip-to-tip and parallel-run rules
+# (M4.S.3, M4.S.5) are not in the technology LEF, so the router does not keep them
+export MIN_ROUTING_LAYER     = M2
+export MIN_CLK_ROUTING_LAYER = M2
+export MAX_ROUTING_LAYER     = M3
+export IO_PLACER_H           = M2
+export IO_PLACER_V           = M3

@@ -18,5 +18,9 @@ Cause: the kit's cells as drawn and the platform's technology LEF and grid, not 
 marker lies in a rule that the sign-off command's ASAP7 DRC lists as broken by stock blocks too
 (`signoff help decks`, section ASAP7). DFFASRHQNx1 is the library's only flip-flop with an
 asynchronous reset, so each of the 279 registers is one, with a TIEHIx1 on its unused set or reset pin.
-Fix: none within the flow; the row stays missed and listed. The bench counts every marker of the
+Fix, in part (the notes "flow: attempt 1 at row drc" to "flow: attempt 3 at row drc"): the
+dont-use list, the M3 grid and routing on M2 and M3 leave 24 markers (signoff sim
+signoff/godwit.toml flow --corner tt --out build/signoff/flow-r4a, 2026-12-22): 18 inside TIEHIx1
+and DFFASRHQNx1, which stay while the RTL's reset is asynchronous, and 6 V1.S.4 and M1.S.2 where
+the router lands on pins. The row stays missed and listed. The bench counts every marker of the
 deck and every router violation, and prints the markers by rule and by cell.

@@ -19,3 +19,17 @@ gate), and the CPC division, band search and the counters around them.
 Fix: none yet; the RTL's function is unchanged by the flow. Open for the architecture: a smaller
 register file (H in fewer registers), synchronous resets where the sequence allows, or a budget
 that counts the registers.
+
+Since (signoff sim signoff/godwit.toml flow --corner tt, 2026-12-22, each run named in the notes
+"flow: attempt 1 at row drc" to "flow: attempt 3 at row drc"):
+
+| flow | RTL | cells after synthesis | placed | tie cells | registers |
+|---|---|---|---|---|---|
+| flow-0 (the flow's first form) | asynchronous reset | 2009 | 2344 | 281 | 279 |
+| flow-r4a (committed: dont-use list, M3 grid, M2-M3 routing) | asynchronous reset | 2074 | 2428 | 281 | 279 |
+| flow-a2 (scratch) | synchronous reset | 2105 | 2455 | 0 | 282 |
+
+The dont-use list costs 65 cells. A synchronous reset removes the 281 tie cells but its gating
+adds about as many gates (AND2x2 from 98 to 255), so it does not bring the count nearer 800; the
+count is the registers and the logic around them, not the reset.
+
