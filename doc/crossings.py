@@ -17,6 +17,9 @@ import sys
 import time
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wire_load  # noqa: E402  the limits as the wire-load document writes them
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/godwit.toml"
 
@@ -156,14 +159,7 @@ def run(jobs, out):
 
 
 def limit(row):
-    u = (" " + row["unit"]) if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return "%g..%g%s" % (row["min"], row["max"], u)
-    if "min" in row:
-        return "≥ %g%s" % (row["min"], u)
-    if "max" in row:
-        return "≤ %g%s" % (row["max"], u)
-    return "no limit"
+    return wire_load.limit(row, none="no limit")
 
 
 def tail(path, n=OUT_LINES):

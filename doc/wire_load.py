@@ -17,6 +17,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "godwit.toml")
 WIRE_TAG = " cwire=3e-16"
+# benches the wire load does not reach, with the reason
+NO_WIRE = {"flow": "the logic's routed layout, which carries its own extracted wiring"}
 
 
 def config():
@@ -34,6 +36,8 @@ def plan():
     corners, rows, benches = config()
     runs = []
     for bench in benches:
+        if bench in NO_WIRE:
+            continue
         mine = [r for r in rows if r["figure"].split(".")[0] == bench]
         if not mine:
             raise SystemExit("wire_load: bench %s judges no row" % bench)
@@ -59,15 +63,15 @@ def margin(row, v):
     return min(m) if m else None
 
 
-def limit(row):
-    u = row.get("unit", "")
+def limit(row, none="-"):
+    u = (" " + row["unit"]) if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return "%g..%g %s" % (row["min"], row["max"], u)
+        return "%g..%g%s" % (row["min"], row["max"], u)
     if "min" in row:
-        return "≥ %g %s" % (row["min"], u)
+        return "≥ %g%s" % (row["min"], u)
     if "max" in row:
-        return "≤ %g %s" % (row["max"], u)
-    return "-"
+        return "≤ %g%s" % (row["max"], u)
+    return none
 
 
 def fmt(v):
@@ -93,6 +97,7 @@ def write(run_folder, run_name, wire_folder, wire_name):
            "nearer limit in the row's unit (negative: missed), and how the margin moved.", "",
            "- 0.15 fF: %s." % run_name,
            "- 0.3 fF: %s." % wire_name, ""]
+    out += ["Left out: " + "; ".join("%s, %s" % kv for kv in NO_WIRE.items()) + ".", ""]
     if missing:
         out += ["Runs that left no figures (each of their rows reads '-' at 0.3 fF):", ""]
         out += ["- " + m for m in missing] + [""]
