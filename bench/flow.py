@@ -56,6 +56,17 @@ def sta(reports, corner):
     return figs
 
 
+def rule_names(root):
+    """A rule's name is its description's head; some categories carry it twice in the name instead."""
+    names = {}
+    for cat in root.iter("category"):
+        text = (cat.findtext("description") or cat.findtext("name") or "").strip("' ")
+        rule = text.split(" : ")[0].strip()
+        half = len(rule) // 2
+        names[cat.findtext("name")] = rule[:half] if rule[:half] * 2 == rule else rule
+    return names
+
+
 def drc_markers(path):
     """Markers of the flow's KLayout deck, by rule."""
     try:
@@ -64,13 +75,7 @@ def drc_markers(path):
         fail("DRC report unreadable: %s (%s)" % (path, e))
     if root.find("categories") is None:
         fail("DRC report has no rules (%s)" % path)
-    # a rule's name is its description's head; some categories carry it twice in the name instead
-    names = {}
-    for cat in root.iter("category"):
-        text = (cat.findtext("description") or cat.findtext("name") or "").strip("' ")
-        rule = text.split(" : ")[0].strip()
-        half = len(rule) // 2
-        names[cat.findtext("name")] = rule[:half] if rule[:half] * 2 == rule else rule
+    names = rule_names(root)
     rules, places = collections.Counter(), collections.defaultdict(collections.Counter)
     for item in root.iter("item"):
         cat = item.findtext("category") or ""

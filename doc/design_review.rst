@@ -3,7 +3,7 @@ Design review: findings and the runs that show their fixes
 
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
 of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing; the
-design review, all sections) and of the project's own reviews (P1..P13), with its failing case,
+design review, all sections) and of the project's own reviews (P1..P17), with its failing case,
 severity, the fix the design carries or why there is none yet, and the test or run that shows it.
 Runs named here:
 
@@ -435,3 +435,35 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - maximum step 10 ps in bench/win.sp (``notes/win-ff-timestep.md``)
      - win bench at every corner at 0.15 and 0.3 fF (2026-12-22); S8
+   * - P14
+     - the model bench's PFD deck found no operating point at ff with passives 1.2 (a crossing):
+       source stepping alone missed it in a narrow band of the held VBN, and none of the model's
+       rows had a figure there
+     - medium
+     - an edge deck whose operating point fails by source stepping runs once more with gmin
+       stepping, and the bench says so (``notes/crossings-model-pfd-op-ff-large-passives.md``)
+     - ``make crossings`` (2026-12-22): model at ff with passives 1.2, every row met; model
+       bench at every corner in S9
+   * - P15
+     - the routed logic broke the flow's DRC deck 78 times: the kit's cells as drawn, common
+       cells' pins, M4 rules the technology LEF does not give the router, the grid's via arrays
+     - medium
+     - dont-use cells, a supply grid of M1/M2 rails and M3 stripes, routing on M2..M3: 24 left
+       (18 inside TIEHIx1 and DFFASRHQNx1, 6 at pins); a synchronous reset (scratch) cleared the
+       cells but failed the logic bench's reset case and the loop deck; pending ``drc``
+       (``notes/flow-drc-attempt-1-flow.md`` and attempts 2, 3)
+     - flow bench (S9)
+   * - P16
+     - at crossings outside the four corners the model misses zeta_n8 (0.94 at ss, -40 C,
+       0.735 V), zeta_n16 (0.599) and jitter (5.24 ps) at ss with passives 0.8: the CPC table from
+       tt does not follow the corner
+     - medium
+     - none yet: pending ``crossings-zeta-n8``, ``crossings-zeta-n16``, ``crossings-jitter``
+     - ``make crossings`` (2026-12-22, ``doc/crossings.md``)
+   * - P17
+     - a bench that reruns a transient stopped by ngspice says so in its own words, not
+       ngspice's, so signoff's voiding of runs with an ngspice error does not see the stop
+     - medium
+     - none yet: the reruns' figures are complete runs' and the stopped runs' logs stay in the
+       run folders; pending ``rerun-wording``
+     - pending ``rerun-wording``

@@ -9,6 +9,9 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import flow as flow_bench  # noqa: E402  the deck's rule names, as the flow bench reads them
+
 
 def build(gds, out):
     ly = db.Layout()
@@ -29,12 +32,7 @@ def build(gds, out):
 
 def markers(lyrdb):
     root = ET.parse(lyrdb).getroot()
-    names = {}
-    for cat in root.iter("category"):
-        text = (cat.findtext("description") or cat.findtext("name") or "").strip("' ")
-        rule = text.split(" : ")[0].strip()
-        half = len(rule) // 2
-        names[cat.findtext("name")] = rule[:half] if rule[:half] * 2 == rule else rule
+    names = flow_bench.rule_names(root)
     # the deck reports a cell's own markers once an orientation (cell:r0, cell:m90, ...)
     by_variant = collections.defaultdict(collections.Counter)
     for item in root.iter("item"):
