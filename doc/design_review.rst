@@ -7,6 +7,13 @@ design review, all sections) and of the project's own reviews (P1..P17), with it
 severity, the fix the design carries or why there is none yet, and the test or run that shows it.
 Runs named here:
 
+- **S9**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit c91a3ed, with an empty HOME, 2026-12-22): SIGNOFF OPEN, rc 0, 67 min wall,
+  405 CPU-minutes; faults 4 of 4; open only what signoff/pending lists.
+- **R1**: ``signoff run signoff/godwit.toml --release`` on the same commit, started with S9 at
+  lower priority (2026-12-22): SIGNOFF FAIL; duty_low, duty_high and drc failed as pending says,
+  and the ring and model benches passed their 30 and 40 minute time-outs with the machine shared,
+  so their rows had no value; faults 4 of 4. A release run with the machine to itself was not made.
 - **S8**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit f8c90b3, with an empty HOME, 2026-12-22), corners tt, ss, ss_cold, ff;
   figures in ``doc/datasheet.md``, generated from it. It differs from S7 only in the win bench's
