@@ -20,15 +20,14 @@ module ctrl_deck #(
   godwit_ctrl u (.clk_ref, .rst_n, .fb, .inw, .outl, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
                  .ndiv, .cpc, .band, .preset, .pfd_en, .fl_en, .bias_en, .lock, .lol);
 
-  // power-on reset for the first picosecond (x to 0 is the negedge; an initialiser makes none)
-  initial begin
-    rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-  end
-
+  // the reset is synchronous: held through three REF edges (START = 0), or its synchronised
+  // level forced through two (START = 1, the outputs held as forced meanwhile)
   if (START == 0) begin : power_on
     // N, then CTRL = EN, FL, RELOCK, written between REF edges once the reset is released
     initial begin
+      rst_n = 1'b0;
+      repeat (3) @(posedge clk_ref);
+      @(negedge clk_ref) rst_n = 1'b1;
       wait (u.rst_ref_n);
       @(negedge clk_ref) begin reg_addr = 4'h1; reg_wdata = 8'(NDIV); reg_we = 1'b1; end
       @(negedge clk_ref) begin reg_addr = 4'h0; reg_wdata = 8'h0B; end
@@ -37,8 +36,14 @@ module ctrl_deck #(
   end else begin : band_search_end
     // Start state: band search has kept BAND (CTRL.EN set, N written) and the sequencer waits
     // in CODE, bias on and PRESET held, for the CPC pass of the new band; forced from t = 0
-    // through the reset's release to HOLD_PS, then released to run on by itself.
+    // through the reset to HOLD_PS, then released to run on by itself.
     initial begin
+      rst_n = 1'b1;
+      force u.rst_ref_n = 1'b0;
+      force u.out_on = 1'b1;
+      force u.u_ld.fl_en = 1'b0;
+      force u.u_ld.lock = 1'b0;
+      force u.u_ld.lol = 1'b0;
       force u.u_regs.en = 1'b1;
       force u.u_regs.ndiv = 5'(NDIV);
       force u.u_regs.cpc = 6'(CPC);
@@ -47,7 +52,13 @@ module ctrl_deck #(
       force u.u_seq.bias_en = 1'b1;
       force u.u_seq.preset = 1'b1;
       force u.u_seq.pfd_en = 1'b0;
-      #(HOLD_PS);
+      repeat (2) @(posedge clk_ref);
+      #1 release u.rst_ref_n;
+      release u.out_on;
+      release u.u_ld.fl_en;
+      release u.u_ld.lock;
+      release u.u_ld.lol;
+      #(HOLD_PS - $time);
       release u.u_regs.en;
       release u.u_regs.ndiv;
       release u.u_regs.cpc;

@@ -55,7 +55,7 @@ class Harness:
         self.log = dut._log
 
     async def reset_in(self):
-        """Inputs idle, REF running, then rst_n falls (an edge: Icarus's flops need one)."""
+        """Inputs idle, REF running, then rst_n falls."""
         dut = self.dut
         dut.rst_n.value = 1
         dut.fb.value = 0
@@ -561,7 +561,8 @@ async def registers(dut):
 
 @cocotb.test()
 async def reset_outputs(dut):
-    """During and after reset, and again after a reset in mid band search, no output is X or Z."""
+    """During and after reset, and again after a reset in mid band search, no output is X or Z; the
+    outputs take their reset levels at once, the registers theirs within three REF edges."""
     h = Harness(dut, "tt")
     c = Checks(h.log)
     d = dut
@@ -593,9 +594,16 @@ async def reset_outputs(dut):
     await Timer(10, unit="ps")
     bad = [k for k in OUTPUTS if val(getattr(d, k)) is None]
     o = h.outputs()
+    c(not bad and o["bias_en"] == 0 and o["preset"] == 1 and o["pfd_en"] == 0,
+      "reset in band search: outputs at once at their reset levels (X or Z: %s)" % bad)
+    # the registers' reset is synchronous, through the reset's two-flop synchroniser
+    await ClockCycles(d.clk_ref, 3)
+    await Timer(1, unit="ps")
+    bad = [k for k in OUTPUTS if val(getattr(d, k)) is None]
+    o = h.outputs()
     c(not bad and o["bias_en"] == 0 and o["preset"] == 1 and o["pfd_en"] == 0 and o["seq"] == ST_OFF,
-      "reset in band search: defined outputs, sequencer off (X or Z: %s)" % bad)
-    await Timer(2 * T_PS, unit="ps")
+      "reset in band search, three REF edges on: defined outputs, sequencer off (X or Z: %s)" % bad)
+    await FallingEdge(d.clk_ref)
     d.rst_n.value = 1
     for _ in range(64):
         await RisingEdge(d.clk_ref)

@@ -2,9 +2,10 @@ Design review: findings and the runs that show their fixes
 ==========================================================
 
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
-of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing; the
-design review, all sections) and of the project's own reviews (P1..P17), with its failing case,
-severity, the fix the design carries or why there is none yet, and the test or run that shows it.
+of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing, L1..L13
+of the logic and margins landing; the design review, all sections) and of the project's own
+reviews (P1..P17), with its failing case, severity, the fix the design carries or why there is
+none yet, and the test or run that shows it.
 Runs named here:
 
 - **S9**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
@@ -65,7 +66,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - lock detector counts when there are no pulses
      - high
      - win: EN = PFD_EN forces INW = OUTL = 0; INW needs both UP and DN pulsed
-     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench (S7: 37 cases, 0 failed): case
+     - win bench ``inw_en0``, ``outl_en0`` at every corner: at most 86 uV (S); logic bench (S7: 37
+       cases, 0 failed): case
        ``pfd_off`` (PFD off 300 cycles with INW and OUTL forced high: no lock, no LOL, no FL_EN),
        no LOL in any pull-in of ``startup_lock``, LOL only from the locked state in ``loss_of_lock``
    * - F3
@@ -94,7 +96,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - a dead ring hangs the sequencer
      - high
      - in the logic (oscillation check in band 7, handshake time-out of 8 REF cycles: count 0)
-     - logic bench (S7: 37 cases, 0 failed): cases ``fb_still``, ``fb_single_edge``, ``fb_stops``: no-oscillation flagged, no count
+     - logic bench (S7: 37 cases, 0 failed): cases ``fb_still``, ``fb_single_edge``, ``fb_stops``:
+       no-oscillation flagged, no count
        longer than its window and handshakes, the check retried
    * - F7
      - loop equation off by 2π
@@ -108,7 +111,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - spur set by the unmatched resistor pump
      - medium
      - both pumps matched at their own output by replica feedback
-     - pump matching, ``bench/cp_match.sp`` at tt on the cp as changed for R1 (D, 2026-12-21, VBN from
+     - pump matching, ``bench/cp_match.sp`` at tt on the cp as changed for R1 (D, 2026-12-21, VBN
+       from
        a 0.45 V source): up/down error at most 0.72 % (main) and 0.70 % (resistor pump) over
        0.15..0.48 V, Δt_eff at most 0.17 ps from the currents and 3.1 ps from the charge at 0.48 V;
        the deck is now part of the pump bench (``bench/pump.py``): up/down mismatch at most 1.2 %
@@ -145,7 +149,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - high
      - in the logic: auto re-lock reruns start-up with band search; acquisition time-out of 512
        REF cycles (2.048 us) reruns start-up
-     - logic bench (S7: 37 cases, 0 failed): cases ``acquisition_timeout`` (TIMEOUT after 512 cycles, start-up rerun, then lock),
+     - logic bench (S7: 37 cases, 0 failed): cases ``acquisition_timeout`` (TIMEOUT after 512
+       cycles, start-up rerun, then lock),
        ``loss_of_lock`` (a 2 ns REF step: LOL, start-up rerun with band search, lock), and
        ``no_band_reaches`` (calibration failure, four searches, halt)
    * - case 5
@@ -383,6 +388,103 @@ figure's meaning is at risk; *low*, cost or clarity.
        (``notes/obuf-power-down-current.md``)
      - scratch decks of the whole loop with BIAS_EN = 0 at tt, ss, ff (2026-12-22); pending
        ``power-down-current``
+   * - L1
+     - band search judges failure by the preset's gap, not by reach: at 0.3 fF, ss_cold, N = 16 band
+       7 presets 23.8 % under 4 GHz, CALFAIL four times and the sequencer halts, though the band
+       reaches 4 GHz
+     - high
+     - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
+       lean logic, and the views an integrator needs", part 1
+     - not built yet
+   * - L2
+     - obuf's duty-cycle-balancing stage is not a loop: the ring's OP - ON offset passes 1:1
+     - high
+     - none yet: open issue "Margin for the analog loop: a duty-cycle corrector, and a core sized
+       for
+       noise, mismatch and wire loads", part 1; pending ``duty_low``, ``duty_high``
+     - buffer bench (S9): duty_low 44.5 %, duty_high 55.0 %, missed
+   * - L3
+     - the spur is read from a loop not at rest (about 6 dB with the start alone, against 1.45 dB of
+       margin at ss)
+     - medium
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 1
+     - not built yet
+   * - L4
+     - static phase error leaves out leakage and the CPC the logic writes (up to 10 ps at ss, 125
+       °C)
+     - medium
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 2
+     - not built yet
+   * - L5
+     - the flow's DRC deck marks the kit's DFFASRHQNx1 and tie cells as drawn, and V1 that the
+       technology LEF lets sit 18 nm apart
+     - medium
+     - a synchronous reset: every register on DFFLQNx1, no tie cells, the outputs held at their
+       reset levels at once through one gate (the logic's README); a run-time copy of the technology
+       LEF with V1 spacing by overlap, 27 nm apart and 18 nm overlapping (flow/tech_lef.py); an even
+       row count (flow/rows.tcl); AO31x2 and AOI211x1 held out of use; no spacing rule on the clock
+       roots (``notes/flow-drc-attempt-4-study-settings.md``, ``notes/flow-reset-gate-timing.md``)
+     - flow bench run flow-a4c (``signoff sim signoff/godwit.toml flow --corner tt``, 2026-12-22):
+       drc 0 (router 0, deck 0), setup 119.10 ps, hold 24.06 ps, 623.73 um2; logic bench (logic-sr,
+       same day): 37 passed, 0 failed, case ``reset_outputs`` with outputs at their reset levels 10
+       ps after rst_n falls and the sequencer off three REF edges on; loop bench at tt, N = 8 (loop-sr): 1.108 ps, lock 0.212 us, as S9
+   * - L6
+     - the logic cannot meet the plan's 800 cells on this kit (about 8 placed cells a stored bit);
+       the architecture's budget is now 2000
+     - low
+     - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
+       lean logic, and the views an integrator needs", part 3; pending ``logic-cell-budget``
+     - flow bench run flow-a4c (2026-12-22): 2498 placed cells, 280 registers; missed
+   * - L7
+     - the power row leaves out the logic
+     - low
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 6
+     - not built yet
+   * - L8
+     - auto re-lock reruns the whole start-up (501..590 REF cycles) while the model's re-lock figure
+       assumes reacquisition in the band
+     - medium
+     - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
+       lean logic, and the views an integrator needs", part 2
+     - not built yet
+   * - L9
+     - a transient stopped by ngspice is rerun and replaced, and signoff never sees the stop
+     - medium
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 3; pending ``rerun-wording``
+     - not built yet
+   * - L10
+     - the model flags a loop past the sampled-loop limit only in its step fit
+     - medium
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 5
+     - not built yet
+   * - L11
+     - no planted circuit fault moves a row of the model
+     - low
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 4
+     - not built yet
+   * - L12
+     - a new user meets a silent PDK_ROOT fallback, a traceback without ngspice, and figures from
+       different runs
+     - low
+     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
+       replaced runs, and a fault in the model's rows", part 7
+     - not built yet
+   * - L13
+     - the window's passives' crossings were left unrun on a false reason (the cell's delay is set
+       by
+       {rscale})
+     - medium
+     - the pending reason corrected to a 'tool:' row saying what signoff sim printed; the own check
+       standing in is open issue "Measurements that hold: the spur at rest, static phase with
+       leakage, no replaced runs, and a fault in the model's rows", part 8; pending ``crossings-win-
+       passives``
+     - not built yet
    * - P6
      - the div bench read the ring's highest frequency off the soft clamp's level (0.3..1.2 % low;
        early periods at ff)
@@ -457,9 +559,9 @@ figure's meaning is at risk; *low*, cost or clarity.
      - medium
      - dont-use cells, a supply grid of M1/M2 rails and M3 stripes, routing on M2..M3: 24 left
        (18 inside TIEHIx1 and DFFASRHQNx1, 6 at pins); a synchronous reset (scratch) cleared the
-       cells but failed the logic bench's reset case and the loop deck; pending ``drc``
-       (``notes/flow-drc-attempt-1-flow.md`` and attempts 2, 3)
-     - flow bench (S9)
+       cells but failed the logic bench's reset case and the loop deck
+       (``notes/flow-drc-attempt-1-flow.md`` and attempts 2, 3); then the settings of L5: 0
+     - flow bench (S9: 24); flow bench run flow-a4c (2026-12-22): 0
    * - P16
      - at crossings outside the four corners the model misses zeta_n8 (0.94 at ss, -40 C,
        0.735 V), zeta_n16 (0.599) and jitter (5.24 ps) at ss with passives 0.8: the CPC table from

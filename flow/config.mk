@@ -23,12 +23,24 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+# an even row count (flow/rows.tcl)
+export POST_FLOORPLAN_TCL = $(GODWIT_ROOT)/flow/rows.tcl
 
 # the platform's dont-use list, plus cells whose layout or pin access trips the flow's DRC deck:
 # AO211x2 (GATE.ACTIVE.S.4 inside it); AND3x1, OR3x1, AOI21x1, OAI21x1 (M1.S.2, M1.S.6 and
-# V1.S.4 where the router lands V1 on their pins)
+# V1.S.4 where the router lands V1 on their pins); AO31x2 and AOI211x1 (a VIA12's M1 pad off the
+# edge of a pin's bar, too near the cell's other M1: M1.S.2, M1.S.6); every flip-flop and latch
+# but DFFLQNx1, and both tie cells (markers of their own, or V1.S.4 on their pins: kit_drc.py)
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
-  AO211x2_ASAP7_75t_R AND3x1_ASAP7_75t_R OR3x1_ASAP7_75t_R AOI21x1_ASAP7_75t_R OAI21x1_ASAP7_75t_R
+  AO211x2_ASAP7_75t_R AND3x1_ASAP7_75t_R OR3x1_ASAP7_75t_R AOI21x1_ASAP7_75t_R OAI21x1_ASAP7_75t_R \
+  AO31x2_ASAP7_75t_R AOI211x1_ASAP7_75t_R \
+  DFFASRHQNx1_ASAP7_75t_R DFFHQN*_ASAP7_75t_R DFFHQx4_ASAP7_75t_R DFFLQx4_ASAP7_75t_R \
+  DFFLQNx2_ASAP7_75t_R DFFLQNx3_ASAP7_75t_R DHL*_ASAP7_75t_R DLL*_ASAP7_75t_R \
+  TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
+
+# clock roots without the tree's double-spacing rule: the pin placer does not know it, and fb's
+# root wire broke M2 spacing to the port one track away
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
 
 # supply grid whose vias the flow's DRC deck accepts (flow/pdn.tcl)
 export PDN_TCL = $(GODWIT_ROOT)/flow/pdn.tcl
@@ -40,3 +52,7 @@ export MIN_CLK_ROUTING_LAYER = M2
 export MAX_ROUTING_LAYER     = M3
 export IO_PLACER_H           = M2
 export IO_PLACER_V           = M3
+
+# run-time copy of the technology LEF with V1 cut spacing by overlap (flow/tech_lef.py, written
+# by flow/run.sh)
+override export TECH_LEF = $(WORK_HOME)/objects/godwit_tech.lef

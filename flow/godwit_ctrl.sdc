@@ -32,8 +32,11 @@ set async_in [get_ports {rst_n inw outl}]
 set_input_delay -clock ref 0 $async_in
 set_max_delay 1000 -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
+# rst_n's fall takes the outputs to their reset levels through one gate, at once and without REF;
+# its rise reaches them only through the synchroniser's flops
+set_false_path -from [get_ports rst_n] -to [all_outputs]
 
-# REF-FB crossings (run, ack, the reset into the FB domain, the count frozen while read):
+# REF-FB crossings (run, ack, the count frozen while read):
 # bounded to one FB period, no hold relation
 set_max_delay 800 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb]
 set_max_delay 800 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]

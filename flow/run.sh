@@ -14,7 +14,11 @@ if [ -d "$out" ] && [ -n "$(ls -A "$out")" ] && [ ! -d "$out/logs" ]; then
   exit 2
 fi
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results"
-mkdir -p "$out"
+mkdir -p "$out/objects"
+
+# technology LEF with the V1 cut rules (config.mk's TECH_LEF)
+python3 "$root/flow/tech_lef.py" "$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef" \
+  "$out/objects/godwit_tech.lef"
 
 orfs() {
   make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="$cores" "$@"

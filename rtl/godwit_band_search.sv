@@ -29,24 +29,18 @@ module godwit_band_search (
   localparam logic [2:0] BS_NEXT   = 3'd4;
 
   // ---- FB domain: edge counter, frozen while run is low ----
-  logic       rst_fb_n, run_q, run_fb, run_fb_p, ack_r;
+  // No reset: run_sync follows run_q within two FB edges and a count starts at 1, so every FB flop
+  // is defined before it is read; with FB still, the handshake times out (F6).
+  logic       run_q, run_fb, run_fb_p, ack_r;
   logic [1:0] run_sync;
   logic [9:0] fb_cnt_q;
 
-  godwit_sync2 u_rst_fb (.clk(fb), .rst_n(rst_n), .d(1'b1), .q(rst_fb_n));
-
-  always_ff @(posedge fb or negedge rst_fb_n) begin
-    if (!rst_fb_n) begin
-      run_sync <= 2'b00;
-      run_fb_p <= 1'b0;
-      fb_cnt_q <= 10'd0;
-    end else begin
-      run_sync <= {run_sync[0], run_q};
-      run_fb_p <= run_fb;
-      if (run_fb) begin
-        if (!run_fb_p)             fb_cnt_q <= 10'd1;
-        else if (fb_cnt_q != '1)   fb_cnt_q <= fb_cnt_q + 10'd1;
-      end
+  always_ff @(posedge fb) begin
+    run_sync <= {run_sync[0], run_q};
+    run_fb_p <= run_fb;
+    if (run_fb) begin
+      if (!run_fb_p)             fb_cnt_q <= 10'd1;
+      else if (fb_cnt_q != '1)   fb_cnt_q <= fb_cnt_q + 10'd1;
     end
   end
   assign run_fb = run_sync[1];
@@ -78,7 +72,7 @@ module godwit_band_search (
   assign dist_now  = gap(cnt_now);
   assign dist_keep = gap(keep_cnt_q);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state_q     <= BS_IDLE;
       timer_q     <= 7'd0;

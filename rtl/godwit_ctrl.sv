@@ -21,7 +21,13 @@ module godwit_ctrl (
   output logic       lock,
   output logic       lol
 );
-  logic       rst_ref_n, inw_s, outl_s;
+  wire        rst_ref_n, out_on;    // nets: the mixed-signal harness forces them
+  logic       inw_s, outl_s;
+  logic [7:0] rdata_q;
+  logic [4:0] ndiv_q;
+  logic [5:0] cpc_q;
+  logic [2:0] band_q;
+  logic       preset_q, pfd_en_q, fl_en_q, bias_en_q, lock_q, lol_q;
   logic       en, fl_on, man_band, auto_relock, restart, cpc_ok;
   logic [2:0] band_set;
   logic [4:0] kcut;
@@ -29,17 +35,20 @@ module godwit_ctrl (
   logic [9:0] bs_count;
   logic       searching, no_osc_evt, cal_fail_evt, timeout_evt, lol_evt;
 
-  // reset: asserted at once, released on a REF edge
-  godwit_sync2 u_sync_rst  (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+  // reset: synchronous (the kit's only asynchronous-reset flop fails the flow's DRC deck), taken
+  // through two REF flops; the outputs hold their reset levels at once, REF or not, until the
+  // registers have seen it (rst_n low for at least three REF cycles)
+  godwit_sync2 u_sync_rst  (.clk(clk_ref), .rst_n(1'b1), .d(rst_n), .q(rst_ref_n));
+  assign out_on = rst_n & rst_ref_n;
   godwit_sync2 u_sync_inw  (.clk(clk_ref), .rst_n(rst_ref_n), .d(inw),  .q(inw_s));
   godwit_sync2 u_sync_outl (.clk(clk_ref), .rst_n(rst_ref_n), .d(outl), .q(outl_s));
 
   godwit_regs u_regs (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(rdata_q),
     .en(en), .fl_on(fl_on), .man_band(man_band), .auto_relock(auto_relock),
-    .ndiv(ndiv), .band_set(band_set), .kcut(kcut), .restart(restart), .cpc(cpc), .cpc_ok(cpc_ok),
-    .band(band), .lock(lock), .lol_evt(lol_evt), .searching(searching),
+    .ndiv(ndiv_q), .band_set(band_set), .kcut(kcut), .restart(restart), .cpc(cpc_q), .cpc_ok(cpc_ok),
+    .band(band_q), .lock(lock_q), .lol_evt(lol_evt), .searching(searching),
     .no_osc_evt(no_osc_evt), .cal_fail_evt(cal_fail_evt), .timeout_evt(timeout_evt)
   );
 
@@ -47,8 +56,8 @@ module godwit_ctrl (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .en(en), .auto_relock(auto_relock), .restart(restart),
     .bs_done(bs_done), .bs_count(bs_count), .bs_timeout(bs_timeout), .bs_cal_fail(bs_cal_fail),
-    .lock(lock), .lol_evt(lol_evt), .cpc_ok(cpc_ok),
-    .bias_en(bias_en), .preset(preset), .pfd_en(pfd_en),
+    .lock(lock_q), .lol_evt(lol_evt), .cpc_ok(cpc_ok),
+    .bias_en(bias_en_q), .preset(preset_q), .pfd_en(pfd_en_q),
     .bs_check(bs_check), .bs_search(bs_search), .bs_abort(bs_abort),
     .searching(searching), .no_osc_evt(no_osc_evt), .cal_fail_evt(cal_fail_evt),
     .timeout_evt(timeout_evt)
@@ -57,13 +66,25 @@ module godwit_ctrl (
   godwit_band_search u_bs (
     .clk(clk_ref), .rst_n(rst_ref_n), .fb(fb),
     .check(bs_check), .search(bs_search), .abort(bs_abort),
-    .man_band(man_band), .band_set(band_set), .band(band),
+    .man_band(man_band), .band_set(band_set), .band(band_q),
     .done(bs_done), .count(bs_count), .timeout(bs_timeout), .cal_fail(bs_cal_fail)
   );
 
   godwit_lock_detect u_ld (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .en(en), .pfd_en(pfd_en), .fl_on(fl_on), .kcut(kcut), .inw(inw_s), .outl(outl_s),
-    .fl_en(fl_en), .lock(lock), .lol(lol), .lol_evt(lol_evt)
+    .en(en), .pfd_en(pfd_en_q), .fl_on(fl_on), .kcut(kcut), .inw(inw_s), .outl(outl_s),
+    .fl_en(fl_en_q), .lock(lock_q), .lol(lol_q), .lol_evt(lol_evt)
   );
+
+  // outputs at their reset levels while reset is in
+  assign reg_rdata = out_on ? rdata_q  : 8'd0;
+  assign ndiv      = out_on ? ndiv_q   : 5'd16;
+  assign cpc       = out_on ? cpc_q    : 6'd0;
+  assign band      = out_on ? band_q   : 3'd0;
+  assign preset    = preset_q | ~out_on;
+  assign pfd_en    = pfd_en_q  & out_on;
+  assign fl_en     = fl_en_q   & out_on;
+  assign bias_en   = bias_en_q & out_on;
+  assign lock      = lock_q    & out_on;
+  assign lol       = lol_q     & out_on;
 endmodule

@@ -29,7 +29,7 @@ module godwit_lock_detect (
   logic [2:0] ocnt_q;
   logic       cut_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state_q <= LD_IDLE;
       hold_q  <= 2'd0;

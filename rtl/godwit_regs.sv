@@ -53,7 +53,7 @@ module godwit_regs (
   assign ok_kcut = reg_wdata >= 8'd1 && reg_wdata <= 8'd31;
   assign ok_h    = reg_wdata != 8'd0;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       en          <= 1'b0;
       fl_on       <= 1'b1;
@@ -109,7 +109,7 @@ module godwit_regs (
   assign dv_ge  = dv_rem_q >= dv_d_q;
   assign cpc_ok = cpc_full_q && !cpc_hw_q && cpc_band_q == band && cpc_n_q == ndiv;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       dv_step_q  <= 3'd6;
       dv_rem_q   <= '0;

@@ -82,7 +82,7 @@ module godwit_startup_seq (
     if (!en) state_d = ST_OFF;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       state_q      <= ST_OFF;
       timer_q      <= 10'd0;

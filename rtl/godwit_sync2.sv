@@ -9,7 +9,7 @@ module godwit_sync2 (
 );
   logic meta;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       meta <= 1'b0;
       q    <= 1'b0;

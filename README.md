@@ -136,7 +136,7 @@ start-up sequence and state encodings are tabled in `rtl/README.md`:
 | logic port | to / from the pll pins |
 |---|---|
 | clk_ref, fb, inw, outl | REF, FB, INW, OUTL (each through a two-flop synchroniser) |
-| rst_n | reset, active low, released on a REF edge |
+| rst_n | reset, active low, synchronous: held low at least three REF cycles, released on a REF edge; the outputs take their reset levels at once |
 | reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | register bus, clocked by REF |
 | ndiv[4:0], band[2:0], cpc[5:0] | N4..N0, B2..B0, CPC5..CPC0 |
 | preset, pfd_en, fl_en, bias_en | PRESET, PFD_EN, FL_EN, BIAS_EN |
@@ -149,7 +149,7 @@ driven by it and need nothing from the user.
 
 | step | what to do | what follows |
 |---|---|---|
-| 1 | run REF, hold `rst_n` low, release it on a REF edge | outputs at rest: BIAS_EN 0, PRESET 1, PFD_EN 0, FL_EN 0, LOCK 0; CTRL = 0x0A (fast lock and auto re-lock on, EN off) |
+| 1 | run REF, hold `rst_n` low for at least three REF cycles, release it on a REF edge | outputs at rest: BIAS_EN 0, PRESET 1, PFD_EN 0, FL_EN 0, LOCK 0; CTRL = 0x0A (fast lock and auto re-lock on, EN off) |
 | 2 | write N (0x1) with the divide ratio 8..16 (CKOUT = N × 250 MHz) | a value outside 8..16 is refused, STATUS.REFUSED set |
 | 3 | write CTRL (0x0) = 0x0B: EN, FL, RELOCK | bias start, oscillation check, band search, CPC, PRESET release, PFD enable, fast lock |
 | 4 | poll STATUS (0x4) for LOCK | LOCK 501..590 REF cycles (2.0..2.4 us) after the EN write, N = 8..16 at the tt, ss and ff plants (logic bench, `signoff sim signoff/godwit.toml logic --corner tt`, 2026-12-22); of that, PRESET is released 453..544 cycles in |
@@ -210,7 +210,7 @@ list: the design is not signed off.
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
 | `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `pfdcp.py` (static phase error under seeded mismatch), `buffer.py` (CKOUT's duty cycle at 4 GHz under seeded mismatch), `mismatch.py` (the seeded, flattened netlist; its tests in `bench/tests`, pytest), `loop.py` (the whole loop with the logic's RTL), `ctrl_deck.sv` (the logic's harness in a deck), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `logic.py` (the RTL on Icarus through cocotb, its loop closed around the model's plant, cases in `logic_tests.py`), `flow.py` (the logic's flow: routed slack at the slow and fast library corners, DRC, area), `size_loop.py` (loop sizing from the ring bench) |
-| `flow/` | the logic's asap7 flow: `config.mk` (OpenROAD-flow-scripts), the constraints `godwit_ctrl.sdc`, `run.sh`, routed timing at one library corner `sta.tcl` |
+| `flow/` | the logic's asap7 flow: `config.mk` (OpenROAD-flow-scripts), the constraints `godwit_ctrl.sdc`, `run.sh`, the supply grid `pdn.tcl`, an even row count `rows.tcl`, the run-time technology LEF with the V1 cut rules `tech_lef.py`, routed timing at one library corner `sta.tcl`, the deck on each kit cell alone `kit_drc.py` |
 | `rtl/` | the control logic godwit_ctrl (SystemVerilog, one module a file), its register table and the generator of its defaults |
 | `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's model, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |

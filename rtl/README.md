@@ -3,6 +3,14 @@
 SystemVerilog, one module a file, clocked by REF (`clk_ref`), reset active low (`rst_n`, released on
 a REF edge). The architecture, section Logic, gives its parts and their order.
 
+Reset is synchronous: `rst_n` passes a two-flop synchroniser and every REF-domain register takes its
+reset value on the third REF rising edge after `rst_n` falls. The outputs take their reset levels at
+once, with or without REF, and hold them until `rst_n` has risen and passed the synchroniser; hold
+`rst_n` low for at least three REF cycles. The FB-domain counter has no reset (it follows the
+handshake within two FB edges; with FB still the handshake times out). The reason: the kit's only
+asynchronous-reset flip-flop and its tie cells carry DRC markers of their own, so the flow keeps
+every register on DFFLQNx1 (the design review, finding L5).
+
 | module | file | function |
 |---|---|---|
 | godwit_ctrl | godwit_ctrl.sv | top: synchronisers, the four parts |
@@ -68,4 +76,5 @@ rerun).
 | `u_bs.band_q` [2:0] | godwit_band_search | band output |
 | `u_bs.state_q` [2:0] | godwit_band_search | 0 IDLE, 1 SETTLE, 2 RUN, 3 STOP, 4 NEXT |
 
-Outputs BIAS_EN, PRESET, PFD_EN, FL_EN, LOCK, LOL, CPC, BAND and NDIV come straight from flops.
+Outputs BIAS_EN, PRESET, PFD_EN, FL_EN, LOCK, LOL, CPC, BAND and NDIV come from flops through one
+gate each that holds their reset levels while reset is in (`out_on`, godwit_ctrl.sv).
