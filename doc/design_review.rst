@@ -8,6 +8,12 @@ reviews (P1..P17), with its failing case, severity, the fix the design carries o
 none yet, and the test or run that shows it.
 Runs named here:
 
+- **S10**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit abff425, with an empty HOME, 2026-12-22, the machine to itself): SIGNOFF
+  OPEN, rc 0, 36 of 38 items (duty_low and duty_high failed, as pending says), faults 4 of 4, 92
+  min wall, 583.5 CPU-minutes; every analog figure equal to S9's; ``doc/datasheet.md`` and the
+  README's table are generated from it.
+
 - **S9**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit c91a3ed, with an empty HOME, 2026-12-22): SIGNOFF OPEN, rc 0, 67 min wall,
   405 CPU-minutes; faults 4 of 4; open only what signoff/pending lists.
@@ -427,7 +433,7 @@ figure's meaning is at risk; *low*, cost or clarity.
        row count (flow/rows.tcl); AO31x2 and AOI211x1 held out of use; no spacing rule on the clock
        roots (``notes/flow-drc-attempt-4-study-settings.md``, ``notes/flow-reset-gate-timing.md``)
      - flow bench run flow-a4c (``signoff sim signoff/godwit.toml flow --corner tt``, 2026-12-22):
-       drc 0 (router 0, deck 0), setup 119.10 ps, hold 24.06 ps, 623.73 um2; logic bench (logic-sr,
+       drc 0 (router 0, deck 0), setup 119.10 ps, hold 24.06 ps, 623.73 um2, the same in S10; logic bench (logic-sr,
        same day): 37 passed, 0 failed, case ``reset_outputs`` with outputs at their reset levels 10
        ps after rst_n falls and the sequencer off three REF edges on; loop bench at tt, N = 8 (loop-sr): 1.108 ps, lock 0.212 us, as S9
    * - L6
@@ -436,7 +442,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - low
      - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
        lean logic, and the views an integrator needs", part 3; pending ``logic-cell-budget``
-     - flow bench run flow-a4c (2026-12-22): 2498 placed cells, 280 registers; missed
+     - flow bench run flow-a4c (2026-12-22) and S10: 2498 placed cells, 280 registers; missed
    * - L7
      - the power row leaves out the logic
      - low
@@ -561,7 +567,7 @@ figure's meaning is at risk; *low*, cost or clarity.
        (18 inside TIEHIx1 and DFFASRHQNx1, 6 at pins); a synchronous reset (scratch) cleared the
        cells but failed the logic bench's reset case and the loop deck
        (``notes/flow-drc-attempt-1-flow.md`` and attempts 2, 3); then the settings of L5: 0
-     - flow bench (S9: 24); flow bench run flow-a4c (2026-12-22): 0
+     - flow bench (S9: 24); flow bench run flow-a4c (2026-12-22) and S10: 0
    * - P16
      - at crossings outside the four corners the model misses zeta_n8 (0.94 at ss, -40 C,
        0.735 V), zeta_n16 (0.599) and jitter (5.24 ps) at ss with passives 0.8: the CPC table from

@@ -112,3 +112,11 @@ would need at least 264 / 2 = 132 min, over CI's 120: the whole-deck runs that t
 (about 93 CPU-min in S5: settle 62, loop 31) and the settling runs (about 96) are the floor.
 The settle bench's whole-deck target, 260 ns a corner, is missed by 1.3 ns at tt and ff, where the
 start frequency took a second trim pass (pending settle-whole-deck-time).
+
+S10 (`.ci/run` on a clean clone of abff425, 2026-12-22, the machine to itself): 92 min wall, 583.5
+CPU-minutes, over the 90 minutes. The benches' Newton iteration counts equal S9's run for run
+(loop at tt, N = 8: 568006 both; settle at ss_cold, N = 16: 2114462 both), while the CPU time an
+iteration is about 1.55 times S9's (ring at tt 351 s against 210 s, loop 1767 s against 1086 s):
+the host, not the design. The long pole is the settle bench at N = 16 (72 min wall at ss_cold,
+70 at tt), then the faults check (10 min, the flow's fault run the longest). Cutting the settling
+runs' simulated time is the remedy (pending signoff-wall-time and settle-whole-deck-time).
