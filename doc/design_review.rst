@@ -8,6 +8,10 @@ reviews (P1..P17), with its failing case, severity, the fix the design carries o
 none yet, and the test or run that shows it.
 Runs named here:
 
+- **R2**: ``signoff run signoff/godwit.toml --release`` on a clean clone of commit abff425, after
+  S10, with the machine to itself (2026-12-22): SIGNOFF FAIL, rc 1, 99 min wall; spec 36 of 38,
+  only duty_low (44.54 % at ss) and duty_high (54.98 % at ss_cold) failed, the rows that three
+  recorded attempts leave out of reach; no bench timed out; faults 4 of 4.
 - **S10**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit abff425, with an empty HOME, 2026-12-22, the machine to itself): SIGNOFF
   OPEN, rc 0, 36 of 38 items (duty_low and duty_high failed, as pending says), faults 4 of 4, 92
