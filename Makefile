@@ -6,13 +6,14 @@
 SHELL := /bin/bash
 CONFIG := signoff/godwit.toml
 
-.PHONY: lock test pending plots loop_table wire2 flow crossings
+.PHONY: lock test pending docs loop_table wire2 flow crossings
 
 # signoff sim prints nothing until the end: the bench's own lines (progress every four REF
 # cycles, then its figures) are shown from its command.log as they come, then signoff's own
 # lines and the table, whatever the verdict; make fails when signoff sim does.
 LOCK_OUT := build/signoff/godwit.sim.loop
 lock:
+	@bench/need.sh ngspice signoff iverilog python3
 	@echo "signoff sim $(CONFIG) loop --corner tt --at ndiv=16"; start=$$(date +%s); mkdir -p build; \
 	signoff sim $(CONFIG) loop --corner tt --at ndiv=16 > build/lock.log 2>&1 & sim=$$!; \
 	trap 'kill $$sim 2>/dev/null' INT TERM; \
@@ -26,6 +27,7 @@ lock:
 # Exits non-zero only on SIGNOFF FAIL (1) or SIGNOFF ERROR (2); SIGNOFF OPEN lists what is
 # still open, which is printed after it.
 test:
+	@bench/need.sh ngspice signoff iverilog vvp yosys openroad klayout python3
 	python3 -m pytest -q model/tests bench/tests
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "== signoff/pending (rows not met or not built yet) =="; cat signoff/pending; \
@@ -39,11 +41,16 @@ pending:
 flow:
 	flow/run.sh build/flow
 
-# Datasheet plots (doc/*.png) from the last sign-off run's ring (every corner) and loop (tt, N = 16)
-# folders (needs matplotlib); RUN names the run in the plots' titles.
+# The datasheet, README's table of results and the plots (doc/*.png, needs matplotlib), all from
+# one sign-off run's folder RUNDIR: RUN names the run in the documents, SHORT in the plots' titles.
+RUNDIR ?= build/signoff/godwit
 RUN ?= signoff run signoff/godwit.toml
-plots:
-	python3 doc/plots.py build/signoff/godwit/spec/ring build/signoff/godwit/spec/loop/tt_ndiv_16 "$(RUN)"
+SHORT ?= $(RUN)
+docs:
+	python3 doc/datasheet.py $(RUNDIR) "$(RUN)"
+	python3 doc/update_readme.py $(RUNDIR) "$(RUN)"
+	python3 doc/plots.py $(RUNDIR)/spec/ring $(RUNDIR)/spec/loop/tt_ndiv_16 "$(SHORT)"
+	python3 doc/plot_noise.py $(RUNDIR)/spec/model/ss/meas/phase_noise.csv "$(SHORT)"
 
 # bench/loop_table_tt.csv from the last ring bench run at tt (signoff sim ... ring --corner tt).
 loop_table:

@@ -53,7 +53,10 @@ def ctrl_compile(outdir, start, ndiv, band=0, cpc=0, hold=0.0, rtl_dir=None):
             os.path.join(ROOT, "bench", "ctrl_deck.sv")] + files
     if os.path.exists(vvp):
         os.remove(vvp)
-    r = subprocess.run(argv, capture_output=True, text=True)
+    try:
+        r = subprocess.run(argv, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CtrlError("iverilog is not on PATH")
     with open(os.path.join(outdir, "ctrl_compile.log"), "w") as fh:
         fh.write(" ".join(argv) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(vvp):

@@ -32,7 +32,9 @@ def spiceinit(folder):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, ".spiceinit")
     if not os.path.exists(path):
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise SimError("PDK_ROOT is not set: the kit's BSIM-CMG model can't be found")
         with open(path, "w") as fh:
             fh.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                      "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
@@ -55,7 +57,10 @@ def run(folder, name, deck, tend=None, check=True):
     with open(os.path.join(folder, name + ".sp"), "w") as fh:
         fh.write(deck)
     before = os.times()
-    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH")
     after = os.times()
     CPU[0] += (after.children_user - before.children_user
                + after.children_system - before.children_system)

@@ -40,6 +40,9 @@ def runs(root, bench):
             if os.path.isdir(os.path.join(base, d))}
 
 
+TIMED = ("ring", "drift", "div", "pump", "pfdcp", "buffer", "settle", "model", "loop")  # command benches
+
+
 def fmt(v):
     if v is None:
         return "-"
@@ -251,7 +254,7 @@ def main():
             "Tuning curves at the four corners (bench ring): ![tuning](tuning.png)", "",
             "Lock transient at tt, N = 16 (bench loop): ![lock](lock_n16_tt.png)", "",
             "Phase noise by source at ss (bench model): ![phase noise](phase_noise_ss.png)", "",
-            "Drawn by `make plots` and doc/plot_noise.py from the same run's folders.", ""]
+            "Drawn by `make docs` (doc/plots.py, doc/plot_noise.py) from the same run's folders.", ""]
     global cols_data
     ring = runs(root, "ring")
     if ring:
@@ -383,7 +386,7 @@ def main():
                 out.append(fast_lock_gain(data))
     # bench times: each command bench prints its own CPU, wall and simulated time
     times = []
-    for bench in ("ring", "drift", "div", "pump", "pfdcp", "buffer", "settle", "model", "loop"):
+    for bench in TIMED:
         for run, figs in runs(root, bench).items():
             if "bench_cpu_s" in figs:
                 times.append((bench, run, figs["bench_cpu_s"], figs.get("bench_wall_s"),

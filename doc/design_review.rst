@@ -469,9 +469,14 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - L10
      - the model flags a loop past the sampled-loop limit only in its step fit
      - medium
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 5
-     - not built yet
+     - ``within_limit``: simulate (and so lock_time, relock_time, disturbance_peak, step_fit)
+       refuses a loop whose limit sum, injecting when FL_EN may be up, is at least 1 at its start
+       VCTRL or its lock point; the logic's stepping form checks each loop it closes at its lock
+       point; ``closed_form`` flags ``past_limit``
+     - model test ``test_every_entry_refuses_a_loop_past_the_sampled_limit_when_injecting``
+       (ωN/ωref = 0.08, ζ 0.7, m = 4: sum 1.66 refused by every entry, run without injection;
+       ``python3 -m pytest -q model/tests``, 2026-12-22: 56 passed); logic bench (logic-l10,
+       ``signoff sim signoff/godwit.toml logic --corner tt``, 2026-12-22): 0 failures
    * - L11
      - no planted circuit fault moves a row of the model
      - low
@@ -482,9 +487,13 @@ figure's meaning is at risk; *low*, cost or clarity.
      - a new user meets a silent PDK_ROOT fallback, a traceback without ngspice, and figures from
        different runs
      - low
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 7
-     - not built yet
+     - ``make lock`` and ``make test`` check the kit and tools first (bench/need.sh), one line and
+       exit 2; the benches raise one line for PDK_ROOT unset, ngspice or iverilog off PATH (no
+       fallback path); ``make docs`` writes the datasheet, the README's table with ``make lock``'s
+       bench time and the benches' CPU, and the plots from one run folder, each naming that run
+     - ``env -u PDK_ROOT make lock`` and ``make lock`` with ngspice off PATH (2026-12-22): "godwit:
+       PDK_ROOT is not set: ..." and "godwit: 'ngspice' is not on PATH", exit 2; README and
+       datasheet from the one run named in them
    * - L13
      - the window's passives' crossings were left unrun on a false reason (the cell's delay is set
        by

@@ -163,10 +163,54 @@ def closed_form(loop, vctrl, inject=False, dv=1e-3):
     zeta = zeta_wn(i_cp2, k_vbp, loop.ndiv, loop.gm_b) / wn
     fn = wn / TWO_PI
     x = fn / loop.f_ref
+    ls = limit_sum(zeta, x)
     return dict(fn_hz=fn, zeta=zeta, k_v=k_v, k_vbp=k_vbp, i_cp1=i_cp1, i_cp2=i_cp2,
                 r_eq=2 * zeta / (loop.c1 * wn),     # R of a plain filter: zeta = (R/2) C1 wN
-                limit_sum=limit_sum(zeta, x), x=x, m1=m1, m2=m2,
+                limit_sum=ls, past_limit=not ls < 1.0, x=x, m1=m1, m2=m2,
                 p2_hz=loop.gm_b / (TWO_PI * loop.c2))
+
+
+def within_limit(loop, vctrl, inject, who):
+    """ValueError for a loop at or past the sampled-loop limit at vctrl: its continuous-time
+    fN and zeta no longer describe it, and a sampled run may swing or lock by chance (L10)."""
+    i_cp1 = 0.5 * (loop.i_up(vctrl) + loop.i_dn(vctrl))
+    if not i_cp1 * gains(loop, vctrl)[0] > 0:
+        return None                # open or sign-swapped: no type-II loop to judge
+    cf = closed_form(loop, vctrl, inject=inject)
+    if cf["past_limit"]:
+        raise ValueError("%s: limit sum 2 pi zeta x + pi^2 x^2 = %.3g at VCTRL = %.4g V (zeta"
+                         " %.3g, x = fN/fref = %.3g in closed form%s) is at least 1: past the"
+                         " sampled-loop limit 2 pi zeta x + pi^2 x^2 < 1"
+                         % (who, cf["limit_sum"], vctrl, cf["zeta"], cf["x"],
+                            ", injecting" if inject else ""))
+    return cf
+
+
+def lock_point(loop, f_off=0.0):
+    """VCTRL in v_match where the ring (dvbp 0, plus f_off) runs at N fref; None if the band
+    does not reach it there. The ring is taken monotonic in VCTRL over v_match."""
+    target = loop.ndiv * loop.f_ref
+    lo, hi = loop.v_match
+    g_lo = loop.ring_f(lo, 0.0) + f_off - target
+    g_hi = loop.ring_f(hi, 0.0) + f_off - target
+    if g_lo * g_hi > 0:
+        return None
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        g = loop.ring_f(mid, 0.0) + f_off - target
+        if (g > 0) == (g_lo > 0):
+            lo, g_lo = mid, g
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def loop_within_limit(loop, v_start, inject, who, f_off=0.0):
+    """within_limit at the start and at the lock point: both ends of an acquisition."""
+    within_limit(loop, v_start, inject, who)
+    v_l = lock_point(loop, f_off)
+    if v_l is not None:
+        within_limit(loop, v_l, inject, who + " (lock point)")
 
 
 # ---- one piece: constant currents, VCTRL ramp, VBP exponential ------------------------------
@@ -299,6 +343,9 @@ def events(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_offse
     v = float(vctrl0)
     d = min(max(float(dvbp0), dlo), dhi)
     f_off = 0.0 if f0 is None else float(f0) - ring_f(v, d)   # offset held all run
+    if ctl is None:
+        loop_within_limit(lp, v, bool(fl_en), "simulate", f_off)
+    closed = set()                 # (loop, injecting) pairs checked against the limit (ctl)
 
     # records
     err = np.full(cycles, np.nan)
@@ -561,6 +608,12 @@ def events(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_offse
                 if held:
                     v = ctl.v_pre
                 armed = ctl.fl_en
+                if pfd and not held and (id(lp), armed) not in closed:
+                    closed.add((id(lp), armed))
+                    v_l = lock_point(lp)
+                    if v_l is not None:
+                        within_limit(lp, v_l, armed, "simulate (the logic's loop, N = %d, its lock"
+                                     " point)" % lp.ndiv)
         if t >= t_end and k >= cycles:
             finalize(cycles - 1)
             break
@@ -626,12 +679,7 @@ def step_fit(loop, vctrl, step=5e-12, pre=64, post=160, fl_en=False):
     """fN and zeta from the model's own response to a small REF phase step at vctrl. Refuses a
     loop at or past the sampled-loop limit, whose response the type-II recurrence can't fit."""
     # injection acts on a step beyond t_win only (F5)
-    cf = closed_form(loop, vctrl, inject=bool(fl_en) and abs(step) > loop.t_win)
-    if not cf["limit_sum"] < 1.0:
-        raise ValueError("step_fit: limit sum 2 pi zeta x + pi^2 x^2 = %.3g at VCTRL = %.4g V (zeta"
-                         " %.3g, x = fN/fref = %.3g in closed form) is at least 1: past the"
-                         " sampled-loop limit 2 pi zeta x + pi^2 x^2 < 1, no fit"
-                         % (cf["limit_sum"], vctrl, cf["zeta"], cf["x"]))
+    within_limit(loop, vctrl, bool(fl_en) and abs(step) > loop.t_win, "step_fit")
     T = 1.0 / loop.f_ref
     n0 = loop.ndiv * loop.f_ref
     resp = []

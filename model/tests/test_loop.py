@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from model.loop import (Loop, closed_form, disturbance_peak, lock_time,  # noqa: E402
-                        relock_time, settle_metrics, simulate, step_fit)
+from model.loop import (Control, Loop, closed_form, disturbance_peak, events,  # noqa: E402
+                        lock_point, lock_time, relock_time, settle_metrics, simulate, step_fit)
 
 F_REF = 250e6
 T = 1 / F_REF
@@ -111,6 +111,44 @@ def test_step_fit_refuses_a_loop_past_the_sampled_limit():
     lp = linear_loop(i2=57.56e-6 * 2.9 / 0.75)
     assert closed_form(lp, V_LOCK)["limit_sum"] < 1
     assert step_fit(lp, V_LOCK)["zeta"] == pytest.approx(2.9, rel=0.1)
+
+
+def test_every_entry_refuses_a_loop_past_the_sampled_limit_when_injecting():
+    # wN/wref = 0.08, zeta 0.7 (L10): I_CP1 = (2pi 20 MHz)^2 16 1.2 pF / 17.6 GHz/V = 17.23 uA,
+    #   I_CP2 = 0.7 (2pi 20 MHz) 32 0.4 mS / 13.1 GHz/V = 85.95 uA; limit sum 0.415
+    # injection m = 4 on both paths: fN 40 MHz, zeta 1.4, x = 0.16: 1.407 + 0.253 = 1.66
+    i1, i2 = 17.23e-6, 85.95e-6
+    lp = linear_loop(i1=i1, i2=i2, il1=3 * i1, il2=3 * i2)
+    plain, inj = closed_form(lp, V_LOCK), closed_form(lp, V_LOCK, inject=True)
+    assert plain["fn_hz"] == pytest.approx(20e6, rel=1e-3)
+    assert plain["zeta"] == pytest.approx(0.7, rel=1e-3)
+    assert plain["limit_sum"] == pytest.approx(0.415, abs=2e-3) and not plain["past_limit"]
+    assert inj["m1"] == pytest.approx(4.0) and inj["m2"] == pytest.approx(4.0)
+    assert inj["limit_sum"] == pytest.approx(1.66, abs=5e-3) and inj["past_limit"]
+    assert lock_point(lp) == pytest.approx(V_LOCK, abs=1e-9)
+    past = r"limit sum .* = 1\.66 .* injecting\) is at least 1: past the sampled-loop limit"
+    v0 = off_by(0.05)
+    with pytest.raises(ValueError, match=past):
+        simulate(lp, v0, 0.0, 64, fl_en=True)
+    with pytest.raises(ValueError, match=past):
+        lock_time(lp, v0, True, phases=2)
+    with pytest.raises(ValueError, match=past):
+        relock_time(lp, V_LOCK, True, phases=2)
+    with pytest.raises(ValueError, match=past):
+        disturbance_peak(lp, V_LOCK, [0.0, 1e-9], [1e6, 1e6], phases=2)
+    with pytest.raises(ValueError, match=past):
+        step_fit(lp, V_LOCK, step=100e-12, fl_en=True)
+    # the logic's stepping form: refused once PFD_EN is up, PRESET off and FL_EN armed
+    ctl = Control(lp, v0, pfd_en=False, preset=True, fl_en=False)
+    ev = events(lp, v0, 0.0, 64, fl_en=False, ctl=ctl)
+    next(ev)
+    ctl.pfd_en, ctl.preset, ctl.fl_en = True, False, True
+    with pytest.raises(ValueError, match=r"the logic's loop, N = 16, its lock point.*1\.66"):
+        next(ev)
+    # without injection the same loop is inside the limit and runs
+    run = simulate(lp, v0, 0.0, 64, fl_en=False)
+    assert np.isfinite(run.err).any()
+    assert step_fit(lp, V_LOCK)["fn_hz"] == pytest.approx(20e6, rel=0.1)
 
 
 def test_doubled_kv_is_seen():

@@ -181,20 +181,20 @@ Set-up is two commands, from the project's root:
     make lock     # the transistor loop at tt, N = 16, from a preset start; prints the table
     make test     # the sign-off run, then the pending list (what CI runs)
 
-`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (29.5 CPU-minutes and 36.0 minutes of wall time in the sign-off run named above). While it runs it shows the bench's own
+`make lock` runs `signoff sim signoff/godwit.toml loop --corner tt --at ndiv=16` (its CPU and wall time in the sign-off run named above are in the line under the table of results). While it runs it shows the bench's own
 lines as they come (signoff writes them to the run's `command.log` and prints nothing itself
 until the end): a line every four REF cycles with the phase errors so far, then the figures;
 then signoff's own lines and the table, whatever the verdict; make fails when signoff sim does. `make test` runs `signoff run signoff/godwit.toml`: the block benches at the
 four corners (tt; ss at 0.665 V, 125 °C, passives +20 %; ss_cold, as ss at -40 °C; ff at 0.735 V,
 -40 °C, passives -20 %), the model and settle benches at every corner, and the whole transistor
 loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are in
-`doc/datasheet.md`, section Bench times (583.5 CPU-minutes and 92 minutes of wall time on 8 cores in the run named above, with the machine to itself).
+`doc/datasheet.md`, section Bench times (the run's wall time is in its name above the table of results).
 
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
 last sign-off run; `make crossings` runs each block's shortest bench once at each crossing of
 the specification's ranges that the four corners leave out and writes `doc/crossings.md`;
-`make plots` redraws the datasheet's plots; `make flow` runs the logic through the asap7 flow
+`make docs RUN="..." SHORT=...` writes the datasheet, the table of results above and the plots from one sign-off run's folder (`build/signoff/godwit`), each naming that run; `make flow` runs the logic through the asap7 flow
 into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
 
 ## Tools
@@ -202,9 +202,12 @@ into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
 The project needs, on PATH: `signoff` (the sign-off command), ngspice 45 with the OSDI BSIM-CMG
 model of the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make and Python 3 with NumPy and pytest,
 Icarus Verilog 13 (the logic bench, and d_cosim's `ivlng` in the loop and settle decks) and
-cocotb 2.1 (`.ci/run` installs NumPy, pytest and cocotb), OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys, OpenROAD and KLayout (the flow bench, `make flow`); `make plots` and `doc/plot_noise.py` also need matplotlib (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
+cocotb 2.1 (`.ci/run` installs NumPy, pytest and cocotb), OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys, OpenROAD and KLayout (the flow bench, `make flow`); `make docs` also needs matplotlib for its plots (not used by CI). `signoff run` judges every row; its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list: the design is not signed off.
+`make lock` and `make test` first check these (`bench/need.sh`): with `PDK_ROOT` unset, the kit's
+model missing or a tool off PATH they stop at once with one line saying which; the benches
+themselves fail on the same causes with one line, never falling back to a path of their own.
 
 ## Layout of the repository
 

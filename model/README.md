@@ -20,7 +20,7 @@ advanced from event to event with closed-form pieces between events. No simulato
 | disturbance | f_x(t): a frequency added to the ring's, linear between its points (a piece ends at each), held beyond them | `simulate(f_x=)` |
 | sampled type-II loop | e[k+1] = (1 − Kp)·e[k] − Ki·Σ_{j≤k} e[j] | `step_fit` |
 | its gains | Kp = 2ζ·ωN·T = K_VBP·I_CP2/(gm_b·N·fref), Ki = (ωN·T)² = K_V·I_CP1/(N·C1·fref²) | `step_fit` |
-| its fit's domain | limit sum < 1, else `step_fit` raises ValueError naming the sum and the limit (K9) | `step_fit` |
+| the model's domain | limit sum < 1 at the start VCTRL and at the lock point (injecting when FL_EN may be up), else ValueError naming the sum and the limit (K9, L10); `closed_form` flags it as `past_limit` | `within_limit`, `simulate`, `step_fit` and every entry built on them |
 | with a disturbance | e[k+1] = (1 − Kp)·e[k] − Ki·Σ_{j≤k} e[j] − ∫_cycle f_x/f dt · T; a step Δf: −(Δf/f)·T a cycle | `disturbance_peak` |
 
 Signs: e = t(FB) − t(REF); e > 0 gives UP of e + t_rst and DN of t_rst. UP sinks from VCTRL and VBP,
@@ -190,5 +190,7 @@ Linear loop of the tests (fN 12.5 MHz, ζ 0.75, N = 16), ring +1 % from a REF ed
 alone (F1); injection only beyond t_win (F5); lock_detect's counts; a cycle slip through the
 tri-state PFD; the VBP window (A1); divider over-range; settle_metrics worked by hand; a garbled
 Loop refused; the event engine against a 0.1 ps fixed-step integration of the same loop; step_fit
-refusing a loop past the sampled-loop limit (K9); a frequency disturbance worked by hand in open
+refusing a loop past the sampled-loop limit (K9); every entry (simulate, lock_time, relock_time,
+disturbance_peak, step_fit, the logic's stepping form) refusing ωN/ωref = 0.08, ζ 0.7 with
+injection m = 4 (limit sum 1.66) and running it without injection (L10); a frequency disturbance worked by hand in open
 loop and through the sampled recurrence; loss of lock and re-lock from a REF phase jump.
