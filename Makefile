@@ -35,7 +35,8 @@ pending:
 	@cat signoff/pending
 
 # The logic godwit_ctrl through the asap7 flow (flow/run.sh): GDS, the flow's DRC deck, routed
-# timing at the slow and fast library corners; FLOW_CORES cores (default 2).
+# timing at the slow and fast library corners, routed power at the typical one; FLOW_CORES cores
+# (default 2).
 flow:
 	flow/run.sh build/flow
 

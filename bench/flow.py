@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Flow bench: godwit_ctrl through the asap7 flow (flow/run.sh), judged on the routed design: setup
 and hold slack at the slow and fast library corners (flow/sta.tcl on 6_final.odb and its extracted
-parasitics), the detailed router's violations plus the markers of the flow's DRC deck, core area."""
+parasitics), the detailed router's violations plus the markers of the flow's DRC deck, core area;
+and the routed power estimate at the typical library corner (flow/power.tcl), with no row."""
 import collections
 import json
 import os
@@ -53,6 +54,26 @@ def sta(reports, corner):
             figs[key] = float(m.group(1))
         except ValueError:
             fail("6_sta_%s.rpt: %s = %s is not a number" % (corner, key, m.group(1)))
+    return figs
+
+
+POWER = ("logic_power_uw", "logic_power_internal_uw", "logic_power_switching_uw",
+         "logic_power_leakage_uw", "logic_power_ref_mhz", "logic_power_fb_mhz",
+         "logic_power_input_activity")
+
+
+def power(reports):
+    """Figures of flow/power.tcl's report; each must be there."""
+    text = read(os.path.join(reports, "6_power.rpt"), "routed power estimate")
+    figs = {}
+    for key in POWER:
+        m = re.search(r"^%s = (\S+)$" % key, text, re.M)
+        if not m:
+            fail("6_power.rpt: no line %s" % key)
+        try:
+            figs[key] = float(m.group(1))
+        except ValueError:
+            fail("6_power.rpt: %s = %s is not a number" % (key, m.group(1)))
     return figs
 
 
@@ -108,6 +129,7 @@ def main():
 
     route = metric(os.path.join(logs, "5_2_route.json"), "detailedroute__route__drc_errors")
     rules, places = drc_markers(os.path.join(reports, "6_drc.lyrdb"))
+    pw = power(reports)
     final = os.path.join(logs, "6_report.json")
     core = metric(final, "finish__design__core__area")
     # placed cells but taps (fill is not counted in the stdcell figure)
@@ -126,6 +148,11 @@ def main():
     for c, figs in corners.items():
         print("%s corner: setup %.2f ps, hold %.2f ps" % (c, figs["setup_slack_ps"],
                                                           figs["hold_slack_ps"]))
+    print("note: logic power at the typical library (TT, 0.70 V, 25 C), REF %.0f MHz, FB %.0f MHz "
+          "(locked), every data input at activity %g (transitions a cycle, duty 0.5; a stated "
+          "default, not simulated), routed parasitics: %.1f uW" % (
+              pw["logic_power_ref_mhz"], pw["logic_power_fb_mhz"],
+              pw["logic_power_input_activity"], pw["logic_power_uw"]))
     bench_time.print_figures({
         "setup_slack_ps": min(f["setup_slack_ps"] for f in corners.values()),
         "hold_slack_ps": min(f["hold_slack_ps"] for f in corners.values()),
@@ -143,6 +170,7 @@ def main():
         "cells": cells,
         "flops": flops,
         "utilisation_pct": 100 * util,
+        **pw,
     }, fail)
     t = os.times()
     print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))

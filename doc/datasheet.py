@@ -140,7 +140,8 @@ def first(data, key):
 
 
 def power_table(root):
-    """Power at 4 GHz by block at tt: each block's own bench, and the whole loop's."""
+    """Power at 4 GHz by block at tt: each block's own bench, the whole loop's, and the routed
+    logic's estimate from the flow bench beside it."""
     ring, div = runs(root, "ring").get("tt", {}), runs(root, "div").get("tt", {})
     win, pump = runs(root, "win").get("tt", {}), runs(root, "pump").get("tt", {})
     whole = runs(root, "loop").get("tt_ndiv_16", {}).get("power_mw")
@@ -158,12 +159,33 @@ def power_table(root):
            "over its last 32 REF cycles. The rest (bias, PFD, filter, injection, and the blocks' "
            "operating points differing between benches) is the whole less the listed blocks.", "",
            "| block | power (mW) | bench |", "|---|---|---|"]
-    listed = 0.0
     for label, v, bench in parts:
         out.append("| %s | %s | %s |" % (label, fmt(v), bench))
-        listed += v or 0.0
-    out.append("| whole loop | %s | loop, tt, N = 16 |" % fmt(whole))
-    out.append("| rest | %s | whole less the listed |" % fmt(None if whole is None else whole - listed))
+    vs = [v for _, v, _ in parts]
+    # a block not measured leaves the rest unknown, not larger
+    rest = None if whole is None or None in vs else whole - sum(vs)
+    out.append("| whole loop, analog | %s | loop, tt, N = 16 |" % fmt(whole))
+    out.append("| rest | %s | whole less the listed |" % fmt(rest))
+    logic, lrun = first(runs(root, "flow"), "logic_power_uw")
+    if logic is None:
+        out.append("| logic, routed (estimate) | - | flow, not run or no power figure |")
+        return out + [""]
+    figs = runs(root, "flow")[lrun]
+    out.append("| logic, routed (estimate) | %s | flow, %s |" % (fmt(logic / 1e3), lrun))
+    out.append("| whole loop, analog, and logic | %s | sum |"
+               % fmt(None if whole is None else whole + logic / 1e3))
+    act = figs.get("logic_power_input_activity")
+    split = [figs.get(k) for k in ("logic_power_internal_uw", "logic_power_switching_uw",
+                                   "logic_power_leakage_uw")]
+    out += ["", "The loop bench runs the logic's RTL through d_cosim, which draws nothing from VDD: the "
+            "whole loop's figure is the analog blocks alone. The logic's is OpenSTA's estimate on the "
+            "routed design with its extracted parasitics (flow bench, flow/power.tcl) at the kit's "
+            "typical library (TT, 0.70 V, 25 C), REF at %s MHz and FB at %s MHz (in lock, at REF's rate), "
+            "every data input at %s transitions a cycle, duty 0.5: a stated default, not simulated "
+            "activity; OpenSTA carries it through the flops and gates. Of it: internal %s uW, "
+            "switching %s uW, leakage %s uW." % (
+                fmt(figs.get("logic_power_ref_mhz")), fmt(figs.get("logic_power_fb_mhz")),
+                fmt(act), fmt(split[0]), fmt(split[1]), fmt(split[2]))]
     return out + [""]
 
 

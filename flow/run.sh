@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Godwit-clock logic godwit_ctrl: the asap7 flow from RTL to GDS, the flow's DRC deck, and routed
-# timing at the slow and fast library corners (flow/sta.tcl), into OUT (default build/flow)
+# Godwit-clock logic godwit_ctrl: the asap7 flow from RTL to GDS, the flow's DRC deck, routed
+# timing at the slow and fast library corners (flow/sta.tcl) and routed power at the typical one
+# (flow/power.tcl), into OUT (default build/flow)
 #   flow/run.sh [OUT]      FLOW_CORES (default 2) cores
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -35,3 +36,4 @@ orfs drc KLAYOUT_CMD="taskset -c $cpus $(command -v klayout)"
 for corner in slow fast; do
   orfs run RUN_SCRIPT="$root/flow/sta.tcl" RUN_LOG_NAME_STEM="6_sta_$corner" STA_CORNER="$corner"
 done
+orfs run RUN_SCRIPT="$root/flow/power.tcl" RUN_LOG_NAME_STEM="6_power"

@@ -212,7 +212,7 @@ list: the design is not signed off.
 |---|---|
 | `spice/` | the nine cells, one subcircuit a file, and `pll.sp` |
 | `bench/` | benches: `ring.py` (tuning curves, K_V and K_VBP, reach, band cover, clamps), `drift.py` (band held over temperature and supply), `div.py` (divider through obuf at the ring's extremes), `win.sp` (window cell), `pump.py` (each pump's balance point behind the PFD, the replica loops' phase margins, up/down matching), `pfdcp.py` (static phase error under seeded mismatch), `buffer.py` (CKOUT's duty cycle at 4 GHz under seeded mismatch), `mismatch.py` (the seeded, flattened netlist; its tests in `bench/tests`, pytest), `loop.py` (the whole loop with the logic's RTL), `ctrl_deck.sv` (the logic's harness in a deck), `settle.py` (the loop at every corner: settling run and whole-deck runs started in lock), `model_bench.py` (the sampled model on measured blocks), `logic.py` (the RTL on Icarus through cocotb, its loop closed around the model's plant, cases in `logic_tests.py`), `flow.py` (the logic's flow: routed slack at the slow and fast library corners, DRC, area), `size_loop.py` (loop sizing from the ring bench) |
-| `flow/` | the logic's asap7 flow: `config.mk` (OpenROAD-flow-scripts), the constraints `godwit_ctrl.sdc`, `run.sh`, the supply grid `pdn.tcl`, an even row count `rows.tcl`, the run-time technology LEF with the V1 cut rules `tech_lef.py`, routed timing at one library corner `sta.tcl`, the deck on each kit cell alone `kit_drc.py` |
+| `flow/` | the logic's asap7 flow: `config.mk` (OpenROAD-flow-scripts), the constraints `godwit_ctrl.sdc`, `run.sh`, the supply grid `pdn.tcl`, an even row count `rows.tcl`, the run-time technology LEF with the V1 cut rules `tech_lef.py`, routed timing at one library corner `sta.tcl`, the routed power estimate at the typical library `power.tcl`, the deck on each kit cell alone `kit_drc.py` |
 | `rtl/` | the control logic godwit_ctrl (SystemVerilog, one module a file), its register table and the generator of its defaults |
 | `model/` | the sampled loop model (`loop.py`, its equations in `model/README.md`), the measurements that feed it at a corner (`measure_ring.py`, `measure_blocks.py`, `measure_supply.py`, `fit.py`), band search's model, the jitter estimate (`noise.py`), the area estimate, and their tests (`model/tests`, pytest) |
 | `signoff/` | `godwit.toml` (benches and cells), the locked limits, `pending` |
