@@ -5,7 +5,8 @@ bench, `python3 bench/flow.py`, which runs `flow/run.sh`) on the work tree that 
 abff425 (the same RTL, constraints and settings; config.mk's comments reworded after it),
 2026-12-22, FLOW_CORES=2, with other runs on the machine. Timing is the routed design's
 (6_final.odb with its extracted SPEF), read with the project's SDC in one OpenROAD session a
-library corner (`flow/sta.tcl`); the flow's own last report mixes both corners in one session and
+library corner (`flow/sta.tcl`); power likewise at the typical library (`flow/power.tcl`,
+section Power estimate); the flow's own last report mixes both corners in one session and
 is not used. Not run: the flow's `make lvs` (fails as installed). The attempts at row drc that led
 here are in the notes "flow: attempt 1 at row drc" to "flow: attempt 4 at row drc". The sign-off
 run S10 (clean clone of abff425, 2026-12-22) gave the same figures, cell for cell.
@@ -44,6 +45,34 @@ placement 20 s, clock tree 15 s, global routing 41 s, detailed routing 130 s, DR
 The detailed router is clean after its fifth pass (426, 47, 52, 10, 0 violations); global
 routing uses 23.1 % of M2 and 16.3 % of M3. The clock tree step added 94 hold buffers and global
 routing 5.
+
+## Power estimate (flow/power.tcl)
+
+Run: `FLOW_CORES=1 signoff sim signoff/godwit.toml flow --corner tt --out
+build/signoff/flowpow-v1` on the work tree of commit 853ad11, 2026-12-22, one core: every figure
+above equal to flow-a4c's (setup 119.10 / 472.84 ps, hold 56.63 / 24.06 ps, drc 0, 623.73 um2,
+2207 and 2498 cells); bench 720 s CPU, 724 s wall. The figures have no row.
+
+OpenSTA's `report_power` on the routed design with its extracted SPEF, in one OpenROAD session of
+its own, at the kit's typical library (TT, 0.70 V, 25 C, the analog tt corner's supply and
+temperature). The project's SDC, but FB at 4000 ps: in lock it runs at REF's rate, and the SDC's
+800 ps is timing's fastest count. Activity: every data input at 0.1 transitions a 4 ns cycle,
+duty 0.5 (`set_power_activity -input`), a stated default, carried through flops and gates by
+OpenSTA; clocks at two transitions a cycle. Not the logic bench's activity: that bench simulates
+the RTL, not the routed netlist, and benches share no results; it would take a gate-level
+simulation inside the flow bench.
+
+| group | internal (uW) | switching (uW) | leakage (uW) | total (uW) |
+|---|---|---|---|---|
+| sequential | 89.17 | 2.68 | 0.06 | 91.91 |
+| combinational | 22.55 | 22.66 | 0.20 | 45.40 |
+| clock tree | 58.16 | 56.62 | 0.02 | 114.80 |
+| logic_power_uw | 169.89 | 81.95 | 0.28 | 252.12 |
+
+Against the input activity (scratch sessions of flow/power.tcl with only the activity changed,
+openroad on flowpow-v1's routed design, 2026-12-22): 212.36 uW at 0.01, 252.12 uW at 0.1, 307.75
+uW at 0.3. The clock tree stays at 114.80 uW and the flops' internal power moves only from 83.71
+to 96.62 uW: the estimate is mostly the two 250 MHz clocks.
 
 ## Worst paths
 
