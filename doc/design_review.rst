@@ -450,9 +450,14 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - L7
      - the power row leaves out the logic
      - low
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 6
-     - not built yet
+     - the flow bench prints the routed logic's estimate (flow/power.tcl: OpenSTA's report_power on
+       the routed design with its extracted parasitics, the kit's typical library at 0.70 V, REF
+       and FB at 250 MHz, every data input at activity 0.1, a stated default); the datasheet's
+       power table gives it beside the loop's figure and their sum
+     - flow bench run flowpow-v1 (``signoff sim signoff/godwit.toml flow --corner tt``,
+       FLOW_CORES=1, 2026-12-22): 252.12 uW (internal 169.89, switching 81.95, leakage 0.28;
+       212.4 and 307.8 uW at activity 0.01 and 0.3 on the same routed design), every other flow
+       figure equal to flow-a4c's; the datasheet's sum from the sign-off run it names
    * - L8
      - auto re-lock reruns the whole start-up (501..590 REF cycles) while the model's re-lock figure
        assumes reacquisition in the band
