@@ -71,11 +71,13 @@ wire2:
 # Crossings of the specification's ranges that the four corners leave out (outside CI): each
 # block's shortest bench once at each setting (python3 doc/crossings.py plan), at most JOBS ngspice
 # processes at once (a ring bench run counts as its two), each into build/crossings/BENCH.SETTING;
-# then doc/crossings.md. make crossings exits non-zero after writing it when any run failed or
-# missed a row (signoff sim's exit status).
+# where signoff sim refuses a deck bench's passives, the own check standing in; then
+# doc/crossings.md. ONLY=win (benches, commas between) runs those alone and keeps the other
+# benches' rows as the document holds them. make crossings exits non-zero after writing it when
+# any run failed or missed a row (signoff sim's exit status, or the own check's).
 crossings:
 	@rm -rf build/crossings; mkdir -p build/crossings; status=0; \
-	name="make crossings JOBS=$(JOBS) (signoff sim $(CONFIG) BENCH --corner C --at NAME=VALUE ...) on commit $$(git describe --always --dirty), started $$(date -u '+%F %H:%M') UTC"; \
-	python3 doc/crossings.py run $(JOBS) build/crossings || status=1; \
-	python3 doc/crossings.py write build/crossings "$$name" || status=1; \
+	name="make crossings JOBS=$(JOBS)$(if $(ONLY), ONLY=$(ONLY)) (signoff sim $(CONFIG) BENCH --corner C --at NAME=VALUE ...) on commit $$(git describe --always --dirty), started $$(date -u '+%F %H:%M') UTC"; \
+	python3 doc/crossings.py run $(JOBS) build/crossings $(ONLY) || status=1; \
+	python3 doc/crossings.py write build/crossings "$$name" $(ONLY) || status=1; \
 	exit $$status
