@@ -110,7 +110,8 @@ clean (row drc met: a synchronous reset with every register on DFFLQNx1 and no t
 run-time technology LEF with the deck's V1 spacing); 2498 placed cells against the architecture's
 2000. The four planted faults each fail their row (S10: faults 4 of 4). With BIAS_EN = 0 the loop
 draws 1.63 mA at tt (scratch decks; K10 open). Open (signoff/pending): the duty cycle, the
-logic's cell budget, three crossings' misses and the win deck's passives' crossings, the
+logic's cell budget, four crossings' misses (one OUTL at a 95 ps error at ss with passives 0.8)
+and the win deck's passives' crossings refused by signoff sim (the own check stands in), the
 power-down current, the settle bench's whole-deck time, the benches' rerun wording, and the
 sign-off run's wall time (92 min in S10 against 90).
 
@@ -193,7 +194,8 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
 last sign-off run; `make crossings` runs each block's shortest bench once at each crossing of
-the specification's ranges that the four corners leave out and writes `doc/crossings.md`;
+the specification's ranges that the four corners leave out and writes `doc/crossings.md`
+(`make crossings ONLY=win` reruns one block's bench and keeps the others' rows);
 `make plots` redraws the datasheet's plots; `make flow` runs the logic through the asap7 flow
 into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).
 
