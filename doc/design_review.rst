@@ -485,9 +485,14 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - L11
      - no planted circuit fault moves a row of the model
      - low
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 4
-     - not built yet
+     - fault ``cp_dac_mirror`` (tests/faults/cp_dac_mirror.patch): Nb3 of the main pump's reference
+       at 8 fins for 4, I_CP1 twice at every CPC; ``fails = "spec:fn_n8"``
+     - ``signoff sim signoff/godwit.toml model --corner C`` on a patched copy (2026-12-22): fn_n8
+       17.97 / 14.31 / 19.81 / 19.45 MHz at tt / ss / ss_cold / ff (3 of 4 outside 9..16), zeta_n8
+       0.552 / 0.595 at tt / ss; the pump bench's rows met with the patch; signoff's faults check
+       on a copy holding only this fault: "fail fn_n8 ... 3 outside" (its clean half not run
+       there: the clean figures are S10's, no model input changed since); the sign-off run after
+       this landing
    * - L12
      - a new user meets a silent PDK_ROOT fallback, a traceback without ngspice, and figures from
        different runs
@@ -504,11 +509,22 @@ figure's meaning is at risk; *low*, cost or clarity.
        by
        {rscale})
      - medium
-     - the pending reason corrected to a 'tool:' row saying what signoff sim printed; the own check
-       standing in is open issue "Measurements that hold: the spur at rest, static phase with
-       leakage, no replaced runs, and a fault in the model's rows", part 8; pending ``crossings-win-
-       passives``
-     - not built yet
+     - a 'tool:' row saying what signoff sim printed, and the own check standing in: ``make
+       crossings ONLY=win`` runs the win deck signoff writes at the base corner with rscale and
+       cscale set to the crossing's, judged against the rows' limits (doc/crossings.py); at ss with
+       passives 0.8 the cell misses (OUTL at a 95 ps error): pending ``crossings-win-lol``; no
+       resistor value meets both ends (``notes/crossings-win-lol-ss-small-passives.md``)
+     - ``make crossings JOBS=1 ONLY=win`` on 62afa4a (2026-12-22, ``doc/crossings.md``): ff with
+       passives 1.2 met (t_win 61.575 ps, t_lol 189.06 ps); ss with passives 0.8 void (OUTL rises
+       in the ±100 ps cases); open
+   * - P18
+     - the window cell's flags act at phase errors away from the delays the rows judge: INW stays
+       set at +62.5 ps at tt and +67.5 ps at ss, ss_cold and ff with passives 1.2 (row window: at
+       most 65 ps); OUTL rises 1..21 ps before t_lol; the win bench judges the delays only
+     - high
+     - none yet: pending ``win-flag-thresholds`` (``notes/win-flag-thresholds.md``)
+     - scratch bisection of the win decks signoff wrote at each corner and crossing (2026-12-22);
+       no committed bench yet
    * - P6
      - the div bench read the ring's highest frequency off the soft clamp's level (0.3..1.2 % low;
        early periods at ff)
