@@ -4,7 +4,7 @@ Design review: findings and the runs that show their fixes
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
 of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing, L1..L13
 of the logic and margins landing; the design review, all sections) and of the project's own
-reviews (P1..P17), with its failing case, severity, the fix the design carries or why there is
+reviews (P1..P18), with its failing case, severity, the fix the design carries or why there is
 none yet, and the test or run that shows it.
 Runs named here:
 
