@@ -2,6 +2,7 @@
 """Pump bench: each pump's balance point behind the PFD, the replica loops' margins, up/down matching."""
 import math
 import os
+import re
 import sys
 import time
 
@@ -26,6 +27,9 @@ STEP = 2e-12
 # errors at the PFD's inputs, ps: the first cycle warms up; alternating signs keep the dummy
 # nodes centred; -24..+16 brackets both pumps' balance points as landed (-9.5, +3.4 at ss_cold)
 ERRS_PS = (0, -8, 8, -16, 16, -24, 0, -4, 4)
+# the decks' own shunt, node to ground (measure_blocks._head): no cell's, taken out of the
+# leakage onto VCTRL
+RSHUNT = 1e9
 # replica loops: broken at each PMOS source's gate (amplifier output, gate)
 BREAKS = (("main", "npc", "vpc"), ("res", "npr", "vpb2"))
 AC_SWEEP = "dec 40 1e3 1e11"
@@ -73,12 +77,15 @@ def _held(vctrl):
             "Ehold vbpe 0 vbpb 0 1\nVqb vbp vbpe 0\n" % vctrl)
 
 
-def balance_deck(ctx, vctrl, code, errs=ERRS_PS):
+def balance_deck(ctx, vctrl, code, errs=ERRS_PS, lf=False, name=None):
     """pfd driving cp, win and ilock as in spice/pll.sp; REF and FB from ideal edges through kit
-    buffers; FB edge k at REF edge k + errs[k-1] (ps)."""
+    buffers; FB edge k at REF edge k + errs[k-1] (ps). With lf, the filter on VCTRL and VBP with
+    PRESET low, as in lock."""
     n = len(errs)
     d = measure_blocks._head(ctx, "pump: charge per cycle against phase error, CPC %d" % code)
     d += _held(vctrl)
+    if lf:
+        d += "Xlf vctrl vbp 0 vdd 0 lf\n"
     # PFD_EN low at the operating point (UP = DN = 0, pumps idle, dummy nodes balanced), on
     # before the first REF edge; FL_EN low, as at rest after lock
     d += "Ven en 0 pwl(0 0 200p 0 220p {vdd})\nVfl fl 0 0\n"
@@ -100,15 +107,21 @@ def balance_deck(ctx, vctrl, code, errs=ERRS_PS):
         d += "Cw_%s %s 0 {cwire}\n" % (net, net)
     tend = (n + 0.8) * T_REF
     d += ".option method=trap\n.tran 1p %.6g 0 %g\n.control\nrun\n" % (tend, STEP)
-    d += measure_blocks._wr("bal_%d" % code, ["v(ref)", "v(fb)", "i(vc)", "i(vqb)"])
+    d += measure_blocks._wr(name or "bal_%d" % code, ["v(ref)", "v(fb)", "i(vc)", "i(vqb)"])
     d += ".endc\n.end\n"
     return d, tend
 
 
-def balance(ctx, vctrl, code, errs=ERRS_PS):
-    """Each pump's charge a cycle against the PFD error; the errors at which it is zero."""
-    name = "bal_%d" % code
-    d, tend = balance_deck(ctx, vctrl, code, errs)
+def balance(ctx, vctrl, code, errs=ERRS_PS, t_loop=None, tag=None):
+    """Each pump's charge a cycle against the PFD error; the errors at which it is zero. With
+    t_loop (the loop's REF period), lf in the deck and the main pump's charge a loop cycle,
+    leakage included: the deck's cycle as run plus the idle current over the rest of t_loop
+    ("main"); "main_idle" is the balance less the idle current, as without t_loop."""
+    name = "bal_%s" % (tag if tag is not None else code)
+    d, tend = balance_deck(ctx, vctrl, code, errs, t_loop is not None, name)
+    sh = re.findall(r"\brshunt=([0-9.eE+-]+)", d)
+    if t_loop is not None and [float(x) for x in sh] != [RSHUNT]:
+        raise ngrun.SimError("%s: the deck's shunts %s, not rshunt=%g" % (name, sh, RSHUNT))
     ctx.run(name, d, tend=tend)
     a = ctx.data(name)
     t, vh = a["time"], ctx.vdd / 2
@@ -121,16 +134,29 @@ def balance(ctx, vctrl, code, errs=ERRS_PS):
     out = {"err": err[1:]}
     for key, pump in (("i(vc)", "main"), ("i(vqb)", "res")):
         i = measure_blocks._col(a, key, name)
-        q = []
+        q, q_loop, i_quiet = [], [], []
         for k in range(1, n):
             lo, hi = ref[k] - 0.3 * T_REF, ref[k] + 0.7 * T_REF
             sel = (t >= lo) & (t <= hi)
+            q_run, t_run = np.trapezoid(i[sel], t[sel]), t[sel][-1] - t[sel][0]
             # less the idle current (leakage), read before the edge
             quiet = (t >= lo) & (t <= lo + 0.1 * T_REF)
             i0 = np.trapezoid(i[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0])
-            q.append(np.trapezoid(i[sel], t[sel]) - i0 * (t[sel][-1] - t[sel][0]))
+            q.append(q_run - i0 * t_run)
+            i_quiet.append(i0)
+            if t_loop is not None:
+                # the rest of the loop's cycle idle: the operating point's current (t = 0); the
+                # shunt's current at VCTRL taken out over the whole cycle
+                q_loop.append(q_run + i[0] * (t_loop - t_run) + vctrl / RSHUNT * t_loop)
         out["q_" + pump] = np.array(q)
         out[pump] = zero_error(err[1:], np.array(q), "%s (%s pump)" % (name, pump))
+        if t_loop is not None and pump == "main":
+            # the operating point (every cell idle, PFD_EN low): the cells' leakage onto VCTRL
+            out["i_idle"] = float(i[0]) + vctrl / RSHUNT
+            out["i_quiet"] = np.array(i_quiet) - float(i[0])
+            out["q_main_loop"] = np.array(q_loop)
+            out["main_idle"] = out["main"]
+            out["main"] = zero_error(err[1:], np.array(q_loop), "%s (main pump, leakage in)" % name)
         # gain near zero error against the gain further out (the PFD's late pulse narrows)
         e, qq = err[1:], np.array(q)
         near, far = np.abs(e) <= 5e-12, np.abs(e) >= 8e-12

@@ -1,4 +1,4 @@
-# pfdcp: static phase error under seeded mismatch misses 20 ps at ss_cold
+# pfdcp: static phase error under seeded mismatch misses 20 ps (ss_cold, attempt 1; ss with leakage, attempt 3)
 
 What failed: row static_phase (|mean| + 3 sigma at most 20 ps), pfdcp bench (the pump bench's
 balance deck, pfd driving cp, win and ilock, VCTRL at V_PRE, CPC 16; every device seeded, 30
@@ -82,3 +82,61 @@ within the architecture's 0.2 mW. Model bench at tt (signoff sim signoff/godwit.
 
 The stretch row jitter_stretch (4 ps) misses at tt with both (4.035 and 4.042 ps); not run: the
 model bench at ss, ss_cold and ff, the settle, loop and buffer benches.
+
+## Attempt 3: leakage and the logic's code (design review, section Review of the logic and margins landing, L4)
+
+What was wrong: the bench balanced at V_PRE with CPC 16 and took the idle current out of each
+cycle's charge, so leakage onto VCTRL and the code the logic writes at each N were left out.
+
+Bench change (attempt 3): band search's model on this corner's ring (model/band_search.py: band,
+CPC from the register defaults' table, VCTRL where the band runs at N x 250 MHz) gives every N's
+lock point; the balance deck there has lf (PRESET low) and bias on VCTRL as in the loop; the
+charge of a loop cycle is the deck's 0.5 ns cycle as run plus the operating point's idle current
+over the rest of the 4 ns cycle. The deck's 1 Gohm shunt at VCTRL (ngspice rshunt, no cell's) is
+taken out. The nominal deck runs at every N; the worst N (largest balance, leakage in) takes the
+flattened check and the 30 seeds. Cost (runs below, two ngspice runs at once, the machine shared):
+16.1, 14.2 and 14.1 CPU minutes, 9.0, 7.9 and 7.8 minutes of wall at tt, ss_cold and ff, against
+8.4, 10.4 and 9.8 CPU and 4.8, 6.3 and 6.0 wall in S10; the ss run stopped with its error after
+about 7 minutes. The pump bench is unchanged (signoff sim signoff/godwit.toml pump --corner tt,
+2026-12-22: main balance 0.28825 ps, gap 1.2688 ps, as in S10).
+
+Nominal decks, every N (runs below): idle current onto VCTRL and the main pump's balance
+
+| corner | N: band, CPC, VCTRL | idle current | balance, leakage in / out | worst N |
+|---|---|---|---|---|
+| ss | 8..16: bands 4..7, CPC 20..25, 0.192..0.258 V | +3.5..+9.7 nA | +0.47..+3.21 / -0.94..-1.20 ps | 12 (band 5, CPC 20, 0.1919 V): +3.21 / -1.02 ps |
+| ss_cold | 8..16: bands 5..7, CPC 25..31, 0.221..0.255 V | -1.5..-1.8 nA | -2.22..-2.35 / -1.39..-1.63 ps | 15 (band 7, CPC 27, 0.2321 V): -2.35 / -1.63 ps |
+| tt | 8..16: bands 2..5, CPC 14..17, 0.222..0.265 V | -1.6..-1.9 nA | -0.50..-0.80 / -0.01..+0.42 ps | 13 (band 4, CPC 15, 0.2341 V): -0.80 / -0.01 ps |
+| ff | 8..16: bands 0..3, CPC 8..10, 0.239..0.279 V | -1.7..-2.0 nA | +0.18..+0.72 / +1.11..+1.68 ps | 15 (band 3, CPC 10, 0.2792 V): +0.72 / +1.67 ps |
+
+Row static_phase, before (S10: V_PRE, CPC 16, idle current out) and after (attempt 3, worst N,
+leakage in), signoff sim signoff/godwit.toml pfdcp --corner C --out build/signoff/spe-C-5,
+2026-12-22:
+
+| corner | before | after: mean, sigma | after: abs(mean) + 3 sigma | same seeds, idle current out |
+|---|---|---|---|---|
+| ss | 8.929 ps | not measured: seed 3 has no balance; the other 29: +5.73, 6.08 ps | 23.97 ps over 29 seeds (missed) | - |
+| ss_cold | 10.56 ps | -2.16, 2.71 ps | 10.28 ps (met) | 9.68 ps |
+| tt | 6.946 ps | -0.87, 2.59 ps | 8.65 ps (met) | 8.13 ps |
+| ff | 5.473 ps | +0.61, 2.85 ps | 9.15 ps (met) | 10.95 ps |
+
+Seeds at ss (N = 12, VCTRL 0.1919 V): the idle current is +6.9..+21 nA in 27 seeds, +51 nA (seed
+10: +16.9 ps), +68 nA (seed 19: +30.1 ps), and +22.35 uA in seed 3, which no phase error balances
+(89 fC a loop cycle; the wide errors reach 64 ps). A DC sweep of seed 3's flattened deck (scratch,
+ss, 2026-12-22) crosses 1 uA into VCTRL at 0.202 V, rising to 156 uA at 0.14 V; the nominal bias's
+fast VCTRL clamp crosses 1 uA at 0.147 V (the bench's own clamp run). Size and shape are the fast
+clamp's: its edge moves about 55 mV with the draws, and N = 12 and 15 lock 45 mV above its nominal
+edge. In the loop that seed would not lock at N = 12. Which draws move the edge is not isolated
+(the pair Nl1, Nl2 and the k mirrors Nl3..Nl6, 4 to 12 fins, drew 3 to 11 mV each; Nnd -25 mV).
+Not fixed here: open (the bias cell's fast clamp, or band search's lock points further from it at
+ss).
+
+At tt, ss_cold and ff the idle current onto VCTRL is -1.5..-2.0 nA (into the cells) and nearly
+proportional to VCTRL; at ss it is +3.5..+9.7 nA (out of the cells), largest at the lowest VCTRL.
+Not run: the seeds at any N but the worst one; the choice of N by the nominal balance leaves out
+that sigma grows as CPC falls (ff: CPC 8 at N = 12).
+
+The balance deck's charge depends on the errors run (the cycles before, and the line between two
+errors): the same flattened ss_cold deck over errors 2 ps apart (an earlier version of this bench
+whose seeds ran about the nominal balance, run spe-ss_cold-1, 2026-12-22) balanced at -2.11
+against -2.45 ps. The flattened check and the seeds therefore run over the nominal deck's errors.
