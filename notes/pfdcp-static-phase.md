@@ -126,9 +126,22 @@ Seeds at ss (N = 12, VCTRL 0.1919 V): the idle current is +6.9..+21 nA in 27 see
 ss, 2026-12-22) crosses 1 uA into VCTRL at 0.202 V, rising to 156 uA at 0.14 V; the nominal bias's
 fast VCTRL clamp crosses 1 uA at 0.147 V (the bench's own clamp run). Size and shape are the fast
 clamp's: its edge moves about 55 mV with the draws, and N = 12 and 15 lock 45 mV above its nominal
-edge. In the loop that seed would not lock at N = 12. Which draws move the edge is not isolated
-(the pair Nl1, Nl2 and the k mirrors Nl3..Nl6, 4 to 12 fins, drew 3 to 11 mV each; Nnd -25 mV).
-Not fixed here: open (the bias cell's fast clamp, or band search's lock points further from it at
+edge. In the loop that seed would not lock at N = 12. The same sweep with only some of seed 3's draws
+kept (scratch, ss, 5 mV steps, 2026-12-22):
+
+| draws kept | 1 uA edge |
+|---|---|
+| none | 0.145 V |
+| bias's only | 0.200 V |
+| the pair and both k mirrors (Nl1..Nl6) | 0.195 V |
+| the pair alone (Nl1, Nl2) | 0.160 V |
+| Nl3, Nl4 alone (k mirror of I1, 4 : 8 fins) | 0.160 V |
+| Nl5, Nl6 alone (k mirror of I2, 4 : 8 fins) | 0.170 V |
+| the references (Nnd, Nrh, Nlt, Nfe, Nfh) | 0.155 V |
+
+Each stage of the clamp's comparison moves the edge 15 to 25 mV with draws of 3 to 11 mV: the
+mirrors carry a threshold error as a ratio error (weak inversion at ss, 125 C), which the pair's
+3:2 balance turns into nVt ln(ratio) at its input. Not fixed here: open (the bias cell's fast clamp, or band search's lock points further from it at
 ss).
 
 At tt, ss_cold and ff the idle current onto VCTRL is -1.5..-2.0 nA (into the cells) and nearly
