@@ -423,10 +423,16 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - L4
      - static phase error leaves out leakage and the CPC the logic writes (up to 10 ps at ss, 125
        °C)
-     - medium
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 2
-     - not built yet
+     - high
+     - the pfdcp bench balances at every N's lock point with band search's band and CPC on this
+       corner's ring, lf and bias on VCTRL as in the loop, the idle current over the rest of the
+       REF cycle included, nothing subtracted; 30 seeds at the worst N. At ss it now misses: seed 3's
+       fast VCTRL clamp (bias, Nl1..Nl6 in weak inversion) moves its edge about 50 mV and sources
+       22.35 uA at N = 12's lock point; the clamp is not mended yet: pending ``static_phase``
+     - pfdcp bench runs spe-C-5 (``signoff sim signoff/godwit.toml pfdcp --corner C``,
+       2026-12-22): tt 8.65 ps (N = 13), ss_cold 10.28 (N = 15), ff 9.15 (N = 15), met; ss not
+       measured (seed 3 unbalanced; the other 29: 23.97 ps); S10 before: 6.95 / 8.93 / 10.56 /
+       5.47 ps at tt / ss / ss_cold / ff
    * - L5
      - the flow's DRC deck marks the kit's DFFASRHQNx1 and tie cells as drawn, and V1 that the
        technology LEF lets sit 18 nm apart
