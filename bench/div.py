@@ -444,7 +444,7 @@ def judge(n, per, t0, ta, tb, t, v, nodes):
                 f"({dv[1]})")
 
 
-def case(n, hi, lo, f_hi, f_lo, pil, h, wide=1):
+def case(n, hi, lo, f_hi, f_lo, pil, h):
     """Power-up at the high end, judged there; the clock held low while the drive moves to the
     slow clamp's bias, band and levels; one period there, then judged at the low end."""
     th, tl = trapezoid(hi, f_hi), trapezoid(lo, f_lo)
@@ -454,9 +454,9 @@ def case(n, hi, lo, f_hi, f_lo, pil, h, wide=1):
     t_h = TD_HI + (3 * n + HI_SETTLE + 1) * ph        # a period start: input held low from here
     t_l = t_h + hold_time(pl)                         # first low-end period
     te = pil["te"]
-    pre = wide * (W_PRE * te + 2 * pil["drift"])
-    post = wide * (W_POST * te + 2 * pil["drift"])
-    core = wide * (W_CORE * te + pil["drift"])
+    pre = W_PRE * te + 2 * pil["drift"]
+    post = W_POST * te + 2 * pil["drift"]
+    core = W_CORE * te + pil["drift"]
     ph_r, ph_f = pil["ck"][-1]
     tq = 0.5 * (ph_r + post + ph_f - pre)
     ta_l = t_l + pl + tq
@@ -555,21 +555,14 @@ wrdata power.dat v(fb) v(ckout) i(vddd) i(vdo1) i(vdo2)
     return pw["vddd"], pw["vdo1"], pw["vdo2"], duty
 
 
-def said(what):
-    """A rerun at half the step, in the log."""
-    return lambda msg: log(f"{what} stopped early, again at half the step: {msg}")
-
-
 def main():
     os.makedirs(WORK, exist_ok=True)
     try:
         st = clamp_state("hi", True, VGUESS_HI)
-        hi = ngrun.at_step(lambda k: ring_extreme("hi", 7, True, st, k, T_SETTLE + 5e-9), 1e-12,
-                           said("ring at the fast clamp"))
+        hi = ring_extreme("hi", 7, True, st, 1e-12, T_SETTLE + 5e-9)
         h = H_TE * hi["te"]
         st = clamp_state("lo", False, VGUESS_LO * VDD)
-        lo = ngrun.at_step(lambda k: ring_extreme("lo", 0, False, st, k, T_SETTLE + 100e-9), h,
-                           said("ring at the slow clamp"))
+        lo = ring_extreme("lo", 0, False, st, h, T_SETTLE + 100e-9)
         for tag, e in (("hi", hi), ("lo", lo)):
             log(f"ring at its {tag} clamp: {e['f'] / 1e9:.4f} GHz (first period "
                 f"{1e-9 / e['p_first']:.4f} GHz), VCTRL {e['vctrl']:.4f} V (clamp's DC level "
@@ -590,7 +583,7 @@ def main():
                                      f"clamp's DC level (at most {TOL_VCTRL * 1e3:.0f} mV): the "
                                      f"ring's frequency there is not the clamp's")
         f_hi, f_lo = hi["f"] * MARGIN, lo["f"] / MARGIN
-        pil = ngrun.at_step(lambda k: pilot(lo, hi, f_lo, k), h, said("pilot"))
+        pil = pilot(lo, hi, f_lo, h)
         log(f"drive at {f_lo / 1e9:.4f} GHz: OP {pil['op']['lo']:.3f}..{pil['op']['hi']:.3f} V, "
             f"10-90 % {pil['op']['tr'] * 1e12:.0f}/{pil['op']['tf'] * 1e12:.0f} ps; obuf delay "
             f"{pil['dck'] * 1e12:.0f} ps, moving from {pil['lead'] * 1e12:.0f} ps before its "
@@ -608,10 +601,8 @@ def main():
     errors = 0
     for n in NS:
         c0 = ngrun.CPU[0]
-        # a rerun at half the step also widens the low end's fine windows
         try:
-            r = ngrun.at_step(lambda k: case(n, hi, lo, f_hi, f_lo, pil, k, h / k), h,
-                              said(f"N {n}"))
+            r = case(n, hi, lo, f_hi, f_lo, pil, h)
         except ngrun.SimError as e:
             FAILED.append(str(e))
             r = None
@@ -625,7 +616,7 @@ def main():
         log(f"N {n:2d}: {ngrun.CPU[0] - c0:.0f} CPU s")
     pwr = None
     try:
-        pwr = ngrun.at_step(lambda k: power(lo, hi, k), h, said("power run"))
+        pwr = power(lo, hi, h)
     except ngrun.SimError as e:
         FAILED.append(str(e))
     print(f"errors = {errors}")
@@ -633,7 +624,6 @@ def main():
     print(f"f_ring_lo_ghz = {lo['f'] / 1e9:.4f}")
     print(f"f_test_hi_ghz = {f_hi / 1e9:.4f}")
     print(f"f_test_lo_ghz = {f_lo / 1e9:.4f}")
-    print(f"reruns = {len(ngrun.RERUNS)}")
     if pwr is not None:
         print(f"power_div_mw = {pwr[0]:.4f}")
         print(f"power_obuf_mw = {pwr[1]:.4f}")

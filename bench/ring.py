@@ -29,11 +29,12 @@ NS = range(8, 17)     # divide ratios of the targets
 RUN_S = {}            # ngspice wall seconds by run (two run at a time)
 
 # Transient sizing (notes/ring-bench-timestep.md): the longest safe step follows the devices'
-# speed, 4 ps at tt, 5 ps at ss_cold, 2.5 ps at ff; a run that stops early is rerun at half the step.
-STEP_MAX = [4e-12]    # set from band 7's preset frequency once measured
-STEP_REF, F7_REF = 4e-12, 6.2e9
-STEP_LIM = (1.5e-12, 5e-12)
-STEP_RETRY = 2
+# speed, 2.7 ps at band 7's 6.2 GHz, as the model's ring decks (4.1 ps stopped at tt); a run that
+# stops early fails the bench.
+STEP_MAX = [2.7e-12]  # set from band 7's preset frequency once measured
+STEP_REF, F7_REF = 2.7e-12, 6.2e9
+STEP_LIM = (1.5e-12, 3.2e-12)
+STEP_FINER = 2        # runs again at a finer step where a period came out short of SPP steps
 SPP = 50              # steps a measured period (trap, frequency)
 SPP_MARGIN = 1.15     # the period may come out 15 % shorter than estimated
 T_KICK = 0.15e-9      # start-up kick into OP
@@ -307,7 +308,7 @@ def stepped(name, drive, levels, fest, start=None, must_run=True, extra=""):
     tdead = min(max(NDEAD * max(per), TDEAD[0]), TDEAD[1])
     tcap = T_KICK + CAP * kper * sum(per) + tdead
     st = min(STEP_MAX[0], min(per) / (SPP * SPP_MARGIN))
-    for attempt in range(STEP_RETRY + 1):
+    for attempt in range(STEP_FINER + 1):
         d = head("ring bench: %s, %s, levels %s" % (name, " ".join("%s" % x for x in drive),
                                                         " ".join("%d/%+.3f" % x for x in lv)))
         d += "Vdd vdd 0 {vdd}\nVddr vddr 0 {vdd}\n"
@@ -333,11 +334,6 @@ def stepped(name, drive, levels, fest, start=None, must_run=True, extra=""):
             w = ngrun.wrdata(os.path.join(WD, name + ".txt"))
         except ngrun.SimError as e:
             RUN_S[name] = RUN_S.get(name, 0.0) + time.time() - t0
-            log = open(os.path.join(WD, name + ".log")).read() if os.path.exists(os.path.join(WD, name + ".log")) else ""
-            if ngrun.stopped_at(log) and attempt < STEP_RETRY:
-                os.replace(os.path.join(WD, name + ".log"), os.path.join(WD, "%s.stop%d.log" % (name, attempt)))
-                st /= 2
-                continue
             FAIL.append(str(e))
             return None
         RUN_S[name] = RUN_S.get(name, 0.0) + time.time() - t0
@@ -361,7 +357,9 @@ def stepped(name, drive, levels, fest, start=None, must_run=True, extra=""):
                 coarse = max(coarse or 0, SPP * SPP_MARGIN / m.sum())
             out.append((1.0 / (c[-1] - c[-2]), (np.interp(c[-1], t, q) - np.interp(c[-2], t, q)) / (c[-1] - c[-2])))
         if coarse:
-            if attempt < STEP_RETRY:
+            if attempt < STEP_FINER:
+                print("# %s: a period under %d steps at %.3g s a step: again at %.3g s"
+                      % (name, SPP, st, st / coarse))
                 st /= coarse
                 continue
             FAIL.append("%s: under %d steps a period at a %.3g s step" % (name, SPP, st))
@@ -426,24 +424,17 @@ def kick(name, vc0, fest):
     d += "Ik op 0 pulse(0 200u 10p 5p 5p 30p 1)\n"
     d += "Ipush 0 vbp pulse(0 %g %g 20p 20p %g 1)\n" % (KICK_I, t0, KICK_T)
     st = STEP_MAX[0]
-    for attempt in range(STEP_RETRY + 1):
-        deck = d + ".option method=trap rshunt=1e9 itl1=500 noopiter\n.tran %.4g %.4g 0 %.4g\n" % (st, tend, st)
-        deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata %s.txt v(op) v(on) v(vbp) v(vc)\n.endc\n.end\n" % name
-        t1 = time.time()
-        try:
-            ngrun.run(WD, name, deck, tend)
-            w = ngrun.wrdata(os.path.join(WD, name + ".txt"))
-            RUN_S[name] = RUN_S.get(name, 0.0) + time.time() - t1
-            break
-        except ngrun.SimError as e:
-            RUN_S[name] = RUN_S.get(name, 0.0) + time.time() - t1
-            lp = os.path.join(WD, name + ".log")
-            if attempt < STEP_RETRY and os.path.exists(lp) and ngrun.stopped_at(open(lp).read()):
-                os.replace(lp, os.path.join(WD, "%s.stop%d.log" % (name, attempt)))
-                st /= 2
-                continue
-            FAIL.append(str(e))
-            return None
+    d += ".option method=trap rshunt=1e9 itl1=500 noopiter\n.tran %.4g %.4g 0 %.4g\n" % (st, tend, st)
+    d += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata %s.txt v(op) v(on) v(vbp) v(vc)\n.endc\n.end\n" % name
+    t1 = time.time()
+    try:
+        ngrun.run(WD, name, d, tend)
+        w = ngrun.wrdata(os.path.join(WD, name + ".txt"))
+    except ngrun.SimError as e:
+        FAIL.append(str(e))
+        return None
+    finally:
+        RUN_S[name] = RUN_S.get(name, 0.0) + time.time() - t1
     t, x, vbp, vcc = w["time"], w["v(op)"] - w["v(on)"], w["v(vbp)"], w["v(vc)"]
     # rising crossings of OP - ON with 10 mV hysteresis (a dead ring gives none)
     tc, armed = [], False

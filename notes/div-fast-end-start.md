@@ -40,6 +40,10 @@ Fix (bench/div.py, bench/ngrun.py):
 | check | none | `vctrl_dc_hi_v`, `vctrl_dc_lo_v` printed beside `vctrl_hi_v`, `vctrl_lo_v`; the bench fails if either differs by more than 3 mV (`vctrl_off_mv`) |
 | stops | the two ring runs rerun at half the step; each N at half the step with its windows twice as wide, on any failure | one mechanism, `ngrun.at_step`: a run stopped by "timestep too small" reruns once at half the step, says so, and is counted (`reruns`); used for both ring runs, the pilot, each N (windows twice as wide) and the power run. Other failures are not rerun |
 
+Later (2026-12-22, the design review's L9): `ngrun.at_step` and the figure `reruns` are gone; no
+divider-bench run stopped at any corner (it read reruns = 0 throughout), and a stop now fails the
+bench (the note on the reruns of stopped transients).
+
 Settling after 3 ns (scratch, tt, 20 ns run from the same start, 2026-12-21): 8.4234 GHz at
 2.9 ns, 8.4187 at 4.3 ns, 8.4126 at 19.6 ns, so the bench reads the fast end about 0.1 % high.
 

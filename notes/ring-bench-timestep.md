@@ -8,10 +8,12 @@ Cause: stiff obuf edges against long steps (BSIM-CMG through OSDI: after a faile
 restart point never converges); the last-step report is an ngspice artefact at the stop time.
 Fix (bench/ring.py, 2026-12-21): the longest step follows the devices' speed, set from band 7's
 preset frequency (4 ps at tt, 5 ps at ss_cold, 2.5 ps at ff, as far as each was seen to hold), with
-at least 50 steps a period; a run that stops early is rerun at half the step, at most twice, and a
-report at or after 99.9 % of the stop time counts as a complete run. A run that still stops early
-fails the bench.
-Cost: the slow end needs many short steps (one period of 12.5 ns at ss_cold's slow end), so the
-bench took about 6 CPU-minutes at tt and ss and 10 to 12 at ss_cold and ff. A linear stand-in for
-the obuf input load would allow 20 ps steps, but the ring would then no longer be loaded as in the
-loop; not done. The stepped runs of notes/ring-bench-stepped.md cut the number of periods instead.
+at least 50 steps a period; a report at or after 99.9 % of the stop time counts as a complete run.
+Until 2026-12-22 a run that stopped early was rerun at half the step, at most twice, without the
+stop reaching the sign-off (the design review, section Review of the logic and margins landing,
+L9). With the rerun gone, t_hi at tt (band 7 at the slow clamp, 4.1 ps a step) stopped at 2.35 ns,
+"cause unrecorded" (`signoff sim signoff/godwit.toml ring --corner tt`, 2026-12-22); ss ran through
+at 5 ps with S10's Newton iteration count. The longest step is now 2.7 ps at band 7's 6.2 GHz
+preset, within 1.5..3.2 ps (2.77 ps at tt, 1.84 at ff, 3.2 at ss and ss_cold), the rule the
+model's ring decks take in the attempt not landed yet, and a run that stops fails the bench (runs in the note on the reruns of
+stopped transients).

@@ -15,3 +15,19 @@ static_offset_ps -0.233, settle_err_pct 12.5, overshoot_err_pct 3.0; the settlin
 min with the stopped attempt, against 16.2 in S5). At ss, N = 16, the first attempt ran through.
 Fix (bench): a settling run that stops with "timestep too small" runs once more with the logic's
 clock to output at 51 ps, said so in the bench's output; the timers take the flag's digital node.
+
+Tried (the design review, section Review of the logic and margins landing, L9): the logic's
+clock to output at 51 ps from the start at every corner, no rerun (bench/settle.py with the patch notes/attempts/l3-settle-spur-at-rest.patch, `signoff
+sim signoff/godwit.toml settle --corner C --at ndiv=16`, 2026-12-22). Every settling run went
+through, but the clock to output moves agree_settle past its limit at ff, where the 2 % settling
+time sits on a cycle boundary (notes/settle-model-offset.md, attempt 3):
+
+| corner | settle_err_pct, 51 ps | in S10 | overshoot_err_pct, 51 ps | in S10 | settling run CPU (min) |
+|---|---|---|---|---|---|
+| tt | 11.73 | 11.73 (the 51 ps rerun) | 4.434 | 4.434 | 21.8 (S10 with the rerun: 42.7) |
+| ss_cold | 13.21 | 13.21 (the 51 ps rerun) | 0.957 | 0.957 | 23.9 (45.7) |
+| ss | 8.633 | 8.472 (50 ps) | 10.22 | 10.28 | 23.7 (25.9) |
+| ff | 20.04 | 11.70 (50 ps) | 5.728 | 0.967 | 22.7 (27.6) |
+
+Not landed: the rerun stays as it was. Left: the stop's cause at 50 ps (tt and ss_cold at
+N = 16, ff at N = 8), and an agree_settle that does not move a whole REF cycle on a 1 ps change.

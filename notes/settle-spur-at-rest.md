@@ -1,0 +1,73 @@
+# settle: the spur read from a loop not at rest
+
+Status: attempt 1, not landed. The bench below is kept as a patch,
+notes/attempts/l3-settle-spur-at-rest.patch (against commit d65fa50); bench/settle.py on main
+still reads the spur as S10 did. Not landed because its tt bench run and every N = 8 run were not
+made on it, and its whole-deck time a corner rose by 5..85 ns with the sign-off run already over
+its wall-time target.
+
+What failed: row spur (N = 16) was read over the last 8 of the 10 REF cycles of the offset-free
+run wd_+0ps, started from a free-running trim pass in which VCTRL had just been moved while VBN,
+the pumps' and injection's 20 ns low-passes of VBP and the replica loops sat at the hold's level
+(notes/settle-spur-start.md): the figure moved about 6 dB with the start alone, against 1.45 dB
+of margin at ss (the design review, section Review of the logic and margins landing, L3). Sign-off
+run S10 (clean clone of abff425, 2026-12-22): tt -46.0, ss -36.45, ss_cold -63.93, ff -67.23 dBc;
+at 0.3 fF (doc/wire_load.md) ss -24.54, ss_cold -30.53 dBc. The old bench printed no drift.
+
+Causes (scratch runs of bench/settle.py's decks at tt, ss and ff, N = 16, from S10's locked
+VCTRL and static offset, 2026-12-22, and the bench runs below):
+- the trim passes ran free: VBN lags VCTRL through the bias amplifier, and the 20 ns low-passes
+  and replica loops took the hold's level into every run;
+- the bottom plates of the ring's band capacitors that are off float and pump up for
+  microseconds from the hold's start (notes/jitter-isf-floating-plates.md): at ss the same trim
+  pass read 4.001438 GHz from the hold's end as it was and 3.999398 GHz with the plates lifted
+  (0.05 %), and four passes without the lift did not trim to 0.005 %;
+- 0.05 % of start frequency is 2 ps of phase a REF cycle;
+- in lock the ring runs faster at a given VCTRL than free running (VBP's mean under the pulses):
+  at ss VCTRL rose 0.17 mV over the 29 cycles of the run at rest below, and the phase error
+  swung from its start at the settling run's static offset (+0.94 ps) to -1.70 ps at cycle 4 and
+  back to +0.36 ps, the whole deck's own rest.
+
+Fix (bench):
+
+| change | serves |
+|---|---|
+| trim passes hold VCTRL at their level; each starts from the last one's end with every node of bias, cp, ilock and lf moved by the change of their idle operating point (.op) between the two levels | VBN and the low-passes at the trimmed VCTRL |
+| the ring's nodes that dip more than 20 mV below ground over the hold's last ns lifted so that their lowest point is 0 V (as model/noise.py) | the ring's frequency settled |
+| trimmed to 0.005 %; the first step on K_V at V_PRE, the later on the slope from the hold to the first pass | start frequency |
+| the run at rest: 9 cycles, then on by 4 at a time, each part from every node at the last one's end (REF low, PFD idle), while the phase error's spread over the last 8 REF cycles (spur_drift_ps) exceeds 0.2 ps; the bench fails past 33 cycles | a spur read at rest |
+| spur and power over exactly 8 REF cycles from the window's first REF edge | no leakage of a part cycle into the f_REF bin |
+
+The bound: -35 dBc at 4 GHz is 1.41 ps of CKOUT's time error at f_REF; 0.2 ps is a seventh of it.
+
+Runs (`signoff sim signoff/godwit.toml settle --corner C --at ndiv=16`, the patch,
+2026-12-22; the spur at each check of the run at rest from the bench's log):
+
+| corner | S10 spur (dBc) | spur at 9, 13, 17, 21, 25, 29 cycles (dBc) | drift at those (ps) | spur, drift, cycles now |
+|---|---|---|---|---|
+| tt | -46.0 | -66.95, -59.17, -55.24, -54.01 | 0.431, 0.620, 0.323, 0.101 | -54.01 dBc, 0.101 ps, 21 |
+| ss | -36.45 | -60.83, -54.44, -50.76, -49.43, -48.86, -48.55 | 0.993, 1.442, 0.866, 0.386, 0.213, 0.117 | -48.55 dBc, 0.117 ps, 29 |
+| ss_cold | -63.93 | -71.91, -70.98 | 0.580, 0.162 | -70.98 dBc, 0.162 ps, 13 |
+| ff | -67.23 | -50.12, -45.43, -44.03, -43.56 | 1.678, 1.029, 0.274, 0.109 | -43.56 dBc, 0.109 ps, 21 |
+
+Read after 9 cycles, the spur is 6.6..12.9 dB under its value at rest; the old start read tt 8.0
+and ss 12.1 dB over it and ff 23.7 dB under it. Every run above went through without a stop
+or a rerun of a whole-deck run; lock_check 0 at each; agree_short 2.99 (tt), 3.20 (ss), 2.87
+(ss_cold), 9.98 % (ff; S10: 2.40, 2.13, 2.85, 7.44).
+
+The tt and ss_cold rows are the bench's whole-deck part alone (a scratch driver calling the
+bench's whole_deck_runs on this corner's measured blocks, from the locked VCTRL and static
+offset that the bench runs of the same day printed: tt 0.236767 V, -0.486124 ps, ss_cold
+0.219967 V, -1.75216 ps; tt's first 9 cycles equal that run's to the digit): the tt bench run,
+made before the cap was raised from 17 cycles to 33, failed at 17 cycles with a drift of 0.323
+ps, and the ss_cold bench run was ended after its settling run (its whole-deck part was code
+without the plates' lift). The ss and ff rows are bench runs whose settling run took the logic's
+clock to output at 51 ps (notes/settle-logic-output-stop.md), so their locked VCTRL and static
+offset differ a little from the landed bench's.
+
+Cost: the run at rest took 13..29 cycles where the old run took 10, and a second trim pass is
+now the rule. Whole-deck simulated time a corner at N = 16: tt 217.0 ns (S10: 170.2), ss 249.0
+(164.4), ss_cold 190.8 (164.4), ff 217.0 (211.7 with two reruns; notes/ci-budget.md); the start is settled but not at the loop's rest in lock, which lies 0.1..0.2 mV of VCTRL
+and 1..2 ps of phase from the free-running trim and the settling run's offset. Left: a start
+nearer that rest (the trim's target moved by the in-lock shift, the phase from the whole deck's
+own rest) would let the run at rest meet its bound sooner.
