@@ -417,9 +417,15 @@ figure's meaning is at risk; *low*, cost or clarity.
      - the spur is read from a loop not at rest (about 6 dB with the start alone, against 1.45 dB of
        margin at ss)
      - medium
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 1
-     - not built yet
+     - none landed: attempt 1 (notes/attempts/l3-settle-spur-at-rest.patch,
+       ``notes/settle-spur-at-rest.md``): trim passes settled at their VCTRL with the ring's
+       floating plates lifted, the offset-free run on until the phase error's spread over 8 REF
+       cycles is at most 0.2 ps, failing past 33 cycles; not landed (tt and N = 8 bench runs not
+       made on it, whole-deck time up 5..85 ns a corner); pending ``spur-at-rest``
+     - settle bench at N = 16 with the patch (2026-12-22; ss and ff whole bench, tt and ss_cold the
+       whole-deck part): -54.01 / -48.55 / -70.98 / -43.56 dBc at tt / ss / ss_cold / ff, drift
+       0.10..0.16 ps after 13..29 cycles (S10: -46.0 / -36.45 / -63.93 / -67.23, no drift); 0.3 fF
+       not run
    * - L4
      - static phase error leaves out leakage and the CPC the logic writes (up to 10 ps at ss, 125
        °C)
@@ -473,10 +479,16 @@ figure's meaning is at risk; *low*, cost or clarity.
      - not built yet
    * - L9
      - a transient stopped by ngspice is rerun and replaced, and signoff never sees the stop
-     - medium
-     - none yet: open issue "Measurements that hold: the spur at rest, static phase with leakage, no
-       replaced runs, and a fault in the model's rows", part 3; pending ``rerun-wording``
-     - not built yet
+     - high
+     - ring, drift and div: no rerun, a stop fails the bench; the ring bench's longest step 2.7 ps at
+       band 7's 6.2 GHz within 1.5..3.2 ps (4.1 ps stopped t_hi at tt once the rerun was gone).
+       Buffer, model and settle: attempts kept as patches, not landed (the settle and loop benches
+       share the model's measurements and were not run with them); pending ``rerun-wording``
+       (``notes/bench-reruns-of-stopped-transients.md``)
+     - ``signoff sim signoff/godwit.toml BENCH --corner C`` for ring, drift and div at every corner
+       (2026-12-22): no stop, no rerun, figures as S10's (ring within 0.1 %, div equal); with the
+       buffer and model patch, buffer at tt, ss_cold, ff and model at every corner with no stop
+       (buffer's operating-point restarts remain); the sign-off run after this landing
    * - L10
      - the model flags a loop past the sampled-loop limit only in its step fit
      - medium
