@@ -120,3 +120,13 @@ iteration is about 1.55 times S9's (ring at tt 351 s against 210 s, loop 1767 s 
 the host, not the design. The long pole is the settle bench at N = 16 (72 min wall at ss_cold,
 70 at tt), then the faults check (10 min, the flow's fault run the longest). Cutting the settling
 runs' simulated time is the remedy (pending signoff-wall-time and settle-whole-deck-time).
+
+## Sign-off run S11 (2026-12-23)
+
+`.ci/run` on a clean clone of 245acb1, 8 cores, the machine to itself: 89 min wall (5346 s), 486
+CPU-minutes of user time; the spec checks 61 min, the faults 28 min. The fifth fault
+(cp_dac_mirror, aimed at the model bench) ran its four model runs one after another, 6..9 min each
+(build/signoff/godwit/faults/cp_dac_mirror/run); the settle bench at tt, N = 16 took 48.7 min wall,
+against 69.8 in S10 (the same runs; a faster host). The benches' own CPU in all: 423.9 min
+(doc/datasheet.md, section Bench times). Within the 90-minute target by one minute: the pending row
+stays.
