@@ -8,6 +8,11 @@ reviews (P1..P18), with its failing case, severity, the fix the design carries o
 none yet, and the test or run that shows it.
 Runs named here:
 
+- **S11**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 245acb1, with an empty HOME, 2026-12-23, the machine to itself): SIGNOFF
+  OPEN, rc 0, 35 of 38 items (duty_low, duty_high, and static_phase with no figure at ss, as
+  pending says), faults 5 of 5, 89 min wall, 486 CPU-minutes of user time; ``doc/datasheet.md``,
+  the README's table and the plots are generated from it (``make docs``).
 - **R2**: ``signoff run signoff/godwit.toml --release`` on a clean clone of commit abff425, after
   S10, with the machine to itself (2026-12-22): SIGNOFF FAIL, rc 1, 99 min wall; spec 36 of 38,
   only duty_low (44.54 % at ss) and duty_high (54.98 % at ss_cold) failed, the rows that three
@@ -438,7 +443,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - pfdcp bench runs spe-C-5 (``signoff sim signoff/godwit.toml pfdcp --corner C``,
        2026-12-22): tt 8.65 ps (N = 13), ss_cold 10.28 (N = 15), ff 9.15 (N = 15), met; ss not
        measured (seed 3 unbalanced; the other 29: 23.97 ps); S10 before: 6.95 / 8.93 / 10.56 /
-       5.47 ps at tt / ss / ss_cold / ff
+       5.47 ps at tt / ss / ss_cold / ff; S11 the same figures (static_phase open at ss)
    * - L5
      - the flow's DRC deck marks the kit's DFFASRHQNx1 and tie cells as drawn, and V1 that the
        technology LEF lets sit 18 nm apart
@@ -469,7 +474,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - flow bench run flowpow-v1 (``signoff sim signoff/godwit.toml flow --corner tt``,
        FLOW_CORES=1, 2026-12-22): 252.12 uW (internal 169.89, switching 81.95, leakage 0.28;
        212.4 and 307.8 uW at activity 0.01 and 0.3 on the same routed design), every other flow
-       figure equal to flow-a4c's; the datasheet's sum from the sign-off run it names
+       figure equal to flow-a4c's; S11: 252.12 uW beside the loop's 1.236 mW, 1.488 mW in all
    * - L8
      - auto re-lock reruns the whole start-up (501..590 REF cycles) while the model's re-lock figure
        assumes reacquisition in the band
@@ -488,7 +493,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - ``signoff sim signoff/godwit.toml BENCH --corner C`` for ring, drift and div at every corner
        (2026-12-22): no stop, no rerun, figures as S10's (ring within 0.1 %, div equal); with the
        buffer and model patch, buffer at tt, ss_cold, ff and model at every corner with no stop
-       (buffer's operating-point restarts remain); the sign-off run after this landing
+       (buffer's operating-point restarts remain); S11: ring, drift and div at every corner with
+       no stop
    * - L10
      - the model flags a loop past the sampled-loop limit only in its step fit
      - medium
@@ -508,9 +514,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - ``signoff sim signoff/godwit.toml model --corner C`` on a patched copy (2026-12-22): fn_n8
        17.97 / 14.31 / 19.81 / 19.45 MHz at tt / ss / ss_cold / ff (3 of 4 outside 9..16), zeta_n8
        0.552 / 0.595 at tt / ss; the pump bench's rows met with the patch; signoff's faults check
-       on a copy holding only this fault: "fail fn_n8 ... 3 outside" (its clean half not run
-       there: the clean figures are S10's, no model input changed since); the sign-off run after
-       this landing
+       on a copy holding only this fault: "fail fn_n8 ... 3 outside"; S11: faults 5 of 5, this one
+       failing fn_n8 at 19.81 MHz (ss_cold), 3 of 4 outside, and fn_n8 met without it
    * - L12
      - a new user meets a silent PDK_ROOT fallback, a traceback without ngspice, and figures from
        different runs
