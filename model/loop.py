@@ -172,10 +172,8 @@ def closed_form(loop, vctrl, inject=False, dv=1e-3):
 
 def within_limit(loop, vctrl, inject, who):
     """ValueError for a loop at or past the sampled-loop limit at vctrl: its continuous-time
-    fN and zeta no longer describe it, and a sampled run may swing or lock by chance (L10)."""
-    i_cp1 = 0.5 * (loop.i_up(vctrl) + loop.i_dn(vctrl))
-    if not i_cp1 * gains(loop, vctrl)[0] > 0:
-        return None                # open or sign-swapped: no type-II loop to judge
+    fN and zeta no longer describe it, and a sampled run may swing or lock by chance (L10).
+    closed_form raises for a loop with no type-II closed form there."""
     cf = closed_form(loop, vctrl, inject=inject)
     if cf["past_limit"]:
         raise ValueError("%s: limit sum 2 pi zeta x + pi^2 x^2 = %.3g at VCTRL = %.4g V (zeta"
@@ -205,12 +203,19 @@ def lock_point(loop, f_off=0.0):
     return 0.5 * (lo + hi)
 
 
+def _judged(loop, vctrl):
+    """I_CP1 K_V > 0 at vctrl: a type-II loop whose limit can be judged (an open or sign-swapped
+    loop is simulated as it is)."""
+    return 0.5 * (loop.i_up(vctrl) + loop.i_dn(vctrl)) * gains(loop, vctrl)[0] > 0
+
+
 def loop_within_limit(loop, v_start, inject, who, f_off=0.0):
-    """within_limit at the start and at the lock point: both ends of an acquisition."""
-    within_limit(loop, v_start, inject, who)
+    """within_limit at the start and at the lock point (found from f_off): both ends of an
+    acquisition; a point with no type-II loop is not judged."""
     v_l = lock_point(loop, f_off)
-    if v_l is not None:
-        within_limit(loop, v_l, inject, who + " (lock point)")
+    for v, at in ((v_start, ""), (v_l, " (lock point)")):
+        if v is not None and _judged(loop, v):
+            within_limit(loop, v, inject, who + at)
 
 
 # ---- one piece: constant currents, VCTRL ramp, VBP exponential ------------------------------
@@ -611,7 +616,7 @@ def events(loop, vctrl0, err0, cycles, fl_en=True, dvbp0=0.0, f0=None, ref_offse
                 if pfd and not held and (id(lp), armed) not in closed:
                     closed.add((id(lp), armed))
                     v_l = lock_point(lp)
-                    if v_l is not None:
+                    if v_l is not None and _judged(lp, v_l):
                         within_limit(lp, v_l, armed, "simulate (the logic's loop, N = %d, its lock"
                                      " point)" % lp.ndiv)
         if t >= t_end and k >= cycles:
