@@ -41,20 +41,27 @@ def metric(path, key):
     return float(data[key])
 
 
-def sta(reports, corner):
-    """Figures of flow/sta.tcl's report at one corner; each must be there."""
-    text = read(os.path.join(reports, "6_sta_%s.rpt" % corner), "routed timing at " + corner)
+def report_figures(path, what, keys):
+    """The "key = number" lines of one of the flow's own reports; each must be there."""
+    text = read(path, what)
+    name = os.path.basename(path)
     figs = {}
-    for key in ("setup_slack_ps", "hold_slack_ps", "check_setup_clean", "max_slew_violations",
-                "max_cap_violations"):
+    for key in keys:
         m = re.search(r"^%s = (\S+)$" % key, text, re.M)
         if not m:
-            fail("6_sta_%s.rpt: no line %s" % (corner, key))
+            fail("%s: no line %s" % (name, key))
         try:
             figs[key] = float(m.group(1))
         except ValueError:
-            fail("6_sta_%s.rpt: %s = %s is not a number" % (corner, key, m.group(1)))
+            fail("%s: %s = %s is not a number" % (name, key, m.group(1)))
     return figs
+
+
+def sta(reports, corner):
+    """Figures of flow/sta.tcl's report at one corner."""
+    return report_figures(os.path.join(reports, "6_sta_%s.rpt" % corner), "routed timing at " + corner,
+                          ("setup_slack_ps", "hold_slack_ps", "check_setup_clean",
+                           "max_slew_violations", "max_cap_violations"))
 
 
 POWER = ("logic_power_uw", "logic_power_internal_uw", "logic_power_switching_uw",
@@ -63,18 +70,8 @@ POWER = ("logic_power_uw", "logic_power_internal_uw", "logic_power_switching_uw"
 
 
 def power(reports):
-    """Figures of flow/power.tcl's report; each must be there."""
-    text = read(os.path.join(reports, "6_power.rpt"), "routed power estimate")
-    figs = {}
-    for key in POWER:
-        m = re.search(r"^%s = (\S+)$" % key, text, re.M)
-        if not m:
-            fail("6_power.rpt: no line %s" % key)
-        try:
-            figs[key] = float(m.group(1))
-        except ValueError:
-            fail("6_power.rpt: %s = %s is not a number" % (key, m.group(1)))
-    return figs
+    """Figures of flow/power.tcl's report."""
+    return report_figures(os.path.join(reports, "6_power.rpt"), "routed power estimate", POWER)
 
 
 def rule_names(root):
