@@ -95,32 +95,28 @@ lock transient at N = 16 (`doc/lock_n16_tt.png`) and the phase noise by source a
 (`doc/phase_noise_ss.png`). The review findings and the runs that show their fixes are in
 `doc/design_review.rst`.
 
-Status, from that run: every row built is met at every corner but two. CKOUT's duty cycle under
-mismatch misses (duty_low 44.5 % at ss, duty_high 55.0 % at ss_cold, against 47..53 %; pending after
-three recorded attempts: the ring's own output offset sets most of the spread). The static phase
-error, now balanced at each corner's worst N at its lock point with the CPC the logic writes and
-the cells' idle leakage on VCTRL, is 8.6 / 10.3 / 9.1 ps at tt / ss_cold / ff and has no figure at
-ss: one seed's fast VCTRL clamp in bias sources 22 uA at N = 12's lock point (the other 29 seeds
-give 24.0 ps; pending). The logic's RTL passes its bench (37 cases, 0 failed) and acts in the loop
-and settle decks through d_cosim. The whole transistor loop at tt holds 1.4 ps (N = 16) and 1.1 ps
-(N = 8) over its last 32 cycles, eight past the lock flag; the reference spur reads -36.4 dBc at ss
-and -46.0 / -63.9 / -67.2 dBc at tt / ss_cold / ff, still from a loop not at rest (pending
-spur-at-rest; an attempt read at rest gives -54.0 / -48.6 / -71.0 / -43.6 dBc at tt / ss / ss_cold /
-ff, not landed); power at 4 GHz 1.24 mW for the analog loop and 0.25 mW estimated for the routed
-logic, 1.49 mW in all; a 10 mV supply step costs at most 43.5 ps of phase error (ss); the model
-meets fN, ζ, lock time, every N and jitter (4.86 ps at ss; the stretch 4 ps missed at tt, ss and
-ss_cold), and refuses any loop past the sampled-loop limit. With every wire load doubled
-(`doc/wire_load.md`, run W) the rows that miss are ζ at N = 16 (0.58 at ss and ss_cold),
-band_cover at ss_cold (23.8 %), the spur at ss and ss_cold (-24.5 and -30.5 dBc), the settle
-agreement at ss_cold (26.7 %) and the duty rows. The logic's flow: setup slack 119.1 ps, hold
-24.1 ps, core 623.7 um2, router and DRC deck clean; 2498 placed cells against the architecture's
-2000. The five planted faults each fail their row (faults 5 of 5; cp_dac_mirror moves fn_n8 to
-17.97 / 14.31 / 19.81 / 19.45 MHz). With BIAS_EN = 0 the loop draws 1.63 mA at tt (scratch decks;
-K10 open). The ring, drift and div benches rerun no stopped transient; the buffer, model and settle
-benches still do (pending rerun-wording). Open (signoff/pending): the duty cycle, static phase at
-ss, the logic's cell budget, four crossings' misses, the window's passives' crossings (signoff sim
-refuses them; the own check stands in and misses at ss with passives 0.8) and its flags' thresholds,
-the spur at rest, the power-down current, the settle bench's whole-deck time and the reruns.
+Status, from that run (S11) alone: every row built is met at every corner but two. CKOUT's duty
+cycle under mismatch misses (duty_low 44.5 % at ss, duty_high 55.0 % at ss_cold, against 47..53 %;
+pending after three recorded attempts: the ring's own output offset sets most of the spread). The
+static phase error, balanced at each corner's worst N at its lock point with the CPC the logic
+writes and the cells' idle leakage on VCTRL, is 8.6 / 10.3 / 9.1 ps at tt / ss_cold / ff and has no
+figure at ss: one seed's fast VCTRL clamp in bias sources 22 uA at N = 12's lock point (the other 29
+seeds give 24.0 ps; pending). The logic's RTL passes its bench (37 cases, 0 failed) and acts in the
+loop and settle decks through d_cosim. The whole transistor loop at tt holds 1.4 ps (N = 16) and
+1.1 ps (N = 8) over its last 32 cycles, eight past the lock flag; the reference spur reads
+-36.4 dBc at ss and -46.0 / -63.9 / -67.2 dBc at tt / ss_cold / ff, still from a loop not at rest
+(pending spur-at-rest); power at 4 GHz 1.24 mW for the analog loop and 0.25 mW estimated for the
+routed logic, 1.49 mW in all; a 10 mV supply step costs at most 43.5 ps of phase error (ss); the
+model meets fN, ζ, lock time, every N and jitter (4.86 ps at ss; the stretch 4 ps missed at tt, ss
+and ss_cold). The logic's flow: setup slack 119.1 ps, hold 24.1 ps, core 623.7 um2, router and
+DRC deck clean; 2498 placed cells against the architecture's 2000. The five planted faults each
+fail their row (faults 5 of 5).
+
+Outside that run, each in the document that names its own runs: the rows at doubled wire loads
+(`doc/wire_load.md`), the crossings (`doc/crossings.md`), and in `signoff/pending` the power-down
+current, the window's flags and passives' crossings, the spur read at rest (an attempt, not
+landed), the settle bench's whole-deck time, the benches that still rerun a stopped transient and
+the sign-off run's wall time.
 
 ## Pins (subcircuit `pll`, spice/pll.sp)
 
