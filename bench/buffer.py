@@ -96,7 +96,7 @@ def measure(ctx, name, band, vctrl, bias0, nodes=None):
         return ctx.run(name, d, tend=tend)
     for k in range(len(STARTS) if nodes else 1):
         try:
-            ngrun.at_step(lambda st: run_at(st, k), STEP)
+            run_at(STEP, k)
             break
         except ngrun.SimError as e:
             if "operating point" not in str(e) or k == len(STARTS) - 1 or not nodes:
@@ -229,9 +229,6 @@ def main():
     figs["duty_low_pct"] = figs["duty_mean_pct"] - 3 * figs["duty_sigma_pct"]
     figs["duty_high_pct"] = figs["duty_mean_pct"] + 3 * figs["duty_sigma_pct"]
     print_figures(figs, fail)
-    if ngrun.RERUNS:
-        print("note: reruns at a smaller step: %s" % "; ".join(ngrun.RERUNS))
-    print("reruns = %d" % len(ngrun.RERUNS))
     if OP_RETRIES:
         print("note: started again after a failed operating point: %s" % "; ".join(OP_RETRIES))
     print("op_retries = %d" % len(OP_RETRIES))

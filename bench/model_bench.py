@@ -48,8 +48,6 @@ def main():
         plant.save_measured(os.path.join(os.path.dirname(ctx.workdir), "measured.json"), ring, blocks)
     except (ngrun.SimError, ValueError, OSError) as e:
         fail(str(e))
-    for r in measure_blocks.RETRIES:
-        print("note: %s" % r)
     figs["meas_cpu_min"] = ngrun.CPU[0] / 60
     figs["vpre_v"] = ring["v_pre"]
     figs["dvbp_lo_v"], figs["dvbp_hi_v"] = ring["dvbp_window"]

@@ -12,8 +12,6 @@ CPU = [0.0]
 SIM = [0.0]
 ITER = [0]
 _TALLY_LOCK = threading.Lock()             # benches run decks from threads
-# runs rerun at a smaller step by at_step, this process: what stopped, the new step
-RERUNS = []
 
 # appended to a transient deck's .control block: the time it reached and its Newton iterations
 TRAN_TALLY = ("rusage all\nlet ngrun_tend = time[length(time)-1]\n"
@@ -74,27 +72,6 @@ def run(folder, name, deck, tend=None, check=True):
         if failure:
             raise SimError("%s: %s (see %s)" % (name, failure, os.path.join(folder, name + ".log")))
     return log
-
-
-def stopped(err):
-    """A SimError of a transient that stopped on "timestep too small" before its end (run with tend)."""
-    return "stopped at" in str(err)
-
-
-def at_step(run_at, step, say=None, factor=2.0):
-    """run_at(step); a transient that stopped early runs once more at step / factor, kept in
-    RERUNS and told through say. Any other failure, or a second stop, raises as before."""
-    try:
-        return run_at(step)
-    except SimError as e:
-        if not stopped(e):
-            raise
-        msg = "%s; rerun at %.3g ps a step" % (e, 1e12 * step / factor)
-        with _TALLY_LOCK:
-            RERUNS.append(msg)
-        if say:
-            say(msg)
-        return run_at(step / factor)
 
 
 def tally(log):

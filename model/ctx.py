@@ -16,6 +16,7 @@ class Ctx:
         self.vdd = ngrun.header_param(self.header, "vdd")
         self.cscale = ngrun.header_param(self.header, "cscale")
         self.rscale = ngrun.header_param(self.header, "rscale")
+        self.ring_step = None       # ring decks' longest step, set by measure_ring.presets
 
     @classmethod
     def from_env(cls, sub=""):

@@ -7,10 +7,11 @@ VLO = 0.15              # usable VCTRL, fast end
 VHI_MARGIN = 0.22       # usable VCTRL, slow end = VDD - 0.22
 MATCH_TOL = 0.05        # |I_up - I_dn| / mean for v_match
 # edge decks: REF period 0.5 ns, so that quiet time costs few steps; every PFD event and win's
-# flags still fit in one cycle. 4 ps a step at most: figures within 0.2 ps of 3 ps at the four
-# corners; 10 ps stopped on "timestep too small"
+# flags still fit in one cycle. 2 ps a step at most: 4 ps stopped at ff at REF's second rise
+# (notes/model-edge-deck-ff-step.md), 10 ps everywhere
 T_EDGE = 0.5e-9
-STEP_EDGE = 4e-12
+T_PFD_EN = 0.2e-9       # PFD out of reset, REF low
+STEP_EDGE = 2e-12
 # errors for win: 8 ps apart over the window's edge at every corner (53, 62, 74 ps at ff, tt,
 # ss), and two far out for the injection width's line
 WIN_ERRS = tuple(s * x * 1e-12 for s in (1, -1) for x in (48, 56, 64, 72, 80, 100, 130))
@@ -59,11 +60,10 @@ def _bits(code):
     return ["hi" if (int(code) >> i) & 1 else "0" for i in range(6)]
 
 
-# operating points: gmin stepping from the start where the bias is in the deck (a first direct
-# Newton step met a singular matrix at its clamp comparators; source stepping failed at ss_cold),
-# source stepping in the edge decks (gmin stepping took up to 4000 iterations there, at ss)
+# operating points: gmin stepping from the start (a first direct Newton step met a singular matrix
+# at the bias's clamp comparators; source stepping failed at ss_cold), in the edge decks too, their
+# PFD held in reset (T_PFD_EN)
 OP_GMIN = " noopiter"
-OP_SRC = " noopiter gminsteps=0"
 
 
 def _head(ctx, title, op=OP_GMIN):
@@ -277,25 +277,10 @@ def _bias_point(ctx, vctrl):
     return float(d["vbp"][-1]), float(d["vbn"][-1])
 
 
-RETRIES = []            # edge decks rerun at half the step, for the benches to say so
-
-
 def _edge_run(ctx, name, build):
-    """An edge deck (build(step) -> deck, tend) at STEP_EDGE; stopped early by "timestep too
-    small", again at STEP_EDGE / 2 (ff, REF's second rise, with the K1 switch drivers)."""
-    def run_at(step, op=OP_SRC):
-        deck, tend = build(step)
-        return ctx.run(name, deck.replace(OP_SRC, op, 1), tend=tend)
-    try:
-        ngrun.at_step(run_at, STEP_EDGE, say=RETRIES.append)
-    except ngrun.SimError as e:
-        # source stepping alone missed the point in a narrow band of the held VBN (ff, passives
-        # 1.2, notes/crossings-model-pfd-op-ff-large-passives.md): once more with gmin stepping
-        if "op failed" not in str(e) and "operating point" not in str(e):
-            raise
-        RETRIES.append("%s: operating point by source stepping failed (%s); again with gmin "
-                       "stepping" % (name, str(e)[:120]))
-        ngrun.at_step(lambda step: run_at(step, OP_GMIN), STEP_EDGE, say=RETRIES.append)
+    """An edge deck (build(step) -> deck, tend) at STEP_EDGE."""
+    deck, tend = build(STEP_EDGE)
+    ctx.run(name, deck, tend=tend)
 
 
 def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):
@@ -305,8 +290,11 @@ def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):
     vdd = ctx.vdd
     n = len(errs)
     vbp, vbn = _bias_point(ctx, vctrl)
-    deck = _head(ctx, title, op=OP_SRC)
+    deck = _head(ctx, title)
     deck += "Vc vctrl 0 %.6g\nVbp vbp 0 %.6g\nVbn vbn 0 %.6g\nVen en 0 {vdd}\n" % (vctrl, vbp, vbn)
+    # PFD in reset for the operating point, released with REF low: enabled, its flip-flops came
+    # out half set and the op failed by one stepping method or another (tt, ff, ff passives 1.2)
+    deck += "Venp enp 0 pulse(0 {vdd} %g 20p 20p 1 2)\n" % T_PFD_EN
     deck += "Vrefi refi 0 pulse(0 {vdd} %g 20p 20p %g %g)\n" % (T_EDGE, T_EDGE / 2 - 20e-12, T_EDGE)
     pts = ["0 0"]
     for k, e in enumerate(errs):
@@ -318,7 +306,7 @@ def _edge_deck(ctx, title, errs, vctrl, code, step=STEP_EDGE):
         deck += ("N%s1p %s1 %si vdd vdd pmos_lvt nfin=1 l=21n\nN%s1n %s1 %si 0 0 nmos_lvt nfin=1 l=21n\n"
                  "N%s2p %s %s1 vdd vdd pmos_lvt nfin=3 l=21n\nN%s2n %s %s1 0 0 nmos_lvt nfin=3 l=21n\n"
                  "C%s1 %s1 0 {cwire}\nCw_%s %s 0 {cwire}\n" % ((s,) * 16))
-    deck += "Xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
+    deck += "Xpfd ref fb enp up upb dn dnb vdd 0 pfd\n"
     deck += "Xcp up upb dn dnb %s vbn vctrl vbp vdd 0 cp\n" % " ".join(_bits(code))
     deck += "Xwin ref up dn en inw outl spu spd vdd 0 win\n"
     deck += "Xil spu spd en vbp vbn vctrl vdd 0 ilock\n"

@@ -11,6 +11,10 @@ LEVELS = (-0.10, -0.05, 0.0, 0.05, 0.10)  # VCTRL around V_PRE: f with VBP, VBN 
 K_LEVELS = (-0.05, 0.0, 0.05)             # and K_VBP there, VBN held
 DVBP_SWEEP = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)   # VBP alone at V_PRE: the monotonic window (A1)
 SPP = 50              # trap steps a period
+# longest step, set from band 7's preset frequency (the devices' speed) as the ring bench's, 2.7 ps
+# at 6.2 GHz: 4.7 ps stopped at tt, 4.2 ps at ff, 6.4 ps at ss_cold; 3.0..3.8 ps ran at tt
+STEP_REF, F7_REF = 2.7e-12, 6.2e9
+STEP_LIM = (1.5e-12, 3.2e-12)
 T_EDGE = 30e-12       # source edges between segments
 T_SETTLE = 0.3e-9     # after a change, plus one period
 NPER = 3              # periods measured a segment, at the estimate
@@ -107,23 +111,18 @@ def _segments_deck(ctx, title, segs, fmax):
         d += "V%s %s 0 pwl(%s)\n" % (n, n, " ".join("%.6g %.6g" % tv for tv in p))
     d += "Xr vbp vbn b0 b1 b2 op on vdd 0 ring\n" + LOAD
     d += "Ik op 0 pulse(0 200u 10p 5p 5p 30p 1)\n"
-    step = 1.0 / (SPP * fmax)
+    if ctx.ring_step is None:
+        raise ngrun.SimError("%s: no longest step set (measure_ring.presets sets it)" % title)
+    step = min(1.0 / (SPP * fmax), ctx.ring_step)
     d += ".option method=trap rshunt=1e9 itl1=500\n.tran %.4g %.6g 0 %.4g\n" % (step, t, step)
     d += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata %s.dat v(op) v(on)\n.endc\n.end\n" % title
     return d, bounds, t
 
 
 def _run_segments(ctx, name, segs, fmax):
-    """f of every segment (Hz; 0 where fewer than two whole periods came). A run that stops on
-    'timestep too small' goes again at half the step, twice at most (as the ring bench does)."""
-    for k in range(3):
-        deck, bounds, tend = _segments_deck(ctx, name, segs, fmax * 2 ** k)
-        try:
-            ctx.run(name, deck, tend=tend)
-            break
-        except ngrun.SimError as e:
-            if k == 2 or "stopped" not in str(e):
-                raise
+    """f of every segment (Hz; 0 where fewer than two whole periods came)."""
+    deck, bounds, tend = _segments_deck(ctx, name, segs, fmax)
+    ctx.run(name, deck, tend=tend)
     w = ctx.data(name)
     t, x = w["time"], w["v(op)"] - w["v(on)"]
     tc = ngrun.edges(t, x, 0.0)
@@ -146,9 +145,11 @@ def presets(ctx, v_pre, bias):
     vbp = float(np.interp(v_pre, bias["vctrl"], bias["vbp"]))
     vbn = float(np.interp(v_pre, bias["vctrl"], bias["vbn"]))
     # first pass: 50 steps a period to 12 GHz; band 7 held 2.5 ns, band 0 7 ns (3 periods to 0.5 GHz)
+    ctx.ring_step = 1.0 / (SPP * 12e9)
     f07 = _run_segments(ctx, "presets07", [(7, vbp, vbn, 2.5e-9), (0, vbp, vbn, 7e-9)], 12e9)
     if np.any(f07 <= 0):
         raise ngrun.SimError("presets: the ring gave no frequency in band 7 or 0 at V_PRE (%s)" % f07)
+    ctx.ring_step = min(max(STEP_REF * F7_REF / f07[0], STEP_LIM[0]), STEP_LIM[1])
     r = (f07[0] / f07[1]) ** (1.0 / 7)
     segs = [(b, vbp, vbn, _seg_len(0.8 * f07[1] * r ** b)) for b in range(6, 0, -1)]
     f = _run_segments(ctx, "presets", segs, 1.1 * f07[1] * r ** 6)

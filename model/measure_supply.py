@@ -14,7 +14,7 @@ T_AFTER = 30e-9       # over the bias amplifier's settling
 T_SETTLED = 4e-9      # settled: the last of T_AFTER
 T_AVG = 1e-9          # peak: f averaged over this (about four ring periods)
 STEP = 2.5e-12        # as the whole deck (known facts: larger steps go NaN)
-RETRY = 2             # a run stopped by "timestep too small" reruns at STEP / RETRY, once (ff)
+STEP_FF = 1.25e-12    # fast models: 2.5 ps stopped at ff (notes/model-supply-ff-timestep.md)
 G_HOLD = 5e-3         # S, VCTRL's hold before T_HOLD
 
 
@@ -56,6 +56,14 @@ def _op(ctx, name, band, cpc, vctrl):
     return nodes
 
 
+def step_for(ctx):
+    """The longest step that holds on the corner's models."""
+    m = re.search(r"7nm_(\w+)\.pm", open(ctx.header).read())
+    if not m:
+        raise ngrun.SimError("supply: no ASAP7 model file named in %s" % ctx.header)
+    return STEP_FF if m.group(1).upper() == "FF" else STEP
+
+
 def deck(ctx, band, cpc, vctrl, ics, name, step=STEP):
     d = ["* Godwit-clock supply step: VDD +%g mV in %g ns, band %d, VCTRL on C1 (bench model)"
          % (DV * 1e3, T_RISE * 1e9, band), ctx.incl().rstrip(), ".option method=trap",
@@ -83,10 +91,7 @@ def push(ctx, band, cpc, vctrl, name="supply"):
     ics = _op(ctx, name + "_op", band, cpc, vctrl)
     tend = T_STEP + T_AFTER
 
-    def run_at(step):
-        return ctx.run(name, deck(ctx, band, cpc, vctrl, ics, name, step)[0], tend=tend)
-    # a Newton failure on the 2.5 ps grid (ff, at VBP), as the whole deck's at ff: rerun
-    ngrun.at_step(run_at, STEP, say=lambda m: print("note: " + m, flush=True), factor=RETRY)
+    ctx.run(name, deck(ctx, band, cpc, vctrl, ics, name, step_for(ctx))[0], tend=tend)
     w = ctx.data(name)
     t = w["time"]
     c = ngrun.edges(t, w["v(op)"] - w["v(on)"], 0.0)

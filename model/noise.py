@@ -10,6 +10,7 @@ F_LO, F_HI = 1e4, 1e8         # integration band
 NPH = (12, 20)                # kicks (and .noise bias points): capped stage, output stage
 WARP = 0.6                    # phase points 2.5x denser near a stage's own crossings
 SPP = 200                     # trap steps a period (jitter)
+STEP_OP = 2.5e-12             # longest step of a run from the op: per / 50 stopped at ff
 Q_KICK = 0.025e-15            # C a kick: 0.05 fC was linear within 2 %, 0.1 fC 10 % off (tt)
 T_KICK = 2e-12                # kick width
 N_PRE = 3                     # periods before the first kick (bias points from them)
@@ -163,33 +164,25 @@ def _state(ring, w):
 
 def ring_run(ctx, ring, op, name, per, n, spp, start=None, vecs="all", extra="", keep=4.2):
     """Ring deck for n periods at spp steps a period, from its op (start None) or from a state
-    (start: (node voltages, band-line levels)); the last keep periods of vecs are written. A run
-    from the op that stops early goes again at half the step (ff needed 2.5 ps: the ring bench
-    found that a Newton failure on a long step has no restart that converges)."""
+    (start: (node voltages, band-line levels)); the last keep periods of vecs are written."""
     tend = n * per
     if start is None:
         d = _ring_deck(ctx, ring, op, "jitter: ring from its op, band %d" % op["band"],
                        "Ist op 0 pulse(0 200u 10p 5p 5p 30p 1)\n.option rshunt=1e9 itl1=500\n")
         d += _full_nodeset(ctx, name, d)
-        steps = (per / spp, per / (2 * spp), per / (4 * spp))
+        st = min(per / spp, STEP_OP)
     else:
         ic, tl = start
         extra += "".join("Vt%s %s 0 %.5f\n" % (k, k, tl[k]) for k in ring.tlines)
         d = _ring_deck(ctx, ring, op, "jitter: %s, band %d" % (name, op["band"]), extra, kick=True)
         d += ".option rshunt=1e9 itl1=500\n"
         d += ".ic " + " ".join("v(%s)=%.6f" % kv for kv in sorted(ic.items())) + "\n"
-        steps = (per / spp,)
-    for k, st in enumerate(steps):
-        deck = d + ".option method=trap\n.tran %.4g %.4g %.4g %.4g\n" % (
-            st, tend, max(0.0, tend - keep * per), st)
-        deck += (".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata %s.dat %s\n"
-                 ".endc\n.end\n" % (name, vecs))
-        try:
-            ctx.run(name, deck, tend=tend)
-            break
-        except ngrun.SimError as e:
-            if "transient stopped" not in str(e) or k == len(steps) - 1:
-                raise
+        st = per / spp
+    deck = d + ".option method=trap\n.tran %.4g %.4g %.4g %.4g\n" % (
+        st, tend, max(0.0, tend - keep * per), st)
+    deck += (".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata %s.dat %s\n"
+             ".endc\n.end\n" % (name, vecs))
+    ctx.run(name, deck, tend=tend)
     w = ctx.data(name)
     w = {k[2:-1] if k.startswith("v(") else k: v for k, v in w.items()}
     tc, sg = _crossings(w["time"], w["op"] - w["on"])

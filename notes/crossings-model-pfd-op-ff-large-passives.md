@@ -27,3 +27,23 @@ stepping allowed (model/measure_blocks.py, _edge_run), and the bench says so in 
 after doc/crossings.md was written): the pfd and win decks took the second start, every row met
 (fN 13.13 / 13.32 MHz, zeta 0.807 / 0.800 at N = 8 / 16, jitter 3.05 ps, supply step 18.4 ps);
 the model bench at tt gave the same figures as S8 (no deck there needed the second start).
+
+Later (2026-12-22, the design review's L9): one start that holds everywhere instead of a second
+run. The operating point of these decks had the PFD half set (UP at 0.61 V of 0.70 at tt, 0.64 of
+0.735 at ff): with REF and FB low and EN high its flip-flops have no defined state, and which
+stepping method found the point depended on the corner. The edge decks now hold the PFD's EN low
+for the operating point and release it at 0.2 ns with REF low (win and ilock enabled throughout);
+the point is then the reset state (UP under 0.1 mV) and every method finds it. Operating points of
+the pfd deck alone (scratch decks of build/opx, ngspice 45, 2026-12-22; VBP and VBN at each corner's
+bias point, ff with passives 1.2 taking ff's):
+
+| start | tt | ss | ss_cold | ff | ff, passives 1.2 |
+|---|---|---|---|---|---|
+| EN high, source stepping only (as S10) | found | - | found | found | failed |
+| EN high, gmin then source stepping (`noopiter`) | - | found | - | failed | found (above) |
+| EN high, plain Newton, gmin, then source stepping | failed | found | found | found | found |
+| PFD's EN low, source stepping only | found | found | found | found | found |
+| PFD's EN low, gmin stepping (`noopiter`) | found | found | found | found | found |
+
+The edge decks take the last row, the bias decks' method (model/measure_blocks.py). Runs of the
+model bench: the note on the reruns of stopped transients.

@@ -9,3 +9,8 @@ new drivers changed the step sequence at that edge (as in the settle bench's who
 ff).
 Fix: an edge deck (PFD reset delay, window) that stops early reruns once at half the step
 (2 ps), and the model bench prints a note when it did.
+
+Later (2026-12-22, the design review's L9): the rerun hid the stop from the sign-off. The edge
+decks now run at 2 ps a step from the start at every corner (STEP_EDGE, model/measure_blocks.py),
+which costs some 10 CPU-s a corner (the tt decks took 1.6 and 8.0 s at 4 ps), and a stop fails
+the bench. Runs: the note on the reruns of stopped transients.

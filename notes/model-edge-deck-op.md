@@ -24,3 +24,8 @@ win's flag registers, and no stepping method leads it out.
 
 Fix: the edge deck sets those nets' idle levels as nodesets (the last row). The operating point is
 the same idle state; nothing is held.
+
+Later (2026-12-22): the nodesets did not pin the PFD, whose operating point came out half set and
+failed again at ff and at ff with passives 1.2 by one stepping method or another; the PFD is now
+held in reset for the operating point (the note on the model's PFD deck at fast transistors with
+large passives).

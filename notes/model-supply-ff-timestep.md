@@ -14,3 +14,8 @@ Fix (bench): the supply-step run that stops early reruns once at 1.25 ps a step 
 the bench's output (model/measure_supply.py). At ff both runs needed it and ran through: the
 supply step cost 4.1 CPU-min before K2 and 3.8 after (the bench 12.4 and 12.0 CPU-min), against
 1.2..2.1 at the other corners (runs named in the note on the model's supply step).
+
+Later (2026-12-22, the design review's L9): the rerun hid the stop from the sign-off, and at ff
+it paid for a 2.5 ps run up to its stop each time. The supply-step run now takes 1.25 ps from the
+start on the fast models (named in the corner's header) and 2.5 ps on the others; a stop fails
+the bench. Runs: the note on the reruns of stopped transients.

@@ -11,3 +11,7 @@ with uic; with uic every corner ran at T/50 steps for 1.36..7 GHz.
 Fix (bench, not cell): bench/div.py starts every divider deck with uic (which is also the
 power-up test of the divider) at T/50 steps, and reruns a deck once with a quarter of the
 step if ngspice still stops on "timestep too small"; a second failure fails the bench.
+
+Later: the divider bench now starts from operating points with a step of 0.55 obuf edge times
+(notes/div-low-end-runs.md), and since 2026-12-22 it reruns nothing: a deck stopped by "timestep
+too small" fails the bench (the note on the reruns of stopped transients).
