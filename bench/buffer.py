@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -28,12 +27,7 @@ TUNE_TOL = 0.005        # |f / 4 GHz - 1| after them, or the bench fails
 SEED_STEPS = 2          # the same on each seeded netlist, from the ideal netlist's VCTRL
 SEED_TOL = 0.01         # |f / 4 GHz - 1| of a seeded ring after them (one seed ran 9 % fast untuned)
 DONE = 2e-4             # secant steps stop this near 4 GHz
-# starts of a seeded run, tried in turn while its operating point fails: (the ideal deck's
-# nodesets or the bias's rough guess, the current out of OP). Each failed once where the one
-# before ran (seed 3 at ff from the first, seed 17 at ff from the first two).
-STARTS = ((True, "pulse(100u 0 10p 5p 5p 1 2)"), (False, "pulse(100u 0 10p 5p 5p 1 2)"),
-          (True, "pulse(0 200u 10p 5p 5p 30p 1)"), (True, "pulse(300u 0 10p 5p 5p 1 2)"))
-OP_RETRIES, OP_LOCK = [], threading.Lock()   # seeded runs started again, a later start
+G_HOLD = 10e-3          # S a held node of a seeded deck until 15 ps: within 1.7 mV of the ideal (ff)
 STEP = 2e-12            # 125 steps a cycle at 4 GHz
 T_SETTLE = 2e-9         # start-up kick and the bias's settling
 N_MEAS = 8              # CKOUT cycles measured
@@ -45,11 +39,10 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False, kick=None):
+def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False):
     """Bias at a held VCTRL, ring in band, obuf #1 into 20 fF and obuf #2 into the divider's
-    stand-in (2 fF), as measure_ring loads it. nodes: every node's
-    voltage at the ideal netlist's operating point, as nodesets (a seeded deck's operating point
-    failed at the bias's node x from the rough guess alone)."""
+    stand-in (2 fF), as measure_ring loads it. nodes: every node's voltage at the ideal
+    netlist's operating point, as nodesets, every node but the bias's held there until 15 ps."""
     b = [ctx.vdd * ((band >> k) & 1) for k in range(3)]
     d = "* buffer bench: CKOUT duty, band %d, VCTRL %.5f V\n" % (band, vctrl) + ctx.incl()
     d += "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.6f\n" % vctrl
@@ -60,8 +53,15 @@ def deck(ctx, name, band, vctrl, bias0, step, nodes=None, op_only=False, kick=No
         d += "Cw_%s %s 0 {cwire}\n" % (net, net)
     # 100 uA out of OP holds the ring off its balanced point for the operating point, released
     # at 10 ps: from the balanced point a seeded deck's operating point failed (seed 4, tt)
-    d += "Ik op 0 %s\n" % (kick or STARTS[0][1])
+    d += "Ik op 0 pulse(100u 0 10p 5p 5p 1 2)\n"
     if nodes:
+        # seeded: every node but the bias's held at the ideal deck's voltage through G_HOLD, let go
+        # with the kick over 10..15 ps. Newton then meets no ring or comparator loop; the bias
+        # solves its own point (held too, it settled for ~3 ns: f +2.3 % at 2 ns, ss_cold seed 2).
+        d += "Vhold hold 0 pwl(0 1 10p 1 15p 0)\n"
+        held = [n for n in sorted(nodes) if not n.startswith("xb.") and n not in ("vbp", "vbn")]
+        for k, n in enumerate(held):
+            d += "Bhold%d %s 0 i=v(hold)*%g*(v(%s)-%.6f)\n" % (k + 1, n, G_HOLD, n, nodes[n])
         d += "".join(".nodeset v(%s)=%.6f\n" % kv for kv in sorted(nodes.items()))
     else:
         # the bias loop's start (the -40 C operating point fails without it)
@@ -83,26 +83,15 @@ def op_nodes(ctx, band, vctrl, bias0):
     skip = ("vdd", "en", "vc", "b0", "b1", "b2")
     nodes = dict((k, float(v)) for k, v in re.findall(r"^([a-z][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$",
                                                       log, re.M) if k not in skip)
-    if "vbp" not in nodes or "xb.x" not in nodes:
+    if any(n not in nodes for n in ("vbp", "xb.x", "op", "on", "xr.p1", "xo1.y1")):
         raise ngrun.SimError("op: no operating point of the ideal deck in its log")
     return nodes
 
 
 def measure(ctx, name, band, vctrl, bias0, nodes=None):
     """(ring frequency, CKOUT duty) over N_MEAS cycles after T_SETTLE."""
-    def run_at(step, k):
-        use, kick = STARTS[k]
-        d, tend = deck(ctx, name, band, vctrl, bias0, step, nodes if use else None, kick=kick)
-        return ctx.run(name, d, tend=tend)
-    for k in range(len(STARTS) if nodes else 1):
-        try:
-            run_at(STEP, k)
-            break
-        except ngrun.SimError as e:
-            if "operating point" not in str(e) or k == len(STARTS) - 1 or not nodes:
-                raise
-            with OP_LOCK:
-                OP_RETRIES.append("%s start %d (%s)" % (name, k + 1, ctx.workdir))
+    d, tend = deck(ctx, name, band, vctrl, bias0, STEP, nodes)
+    ctx.run(name, d, tend=tend)
     w = ctx.data(name)
     t = w["time"]
     ck = w["v(ck1)"]
@@ -229,9 +218,6 @@ def main():
     figs["duty_low_pct"] = figs["duty_mean_pct"] - 3 * figs["duty_sigma_pct"]
     figs["duty_high_pct"] = figs["duty_mean_pct"] + 3 * figs["duty_sigma_pct"]
     print_figures(figs, fail)
-    if OP_RETRIES:
-        print("note: started again after a failed operating point: %s" % "; ".join(OP_RETRIES))
-    print("op_retries = %d" % len(OP_RETRIES))
     print_bench_time(start)
 
 
