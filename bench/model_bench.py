@@ -23,6 +23,10 @@ LIMIT_S = 1.5e-6             # all_n: lock within 1.5 us
 LIMIT_FAR_S = 3e-6           # lock from the far end of the band's usable range (K8)
 
 
+class Stage(RuntimeError):
+    """A failure named by its stage of the bench."""
+
+
 def fail(msg):
     print("model bench error: " + msg, file=sys.stderr)
     sys.exit(1)
@@ -32,23 +36,76 @@ def main():
     start = time.time()
     ctx = Ctx.from_env("meas")
     figs = {}
+    meas = ngrun.Meter()
     try:
         k_dac, h = band_search.register_defaults()
         # this corner's ring, every band that band search picks for N = 8..16
-        ring = measure_ring.measure(ctx, lambda fp: sorted({band_search.search(fp, n)[0] for n in NS}))
+        with meas:
+            ring = measure_ring.measure(ctx, lambda fp: sorted({band_search.search(fp, n)[0] for n in NS}))
         choice = {n: band_search.search(ring["f_pre"], n)[0] for n in NS}
         codes = {n: band_search.cpc(k_dac, h, choice[n], n) for n in NS}
         bad = [n for n in NS if not 1 <= codes[n] <= 63]
         if bad:
             fail("CPC outside 1..63 for N = %s" % bad)
-        blocks = fit.measure_all(ctx, sorted(set(codes.values()), key=lambda c: codes[16] != c))
-        measure_ring.add_reach(ctx, ring, fit.vbp_push(blocks))
-        loops = {n: fit.make_loop(ring, blocks, n, choice[n], codes[n]) for n in NS}
-        # the measured dicts, for the logic bench's plant (model/plant_table.py)
-        plant.save_measured(os.path.join(os.path.dirname(ctx.workdir), "measured.json"), ring, blocks)
+        b16, v16 = choice[16], fit.v_lock(ring, choice[16], 16)
+        # here, not beside the blocks: both run the deck clamps
+        lims = measure_ring.usable_range(ctx)
     except (ngrun.SimError, ValueError, OSError) as e:
         fail(str(e))
-    figs["meas_cpu_min"] = ngrun.CPU[0] / 60
+    jit_loop = {}
+
+    # two chains side by side, each deck in its own file as one at a time: the blocks, the loops
+    # and the jitter; N = 16's band over the usable range, then the supply step (each stage's
+    # CPU on a meter of its own)
+    def blocks_loops_jitter():
+        with meas:
+            blocks = fit.measure_all(ctx, sorted(set(codes.values()), key=lambda c: codes[16] != c))
+            measure_ring.add_reach(ctx, ring, fit.vbp_push(blocks))
+        loops = {n: fit.make_loop(ring, blocks, n, choice[n], codes[n]) for n in NS}
+        lp = loops[16]
+        v = fit.v_lock(ring, choice[16], 16)
+        cf = model_loop.closed_form(lp, v)
+        bd = ring["bands"][choice[16]]
+        op = dict(band=choice[16], vctrl=v, vbp=float(np.interp(v, bd["vctrl"], bd["vbp"])),
+                  vbn=float(np.interp(v, bd["vctrl"], bd["vbn"])), f0=16 * F_REF, ndiv=16, cpc=codes[16])
+        jit_loop.update(blocks=blocks, loops=loops)
+        with ngrun.Meter() as m:
+            try:
+                jit = noise.estimate(ctx, op, dict(fn_hz=cf["fn_hz"], zeta=cf["zeta"], ndiv=16, f_ref=F_REF,
+                                                   i_cp1=cf["i_cp1"], i_cp2=cf["i_cp2"], k_v=cf["k_v"],
+                                                   k_vbp=cf["k_vbp"], gm_b=lp.gm_b, c1=lp.c1, c2=lp.c2,
+                                                   t_rst=lp.t_rst))
+            except (ngrun.SimError, ValueError) as e:
+                raise Stage("jitter: %s" % e)
+        return jit, m.cpu
+
+    def supply():
+        with ngrun.Meter() as m:
+            try:
+                sp = measure_supply.push(ctx, b16, codes[16], v16)
+            except (ngrun.SimError, ValueError) as e:
+                raise Stage("supply step: %s" % e)
+        return sp, m.cpu
+
+    def far_end():
+        try:
+            return measure_ring.band_wide(ctx, ring, b16, lims)
+        except (ngrun.SimError, ValueError) as e:
+            raise Stage("band %d over the usable range: %s" % (b16, e))
+    try:
+        (jit, jit_cpu), (wide, (sp, sp_cpu)) = ngrun.side_by_side(blocks_loops_jitter,
+                                                                  lambda: (far_end(), supply()))
+    except Stage as e:
+        fail(str(e))
+    except (ngrun.SimError, ValueError, OSError) as e:
+        fail(str(e))
+    blocks, loops = jit_loop["blocks"], jit_loop["loops"]
+    try:
+        # the measured dicts, for the logic bench's plant (model/plant_table.py)
+        plant.save_measured(os.path.join(os.path.dirname(ctx.workdir), "measured.json"), ring, blocks)
+    except OSError as e:
+        fail(str(e))
+    figs["meas_cpu_min"] = meas.cpu / 60
     figs["vpre_v"] = ring["v_pre"]
     figs["dvbp_lo_v"], figs["dvbp_hi_v"] = ring["dvbp_window"]
     # loop dynamics at the locked point, closed form and the model's own step response (F7)
@@ -89,11 +146,6 @@ def main():
         print("note: N that fail to lock (fast lock): %s" % unlocked)
     # what fast lock gains where it acts (K8): from the far end of the chosen band's usable VCTRL
     # range, and re-lock after a loss of lock (REF phase jumps), N = 16
-    b16, v16 = choice[16], fit.v_lock(ring, choice[16], 16)
-    try:
-        wide = measure_ring.band_wide(ctx, ring, b16, measure_ring.usable_range(ctx))
-    except (ngrun.SimError, ValueError) as e:
-        fail("band %d over the usable range: %s" % (b16, e))
     ring_w = dict(ring, bands={b16: wide}, f_max=max(ring["f_max"], float(wide["f"].max())))
     loop_w = fit.make_loop(ring_w, blocks, 16, b16, codes[16], v_op=v16)
     v_far = max((float(wide["vctrl"][0]), float(wide["vctrl"][-1])), key=lambda x: abs(x - v16))
@@ -116,37 +168,18 @@ def main():
         figs["relock_jumps_n"] = len(rl["jumps"])
     # a 10 mV VDD step (K2): the ring's pushing in the loop's own configuration, then the phase
     # error it causes in the closed loop
-    cpu0 = ngrun.CPU[0]
-    try:
-        sp = measure_supply.push(ctx, b16, codes[16], v16)
-    except (ngrun.SimError, ValueError) as e:
-        fail("supply step: %s" % e)
     figs["supply_push_pct"] = 100 * sp["peak"]
     figs["supply_push_settled_pct"] = 100 * sp["settled"]
     figs["supply_pre_drift_pct"] = 100 * sp["drift"]
     figs["supply_vctrl_move_mv"] = 1e3 * sp["vctrl_move"]
     dp = model_loop.disturbance_peak(loops[16], v16, sp["t"], sp["frac"] * 16 * F_REF)
     figs["supply_step_ps"] = dp["peak_s"] * 1e12
-    figs["supply_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+    figs["supply_cpu_min"] = sp_cpu / 60
     # jitter at 4 GHz (an estimate), by source
-    lp = loops[16]
-    v = fit.v_lock(ring, choice[16], 16)
-    cf = model_loop.closed_form(lp, v)
-    bd = ring["bands"][choice[16]]
-    op = dict(band=choice[16], vctrl=v, vbp=float(np.interp(v, bd["vctrl"], bd["vbp"])),
-              vbn=float(np.interp(v, bd["vctrl"], bd["vbn"])), f0=16 * F_REF, ndiv=16, cpc=codes[16])
-    cpu0 = ngrun.CPU[0]
-    try:
-        jit = noise.estimate(ctx, op, dict(fn_hz=cf["fn_hz"], zeta=cf["zeta"], ndiv=16, f_ref=F_REF,
-                                           i_cp1=cf["i_cp1"], i_cp2=cf["i_cp2"], k_v=cf["k_v"],
-                                           k_vbp=cf["k_vbp"], gm_b=lp.gm_b, c1=lp.c1, c2=lp.c2,
-                                           t_rst=lp.t_rst))
-    except (ngrun.SimError, ValueError) as e:
-        fail("jitter: %s" % e)
     figs["jitter_ps"] = jit["jitter_ps"]
     for src, ps in jit["by_source"].items():
         figs["jitter_%s_ps" % src] = ps
-    figs["jitter_cpu_min"] = (ngrun.CPU[0] - cpu0) / 60
+    figs["jitter_cpu_min"] = jit_cpu / 60
     print("note: %s" % jit.get("note", "jitter: reference taken noise-free"))
     with open(os.path.join(ctx.workdir, "phase_noise.csv"), "w") as fh:
         srcs = sorted(jit["l_dbc"])

@@ -2,7 +2,9 @@
 import os
 import re
 import subprocess
+import tempfile
 import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -12,6 +14,10 @@ CPU = [0.0]
 SIM = [0.0]
 ITER = [0]
 _TALLY_LOCK = threading.Lock()             # benches run decks from threads
+NPAR = max(1, int(os.environ.get("GODWIT_NPAR", "2")))   # ngspice processes at once
+_SLOTS = threading.BoundedSemaphore(NPAR)  # held by run() for each ngspice process
+_LOCAL = threading.local()                 # each thread's open meters
+_INIT_LOCK = threading.Lock()              # no run reads a half-written .spiceinit
 
 # appended to a transient deck's .control block: the time it reached and its Newton iterations
 TRAN_TALLY = ("rusage all\nlet ngrun_tend = time[length(time)-1]\n"
@@ -29,6 +35,11 @@ def spiceinit(folder):
     """One ngspice thread a run; the kit's BSIM-CMG from $PDK_ROOT (kept if signoff wrote one)."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, ".spiceinit")
+    with _INIT_LOCK:
+        _spiceinit(path)
+
+
+def _spiceinit(path):
     if not os.path.exists(path):
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
@@ -54,24 +65,81 @@ def run(folder, name, deck, tend=None, check=True):
         deck = deck[:k] + TRAN_TALLY + deck[k:]
     with open(os.path.join(folder, name + ".sp"), "w") as fh:
         fh.write(deck)
-    before = os.times()
-    try:
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimError("ngspice is not on PATH")
-    after = os.times()
-    CPU[0] += (after.children_user - before.children_user
-               + after.children_system - before.children_system)
-    log = r.stdout + r.stderr
+    # the child's own rusage (wait4): a difference of os.times() would also count the runs of
+    # other threads that ended meanwhile
+    with _SLOTS, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        try:
+            p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err)
+        except FileNotFoundError:
+            raise SimError("ngspice is not on PATH")
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        log = "".join(_text(f) for f in (out, err))
+    _add_cpu(ru.ru_utime + ru.ru_stime)
     with open(os.path.join(folder, name + ".log"), "w") as fh:
         fh.write(log)
     if tran:
         tally(log)
     if check:
-        failure = failed(log, r.returncode, tend)
+        failure = failed(log, p.returncode, tend)
         if failure:
             raise SimError("%s: %s (see %s)" % (name, failure, os.path.join(folder, name + ".log")))
     return log
+
+
+def _text(fh):
+    """A captured stream as text mode reads it: decoded, universal newlines."""
+    fh.seek(0)
+    return fh.read().decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
+
+
+def _meters():
+    if not hasattr(_LOCAL, "meters"):
+        _LOCAL.meters = []
+    return _LOCAL.meters
+
+
+def _add_cpu(s):
+    with _TALLY_LOCK:
+        CPU[0] += s
+        for m in _meters():
+            m.cpu += s
+
+
+class Meter:
+    """ngspice CPU seconds of the runs made while open, in its thread and in the threads that
+    side_by_side starts from there."""
+
+    def __init__(self):
+        self.cpu = 0.0
+
+    def __enter__(self):
+        _meters().append(self)
+        return self
+
+    def __exit__(self, *exc):
+        _meters().remove(self)
+
+
+def side_by_side(*fns):
+    """Each fn() from a thread of its own, the ngspice processes NPAR at once (run() holds a slot
+    for each, however nested); the results in order. The threads carry this thread's open meters.
+    Every call ends before the first error, in the order given, is raised; with NPAR 1 they run
+    here, in order."""
+    if NPAR == 1 or len(fns) < 2:
+        return [fn() for fn in fns]
+    outer = list(_meters())
+
+    def call(fn):
+        _LOCAL.meters = list(outer)
+        try:
+            return fn()
+        finally:
+            _LOCAL.meters = []
+    with ThreadPoolExecutor(len(fns)) as ex:
+        futs = [ex.submit(call, fn) for fn in fns]
+        wait(futs)
+    return [f.result() for f in futs]
 
 
 def tally(log):

@@ -125,7 +125,6 @@ def bias_dc(ctx, vgrid, name="bias_dc"):
 def bias(ctx, vgrid):
     """VBP, VBN against VCTRL; gm_b and the capacitance on VBP, C on VCTRL, as loaded in the loop."""
     v = _grid(vgrid)
-    out = bias_dc(ctx, v)
 
     # VBP and VCTRL loaded as in spice/pll.sp: ring (band 0, balanced), idle pump and injection
     # with FL_EN = 1, lf (C1, C2), wiring; VCTRL held through L_HOLD, so C1 holds it above 1 kHz.
@@ -138,10 +137,13 @@ def bias(ctx, vgrid):
     body += "Xil 0 0 hi vbp vbn vctrl vdd 0 ilock\n"
     body += "Cw_vbn vbn 0 {cwire}\nCw_vctrl vctrl 0 {cwire}\nCw_vbp vbp 0 {cwire}\n"
     body += "Iap 0 vbp dc 0 ac 1\nIac 0 vctrl dc 0 ac 0\n"
-    ns = _nodesets(ctx, "bias_ns", body.replace("itl1=500", "itl1=500" + OP_GMIN), v)
+    out, ns = ngrun.side_by_side(
+        lambda: bias_dc(ctx, v),
+        lambda: _nodesets(ctx, "bias_ns", body.replace("itl1=500", "itl1=500" + OP_GMIN), v))
     keys = ("gm_b", "c_vbp", "f_vbp", "gm_b_dc", "c_vctrl", "g_vctrl")
     res = {k: np.zeros(len(v)) for k in keys}
-    for k in range(len(v)):
+
+    def ac(k):
         deck = body + "Vc vc 0 %.6g\n" % v[k] + ns[k] + ".control\n"
         deck += "ac dec 10 1e5 1e11\nlet yr = real(1/v(vbp))\nlet yi = imag(1/v(vbp))\n"
         deck += _wr("bias_vbp_%d" % k, ["yr", "yi"])
@@ -149,6 +151,8 @@ def bias(ctx, vgrid):
         deck += "let yr = real(1/v(vctrl))\nlet yi = imag(1/v(vctrl))\n"
         deck += _wr("bias_vctrl_%d" % k, ["yr", "yi"]) + ".endc\n.end\n"
         ctx.run("bias_ac_%d" % k, deck)
+    ngrun.side_by_side(*(lambda k=k: ac(k) for k in range(len(v))))
+    for k in range(len(v)):
         name = "bias_vbp_%d" % k
         a = ctx.data(name)
         f = a["time"]
@@ -441,12 +445,20 @@ def win(ctx, vctrl=None, code=16, errs=WIN_ERRS):
 def measure_all(ctx, codes, vgrid=None):
     """Every block at this corner, as make_loop takes them; cpu_s: ngspice CPU seconds a block."""
     v = default_vgrid(ctx) if vgrid is None else vgrid
-    out, cpu = {}, {}
-    for name, fn in (("pump", lambda: pump(ctx, codes, v)), ("ilock", lambda: ilock(ctx, v)),
-                     ("bias", lambda: bias(ctx, v)), ("pfd", lambda: pfd(ctx)),
-                     ("win", lambda: win(ctx))):
-        c0 = ngrun.CPU[0]
-        out[name] = fn()
-        cpu[name] = ngrun.CPU[0] - c0
-    out["cpu_s"] = cpu
+
+    def metered(*named):
+        # the blocks' decks one after the other, each block's CPU on its own meter
+        out = []
+        for name, fn in named:
+            with ngrun.Meter() as m:
+                out.append((name, fn(), m.cpu))
+        return out
+    # side by side; pfd and win one after the other, as both run bias_pt (the longest first)
+    res = ngrun.side_by_side(lambda: metered(("pfd", lambda: pfd(ctx)), ("win", lambda: win(ctx))),
+                             lambda: metered(("pump", lambda: pump(ctx, codes, v))),
+                             lambda: metered(("bias", lambda: bias(ctx, v))),
+                             lambda: metered(("ilock", lambda: ilock(ctx, v))))
+    got = {name: (x, c) for part in res for name, x, c in part}
+    out = {name: got[name][0] for name in ("pump", "ilock", "bias", "pfd", "win")}
+    out["cpu_s"] = {name: got[name][1] for name in ("pump", "ilock", "bias", "pfd", "win")}
     return out

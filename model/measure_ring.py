@@ -54,9 +54,7 @@ def bias_dc(ctx):
 def vbp_excursion(ctx, v, i_push):
     """VBP's excursion from its replica level with i_push forced out of and into VBP (the pumps'
     and I_LOCK2's whole current), bias at VCTRL = v: the window the loop can drive VBP over."""
-    out = []
-    for name, src in (("vbp_lo", "Ip vbp 0 dc %.4g" % i_push), ("vbp_0", ""),
-                      ("vbp_hi", "Ip 0 vbp dc %.4g" % i_push)):
+    def one(name, src):
         d = ("* VBP with current forced\n" + ctx.incl() +
              "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVc vc 0 %.4f\nXb vc en vbp vbn vdd 0 bias\n%s\n" % (v, src) +
              ".nodeset v(xb.x)=%.4f v(vbp)=%.4f v(vbn)=0.4 v(xb.y)=0.3\n" % (v, v) +
@@ -64,7 +62,9 @@ def vbp_excursion(ctx, v, i_push):
         x = _get(ctx.run(name, d), "v(vbp)")
         if x is None:
             raise ngrun.SimError("%s: no VBP in the log" % name)
-        out.append(x)
+        return x
+    out = ngrun.side_by_side(*(lambda a=a: one(*a) for a in (
+        ("vbp_lo", "Ip vbp 0 dc %.4g" % i_push), ("vbp_0", ""), ("vbp_hi", "Ip 0 vbp dc %.4g" % i_push))))
     return out[0] - out[1], out[2] - out[1]
 
 
@@ -216,13 +216,16 @@ def band_curves(ctx, v_pre, bias, band, f_pre, lims=None):
 def measure(ctx, bands_wanted, i_push=None):
     """V_PRE, every band's f(V_PRE), the curves of the bands wanted (a list, or a function of the
     presets returning one), and VBP's window with i_push forced (A) where given."""
-    v_pre = vpre(ctx)
-    bias = bias_dc(ctx)
-    reach = vbp_excursion(ctx, v_pre, i_push) if i_push else None
-    f_pre, vbp_pre, vbn_pre = presets(ctx, v_pre, bias)
+    # independent decks side by side (ngrun.side_by_side), each in its own file as one at a time
+    v_pre, bias, lims = ngrun.side_by_side(lambda: vpre(ctx), lambda: bias_dc(ctx),
+                                           lambda: usable_range(ctx))
+    (f_pre, vbp_pre, vbn_pre), reach = ngrun.side_by_side(
+        lambda: presets(ctx, v_pre, bias), lambda: vbp_excursion(ctx, v_pre, i_push) if i_push else None)
     want = bands_wanted(f_pre) if callable(bands_wanted) else bands_wanted
-    lims = usable_range(ctx)
-    bands = {b: band_curves(ctx, v_pre, bias, b, f_pre[b], lims) for b in sorted(set(want))}
+    # slowest band first: its segments are the longest
+    want = sorted(set(want))
+    bands = dict(zip(want, ngrun.side_by_side(
+        *(lambda b=b: band_curves(ctx, v_pre, bias, b, f_pre[b], lims) for b in want))))
     return dict(vdd=ctx.vdd, v_pre=v_pre, vbp_pre=vbp_pre, vbn_pre=vbn_pre, f_pre=f_pre,
                 f_max=max(float(bd["f"].max()) for bd in bands.values()), bias=bias, bands=bands,
                 vbp_reach=reach, dvbp_window=_window(bands, reach))

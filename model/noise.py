@@ -688,15 +688,19 @@ def estimate(ctx, op, loop):
     """Integrated rms jitter (ps, 10 kHz..100 MHz at op's f0) by source, with each source's
     L(f) (dBc/Hz). The reference is taken noise-free."""
     check_inputs(op, loop)
-    cpu0 = ngrun.CPU[0]
-    ring = Ring(ctx)
-    r = isf(ctx, ring, op)
-    pts = bias_points(ring, r)
-    rn = ring_noise(ctx, ring, pts, r["tl"])
-    vcm = float(np.mean(0.5 * (r["v"]["op"] + r["v"]["on"])))
-    ln = lines_noise(ctx, ring, op, loop, rn["g"], vcm)
-    y1, y2 = pump_admittance(ctx, op, ln["vals"], ln["cpc"])
-    ob = obuf_noise(ctx, vcm)
+    meter = ngrun.Meter()
+    with meter:
+        ring = Ring(ctx)
+        r = isf(ctx, ring, op)
+        pts = bias_points(ring, r)
+        vcm = float(np.mean(0.5 * (r["v"]["op"] + r["v"]["on"])))
+
+        def stages_lines():
+            rn = ring_noise(ctx, ring, pts, r["tl"])
+            ln = lines_noise(ctx, ring, op, loop, rn["g"], vcm)
+            return rn, ln, pump_admittance(ctx, op, ln["vals"], ln["cpc"])
+        # obuf beside the chain of the ring's stages, the lines and the pumps
+        (rn, ln, (y1, y2)), ob = ngrun.side_by_side(stages_lines, lambda: obuf_noise(ctx, vcm))
 
     fw = ln["f"]
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), 401)
@@ -750,7 +754,7 @@ def estimate(ctx, op, loop):
                         gamma_rms=q * math.sqrt(np.sum(wgt * r["h"][s] ** 2)),
                         gamma_dc=q * float(np.sum(wgt * r["h"][s])), c_node=r["cnode"][s],
                         swing=r["swing"][s]))
-    cpu = ngrun.CPU[0] - cpu0
+    cpu = meter.cpu
     note = ("jitter %.3f ps rms, %g Hz..%g Hz at %.4g GHz (ring %.3f, pump %.3f, bias %.3f, "
             "div_obuf %.3f ps); reference taken noise-free. Ring free-running at %.4g GHz (op "
             "%.4g GHz), L(1 MHz) %.1f dBc/Hz from its stages. ISF from %d kicks of %.3g fC, fit "
