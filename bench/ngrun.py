@@ -1,6 +1,7 @@
 """Runs one ngspice deck in a run folder; reads its vectors and edge times."""
 import os
 import re
+import signal
 import subprocess
 import tempfile
 import threading
@@ -18,6 +19,10 @@ NPAR = max(1, int(os.environ.get("GODWIT_NPAR", "2")))   # ngspice processes at 
 _SLOTS = threading.BoundedSemaphore(NPAR)  # held by run() for each ngspice process
 _LOCAL = threading.local()                 # each thread's open meters
 _INIT_LOCK = threading.Lock()              # no run reads a half-written .spiceinit
+_OWNER = {}                                # file written -> side_by_side task holding it
+_LIVE = set()                              # ngspice processes running now
+_STOP = threading.Event()                  # set when a bench is stopped: no new ngspice
+_SIM_AS = [0]                              # SIM in attoseconds: a sum in no order's rounding
 
 # appended to a transient deck's .control block: the time it reached and its Newton iterations
 TRAN_TALLY = ("rusage all\nlet ngrun_tend = time[length(time)-1]\n"
@@ -63,28 +68,88 @@ def run(folder, name, deck, tend=None, check=True):
     if tran:
         k = [m.start() for m in re.finditer(r"^\s*\.endc\b", deck, re.M | re.I)][-1]
         deck = deck[:k] + TRAN_TALLY + deck[k:]
+    _claim(folder, name, deck)
     with open(os.path.join(folder, name + ".sp"), "w") as fh:
         fh.write(deck)
-    # the child's own rusage (wait4): a difference of os.times() would also count the runs of
-    # other threads that ended meanwhile
-    with _SLOTS, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
-        try:
-            p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err)
-        except FileNotFoundError:
-            raise SimError("ngspice is not on PATH")
-        _, status, ru = os.wait4(p.pid, 0)
-        p.returncode = os.waitstatus_to_exitcode(status)
-        log = "".join(_text(f) for f in (out, err))
-    _add_cpu(ru.ru_utime + ru.ru_stime)
+    rc, ru, log = _ngspice(folder, name)
     with open(os.path.join(folder, name + ".log"), "w") as fh:
         fh.write(log)
+    _add_cpu(ru.ru_utime + ru.ru_stime)
     if tran:
         tally(log)
     if check:
-        failure = failed(log, p.returncode, tend)
+        failure = failed(log, rc, tend)
         if failure:
             raise SimError("%s: %s (see %s)" % (name, failure, os.path.join(folder, name + ".log")))
     return log
+
+
+class _Task:
+    """One call of a side_by_side group, under the task that started it (None: no group)."""
+
+    def __init__(self, parent):
+        self.parent = parent
+
+
+def _task():
+    return getattr(_LOCAL, "task", None)
+
+
+def _within(owner, task):
+    """owner is task or one of the tasks it runs under."""
+    while task is not None and task is not owner:
+        task = task.parent
+    return task is owner
+
+
+def _claim(folder, name, deck):
+    """The files a run writes (its deck, log and wrdata files), held by its task until its whole
+    side_by_side group has ended, so that what the task and its callers read back is its own.
+    A task beside it, or under one beside it, that would write one of them raises SimError,
+    whether or not the two runs overlap in time."""
+    files = {os.path.join(os.path.abspath(folder), f) for f in
+             [name + ".sp", name + ".log"] + re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)}
+    me = _task()
+    with _TALLY_LOCK:
+        clash = sorted(f for f in files if f in _OWNER and not _within(_OWNER[f], me))
+        if clash:
+            raise SimError("%s: %s written by a run beside it" % (name, ", ".join(clash)))
+        for f in files:
+            if me is None:
+                _OWNER.pop(f, None)
+            else:
+                _OWNER[f] = me
+
+
+def _ngspice(folder, name):
+    """ngspice -b NAME.sp in folder, one of NPAR at once: exit code, the child's own rusage
+    (wait4; a difference of os.times() would also count the runs of other threads that ended
+    meanwhile) and its output."""
+    with _SLOTS, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        # in the bench's process group (signoff stops the group), and no start once stopped
+        with _TALLY_LOCK:
+            if _STOP.is_set():
+                raise SimError("%s: not started, the bench is stopping" % name)
+            try:
+                p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out,
+                                     stderr=err)
+            except FileNotFoundError:
+                raise SimError("ngspice is not on PATH")
+            _LIVE.add(p)
+        # ended, not reaped yet: while in _LIVE its pid is never another process's
+        try:
+            os.waitid(os.P_PID, p.pid, os.WEXITED | os.WNOWAIT)
+        except BaseException:
+            with _TALLY_LOCK:          # no ngspice left running past its bench
+                _LIVE.discard(p)
+                os.kill(p.pid, signal.SIGKILL)
+            p.wait()
+            raise
+        with _TALLY_LOCK:
+            _LIVE.discard(p)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        return p.returncode, ru, "".join(_text(f) for f in (out, err))
 
 
 def _text(fh):
@@ -102,7 +167,7 @@ def _meters():
 def _add_cpu(s):
     with _TALLY_LOCK:
         CPU[0] += s
-        for m in _meters():
+        for m in {id(m): m for m in _meters()}.values():    # a meter opened twice counts once
             m.cpu += s
 
 
@@ -124,22 +189,45 @@ class Meter:
 def side_by_side(*fns):
     """Each fn() from a thread of its own, the ngspice processes NPAR at once (run() holds a slot
     for each, however nested); the results in order. The threads carry this thread's open meters.
-    Every call ends before the first error, in the order given, is raised; with NPAR 1 they run
-    here, in order."""
+    Every call ends before the first error, in the order given, is raised; the files each wrote
+    stay its own until all have ended (_claim). Stopped while waiting (a signal's exception),
+    it kills every ngspice running and starts no more. With NPAR 1 they run here, in order."""
     if NPAR == 1 or len(fns) < 2:
         return [fn() for fn in fns]
-    outer = list(_meters())
+    outer, parent = list(_meters()), _task()
+    tasks = [_Task(parent) for _ in fns]
 
-    def call(fn):
-        _LOCAL.meters = list(outer)
+    def call(fn, task):
+        _LOCAL.meters, _LOCAL.task = list(outer), task
         try:
             return fn()
         finally:
-            _LOCAL.meters = []
-    with ThreadPoolExecutor(len(fns)) as ex:
-        futs = [ex.submit(call, fn) for fn in fns]
-        wait(futs)
+            _LOCAL.meters, _LOCAL.task = [], None
+    try:
+        with ThreadPoolExecutor(len(fns)) as ex:
+            futs = [ex.submit(call, fn, t) for fn, t in zip(fns, tasks)]
+            try:
+                wait(futs)
+            except BaseException:
+                stop()
+                raise
+    finally:
+        with _TALLY_LOCK:          # the group's files pass to the task that started it
+            for f, t in list(_OWNER.items()):
+                if t in tasks:
+                    if parent is None:
+                        del _OWNER[f]
+                    else:
+                        _OWNER[f] = parent
     return [f.result() for f in futs]
+
+
+def stop():
+    """Kill every ngspice this process runs and start no more (a bench that is stopping)."""
+    with _TALLY_LOCK:
+        _STOP.set()
+        for p in _LIVE:
+            os.kill(p.pid, signal.SIGKILL)     # not p.kill(): its poll could reap the child
 
 
 def tally(log):
@@ -148,7 +236,8 @@ def tally(log):
     it = re.findall(r"^Transient iterations = (\d+)", log, re.M)
     with _TALLY_LOCK:
         if t:
-            SIM[0] += float(t[-1])
+            _SIM_AS[0] += round(float(t[-1]) * 1e18)
+            SIM[0] = _SIM_AS[0] * 1e-18
         if it:
             ITER[0] += int(it[-1])
 
