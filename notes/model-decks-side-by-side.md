@@ -73,9 +73,8 @@ The code as landed (da5a862), tt: `GODWIT_NPAR=2 signoff sim signoff/godwit.toml
 iterations; its 47 wrdata files are byte for byte those of mod-tt, and every figure but the CPU
 figures is mod-tt's. The same code one deck at a time, tt (`GODWIT_NPAR=1`, --out
 build/signoff/mod-tt-one, 2026-12-23, 4 other ngspice processes on the machine at its start):
-6.5 CPU-min, 6.5 min wall,
-419133 Newton iterations, the 47 wrdata files and every figure but the CPU figures again those
-of mod-tt.
+6.5 CPU-min, 6.5 min wall, 419133 Newton iterations, the 47 wrdata files and every figure but the
+CPU figures again those of mod-tt.
 
 ## The fault cp_dac_mirror
 
