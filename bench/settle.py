@@ -197,20 +197,29 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
 
 # ---- the whole transistor deck, started in lock --------------------------------------------------
 WD_STEP = 2.5e-12            # as the loop bench (notes/loop-timestep.md)
+WD_STEP_FF = 1.25e-12        # ff: at 2.5 ps a run now and then stopped at a ring or buffer edge
+                             # (Newton from too far; notes/settle-ff-ref-edge.md)
 WD_REF_EDGE = 30e-12         # REF source edges into the kit buffer (20 ps: Newton failures at ff)
-WD_RETRY = 2                 # a run stopped by "timestep too small" reruns at half the step, once
-                             # (ff: REF buffer's node at a REF fall, notes/settle-ff-ref-edge.md)
 WD_CYCLES = 10               # REF cycles of the offset runs (A4)
+SPUR_CYCLES = 9              # the run at rest: its first cycle, then the eight the spur is read on
+SPUR_MORE = 4                # run on by this many cycles while the drift is over its bound
+SPUR_MAX = 33                # at most this many cycles, else the bench fails
+SPUR_READ = 8                # the spur and the drift over the last 8 REF cycles
+SPUR_DRIFT_MAX = 0.2e-12     # the phase error's spread over them: a seventh of the ripple at the
+                             # row's limit (-35 dBc at 4 GHz is 1.41 ps of CKOUT's time error at
+                             # f_REF); off its rest the pumps' kick, and so the spur, moves with it
 KICK_CYCLES = 3              # REF cycles of the +-1 ns runs: the kick, two corrections, and 10 ns
                              # after the kick, as a stopped ring is judged (STOP_GAP) (K7)
 HOLD_NS = 8e-9               # start-up pass: VCTRL held, the ring starts, the pumps settle
 HOLD_REF = (0.5e-9, 1.0e-9)  # one REF pulse in the hold: the REF buffer's delay
 HOLD_F_FROM = 4.5e-9         # the hold's frequency from CKOUT's edges after this
 HOLD_START = 2.5e-9          # the hold serves as a start after REF's pulse and the ring's start-up
-TRIM_NS = 5.8e-9             # a free-running pass: an FB edge 1.63 ns in or later (+1 ns run)
-TRIM_F_FROM = 1e-9           # its frequency after this: VBP still moves in its first ns
-TRIM_TOL = 5e-4              # start frequency trimmed to 0.05 % (N = 16)
+TRIM_NS = 5.8e-9             # a pass with the PFD off: an FB edge 1.63 ns in or later (+1 ns run)
+TRIM_F_FROM = 1e-9           # its frequency after this
+TRIM_TOL = 5e-5              # start frequency trimmed to 0.005 % (N = 16): 0.2 ps of phase a REF
+                             # cycle (0.05 % was 2 ps)
 TRIM_PASSES = 4
+PLATE_DIP = 0.02             # a ring node this far below ground: a floating capacitor plate
 EN_LEAD = 0.5e-9             # PFD enabled before the first REF or FB edge
 START_LEAD = 0.1e-9          # a run starts this far before the PFD's enable
 STOP_GAP = 10e-9             # a ring period beyond this is a stopped ring (0.1 GHz, as kick_runs)
@@ -246,7 +255,7 @@ def whole_deck(ctx, name, ndiv, band, cpc, tstop, ics, ref_pulses=(), t_en=None,
     d.append(deckparts.buffer("xref", "REFI", "REF").rstrip())
     for nm, val in pins:
         d.append("V%s %s 0 %s" % (nm, nm, "{vdd}" if val else "0"))
-    en = "0" if t_en is None else "pwl(0 0 %.6g 0 %.6g {vdd})" % (t_en, t_en + 20e-12)
+    en = "0" if t_en is None else "{vdd}" if t_en < 0 else "pwl(0 0 %.6g 0 %.6g {vdd})" % (t_en, t_en + 20e-12)
     d += ["Vdd VDD 0 {vdd}", "Vbias_en BIAS_EN 0 {vdd}", "Vpreset PRESET 0 0",
           "* FL_EN armed with the PFD's enable, as the start-up sequence arms it (K5)",
           "Vfl_en FL_EN 0 %s" % (en if fl_en else "0"),
@@ -274,23 +283,11 @@ WD_SIM = [0.0]               # simulated time of the whole-deck runs
 
 
 def wd_run(ctx, name, deck_at, tend):
-    """A whole-deck run at WD_STEP; stopped early, again at WD_STEP / WD_RETRY (said so). Each
-    run's simulated time goes to the bench's log."""
+    """A whole-deck run at WD_STEP; one that stops or fails raises (no rerun). Each run's
+    simulated time goes to the bench's log."""
     sim0, it0 = ngrun.SIM[0], ngrun.ITER[0]
     try:
-        try:
-            return ctx.run(name, deck_at(WD_STEP), tend=tend)
-        except ngrun.SimError as e:
-            if "stopped at" in str(e):
-                print("note: %s; rerun at %.3g ps a step" % (e, 1e12 * WD_STEP / WD_RETRY), flush=True)
-                return ctx.run(name, deck_at(WD_STEP / WD_RETRY), tend=tend)
-            deck = deck_at(WD_STEP)
-            if not re.search(r"^\.tran .* uic$", deck, re.M) and re.search(r"operating point|op failed|"
-                                                                          r"no convergence", str(e), re.I):
-                print("note: %s; rerun with uic (its start then moves the ring's edges by a few ps)"
-                      % e, flush=True)
-                return ctx.run(name, re.sub(r"^(\.tran .*)$", r"\1 uic", deck, flags=re.M), tend=tend)
-            raise
+        return ctx.run(name, deck_at(WD_STEP_FF if ctx.corner == "ff" else WD_STEP), tend=tend)
     finally:
         WD_SIM[0] += ngrun.SIM[0] - sim0
         print("note: whole-deck run %s: %.2f ns simulated, %d Newton iterations"
@@ -424,27 +421,59 @@ def hold_pass(ctx, ndiv, band, cpc, vctrl):
     return src, float(ref[0] - HOLD_REF[0])
 
 
-def trim(ctx, ndiv, band, cpc, hold, k_vbp):
-    """Free-running passes from the hold's end, VCTRL moved until the frequency is within TRIM_TOL
-    of N f_REF (secant from the hold's own frequency at the locked level). The first step takes
-    K_VBP: within a pass VBN lags VCTRL's move (tt: 13.7 GHz/V seen against K_V 18.1)."""
+def settled(st, op_from, op_to):
+    """A state moved to another held VCTRL: every node of bias, cp, ilock and lf (VBN, the pumps'
+    and injection's 20 ns low-passes of VBP, the replica loops' nodes) shifted by the change of
+    their operating point, so the pass starts at rest there."""
+    st = dict(st)
+    for n, v in op_to.items():
+        if n in st and n in op_from and n != "vdd":
+            st[n] += v - op_from[n]
+    return st
+
+
+def plates_lifted(src, st, last=1e-9):
+    """A ring node that dips more than PLATE_DIP below ground over a pass's last ns is the bottom
+    plate of a band capacitor that is off: it floats behind its switch, which conducts at every
+    low peak and pumps the plate up over microseconds, moving the ring's frequency meanwhile
+    (notes/jitter-isf-floating-plates.md). It starts where it ends, its lowest point at 0 V."""
+    st = dict(st)
+    sel = src["t"] >= src["t"][-1] - last
+    for j, n in enumerate(src["nodes"]):
+        if n.startswith("xpll.xring.") and n in st:
+            lo = float(np.min(src["data"][sel, j]))
+            if lo < -PLATE_DIP:
+                st[n] -= lo
+    return st
+
+
+def trim(ctx, ndiv, band, cpc, hold, v_hold, k_v):
+    """Passes with VCTRL held, each from the last one's end moved to its VCTRL at rest (settled),
+    until the frequency is within TRIM_TOL of N f_REF: the first step takes K_V at V_PRE, the
+    later ones the slope from the hold to the first pass. The last pass ends at rest at the
+    trimmed VCTRL."""
     target = ndiv * F_REF
-    st = state_at(hold, hold["t"][-1])
-    hist = [(st["vctrl"], hold["f"])]
-    slope = -k_vbp
+    st = plates_lifted(hold, state_at(hold, hold["t"][-1]))
+    op = idle_state(ctx, v_hold, cpc)
+    hist = [(v_hold, hold["f"])]
+    slope = -abs(k_v)
     for k in range(TRIM_PASSES):
-        if len(hist) >= 2 and hist[-1][1] != hist[-2][1]:
-            slope = (hist[-1][1] - hist[-2][1]) / (hist[-1][0] - hist[-2][0])
-        st = dict(st)
-        st["vctrl"] = hist[-1][0] + (target - hist[-1][1]) / slope
-        src = start_pass(ctx, "trim%d" % k, ndiv, band, cpc, st, TRIM_NS, t_min=0.0, f_from=TRIM_F_FROM)
-        hist.append((st["vctrl"], src["f"]))
-        print("note: trim%d: VCTRL %.5f V, %.6f GHz (the hold: %.5f V, %.6f GHz)"
-              % (k, st["vctrl"], src["f"] / 1e9, hist[0][0], hist[0][1] / 1e9), flush=True)
+        if k == 1 and abs(hist[1][0] - hist[0][0]) > 1e-4:
+            # the hold to the first pass, the widest step: a secant over the later, closer passes
+            # read 0.2 MHz of settling as slope (ss: -6.9 GHz/V against -12.9)
+            slope = (hist[1][1] - hist[0][1]) / (hist[1][0] - hist[0][0])
+        v = hist[-1][0] + (target - hist[-1][1]) / slope
+        op_v = idle_state(ctx, v, cpc)
+        src = start_pass(ctx, "trim%d" % k, ndiv, band, cpc, settled(st, op, op_v), TRIM_NS, hold_v=v,
+                         t_min=0.0, f_from=TRIM_F_FROM)
+        hist.append((v, src["f"]))
+        print("note: trim%d: VCTRL %.6f V, %.6f GHz (the hold: %.6f V, %.6f GHz)"
+              % (k, v, src["f"] / 1e9, hist[0][0], hist[0][1] / 1e9), flush=True)
         if abs(src["f"] / target - 1) < TRIM_TOL:
             return src, hist
+        st, op = state_at(src, src["t"][-1]), op_v
     fail("start frequency not trimmed to %.2g %% in %d passes: %s" % (
-        100 * TRIM_TOL, TRIM_PASSES, ", ".join("%.4f V %.5f GHz" % (v, f / 1e9) for v, f in hist)))
+        100 * TRIM_TOL, TRIM_PASSES, ", ".join("%.6f V %.6f GHz" % (v, f / 1e9) for v, f in hist)))
 
 
 def check_relaxed(ctx, src):
@@ -485,7 +514,14 @@ def locked_run(ctx, name, ndiv, band, cpc, start, e0, d_ref, fl_en=False, cycles
     tstop = t1 + cycles * T_REF + (TAIL_NS if cycles == WD_CYCLES else KICK_TAIL_NS)
     wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, state, pulses, t_en,
                                             fl_en, st, relaxed=relaxed), tstop)
-    w = ctx.data(name)
+    r = judged(ctx, ctx.data(name), t_en, ndiv, cycles)
+    r["t1"] = t1
+    return r
+
+
+def judged(ctx, w, t_en, ndiv, cycles):
+    """Phase errors of the first cycles REF edges after t_en, VCTRL there, FB periods that are not
+    N CKOUT periods, and whether the ring stopped."""
     t = w["time"]
     ref, err = phase_errors(w, ctx.vdd, t_en, least=min(4, cycles))
     ref, err = ref[:cycles], err[:cycles]
@@ -497,7 +533,102 @@ def locked_run(ctx, name, ndiv, band, cpc, start, e0, d_ref, fl_en=False, cycles
     return dict(ref=ref, err=err, vctrl=np.interp(ref, t, w["v(vctrl)"]), counts=counts,
                 miscounts=sum(1 for c in counts if c != ndiv),
                 stopped=int(len(gaps) == 0 or gaps.max() > STOP_GAP or ck[-1] < t[-1] - STOP_GAP),
-                ck=ck, t=t, w=w, t1=t1)
+                ck=ck, t=t, w=w)
+
+
+SEAM_NS = 3e-9               # a run at rest ends this far past a REF source edge: REF low, the PFD
+                             # idle; the next part starts there from every node
+
+
+def rest_run(ctx, ndiv, band, cpc, start, e0, d_ref):
+    """The run the spur is read from: SPUR_CYCLES REF cycles from the settled start, the first REF
+    edge e0 before the FB edge, then on by SPUR_MORE cycles at a time, each part from the last
+    one's end, until the phase error over the last SPUR_READ cycles spreads less than
+    SPUR_DRIFT_MAX; the bench fails past SPUR_MAX cycles. Returns judged()'s dict, the spur, the
+    power, the locked frequency and the drift."""
+    state, fb_free = start
+    fb = fb_free[fb_free > lead_of(e0, d_ref) - 1e-12]
+    if not len(fb):
+        fail("wd_+0ps: no FB edge in the start pass to place REF on")
+    t1 = fb[0] - e0 - d_ref
+    t_en = min(t1, fb[0]) - EN_LEAD
+    n, t0, part, w = SPUR_CYCLES, 0.0, 0, None
+    while True:
+        name = "wd_+0ps" if part == 0 else "wd_+0ps_on%d" % part
+        first = 0 if part == 0 else n - SPUR_MORE + 1
+        pulses = [(t1 + k * T_REF - t0, t1 + (k + 0.5) * T_REF - t0) for k in range(first, n + 1)]
+        tstop = t1 + n * T_REF + SEAM_NS - t0
+        wd_run(ctx, name, lambda st: whole_deck(ctx, name, ndiv, band, cpc, tstop, state, pulses,
+                                                t_en if part == 0 else -1.0, False, st, full=True),
+               tstop)
+        seg = raw_vectors(ctx, name, tstop)
+        state = seg.pop("state")
+        if w is None:
+            w = seg
+        else:
+            keep = seg["time"] > 0
+            w = {k: np.concatenate([w[k], seg[k][keep] + (t0 if k == "time" else 0.0)]) for k in w}
+        t0 += tstop
+        r = judged(ctx, w, t_en, ndiv, n + 1)
+        if len(r["ref"]) < n + 1:
+            fail("%s: %d REF edges at the PFD, %d expected" % (name, len(r["ref"]), n + 1))
+        drift = float(np.ptp(r["err"][n - SPUR_READ:n + 1]))
+        print("note: run at rest, %d cycles: phase error over the last %d %.3f..%.3f ps, drift %.3f ps"
+              " (bound %.3f), spur there %.2f dBc" % (
+                  n, SPUR_READ, 1e12 * np.min(r["err"][n - SPUR_READ:n + 1]),
+                  1e12 * np.max(r["err"][n - SPUR_READ:n + 1]), 1e12 * drift, 1e12 * SPUR_DRIFT_MAX,
+                  spur_power(ctx, r, r["ref"][n - SPUR_READ])[0]), flush=True)
+        if drift <= SPUR_DRIFT_MAX:
+            break
+        if n + SPUR_MORE > SPUR_MAX:
+            r["spur"], r["power"], r["per"] = spur_power(ctx, r, r["ref"][n - SPUR_READ])
+            rest_record(ctx, r, w, n)
+            fail("the run at rest: the phase error still drifts %.3f ps over the last %d REF cycles"
+                 " after %d cycles (bound %.3f ps; spur there %.2f dBc)" % (
+                     1e12 * drift, SPUR_READ, n, 1e12 * SPUR_DRIFT_MAX, r["spur"]))
+        n, part = n + SPUR_MORE, part + 1
+    r["spur"], r["power"], r["per"] = spur_power(ctx, r, r["ref"][n - SPUR_READ])
+    r.update(drift=drift, cycles=n)
+    rest_record(ctx, r, w, n)
+    return r
+
+
+def rest_record(ctx, r, w, n):
+    """The run at rest's phase error a cycle, in the log and in rest_run.csv with VCTRL, VBP's mean
+    and the pumps' low-pass of VBP."""
+    print("note: run at rest, phase error at each REF edge (ps): %s" % " ".join(
+        "%.3f" % (1e12 * e) for e in r["err"]), flush=True)
+    with open(os.path.join(ctx.workdir, "rest_run.csv"), "w") as fh:
+        fh.write("cycle,err_ps,vctrl_v,vbp_mean_v,vbps_v\n")
+        for k in range(n):
+            sel = (w["time"] >= r["ref"][k]) & (w["time"] < r["ref"][k + 1])
+            fh.write("%d,%.4f,%.7f,%.7f,%.7f\n" % (k, 1e12 * r["err"][k], r["vctrl"][k],
+                                                   np.mean(w["v(vbp)"][sel]),
+                                                   np.interp(r["ref"][k], w["time"], w["v(vbps)"])))
+
+
+def raw_vectors(ctx, name, tstop):
+    """REF, FB, CKOUT, VCTRL, VBP and VDD's current of a run saved whole (binary raw, removed once
+    read), and every node at its end (state)."""
+    path = os.path.join(ctx.workdir, name + ".raw")
+    names, types, data = read_raw(path)
+    os.remove(path)
+    col = {n: j for j, n in enumerate(names)}
+    cur = [n for n in ("i(vdd", "i(vdd)", "vdd#branch") if n in col]
+    for n in ("time", "ref", "fb", "ckout", "vctrl", "vbp", "xpll.xcp.vbps"):
+        if n not in col:
+            fail("%s: no vector %s in its raw file" % (name, n))
+    if not cur:
+        fail("%s: no current of Vdd in its raw file" % name)
+    t = data[:, col["time"]]
+    if t[-1] < 0.999 * tstop:
+        fail("%s ended at %.4g s of %.4g s" % (name, t[-1], tstop))
+    out = {"time": t, "i(vdd)": data[:, col[cur[0]]], "v(vbps)": data[:, col["xpll.xcp.vbps"]]}
+    for n in ("ref", "fb", "ckout", "vctrl", "vbp"):
+        out["v(%s)" % n] = data[:, col[n]]
+    out["state"] = {n: float(data[-1, j]) for j, (n, ty) in enumerate(zip(names, types))
+                    if ty == "voltage" and "#" not in n and n != "0"}
+    return out
 
 
 def wrong_sign(a, b, floor=5e-12, v_floor=20e-6):
@@ -516,17 +647,17 @@ def wrong_sign(a, b, floor=5e-12, v_floor=20e-6):
     return n
 
 
-def spur_power(ctx, r, ndiv):
-    """Reference spur of CKOUT and supply power over the last eight REF cycles."""
+def spur_power(ctx, r, t0):
+    """Reference spur of CKOUT and supply power over SPUR_READ REF cycles from t0."""
     t, w = r["t"], r["w"]
-    t0 = r["ref"][-8] if len(r["ref"]) >= 8 else r["ref"][0]
-    ck = r["ck"][r["ck"] >= t0]
+    t_end = t0 + SPUR_READ * T_REF
+    ck = r["ck"][(r["ck"] >= t0) & (r["ck"] < t_end)]
     k = np.arange(len(ck))
     slope, icpt = np.polyfit(k, ck, 1)
     tie = ck - (icpt + slope * k)
     x1 = 2.0 / len(tie) * np.sum(tie * np.exp(-2j * np.pi * F_REF * ck))
     spur = 20 * np.log10(max(2 * np.pi * abs(x1) / slope, 1e-12) / 2)
-    sel = t >= t0
+    sel = (t >= t0) & (t <= t_end)
     idd = -w["i(vdd)"][sel]
     ts = t[sel]
     p = float(np.sum(0.5 * (idd[1:] + idd[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]) * ctx.vdd)
@@ -648,7 +779,7 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
     hold, d_ref = hold_pass(ctx, ndiv, band, cpc, v_lock)
     figs.update(vctrl_lock_v=v_lock, ref_delay_ps=d_ref * 1e12, e_rest_ps=s["e_rest"] * 1e12)
     if ndiv == 16:
-        src, hist = trim(ctx, ndiv, band, cpc, hold, bd["k_vbp_pre"])
+        src, hist = trim(ctx, ndiv, band, cpc, hold, v_lock, bd["k_v_pre"])
         passes = len(hist) - 1
     else:
         # untrimmed: the rows at N = 8 are judged on differences of runs that share their start
@@ -678,12 +809,15 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
         for e0 in offs:
             name = "wd_%+dps" % round(e0 * 1e12)
             starts[e0] = start
+            if e0 == 0.0:
+                runs[e0] = rest_run(ctx, ndiv, band, cpc, start, s["e_rest"], d_ref)
+                figs.update(spur_dbc=runs[e0]["spur"], spur_drift_ps=runs[e0]["drift"] * 1e12,
+                            spur_cycles=runs[e0]["cycles"], power_mw=runs[e0]["power"],
+                            f_locked_ghz=runs[e0]["per"])
+                show(figs, shown)
+                continue
             runs[e0] = locked_run(ctx, name, ndiv, band, cpc, start, s["e_rest"] + e0, d_ref, inj,
                                   cycles, rel)
-            if e0 == 0.0:
-                spur, pw, per = spur_power(ctx, runs[0.0], ndiv)
-                figs.update(spur_dbc=spur, power_mw=pw, f_locked_ghz=per)
-                show(figs, shown)
     wrong = {}
     wrong["miscounts"] = sum(r["miscounts"] for r in runs.values())
     wrong["stops"] = sum(r["stopped"] for r in runs.values())

@@ -14,3 +14,7 @@ the state between points was not the cause (0.02 ps against a saved point).
 Fix (bench): restarts from a state run without uic: the operating point holds every listed node
 at its value and settles the internal nodes. The same restart then follows the source run within
 0.02 ps over 2 ns. The power-up (hold) pass keeps uic.
+
+Then (the design review, section Review of the logic and margins landing, L9): a restart whose
+operating point failed was rerun with uic, in the bench's own words. That fallback is removed: an
+operating point that fails fails the bench.

@@ -37,3 +37,6 @@ Left: the figure still moves with the start by more than its margin. Bench runs 
 
 A spur read at the loop's rest needs the run started there: VBN and the filters' low-passes
 settled at the trimmed VCTRL, which the 5.8 ns trim pass does not give (not done).
+
+Then: the start settled and the run held on until the phase error stops drifting
+(notes/settle-spur-at-rest.md).
