@@ -25,9 +25,8 @@ def buffer(name, inp, out, nfin=4):
 CTRL_IN = ["clk_ref", "fb", "inw", "outl"]
 CTRL_OUT = [("N%d" % i) for i in (4, 3, 2, 1, 0)] + [("CPC%d" % i) for i in (5, 4, 3, 2, 1, 0)] + \
     [("B%d" % i) for i in (2, 1, 0)] + ["PRESET", "PFD_EN", "FL_EN", "BIAS_EN", "LOCK", "LOL"]
-CTRL_TCQ = 50e-12       # the logic's clock to output (XSPICE's default would be 1 ns)
-CTRL_TCQ_RERUN = 51e-12 # a settling run stopped at a logic output ("timestep too small", 1.25 ps
-                        # steps) runs once more with this (notes/settle-logic-output-stop.md)
+CTRL_TCQ = 50e-12       # the logic's clock to output (XSPICE's default would be 1 ns); d_cosim
+                        # times it from an accepted step, so a deck's largest step must not divide it
 CTRL_TIN = 1e-12        # input bridges
 CTRL_EDGE = 20e-12      # output bridges' edges
 LOGIC_LOAD = 0.5e-15    # a logic input's load on each output

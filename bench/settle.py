@@ -30,10 +30,13 @@ T_HOLD = 2.5 * T_REF         # the logic's start state held past its reset's rel
 T_EN_GUESS = 10 * T_REF + 0.1e-9   # the logic's PFD enable or later, from which the run's length
                                    # counts: after its first CPC pass PRESET falls at 36 ns and
                                    # PFD_EN rises at 40 ns (tt)
-MAX_STEP = 2.5e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
+MAX_STEP = 2.4e-12           # trap; 5 ps stopped at the injection cut, 10 and 20 ps at REF's first
                              # falling edge (notes/settle-timestep.md)
-STEP_FINE = 1.25e-12         # with the phase step: at 2.5 ps the pump's charge near zero error
+STEP_FINE = 1.2e-12          # with the phase step: at 2.5 ps the pump's charge near zero error
                              # wanders by ~1 ps of phase, over the 2 % band (notes/settle-fine-step.md)
+# Neither step divides the logic's 50 ps clock to output: at 2.5 and 1.25 ps a run of full steps
+# landed 1e-22 s short of a logic output's instant and stopped there ("timestep too small";
+# notes/settle-logic-output-stop.md).
 STEP_PS = 40e-12             # the phase step after lock
 HELD = 32                    # REF cycles simulated after the lock flag: the settled window
 AFTER_STEP = 26              # REF cycles simulated after the step: the slowest 2 % settling in S4
@@ -76,7 +79,7 @@ def ring_expr(bd, window):
     return "min(max(%s,%.5f),%.5f)" % (f, fmin, fmax), fit_err
 
 
-def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp, tcq=deckparts.CTRL_TCQ):
+def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
     """The settling run; it goes on HELD cycles after the lock flag (or stops at tstop). With step,
     REF's edges then move step later (MARK) and the run goes on for AFTER_STEP cycles. The logic's
     RTL (vvp) runs the loop from band search's end with band loaded."""
@@ -93,7 +96,7 @@ def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp, tcq=dec
          deckparts.buffer("xref", "REFI", "REF").rstrip(),
          "* N, band, CPC, PRESET, PFD_EN, FL_EN, BIAS_EN and LOCK from the logic, started as band",
          "* search leaves it (bench/ctrl_deck.sv, START = 1); N and band reach no block here",
-         deckparts.ctrl(os.path.basename(vvp), tcq=tcq).rstrip()]
+         deckparts.ctrl(os.path.basename(vvp)).rstrip()]
     d += ["* the loop's transistor blocks, wired as in spice/pll.sp",
           "xpfd  REF FB PFD_EN UP UPB DN DNB VDD 0 pfd",
           "xcp   UP UPB DN DNB CPC0 CPC1 CPC2 CPC3 CPC4 CPC5 VBN VCTRL VBP VDD 0 cp",
@@ -150,18 +153,7 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
         vvp = deckparts.ctrl_compile(ctx.workdir, 1, ndiv, band, cpc, T_HOLD)
     except deckparts.CtrlError as e:
         fail(str(e))
-    try:
-        log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp))
-    except ngrun.SimError as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-        # said without ngspice's words: signoff voids a run whose output carries them
-        at = re.search(r"time = ([0-9.eE+-]+)", str(e))
-        print("note: the settling run stopped at %s ns; rerun with the logic's clock to output at %.0f"
-              " ps" % ("%.4g" % (float(at.group(1)) * 1e9) if at else "?",
-                       deckparts.CTRL_TCQ_RERUN * 1e12), flush=True)
-        log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp,
-                                            deckparts.CTRL_TCQ_RERUN))
+    log = ctx.run("settle", settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp))
     try:
         rtl = deckparts.ctrl_check(log, ndiv, band)
     except deckparts.CtrlError as e:

@@ -1,26 +1,47 @@
-# settle: the settling run stopped at the logic's lock flag
+# settle: the settling run stopped at a logic output
 
-What failed: the settling run at tt, N = 16 (1.25 ps steps), with the logic's RTL in the deck,
-stopped at 252.061 ns, the instant the lock flag leaves d_cosim (its REF edge at 252.011 ns plus
-the 50 ps clock to output): "Timestep too small ... timestep = 1.5625e-24: trouble with node
-alg_out#branch_1_15" (signoff sim signoff/godwit.toml settle --corner tt --at ndiv=16,
-2026-12-21, twice). Every earlier output (PRESET, PFD_EN, FL_EN) passed, as did the lock flag at
-2.5 ps steps (loop bench at tt, N = 8 and 16; settle at tt, N = 8).
-Cause: not found. The step left, 1.6e-24 s, says two breakpoints a hair apart at the output's
-instant; the flag's path was not it: with the bench's timers off the flag's digital node (no
-adc_bridge on LOCK) it stopped at the same instant, and so it did with the output bridges' edges
-at 25 ps instead of 20 (scratch rerun of the deck). With the clock to output at 51 ps the run
-went past the flag and through (the bench's rerun, same command, 2026-12-21: phase_err_ps 0.233,
-static_offset_ps -0.233, settle_err_pct 12.5, overshoot_err_pct 3.0; the settling run's CPU 26.5
-min with the stopped attempt, against 16.2 in S5). At ss, N = 16, the first attempt ran through.
-Fix (bench): a settling run that stops with "timestep too small" runs once more with the logic's
-clock to output at 51 ps, said so in the bench's output; the timers take the flag's digital node.
+What failed: the settling run (the logic's RTL through d_cosim, the ring as a behavioural
+stand-in) stopped with "timestep too small" at tt and ss_cold, N = 16 (1.25 ps steps), at the
+lock flag's instant, 252.061 ns (its REF edge at 252.011 ns plus the 50 ps clock to output), and
+at ff, N = 8 (2.5 ps steps). The stop left a step of 1.6e-24 s ("trouble with node
+alg_out#branch_1_15", the output bridge). Rerun of ff, N = 8 on the bench without the rerun path
+(`signoff sim signoff/godwit.toml settle --corner ff --at ndiv=8 --out build/signoff/diag-ff-8
+-j 1`, 2026-12-23): stopped at 106.029 ns, timestep 3.1e-24 s, before the lock flag.
 
-Tried (the design review, section Review of the logic and margins landing, L9): the logic's
-clock to output at 51 ps from the start at every corner, no rerun (bench/settle.py with the patch notes/attempts/l3-settle-spur-at-rest.patch, `signoff
-sim signoff/godwit.toml settle --corner C --at ndiv=16`, 2026-12-22). Every settling run went
-through, but the clock to output moves agree_settle past its limit at ff, where the 2 % settling
-time sits on a cycle boundary (notes/settle-model-offset.md, attempt 3):
+Cause: the settling run's largest step divides the logic's clock to output (50 ps = 40 x 1.25 ps
+= 20 x 2.5 ps). d_cosim times an output from the co-simulation's time, which is an accepted step
+of the analog run (Icarus's 1 ps tick clamped up to it), so the output falls 50 ps after an
+accepted step. Where the run takes its largest step all the way, the 40th (or 20th) step, summed
+step by step, lands a few units of the last place short of that instant (1.3e-22 s at 92 ns), and
+the step left to it fails Newton at every cut down to the minimum. The 20 ps output edges, the REF
+source's edge timing and the lock flag's path do not enter: any output of the logic can stop a
+run, and whether one does rests on rounding alone, which is why the same deck went through at
+one corner and N and stopped at another, and why 51 ps went through.
+
+Shown on a deck of its own (REF's source and kit buffer as in the bench, a 4-bit counter clocked
+by REF through d_cosim with the bench's bridges, 0.5 fF and an inverter on the outputs, 400 or
+600 ns, a counter output changing at every REF edge; scratch, tt, 2026-12-23): the last accepted
+step 1.32e-22 s short of an accepted step 40 steps (50 ps) earlier plus 50 ps.
+
+| largest step | clock to output | REF phase offsets run | stopped |
+|---|---|---|---|
+| 1.25 ps | 50 ps | 12: 0, 0.1, 0.2, 0.3, 0.4, 0.7 ps (400 ns); 0.05, 0.15, 0.25, 0.5, 0.75, 1.1 ps (600 ns) | 5: 0, 0.1, 0.7, 0.75, 1.1 ps |
+| 1.25 ps | 51 ps | 0 (400 ns) | none |
+| 1.2 ps | 50 ps | 10: 0, 0.1, 0.2, 0.4 ps (400 ns); 0.05..1.1 ps as above (600 ns) | none |
+| 2.5 ps | 50 ps | 0, 0.3, 0.6, 0.9, 1.3 ps (400 ns) | 2: 0.9, 1.3 ps |
+| 2.4 ps | 50 ps | 11: the five above (400 ns); 0.05..1.1 ps as above (600 ns) | none |
+
+Fix (bench): the settling run's largest step 1.2 ps with the phase step (N = 16) and 2.4 ps
+without (N = 8), neither a divisor of 50 ps; the clock to output stays 50 ps. The rerun with 51 ps
+(CTRL_TCQ_RERUN) is gone: a settling run that stops fails the bench. The timers take the flag's
+digital node, as before. The loop bench runs the same RTL at up to 2.5 ps a step and carries the
+same hazard.
+
+Earlier, not landed (the design review, section Review of the logic and margins landing, L9): the
+clock to output at 51 ps from the start at every corner (`signoff sim signoff/godwit.toml settle
+--corner C --at ndiv=16`, 2026-12-22). Every settling run went through, but agree_settle moved to
+20.04 % at ff (limit 20 %), where the 2 % settling time sits on a cycle boundary
+(notes/settle-model-offset.md, attempt 3):
 
 | corner | settle_err_pct, 51 ps | in S10 | overshoot_err_pct, 51 ps | in S10 | settling run CPU (min) |
 |---|---|---|---|---|---|
@@ -29,5 +50,4 @@ time sits on a cycle boundary (notes/settle-model-offset.md, attempt 3):
 | ss | 8.633 | 8.472 (50 ps) | 10.22 | 10.28 | 23.7 (25.9) |
 | ff | 20.04 | 11.70 (50 ps) | 5.728 | 0.967 | 22.7 (27.6) |
 
-Not landed: the rerun stays as it was. Left: the stop's cause at 50 ps (tt and ss_cold at
-N = 16, ff at N = 8), and an agree_settle that does not move a whole REF cycle on a 1 ps change.
+Runs with the fix: below (the settle bench at every corner, N = 16 and 8).
