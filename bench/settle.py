@@ -64,19 +64,32 @@ def poly(c, x):
     return s
 
 
-def ring_expr(bd, window):
+def ring_fit(bd, window):
     """f(VBP, VBN) of one band, as measured: f = F(vbn) - K(vbn) (VBP - P(vbn)), VBP's excursion
-    held to window and f to the measured ends (behavioural; the transistor ring turns over)."""
+    held to window and f to the measured ends. Returns the fit's terms and its largest error."""
     vbn0 = float(np.mean(bd["vbn"]))
-    x = "(v(VBN)-%.6f)" % vbn0
     cf = np.polyfit(bd["vbn"] - vbn0, bd["f"] / 1e9, FIT_DEG)
     cp = np.polyfit(bd["vbn"] - vbn0, bd["vbp"], FIT_DEG)
     ck = np.polyfit(bd["vbn"] - vbn0, bd["k_vbp"] / 1e9, 1)
-    dv = "min(max(v(VBP)-(%s),%.4f),%.4f)" % (poly(cp, x), window[0], window[1])
-    f = "(%s)-(%s)*%s" % (poly(cf, x), poly(ck, x), dv)
-    fmin, fmax = float(bd["f"].min()) / 1e9, float(bd["f"].max()) / 1e9
     fit_err = np.max(np.abs(np.polyval(cf, bd["vbn"] - vbn0) * 1e9 - bd["f"]) / bd["f"])
-    return "min(max(%s,%.5f),%.5f)" % (f, fmin, fmax), fit_err
+    return dict(vbn0=vbn0, cf=cf, cp=cp, ck=ck, window=window, fmin=float(bd["f"].min()) / 1e9,
+                fmax=float(bd["f"].max()) / 1e9), fit_err
+
+
+def ring_expr(rf):
+    """The fit as a B-source expression in GHz (behavioural; the transistor ring turns over)."""
+    x = "(v(VBN)-%.6f)" % rf["vbn0"]
+    dv = "min(max(v(VBP)-(%s),%.4f),%.4f)" % (poly(rf["cp"], x), rf["window"][0], rf["window"][1])
+    f = "(%s)-(%s)*%s" % (poly(rf["cf"], x), poly(rf["ck"], x), dv)
+    return "min(max(%s,%.5f),%.5f)" % (f, rf["fmin"], rf["fmax"])
+
+
+def ring_f(rf, vbp, vbn):
+    """The fit's frequency (Hz) at steady VBP and VBN: the same terms as ring_expr."""
+    x = vbn - rf["vbn0"]
+    dv = min(max(vbp - np.polyval(rf["cp"], x), rf["window"][0]), rf["window"][1])
+    f = np.polyval(rf["cf"], x) - np.polyval(rf["ck"], x) * dv
+    return 1e9 * min(max(f, rf["fmin"]), rf["fmax"])
 
 
 def settle_deck(ctx, ndiv, band, cpc, fexpr, cin, ics, tstop, step, vvp):
@@ -145,7 +158,8 @@ def phase_errors(w, vdd, t_from, least=4):
 
 def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
     bd = ring["bands"][band]
-    fexpr, fit_err = ring_expr(bd, ring["dvbp_window"])
+    rf, fit_err = ring_fit(bd, ring["dvbp_window"])
+    fexpr = ring_expr(rf)
     cin = measure_ring.ring_cin(ctx, band, bd["vbp"][2], bd["vbn"][2])
     tstop = T_EN_GUESS + (max_cycles + HELD + (AFTER_STEP if step else 0)) * T_REF
     ics = idle_state(ctx, ring["v_pre"], cpc, prefix="")
@@ -184,7 +198,7 @@ def settling_run(ctx, ndiv, band, cpc, ring, max_cycles, step):
                 lock_us=None if t_lock is None else (t_lock - t_en) * 1e6,
                 cut_us=None if t_cut is None else (t_cut - t_en) * 1e6, cpc_rtl=rtl["cpc"],
                 vctrl=np.interp(ref, t, w["v(vctrl)"]), vbp=np.interp(ref, t, w["v(vbp)"]),
-                t=t, w=w, workdir=ctx.workdir)
+                t=t, w=w, workdir=ctx.workdir, ring_fit=rf)
 
 
 # ---- the whole transistor deck, started in lock --------------------------------------------------
@@ -528,17 +542,30 @@ def judged(ctx, w, t_en, ndiv, cycles):
                 ck=ck, t=t, w=w)
 
 
+LOCK_DV = 1e-3               # the stand-in's slope over 1 mV of VCTRL
 SEAM_NS = 3e-9               # a run at rest ends this far past a REF source edge: REF low, the PFD
                              # idle; the next part starts there from every node
 
 
-def rest_run(ctx, ndiv, band, cpc, start, e0, d_ref):
+def lock_shift(ctx, rf, v_lock, cpc, ndiv):
+    """VCTRL in lock less VCTRL free running at N f_REF, in the settling run's ring stand-in: in
+    lock VBP's mean under the pumps' pulses runs the ring faster than at VBP's idle level (0.1..0.2
+    mV of VCTRL at tt, ss and ff, notes/settle-spur-at-rest.md). The stand-in at the idle
+    operating point of VCTRL and of VCTRL + LOCK_DV; in lock it averages N f_REF at v_lock."""
+    f = [ring_f(rf, op["vbp"], op["vbn"])
+         for op in (idle_state(ctx, v, cpc, prefix="") for v in (v_lock, v_lock + LOCK_DV))]
+    return (f[0] - ndiv * F_REF) / ((f[1] - f[0]) / LOCK_DV)
+
+
+def rest_run(ctx, ndiv, band, cpc, start, e0, d_ref, v_free, shift):
     """The run the spur is read from: SPUR_CYCLES REF cycles from the settled start, the first REF
     edge e0 before the FB edge, then on by SPUR_MORE cycles at a time, each part from the last
     one's end, until the phase error over the last SPUR_READ cycles spreads less than
     SPUR_DRIFT_MAX; the bench fails past SPUR_MAX cycles. Returns judged()'s dict, the spur, the
-    power, the locked frequency and the drift."""
+    power, the locked frequency and the drift. The start, free running at VCTRL v_free, is moved
+    to v_free + shift at rest (settled): the loop's level in lock."""
     state, fb_free = start
+    state = settled(state, idle_state(ctx, v_free, cpc), idle_state(ctx, v_free + shift, cpc))
     fb = fb_free[fb_free > lead_of(e0, d_ref) - 1e-12]
     if not len(fb):
         fail("wd_+0ps: no FB edge in the start pass to place REF on")
@@ -773,6 +800,8 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
     if ndiv == 16:
         src, hist = trim(ctx, ndiv, band, cpc, hold, v_lock, bd["k_v_pre"])
         passes = len(hist) - 1
+        shift = lock_shift(ctx, s["ring_fit"], v_lock, cpc, ndiv)
+        figs["rest_shift_mv"] = shift * 1e3
     else:
         # untrimmed: the rows at N = 8 are judged on differences of runs that share their start
         src, passes = hold, 0
@@ -802,7 +831,7 @@ def whole_deck_runs(ctx, ndiv, band, cpc, bd, loop, s, figs, shown):
             name = "wd_%+dps" % round(e0 * 1e12)
             starts[e0] = start
             if e0 == 0.0:
-                runs[e0] = rest_run(ctx, ndiv, band, cpc, start, s["e_rest"], d_ref)
+                runs[e0] = rest_run(ctx, ndiv, band, cpc, start, s["e_rest"], d_ref, hist[-1][0], shift)
                 figs.update(spur_dbc=runs[e0]["spur"], spur_drift_ps=runs[e0]["drift"] * 1e12,
                             spur_cycles=runs[e0]["cycles"], power_mw=runs[e0]["power"],
                             f_locked_ghz=runs[e0]["per"])

@@ -71,3 +71,13 @@ now the rule. Whole-deck simulated time a corner at N = 16: tt 217.0 ns (S10: 17
 and 1..2 ps of phase from the free-running trim and the settling run's offset. Left: a start
 nearer that rest (the trim's target moved by the in-lock shift, the phase from the whole deck's
 own rest) would let the run at rest meet its bound sooner.
+
+## Attempt 2: the run at rest started at the loop's level in lock
+
+Change (bench): the run at rest starts from the trimmed pass with VCTRL, and every node of bias,
+cp, ilock and lf with it (settled, as the trim passes), moved from the free-running level by the
+in-lock shift read off the settling run's ring stand-in: the stand-in's frequency at the idle
+operating point of the locked VCTRL, less N f_REF, over its slope over 1 mV of VCTRL (figure
+rest_shift_mv). The 0.2 ps drift bound, the 4-cycle parts and the 33-cycle cap stay. The settling
+run's largest step is now 1.2 ps (notes/settle-logic-output-stop.md), so its locked VCTRL and
+static offset, from which the run at rest starts, differ a little from attempt 1's.
