@@ -26,7 +26,8 @@ CELLS = ["pfd", "cp", "lf", "bias", "ring", "obuf", "div", "win", "ilock"]
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 100         # trap, 100 steps a cycle of the output (at least the 50 asked);
-MAX_STEP = 2.5e-12            # and never above 2.5 ps (notes/loop-timestep.md)
+MAX_STEP = 2.4e-12            # and never above 2.4 ps (notes/loop-timestep.md): no divisor of
+                              # the logic's 50 ps clock to output (notes/settle-logic-output-stop.md)
 CYCLE_LIMIT = 80              # REF cycles at most for the lock flag; with the preset and eight
                               # more, 376 ns: about 50 CPU-min at S4's 134 CPU-min a simulated us
 HOLD_CYCLES = 8               # REF cycles judged past the lock flag (K6)
