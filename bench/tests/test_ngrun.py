@@ -177,10 +177,17 @@ def test_error_beside_leaves_no_ngspice_running(fake):
 
 
 def test_stopped_while_waiting_kills_every_ngspice(fake):
+    ticks = [0]
+
     def on_alarm(*_):
-        raise KeyboardInterrupt
+        # the stop comes once both slots' stand-ins have started (a loaded machine starts them
+        # late), or after 100 ticks
+        ticks[0] += 1
+        if ticks[0] >= 100 or sum((fake / ("long%d.sp.pid" % k)).exists() for k in range(3)) >= 2:
+            signal.setitimer(signal.ITIMER_REAL, 0)
+            raise KeyboardInterrupt
     old = signal.signal(signal.SIGALRM, on_alarm)
-    signal.setitimer(signal.ITIMER_REAL, 1.0)
+    signal.setitimer(signal.ITIMER_REAL, 0.2, 0.1)
     t0 = time.time()
     try:
         with pytest.raises(KeyboardInterrupt):
@@ -191,9 +198,10 @@ def test_stopped_while_waiting_kills_every_ngspice(fake):
         signal.setitimer(signal.ITIMER_REAL, 0)
         signal.signal(signal.SIGALRM, old)
     assert time.time() - t0 < 10
-    pids = [int((fake / ("long%d.sp.pid" % k)).read_text()) for k in range(2)]
-    assert not any(_alive(p) for p in pids)
-    assert not (fake / "long2.sp.pid").exists()     # its slot came after the stop
+    # two stand-ins held the slots (the threads take them in no set order), the third none
+    started = [f for f in (fake / ("long%d.sp.pid" % k) for k in range(3)) if f.exists()]
+    assert len(started) == 2                        # its slot came after the stop
+    assert not any(_alive(int(f.read_text())) for f in started)
     assert not ngrun._LIVE and not ngrun._OWNER
     with pytest.raises(ngrun.SimError, match="bench is stopping"):
         ngrun.run(str(fake), "after", _tran("after"))
