@@ -130,3 +130,29 @@ CPU-minutes of user time; the spec checks 61 min, the faults 28 min. The fifth f
 against 69.8 in S10 (the same runs; a faster host). The benches' own CPU in all: 423.9 min
 (doc/datasheet.md, section Bench times). Within the 90-minute target by one minute: the pending row
 stays.
+
+## The settle bench with the spur read at rest (2026-12-23)
+
+`signoff sim signoff/godwit.toml settle --corner C --out build/signoff/s16-C -j 1` (C = tt, ss,
+ss_cold, ff; N = 16 then 8; 0.15 fF; 2026-12-23), the bench of commit 06c8351: the run at rest
+(9..17 cycles; note "settle: the spur read from a loop not at rest"), the settling runs at 1.2
+and 2.4 ps (note "settle: the settling run stopped at a logic output"), no rerun. The four ran
+side by side with 4..8 ngspice processes on 8 cores, so CPU is compared by Newton iterations
+(S11: Godwit-clock datasheet, section Bench times).
+
+| corner | N | whole deck (ns) | S11 | simulated (ns) | CPU (min) | wall (min) | Newton iterations | S11 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 185.0 | 170 | 738.6 | 43.0 | 43.1 | 1208850 | 2009111 (51 ps rerun) |
+| tt | 8 | 91.06 | 91 | 573.3 | 14.5 | 14.6 | 582298 | 645210 |
+| ss | 16 | 201.0 | 164 | 747.9 | 36.4 | 36.6 | 1206840 | 1110483 |
+| ss | 8 | 91.06 | 91 | 605.5 | 22.0 | 22.1 | 599993 | 557185 |
+| ss_cold | 16 | 190.8 | 164 | 776.7 | 37.7 | 37.9 | 1259087 | 2114462 (51 ps rerun) |
+| ss_cold | 8 | 91.06 | 91 | 554.8 | 20.8 | 20.9 | 556862 | 595602 |
+| ff | 16 | 169.0 | 212 (reruns) | 695.8 | 50.3 | 50.5 | 1353603 | 1349161 |
+| ff | 8 | 91.06 | 91 | 563.7 | 19.4 | 19.5 | 712901 | 789474 |
+
+Whole-deck time at N = 16: 169.0..201.0 ns a corner (before S11 164.4..211.7; attempt 1
+190.8..249.0); with N = 8, 260.1 (ff) to 292.1 ns (ss) a corner against the 260 ns target
+(pending settle-whole-deck-time). A corner's bench, both N one after the other: 57.7 (tt), 58.7
+(ss), 58.8 (ss_cold) and 70.0 min (ff) of wall time on this loaded machine. With no settling run
+rerun at 51 ps, tt and ss_cold at N = 16 took 40 % fewer iterations than in S11; ss took 9 % more.

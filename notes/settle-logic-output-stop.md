@@ -50,4 +50,20 @@ clock to output at 51 ps from the start at every corner (`signoff sim signoff/go
 | ss | 8.633 | 8.472 (50 ps) | 10.22 | 10.28 | 23.7 (25.9) |
 | ff | 20.04 | 11.70 (50 ps) | 5.728 | 0.967 | 22.7 (27.6) |
 
-Runs with the fix: below (the settle bench at every corner, N = 16 and 8).
+## Runs with the fix
+
+`signoff sim signoff/godwit.toml settle --corner C --out build/signoff/s16-C -j 1` (C = tt, ss,
+ss_cold, ff; N = 16 and 8 one after the other; 0.15 fF; 2026-12-23), the bench of commit
+06c8351. All eight settling runs ran through at their own step, one settle deck each, with no
+stop and no rerun (no "timestep too small" in any log):
+
+| corner | N = 16, 1.2 ps: lock flag (us) | agree_settle (%) | S11 (%) | agree_overshoot (%) | static offset (ps) | N = 8, 2.4 ps: lock flag (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.212 | 10.91 | 11.73 (51 ps rerun) | 4.865 | -0.469 | 0.216 |
+| ss | 0.204 | 8.259 | 8.472 | 10.57 | +0.952 | 0.248 |
+| ss_cold | 0.232 | 12.90 | 13.21 (51 ps rerun) | 1.471 | -1.759 | 0.192 |
+| ff | 0.192 | 17.41 | 11.70 | 3.983 | +1.074 | 0.216 |
+
+agree_settle at ff rose 5.7 points from S11's, 2.6 points inside its 20 % limit (2 % settling:
+transistor 44.37 ns, model 52.09 ns); its cause was not looked into here. The
+N = 16 settling runs at 0.3 fF are in the note "settle: the spur read from a loop not at rest".

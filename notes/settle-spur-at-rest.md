@@ -1,10 +1,10 @@
 # settle: the spur read from a loop not at rest
 
-Status: attempt 1, not landed. The bench below is kept as a patch,
-notes/attempts/l3-settle-spur-at-rest.patch (against commit d65fa50); bench/settle.py on main
-still reads the spur as S10 did. Not landed because its tt bench run and every N = 8 run were not
-made on it, and its whole-deck time a corner rose by 5..85 ns with the sign-off run already over
-its wall-time target.
+Status: the bench of attempt 2 below is on this branch (commits aee998e, 41d8ac5, 06c8351) and
+was run as a whole bench at every corner at N = 16 and 8 (section Runs of attempt 2). Attempt 1
+was kept as a patch, notes/attempts/l3-settle-spur-at-rest.patch (against commit d65fa50), not
+landed because its tt bench run and every N = 8 run were not made on it, and its whole-deck time
+a corner rose by 5..85 ns with the sign-off run already over its wall-time target.
 
 What failed: row spur (N = 16) was read over the last 8 of the 10 REF cycles of the offset-free
 run wd_+0ps, started from a free-running trim pass in which VCTRL had just been moved while VBN,
@@ -81,3 +81,42 @@ operating point of the locked VCTRL, less N f_REF, over its slope over 1 mV of V
 rest_shift_mv). The 0.2 ps drift bound, the 4-cycle parts and the 33-cycle cap stay. The settling
 run's largest step is now 1.2 ps (notes/settle-logic-output-stop.md), so its locked VCTRL and
 static offset, from which the run at rest starts, differ a little from attempt 1's.
+
+## Runs of attempt 2
+
+`signoff sim signoff/godwit.toml settle --corner C --out build/signoff/s16-C -j 1` (C = tt, ss,
+ss_cold, ff; N = 16 and 8 one after the other; 0.15 fF; 2026-12-23), the bench of commit
+06c8351; the spur at each check of the run at rest from the bench's log. No run stopped, none
+was rerun (no "timestep too small" in any log).
+
+| corner | S11 spur (dBc) | rest_shift_mv | trim passes | spur at 9, 13, 17 cycles (dBc) | drift at those (ps) | spur, drift, cycles now | attempt 1 |
+|---|---|---|---|---|---|---|---|
+| tt | -46.0 | 0.026 | 2 | -56.07, -54.87 | 0.225, 0.177 | -54.87 dBc, 0.177 ps, 13 | -54.01, 0.101, 21 |
+| ss | -36.45 | 0.100 | 2 | -48.17, -48.99, -49.35 | 0.574, 0.279, 0.102 | -49.35 dBc, 0.102 ps, 17 | -48.55, 0.117, 29 |
+| ss_cold | -63.93 | 0.005 | 3 | -71.01, -71.55 | 0.679, 0.160 | -71.55 dBc, 0.160 ps, 13 | -70.98, 0.162, 13 |
+| ff | -67.23 | 0.077 | 2 | -44.11 | 0.180 | -44.11 dBc, 0.180 ps, 9 | -43.56, 0.109, 21 |
+
+The same runs' other rows at N = 16:
+
+| corner | static offset (ps) | agree_short (%) | lock_check | agree_settle (%) | power (mW) | whole deck (ns) |
+|---|---|---|---|---|---|---|
+| tt | -0.469 | 2.97 | 0 | 10.91 | 1.236 | 185.0 |
+| ss | +0.952 | 3.21 | 0 | 8.26 | 0.794 | 201.0 |
+| ss_cold | -1.759 | 2.80 | 0 | 12.90 | 0.820 | 190.8 |
+| ff | +1.074 | 10.01 | 0 | 17.41 | 1.832 | 169.0 |
+
+The start at the loop's level in lock met the bound in 9..17 cycles where attempt 1 took 13..29;
+the spur moved 0.5..0.9 dB from attempt 1's at each corner. ff is 8.9 dB inside the row's
+-35 dBc, the thinnest margin; S11 read it 23.1 dB lower from a start not at rest. At ff and tt the
+phase error over the last eight cycles still moves one way, 0.011..0.035 ps a cycle (ff
++0.800..+0.980 ps, tt -0.705..-0.528 ps): a spread under the bound, not a flat rest.
+
+N = 8 has no run at rest (the spur row is at N = 16 only): hold, the relaxed options' check and
+the +-30 ps pair, untrimmed. The same runs at N = 8, each settling run at 2.4 ps a step:
+
+| corner | lock flag (us) | locks (ps) | start frequency (%) | lock_check | whole deck (ns) |
+|---|---|---|---|---|---|
+| tt | 0.216 | 0.526 | -0.281 | 0 | 91.06 |
+| ss | 0.248 | 1.355 | -0.408 | 0 | 91.06 |
+| ss_cold | 0.192 | 1.887 | -0.024 | 0 | 91.06 |
+| ff | 0.216 | 1.480 | -0.124 | 0 | 91.06 |
