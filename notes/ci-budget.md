@@ -156,3 +156,8 @@ Whole-deck time at N = 16: 169.0..201.0 ns a corner (before S11 164.4..211.7; at
 (pending settle-whole-deck-time). A corner's bench, both N one after the other: 57.7 (tt), 58.7
 (ss), 58.8 (ss_cold) and 70.0 min (ff) of wall time on this loaded machine. With no settling run
 rerun at 51 ps, tt and ss_cold at N = 16 took 40 % fewer iterations than in S11; ss took 9 % more.
+At 0.3 fF, N = 16 (`signoff sim signoff/godwit.toml settle --corner C --at ndiv=16 --at
+cwire=0.3e-15 --out build/signoff/s16w-C -j 1`, 2026-12-23) the run at rest took more cycles
+(note "settle: the spur read from a loop not at rest"): whole deck 185.0 (tt, 13 cycles), 238.8 (ss, 25
+cycles) and 217.0 ns (ss_cold, 21 cycles); bench CPU and wall 34.8 and 35.1 (tt), 37.9 and 38.1 (ss), 39.5
+and 39.7 min (ss_cold).

@@ -65,5 +65,9 @@ stop and no rerun (no "timestep too small" in any log):
 | ff | 0.192 | 17.41 | 11.70 | 3.983 | +1.074 | 0.216 |
 
 agree_settle at ff rose 5.7 points from S11's, 2.6 points inside its 20 % limit (2 % settling:
-transistor 44.37 ns, model 52.09 ns); its cause was not looked into here. The
-N = 16 settling runs at 0.3 fF are in the note "settle: the spur read from a loop not at rest".
+transistor 44.37 ns, model 52.09 ns); its cause was not looked into here.
+
+At 0.3 fF (`signoff sim signoff/godwit.toml settle --corner C --at ndiv=16 --at cwire=0.3e-15
+--out build/signoff/s16w-C -j 1`, 2026-12-23) the settling runs at tt, ss and ss_cold also ran
+through at 1.2 ps with no stop and no rerun: agree_settle 12.66, 3.46 and 26.93 % (missed at
+ss_cold, 26.74 % before; Godwit-clock: margins with doubled wire loads). ff at 0.3 fF was not run.

@@ -120,3 +120,31 @@ the +-30 ps pair, untrimmed. The same runs at N = 8, each settling run at 2.4 ps
 | ss | 0.248 | 1.355 | -0.408 | 0 | 91.06 |
 | ss_cold | 0.192 | 1.887 | -0.024 | 0 | 91.06 |
 | ff | 0.216 | 1.480 | -0.124 | 0 | 91.06 |
+
+## Runs of attempt 2 at 0.3 fF
+
+`signoff sim signoff/godwit.toml settle --corner C --at ndiv=16 --at cwire=0.3e-15 --out
+build/signoff/s16w-C -j 1` (2026-12-23), the bench of commit 06c8351; before: Godwit-clock: margins
+with doubled wire loads, spur rows (the same command on c4a8b7d, 2026-12-22). No run stopped, none
+was rerun.
+
+| corner | before (dBc) | rest_shift_mv | trim passes | spur at 9, 13, 17, 21, 25 cycles (dBc) | drift at those (ps) | spur, drift, cycles now |
+|---|---|---|---|---|---|---|
+| tt | -41.19 | 0.011 | 2 | -69.94, -70.86 | 0.669, 0.138 | -70.86 dBc, 0.138 ps, 13 |
+| ss | -24.54 | 0.123 | 3 | -49.34, -50.24, -50.23, -49.83, -49.56 | 0.861, 0.271, 0.201, 0.246, 0.104 | -49.56 dBc, 0.104 ps, 25 |
+| ss_cold | -30.53 | -0.007 | 2 | -65.83, -65.31, -68.14, -68.42 | 0.775, 0.259, 0.209, 0.115 | -68.42 dBc, 0.115 ps, 21 |
+| ff | -54.44 | not run | | | | |
+
+| corner | static offset (ps) | agree_short (%) | lock_check | agree_settle (%) | whole deck (ns) | CPU, wall (min) |
+|---|---|---|---|---|---|---|
+| tt | -1.685 | 2.51 | 0 | 12.66 | 185.0 | 34.8, 35.1 |
+| ss | +0.440 | 4.57 | 0 | 3.46 | 238.8 | 37.9, 38.1 |
+| ss_cold | -3.143 | 4.61 | 0 | 26.93, missed | 217.0 | 39.5, 39.7 |
+
+Read at rest, the spur at 0.3 fF meets -35 dBc at ss and ss_cold by 14.6 and 33.4 dB, where the
+start from a trim pass read it 10.5 and 4.5 dB over the limit. Band search chose band 6 at tt (5
+at 0.15 fF) and 7 at ss and ss_cold (as at 0.15 fF). At ss the phase error passed its low point at
+cycle 11 (-0.493 ps), rose 0.31 ps to cycle 22 and turned down again by cycle 25: a slow swing,
+which the check at 17 cycles read 0.201 ps, just over the bound. agree_settle at ss_cold stays
+missed at 0.3 fF (26.74 % before, 26.93 % now): the settling run, not the run at rest. ff at 0.3 fF
+is left to run (its N = 16 bench took 50.5 min of wall time at 0.15 fF).
