@@ -34,8 +34,9 @@ step 1.32e-22 s short of an accepted step 40 steps (50 ps) earlier plus 50 ps.
 Fix (bench): the settling run's largest step 1.2 ps with the phase step (N = 16) and 2.4 ps
 without (N = 8), neither a divisor of 50 ps; the clock to output stays 50 ps. The rerun with 51 ps
 (CTRL_TCQ_RERUN) is gone: a settling run that stops fails the bench. The timers take the flag's
-digital node, as before. The loop bench runs the same RTL at up to 2.5 ps a step and carries the
-same hazard.
+digital node, as before. The loop bench ran the same RTL at up to 2.5 ps a step, the same hazard;
+it now takes 2.4 ps (loop at tt, N = 16 and 8, no stop, 2026-12-23; note "loop: timestep too
+small at 50 steps a cycle").
 
 Earlier, not landed (the design review, section Review of the logic and margins landing, L9): the
 clock to output at 51 ps from the start at every corner (`signoff sim signoff/godwit.toml settle
