@@ -8,6 +8,12 @@ reviews (P1..P18), with its failing case, severity, the fix the design carries o
 none yet, and the test or run that shows it.
 Runs named here:
 
+- **S12**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 75059c4, with an empty HOME, 2026-12-23; three settle bench runs shared the
+  8 cores for its first 11 to 19 minutes): SIGNOFF OPEN, rc 0, 35 of 38 items (duty_low,
+  duty_high, and static_phase with no figure at ss, as pending says), faults 5 of 5, 102 min wall,
+  601 CPU-minutes of user time; ``doc/datasheet.md``, the README's table and the plots are
+  generated from it (``make docs``).
 - **S11**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 245acb1, with an empty HOME, 2026-12-23, the machine to itself): SIGNOFF
   OPEN, rc 0, 35 of 38 items (duty_low, duty_high, and static_phase with no figure at ss, as
@@ -422,15 +428,16 @@ figure's meaning is at risk; *low*, cost or clarity.
      - the spur is read from a loop not at rest (about 6 dB with the start alone, against 1.45 dB of
        margin at ss)
      - medium
-     - none landed: attempt 1 (notes/attempts/l3-settle-spur-at-rest.patch,
-       ``notes/settle-spur-at-rest.md``): trim passes settled at their VCTRL with the ring's
-       floating plates lifted, the offset-free run on until the phase error's spread over 8 REF
-       cycles is at most 0.2 ps, failing past 33 cycles; not landed (tt and N = 8 bench runs not
-       made on it, whole-deck time up 5..85 ns a corner); pending ``spur-at-rest``
-     - settle bench at N = 16 with the patch (2026-12-22; ss and ff whole bench, tt and ss_cold the
-       whole-deck part): -54.01 / -48.55 / -70.98 / -43.56 dBc at tt / ss / ss_cold / ff, drift
-       0.10..0.16 ps after 13..29 cycles (S10: -46.0 / -36.45 / -63.93 / -67.23, no drift); 0.3 fF
-       not run
+     - the settle bench's run at rest: trim passes settled at their VCTRL (the ring's floating
+       plates lifted), moved by the ring stand-in's in-lock shift; the offset-free run goes on in
+       4-cycle parts until the phase error's spread over the last 8 REF cycles is at most 0.2 ps,
+       and fails past 33 cycles; spur, drift and cycles printed (``notes/settle-spur-at-rest.md``)
+     - S12 at N = 16: -54.87 / -49.35 / -71.55 / -44.11 dBc at tt / ss / ss_cold / ff, drift 0.177 /
+       0.102 / 0.160 / 0.180 ps after 13 / 17 / 13 / 9 cycles (S11, not at rest: -46.0 / -36.45 /
+       -63.93 / -67.23, no drift); at 0.3 fF (settle runs s16w-C, ``signoff sim
+       signoff/godwit.toml settle --corner C --at ndiv=16 --at cwire=0.3e-15``, 2026-12-23):
+       -70.86 / -49.56 / -68.42 dBc at tt / ss / ss_cold (run W: -41.19 / -24.54 / -30.53); ff at
+       0.3 fF not run
    * - L4
      - static phase error leaves out leakage and the CPC the logic writes (up to 10 ps at ss, 125
        °C)
@@ -443,7 +450,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - pfdcp bench runs spe-C-5 (``signoff sim signoff/godwit.toml pfdcp --corner C``,
        2026-12-22): tt 8.65 ps (N = 13), ss_cold 10.28 (N = 15), ff 9.15 (N = 15), met; ss not
        measured (seed 3 unbalanced; the other 29: 23.97 ps); S10 before: 6.95 / 8.93 / 10.56 /
-       5.47 ps at tt / ss / ss_cold / ff; S11 the same figures (static_phase open at ss)
+       5.47 ps at tt / ss / ss_cold / ff; S11 and S12 the same figures (static_phase open at ss)
    * - L5
      - the flow's DRC deck marks the kit's DFFASRHQNx1 and tie cells as drawn, and V1 that the
        technology LEF lets sit 18 nm apart
@@ -474,7 +481,7 @@ figure's meaning is at risk; *low*, cost or clarity.
      - flow bench run flowpow-v1 (``signoff sim signoff/godwit.toml flow --corner tt``,
        FLOW_CORES=1, 2026-12-22): 252.12 uW (internal 169.89, switching 81.95, leakage 0.28;
        212.4 and 307.8 uW at activity 0.01 and 0.3 on the same routed design), every other flow
-       figure equal to flow-a4c's; S11: 252.12 uW beside the loop's 1.236 mW, 1.488 mW in all
+       figure equal to flow-a4c's; S11 and S12: 252.12 uW beside the loop's 1.236 mW, 1.488 mW in all
    * - L8
      - auto re-lock reruns the whole start-up (501..590 REF cycles) while the model's re-lock figure
        assumes reacquisition in the band
@@ -485,16 +492,18 @@ figure's meaning is at risk; *low*, cost or clarity.
    * - L9
      - a transient stopped by ngspice is rerun and replaced, and signoff never sees the stop
      - high
-     - ring, drift and div: no rerun, a stop fails the bench; the ring bench's longest step 2.7 ps at
-       band 7's 6.2 GHz within 1.5..3.2 ps (4.1 ps stopped t_hi at tt once the rerun was gone).
-       Buffer, model and settle: attempts kept as patches, not landed (the settle and loop benches
-       share the model's measurements and were not run with them); pending ``rerun-wording``
-       (``notes/bench-reruns-of-stopped-transients.md``)
-     - ``signoff sim signoff/godwit.toml BENCH --corner C`` for ring, drift and div at every corner
-       (2026-12-22): no stop, no rerun, figures as S10's (ring within 0.1 %, div equal); with the
-       buffer and model patch, buffer at tt, ss_cold, ff and model at every corner with no stop
-       (buffer's operating-point restarts remain); S11: ring, drift and div at every corner with
-       no stop
+     - no bench reruns a stopped transient; a stop fails its bench. Ring, drift and div: the ring
+       bench's longest step 2.7 ps at band 7's 6.2 GHz (``notes/bench-reruns-of-stopped-transients.md``).
+       Buffer: every node of a seeded deck but the bias's held at the ideal deck's point until
+       15 ps, one operating point a run (``notes/buffer-seeded-op.md``). Model: its decks' own step
+       bounds, no at_step. Settle and loop: the largest step no divisor of the logic's 50 ps clock
+       to output (1.2 / 2.4 ps settle, 2.4 ps loop), the cause of the stops at a logic output; the
+       rerun at 51 ps gone (``notes/settle-logic-output-stop.md``, ``notes/loop-timestep.md``)
+     - S12: every bench at every corner with no stop and no rerun (ring, drift, div, buffer,
+       model, settle at N = 16 and 8, loop at N = 16 and 8); duty within 0.02 % of S11, model
+       Newton iterations equal to the one-at-a-time runs; buffer at four corners beforehand
+       (``GODWIT_NPAR=2 signoff sim signoff/godwit.toml buffer --corner C``, 2026-12-23): 0 failed
+       operating points
    * - L10
      - the model flags a loop past the sampled-loop limit only in its step fit
      - medium
@@ -515,7 +524,8 @@ figure's meaning is at risk; *low*, cost or clarity.
        17.97 / 14.31 / 19.81 / 19.45 MHz at tt / ss / ss_cold / ff (3 of 4 outside 9..16), zeta_n8
        0.552 / 0.595 at tt / ss; the pump bench's rows met with the patch; signoff's faults check
        on a copy holding only this fault: "fail fn_n8 ... 3 outside"; S11: faults 5 of 5, this one
-       failing fn_n8 at 19.81 MHz (ss_cold), 3 of 4 outside, and fn_n8 met without it
+       failing fn_n8 at 19.81 MHz (ss_cold), 3 of 4 outside, and fn_n8 met without it; S12 the
+       same
    * - L12
      - a new user meets a silent PDK_ROOT fallback, a traceback without ngspice, and figures from
        different runs

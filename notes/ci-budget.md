@@ -161,3 +161,29 @@ cwire=0.3e-15 --out build/signoff/s16w-C -j 1`, 2026-12-23) the run at rest took
 (note "settle: the spur read from a loop not at rest"): whole deck 185.0 (tt, 13 cycles), 238.8 (ss, 25
 cycles) and 217.0 ns (ss_cold, 21 cycles); bench CPU and wall 34.8 and 35.1 (tt), 37.9 and 38.1 (ss), 39.5
 and 39.7 min (ss_cold).
+
+## Sign-off run S12 (2026-12-23)
+
+`.ci/run` on a clean clone of 75059c4, 8 cores, three settle bench runs at 0.3 fF (notes of the
+spur read at rest) sharing the machine for its first 11 to 19 minutes: 102 min wall (6102 s), 601
+CPU-minutes of user time; the spec checks 82 min (4915 s), the faults 20 min (1178 s, against 28 in
+S11: cp_dac_mirror's model runs two decks at once). The benches' own CPU in all: 524.9 min
+(doc/datasheet.md, section Bench times), against 423.9 in S11; the machine ran 9 to 15 ngspice
+processes on 8 cores for most of the spec phase (the model, buffer and pfdcp benches two each),
+and the same decks' Newton iterations fell (settle tt at N = 16: 1208850 against 2009111).
+
+The long pole (signoff's own start times, from each bench folder's command log):
+
+| bench | corner | started (min into the run) | wall (min) | ended |
+|---|---|---|---|---|
+| ring, model | four corners | 0 | 8..13.6 | 13.6 |
+| settle | ff, N = 16 | 13.6 | 61.3 | 74.9 |
+| settle | tt, ss, ss_cold, N = 16 | 8..11 | 46.8..48.5 | 55..60 |
+| loop | tt, N = 16 and 8 | 28 | 37..38.6 | 66..67 |
+| flow | tt | 69.4 | 12.5 | 81.9 |
+
+The settle bench at ff, N = 16 sets the spec phase: it starts after the model bench at ff and runs
+61 min beside other benches (50.5 min in its run of the same day with fewer beside it). The flow
+bench, last in the list, starts only when a slot frees at 69 min. Not within the 90-minute target:
+pending signoff-wall-time. Levers not yet tried: the settle bench's whole-deck time (pending
+settle-whole-deck-time), and fewer processes than cores while the long settle runs go.
