@@ -240,7 +240,7 @@ KICK_TAIL_NS = 0.3e-9         # the +-1 ns runs: as before
 def whole_deck(ctx, name, ndiv, band, cpc, tstop, ics, ref_pulses=(), t_en=None, fl_en=False,
                step=WD_STEP, hold_v=None, full=False, relaxed=False, uic=False):
     """spice/pll.sp, PRESET off, started from ics, REF low but for ref_pulses (rise, fall), the
-    PFD enabled at t_en (never when None, from the start when negative), FL_EN raised with it when fl_en. hold_v: VCTRL held
+    PFD enabled at t_en (never when None), FL_EN raised with it when fl_en. hold_v: VCTRL held
     there by the bench. full: every node saved (binary raw, a start for later runs). Without uic
     the ics hold every node in an operating point that settles the devices' internal nodes: with
     uic these started at 0 V and moved the ring's edges by 5..8 ps over the first 2 ns."""
@@ -323,24 +323,6 @@ def read_raw(path):
     return names, [v[2] for v in var], data
 
 
-def run_raw(ctx, name, tstop, need):
-    """A run's binary raw file, read and removed (tens of MB; its deck and log stay): names,
-    points, a column a name, and the columns of its node voltages. Fails without a vector of need
-    or short of tstop."""
-    path = os.path.join(ctx.workdir, name + ".raw")
-    names, types, data = read_raw(path)
-    os.remove(path)
-    col = {n: j for j, n in enumerate(names)}
-    for n in need:
-        if n not in col:
-            fail("%s: no vector %s in its raw file" % (name, n))
-    if data[-1, col["time"]] < 0.999 * tstop:
-        fail("%s ended at %.4g s of %.4g s" % (name, data[-1, col["time"]], tstop))
-    nodes = [j for j, (n, ty) in enumerate(zip(names, types))
-             if ty == "voltage" and "#" not in n and n != "0"]
-    return names, data, col, nodes
-
-
 def start_pass(ctx, name, ndiv, band, cpc, ics, tstop, hold_v=None, ref_pulses=(), t_min=0.0,
                uic=False, f_from=None):
     """A pass with the PFD off that later runs start from (at t_min or later): every node saved;
@@ -349,12 +331,22 @@ def start_pass(ctx, name, ndiv, band, cpc, ics, tstop, hold_v=None, ref_pulses=(
         return whole_deck(ctx, nm, ndiv, band, cpc, tstop_, ics_, pulses, None, False, st,
                           hold_v=hold_v, full=full, relaxed=relaxed, uic=uic_)
     wd_run(ctx, name, deck, tstop)
-    names, data, col, keep = run_raw(ctx, name, tstop, ("time", "fb", "ckout", "ref", "vctrl"))
+    path = os.path.join(ctx.workdir, name + ".raw")
+    names, types, data = read_raw(path)
+    os.remove(path)                      # tens of MB; its deck and log stay
+    col = {n: j for j, n in enumerate(names)}
+    for n in ("time", "fb", "ckout", "ref", "vctrl"):
+        if n not in col:
+            fail("%s: no vector %s in its raw file" % (name, n))
     t = data[:, col["time"]]
+    if t[-1] < 0.999 * tstop:
+        fail("%s ended at %.4g s of %.4g s" % (name, t[-1], tstop))
     ck = ngrun.edges(t, data[:, col["ckout"]], ctx.vdd / 2)
     sel = ck[ck > (t_min if f_from is None else f_from)]
     if len(sel) < 3:
         fail("%s: CKOUT has %d edges in the frequency's window" % (name, len(sel)))
+    keep = [j for j, (n, ty) in enumerate(zip(names, types))
+            if ty == "voltage" and "#" not in n and n != "0"]
     return dict(name=name, t=t, data=data[:, keep], nodes=[names[j] for j in keep], t_min=t_min,
                 fb=ngrun.edges(t, data[:, col["fb"]], ctx.vdd / 2), ck=ck,
                 ref=ngrun.edges(t, data[:, col["ref"]], ctx.vdd / 2),
@@ -637,16 +629,24 @@ def rest_record(ctx, r, w, n):
 def raw_vectors(ctx, name, tstop):
     """REF, FB, CKOUT, VCTRL, VBP and VDD's current of a run saved whole (binary raw, removed once
     read), and every node at its end (state)."""
-    names, data, col, nodes = run_raw(ctx, name, tstop, ("time", "ref", "fb", "ckout", "vctrl", "vbp",
-                                                        "xpll.xcp.vbps"))
+    path = os.path.join(ctx.workdir, name + ".raw")
+    names, types, data = read_raw(path)
+    os.remove(path)
+    col = {n: j for j, n in enumerate(names)}
     cur = [n for n in ("i(vdd", "i(vdd)", "vdd#branch") if n in col]
+    for n in ("time", "ref", "fb", "ckout", "vctrl", "vbp", "xpll.xcp.vbps"):
+        if n not in col:
+            fail("%s: no vector %s in its raw file" % (name, n))
     if not cur:
         fail("%s: no current of Vdd in its raw file" % name)
     t = data[:, col["time"]]
+    if t[-1] < 0.999 * tstop:
+        fail("%s ended at %.4g s of %.4g s" % (name, t[-1], tstop))
     out = {"time": t, "i(vdd)": data[:, col[cur[0]]], "v(vbps)": data[:, col["xpll.xcp.vbps"]]}
     for n in ("ref", "fb", "ckout", "vctrl", "vbp"):
         out["v(%s)" % n] = data[:, col[n]]
-    out["state"] = {names[j]: float(data[-1, j]) for j in nodes}
+    out["state"] = {n: float(data[-1, j]) for j, (n, ty) in enumerate(zip(names, types))
+                    if ty == "voltage" and "#" not in n and n != "0"}
     return out
 
 
