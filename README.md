@@ -101,7 +101,7 @@ pending after three recorded attempts: the ring's own output offset sets most of
 static phase error, balanced at each corner's worst N at its lock point with the CPC the logic
 writes and the cells' idle leakage on VCTRL, is 8.6 / 10.3 / 9.2 ps at tt / ss_cold / ff and has no
 figure at ss: one seed's fast VCTRL clamp in bias sources 22 uA at N = 12's lock point (the other 29
-seeds give 24.0 ps; pending). The logic's RTL passes its bench (37 cases, 0 failed) and acts in the
+seeds give 23.9 ps; pending). The logic's RTL passes its bench (37 cases, 0 failed) and acts in the
 loop and settle decks through d_cosim. The whole transistor loop at tt holds 1.0 ps (N = 16) and
 0.7 ps (N = 8) over its last 32 cycles, eight past the lock flag; the reference spur, read from
 the loop at rest (the phase error's spread over the last 8 REF cycles at most 0.2 ps), is
