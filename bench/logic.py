@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: godwit_ctrl on Icarus through cocotb, its loop closed around the model's plant at
-tt, ss and ff (model/plant); the cases are in bench/logic_tests.py."""
+tt, ss and ff and at the crossings' plants (model/plant); the cases are in bench/logic_tests.py."""
 import glob
 import os
 import sys
@@ -11,28 +11,33 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench")
 sys.path[:0] = [BENCH, ROOT]          # the runner hands sys.path to the simulator's Python
 
+# Plants of supply and temperature crossings (model/plant/NAME.json): start-up at every N, the
+# figure crossing_failures (row startup_crossings), apart from failures
+CROSSINGS = ("ff_hot_hv",)
+CROSS_CASES = 9 * len(CROSSINGS)
 CASES = 27 + 10           # startup_lock at 3 plants x 9 N, and ten single cases
 
 
 def fail(msg):
     print("logic bench error: " + msg, file=sys.stderr)
     print("failures = %d" % CASES)
-    print("0 passed, %d failed" % CASES)
+    print("crossing_failures = %d" % CROSS_CASES)
+    print("0 passed, %d failed" % (CASES + CROSS_CASES))
     sys.exit(1)
 
 
-def startup(path):
-    """Start-up times of the startup_lock cases, REF cycles from the CTRL.EN write."""
+def startup(path, case, prefix="startup"):
+    """Start-up times of the case's runs, REF cycles from the CTRL.EN write."""
     if not os.path.exists(path):
-        print("note: no start-up times (no startup_lock case reached lock)")
+        print("note: no start-up times (no %s case reached lock)" % case)
         return
     rows = [line.split() for line in open(path) if line.strip()]
     for name, col in (("release", 2), ("pfd_en", 3), ("lock", 4)):
         ks = [int(r[col]) for r in rows]
-        print("startup_%s_cycles_min = %d" % (name, min(ks)))
-        print("startup_%s_cycles_max = %d" % (name, max(ks)))
+        print("%s_%s_cycles_min = %d" % (prefix, name, min(ks)))
+        print("%s_%s_cycles_max = %d" % (prefix, name, max(ks)))
     print("note: start-up from the CTRL.EN write, REF cycles (PRESET release / PFD_EN / LOCK), "
-          "%d startup_lock cases: %s" % (len(rows), "; ".join(
+          "%d %s cases: %s" % (len(rows), case, "; ".join(
               "%s N = %s: %s / %s / %s" % tuple(r) for r in rows)))
 
 
@@ -52,7 +57,8 @@ def main():
     runner = get_runner("icarus")
     results = os.path.join(work, "results.xml")
     times = os.path.join(work, "startup_times.txt")
-    for f in (results, times):
+    times_x = os.path.join(work, "startup_times_crossings.txt")
+    for f in (results, times, times_x):
         if os.path.exists(f):
             os.remove(f)
     try:
@@ -71,28 +77,37 @@ def main():
         tree = ET.parse(results)
     except ET.ParseError as e:
         fail("results unreadable: %s" % e)
-    passed, failed = [], []
+    passed, failed, xpassed, xfailed = [], [], [], []
     for tc in tree.iter("testcase"):
         name = tc.get("name")
         bad = any(tc.find(x) is not None for x in ("failure", "error", "skipped"))  # skipped: not run
-        (failed if bad else passed).append(name)
+        cross = name.startswith("startup_crossing")
+        ((xfailed if cross else failed) if bad else (xpassed if cross else passed)).append(name)
     missing = CASES - len(passed) - len(failed)
-    for name in passed:
+    xmissing = CROSS_CASES - len(xpassed) - len(xfailed)
+    for name in passed + xpassed:
         print("pass %s" % name)
-    for name in failed:
+    for name in failed + xfailed:
         print("FAIL %s" % name)
     if missing > 0:
         print("FAIL %d cases did not run" % missing)
+    if xmissing > 0:
+        print("FAIL %d crossing cases did not run" % xmissing)
     nfail = len(failed) + max(missing, 0)
+    xfail = len(xfailed) + max(xmissing, 0)
     print("failures = %d" % nfail)
-    print("%d passed, %d failed" % (len(passed), nfail))
-    startup(times)
+    print("crossing_failures = %d" % xfail)
+    print("%d passed, %d failed (crossings: %d passed, %d failed)"
+          % (len(passed), nfail, len(xpassed), xfail))
+    startup(times, "startup_lock")
+    startup(times_x, "startup_crossing", "crossing_startup")
     t = os.times()
     print("bench_cpu_s = %.0f" % (t.user + t.system + t.children_user + t.children_system))
     print("bench_wall_s = %.0f" % (time.time() - start))
-    if missing:
+    if missing or xmissing:
         print("logic bench error: %d cases ran, %d expected (the simulation stopped?)"
-              % (len(passed) + len(failed), CASES), file=sys.stderr)
+              % (len(passed) + len(failed) + len(xpassed) + len(xfailed), CASES + CROSS_CASES),
+              file=sys.stderr)
         sys.exit(1)
 
 

@@ -9,8 +9,9 @@ from cocotb.triggers import ClockCycles, Event, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+sys.path[:0] = [ROOT, os.path.join(ROOT, "bench")]
 from model import band_search, plant  # noqa: E402
+from logic import CROSSINGS  # noqa: E402
 
 T_PS = 4000                      # REF period
 K_DAC, H = band_search.register_defaults()
@@ -18,7 +19,7 @@ A_CTRL, A_N, A_BAND, A_KCUT, A_STATUS, A_H0 = 0x0, 0x1, 0x2, 0x3, 0x4, 0x8
 EN, FL, MAN, RELOCK = 1, 2, 4, 8
 S_LOCK, S_LOL, S_SEARCHING, S_NOOSC, S_REFUSED, S_CALFAIL, S_TIMEOUT = 1, 2, 4, 8, 16, 32, 64
 W1C_ALL = S_LOL | S_NOOSC | S_REFUSED | S_CALFAIL | S_TIMEOUT
-ST_OFF, ST_BIAS, ST_OSC, ST_SEARCH, ST_RELEASE, ST_RUN, ST_HALT, ST_CODE = range(8)
+ST_OFF, ST_BIAS, ST_OSC, ST_SEARCH, ST_RELEASE, ST_RUN, ST_HALT, ST_CODE, ST_REACH = range(9)
 OUTPUTS = ("ndiv", "cpc", "band", "preset", "pfd_en", "fl_en", "bias_en", "lock", "lol",
            "reg_rdata")
 LOCK_LIMIT = 1500                # REF cycles from enable to lock (start-up about 550)
@@ -222,13 +223,11 @@ async def enable_and_lock(h, ndiv, ctrl=EN | FL | RELOCK, limit=LOCK_LIMIT):
     return k0, n
 
 
-# ---- start-up and lock, every N, three plants ----
+# ---- start-up and lock, every N, three plants; and the crossings' plants ----
 
-@cocotb.test()
-@cocotb.parametrize(corner=["tt", "ss", "ff"], ndiv=list(range(8, 17)))
-async def startup_lock(dut, corner, ndiv):
+async def startup_case(dut, corner, ndiv, times):
     """Start-up and lock: band as band_search.search, CPC as band_search.cpc, injection cut before
-    lock, no loss of lock."""
+    lock, no loss of lock; start-up times appended to the file times."""
     h = Harness(dut, corner)
     c = Checks(h.log)
     await h.start()
@@ -260,9 +259,24 @@ async def startup_lock(dut, corner, ndiv):
     c(not h.plant.notes, "%s N = %d: every CPC measured (%s)" % (corner, ndiv, h.plant.notes))
     rel_k = [o["k"] for o in run if o["preset"] == 0]
     if lock_k and rel_k and pfd_k:
-        with open("startup_times.txt", "a") as fh:      # read by bench/logic.py
+        with open(times, "a") as fh:      # read by bench/logic.py
             fh.write("%s %d %d %d %d\n" % (corner, ndiv, rel_k[0] - k0, pfd_k[0] - k0, lock_k[0] - k0))
     c.done()
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], ndiv=list(range(8, 17)))
+async def startup_lock(dut, corner, ndiv):
+    """Start-up and lock at the corner plants, every N."""
+    await startup_case(dut, corner, ndiv, "startup_times.txt")
+
+
+@cocotb.test()
+@cocotb.parametrize(plant=list(CROSSINGS), ndiv=list(range(8, 17)))
+async def startup_crossing(dut, plant, ndiv):
+    """Start-up and lock at the plants of supply and temperature crossings (bench/logic.py's
+    CROSSINGS), every N."""
+    await startup_case(dut, plant, ndiv, "startup_times_crossings.txt")
 
 
 # ---- manual band, KCUT ----

@@ -85,6 +85,7 @@ def settings(corners):
         ("ss_cold_hv", "ss", {"temp": min(temp), "vdd": max(vdd)},
          "slow process, cold, at the high supply (ss_cold holds the low supply)"),
         ("ff_hot_lv", "ff", {"temp": max(temp), "vdd": min(vdd)}, "fast process, hot, at the low supply"),
+        ("ff_hot_hv", "ff", {"temp": max(temp)}, "fast process, hot, at the high supply (ff holds it cold)"),
         ("ss_small_rc", "ss", {"rscale": min(scale), "cscale": min(scale)},
          "slow transistors with small passives (ss holds large ones)"),
         ("ff_large_rc", "ff", {"rscale": max(scale), "cscale": max(scale)},
