@@ -232,11 +232,14 @@ async def startup_case(dut, corner, ndiv, times):
     c = Checks(h.log)
     await h.start()
     band, seen = band_search.search(h.ring["f_pre"], ndiv)
+    judged = band_search.verdict(band, seen)
     code = band_search.cpc(K_DAC, H, band, ndiv)
     k0, n = await enable_and_lock(h, ndiv)
     counts = [(o["k"], o["bs"], o["cnt_now"]) for o in h.since(k0) if o["bs"] == 4]
-    h.log.info("%s N = %d: model search %s -> band %d, CPC %d; RTL counts (band search NEXT) %s"
-               % (corner, ndiv, seen, band, code, [x[2] for x in counts]))
+    h.log.info("%s N = %d: model search %s -> band %d (%s), CPC %d; RTL counts (band search NEXT) %s"
+               % (corner, ndiv, seen, band, judged, code, [x[2] for x in counts]))
+    c(judged != "calfail", "%s N = %d: band %d counts %d, within %d of %d or an end band judged by "
+      "reach" % (corner, ndiv, band, seen[band], band_search.CAL_TOL, band_search.WINDOW))
     c(n is not None, "%s N = %d: lock within %d REF cycles of enable" % (corner, ndiv, LOCK_LIMIT))
     await ClockCycles(dut.clk_ref, 40)
     run = h.since(k0)
@@ -310,23 +313,32 @@ async def manual_band(dut):
 
 @cocotb.test()
 async def no_band_reaches(dut):
-    """Bands all three times too slow at tt, N = 16: calibration fails, four searches, halt, no lock."""
-    h = Harness(dut, "tt", scale=1.0 / 3)
+    """Bands all at half speed on the ss plant (band 7 measured over VCTRL there), N = 16: band 7,
+    the fastest, counts slow beyond CAL_TOL and is kept for the loop to judge; no lock, and its
+    count at the time-out, V_CTRL at the fast end, still beyond CAL_TOL: calibration fails, four
+    tries, halt, no lock."""
+    h = Harness(dut, "ss", scale=0.5)
     c = Checks(h.log)
     await h.start()
     await h.write(A_N, 16)
     k0 = h.now_k()
     await h.write(A_CTRL, EN | FL | RELOCK)
-    n = await h.wait_for(lambda o: o["seq"] == ST_HALT, 4000)
-    c(n is not None, "sequencer halts within 4000 REF cycles")
+    n = await h.wait_for(lambda o: o["seq"] == ST_HALT, 6000)
+    c(n is not None, "sequencer halts within 6000 REF cycles")
     await ClockCycles(dut.clk_ref, 600)
     run = h.since(k0)
     fails = sum(o["cal_fail_evt"] == 1 for o in run)
-    c(fails == 4, "four band searches fail calibration (%d)" % fails)
+    reach = sum(1 for a, b in zip(run, run[1:]) if a["seq"] != ST_REACH and b["seq"] == ST_REACH)
+    c(fails == 4, "four tries fail calibration (%d)" % fails)
+    c(reach == 4, "each try a reach count in band 7 at the time-out (%d)" % reach)
+    c(all(o["band"] == 7 for o in run if o["seq"] == ST_REACH), "reach counts in band 7")
     c(all(o["seq"] == ST_HALT for o in run[-600:]), "still halted 600 cycles later")
-    c(all(o["lock"] == 0 and o["pfd_en"] == 0 for o in run), "no lock, PFD never enabled")
+    c(all(o["pfd_en"] == 0 and o["preset"] == 1 for o in run[-600:]), "halted: PFD off, PRESET held")
+    c(all(o["lock"] == 0 for o in run), "no lock")
+    c(not any(o["timeout_evt"] == 1 for o in run), "no TIMEOUT: the reach counts fail calibration")
     st = await h.read(A_STATUS)
-    c(st is not None and st & S_CALFAIL and not st & S_LOCK, "STATUS 0x%02x: CALFAIL" % (st or 0))
+    c(st is not None and st & S_CALFAIL and not st & (S_LOCK | S_TIMEOUT),
+      "STATUS 0x%02x: CALFAIL" % (st or 0))
     c.done()
 
 

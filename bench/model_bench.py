@@ -134,7 +134,14 @@ def main():
                   % (name, sum(1 for x in lt["per_phase"] if not math.isfinite(x)), LIMIT_S * 1e6))
     # every N: band search, then acquisition with fast lock (the register default)
     unlocked, unlocked_plain = [], []
+    refused = [n for n in NS if band_search.verdict(*band_search.search(ring["f_pre"], n)) == "calfail"]
+    if refused:
+        print("note: N whose band search fails calibration (CALFAIL, no start-up): %s" % refused)
     for n in NS:
+        if n in refused:
+            unlocked.append(n)
+            unlocked_plain.append(n)
+            continue
         for fl_en, out in ((True, unlocked), (False, unlocked_plain)):
             lt = fast if (n == 16 and fl_en) else plain if n == 16 else \
                 model_loop.lock_time(loops[n], ring["v_pre"], fl_en, limit_s=LIMIT_S)

@@ -5,6 +5,7 @@ import os
 
 F_REF = 250e6
 WINDOW = 64           # REF cycles a count
+CAL_TOL = 12          # counts from WINDOW an inner band may preset (the logic's CALFAIL rule)
 
 
 def count(f_ring, ndiv, f_ref=F_REF):
@@ -34,6 +35,19 @@ def search(f_pre, ndiv, f_ref=F_REF):
         if abs(seen[other] - WINDOW) < abs(seen[band] - WINDOW):
             band = other
     return band, seen
+
+
+def verdict(band, seen):
+    """The logic's judgement of search's band: "ok" within CAL_TOL of WINDOW; "reach" for an end
+    band beyond it toward its end (band 0 fast, band 7 slow), which the loop judges, its V_CTRL
+    range reaching past the preset; "calfail" for any other band beyond it (no band presets near
+    the target)."""
+    gap = seen[band] - WINDOW
+    if abs(gap) <= CAL_TOL:
+        return "ok"
+    if (band == 0 and gap > 0) or (band == 7 and gap < 0):
+        return "reach"
+    return "calfail"
 
 
 def register_defaults(path=None):

@@ -7,6 +7,7 @@ module godwit_band_search (
   input  logic       fb,
   input  logic       check,        // one count in band 7 (oscillation check)
   input  logic       search,       // band search, or the manual band
+  input  logic       recount,      // one count of the band in use (reach count)
   input  logic       abort,
   input  logic       man_band,
   input  logic [2:0] band_set,
@@ -14,12 +15,15 @@ module godwit_band_search (
   output logic       done,         // one cycle; count, timeout and cal_fail valid
   output logic [9:0] count,
   output logic       timeout,      // a handshake timed out: that count 0 (F6)
-  output logic       cal_fail      // kept band's count beyond CAL_TOL of WINDOW
+  output logic       cal_fail,     // kept band's count beyond CAL_TOL of WINDOW
+  output logic       reach         // kept end band beyond CAL_TOL toward its end: the loop judges
 );
   localparam int unsigned SETTLE     = 8;    // REF cycles after a band change
   localparam int unsigned WINDOW     = 64;   // REF cycles a count; the target count
   localparam int unsigned HS_TIMEOUT = 8;    // REF cycles for each handshake (F6)
-  // 12 counts (19 %): beyond the 15 % preset gap that band cover allows, plus a count's step
+  // 12 counts (19 %): beyond the 15 % preset gap that band cover allows, plus a count's step.
+  // An end band (0 counting fast, 7 counting slow) is judged by reach, not by this gap: its
+  // V_CTRL range reaches past the preset (band 0 at ff, 125 C, 0.735 V presets 28 % fast).
   localparam int unsigned CAL_TOL    = 12;
 
   localparam logic [2:0] BS_IDLE   = 3'd0;
@@ -90,6 +94,7 @@ module godwit_band_search (
       count       <= 10'd0;
       timeout     <= 1'b0;
       cal_fail    <= 1'b0;
+      reach       <= 1'b0;
     end else begin
       done <= 1'b0;
       if (abort) begin
@@ -105,12 +110,16 @@ module godwit_band_search (
               mode_search <= 1'b0;
               band_q      <= 3'd7;
               state_q     <= BS_SETTLE;
+            end else if (recount) begin
+              mode_search <= 1'b0;
+              state_q     <= BS_SETTLE;
             end else if (search) begin
               if (man_band) begin
                 band_q   <= band_set;
                 done     <= 1'b1;
                 timeout  <= 1'b0;
                 cal_fail <= 1'b0;
+                reach    <= 1'b0;
               end else begin
                 mode_search <= 1'b1;
                 step_q      <= 3'd0;
@@ -162,10 +171,12 @@ module godwit_band_search (
             state_q <= BS_IDLE;
             // a count that timed out reads 0 (too slow) and the search goes on
             if (!mode_search) begin
+              // the oscillation check ignores cal_fail; a reach count fails beyond CAL_TOL
               done     <= 1'b1;
               count    <= cnt_now;
               timeout  <= to_now;
-              cal_fail <= 1'b0;
+              cal_fail <= dist_now > 10'(CAL_TOL);
+              reach    <= 1'b0;
             end else if (step_q <= 3'd2) begin
               // MSB first: keep the bit unless the band runs too fast
               keep_q <= kept;
@@ -187,11 +198,13 @@ module godwit_band_search (
                     step_q  <= 3'd4;
                     state_q <= BS_SETTLE;
                   end else begin
+                    // band 7 counting slow: no faster band, reach judged by the loop
                     band_q   <= kept;
                     done     <= 1'b1;
                     count    <= le_win ? cnt_now : keep_cnt_q;
                     timeout  <= to_any;
-                    cal_fail <= gap(le_win ? cnt_now : keep_cnt_q) > 10'(CAL_TOL);
+                    cal_fail <= 1'b0;
+                    reach    <= gap(le_win ? cnt_now : keep_cnt_q) > 10'(CAL_TOL);
                   end
                 end else begin
                   other_q <= kept - 3'd1;
@@ -209,16 +222,19 @@ module godwit_band_search (
                 step_q  <= 3'd4;
                 state_q <= BS_SETTLE;
               end else begin
+                // band 0 counting fast: no slower band, reach judged by the loop
                 band_q   <= 3'd0;
                 done     <= 1'b1;
                 count    <= cnt_now;
                 timeout  <= to_any;
-                cal_fail <= dist_now > 10'(CAL_TOL);
+                cal_fail <= 1'b0;
+                reach    <= dist_now > 10'(CAL_TOL);
               end
             end else begin
               // neighbour counted: keep the nearer to WINDOW (F4)
               done    <= 1'b1;
               timeout <= to_any;
+              reach   <= 1'b0;
               if (dist_now < dist_keep) begin
                 band_q   <= other_q;
                 count    <= cnt_now;

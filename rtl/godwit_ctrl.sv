@@ -31,7 +31,7 @@ module godwit_ctrl (
   logic       en, fl_on, man_band, auto_relock, restart, cpc_ok;
   logic [2:0] band_set;
   logic [4:0] kcut;
-  logic       bs_check, bs_search, bs_abort, bs_done, bs_timeout, bs_cal_fail;
+  logic       bs_check, bs_search, bs_recount, bs_abort, bs_done, bs_timeout, bs_cal_fail, bs_reach;
   logic [9:0] bs_count;
   logic       searching, no_osc_evt, cal_fail_evt, timeout_evt, lol_evt;
 
@@ -56,18 +56,19 @@ module godwit_ctrl (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .en(en), .auto_relock(auto_relock), .restart(restart),
     .bs_done(bs_done), .bs_count(bs_count), .bs_timeout(bs_timeout), .bs_cal_fail(bs_cal_fail),
-    .lock(lock_q), .lol_evt(lol_evt), .cpc_ok(cpc_ok),
+    .bs_reach(bs_reach), .lock(lock_q), .lol_evt(lol_evt), .cpc_ok(cpc_ok),
     .bias_en(bias_en_q), .preset(preset_q), .pfd_en(pfd_en_q),
-    .bs_check(bs_check), .bs_search(bs_search), .bs_abort(bs_abort),
+    .bs_check(bs_check), .bs_search(bs_search), .bs_recount(bs_recount), .bs_abort(bs_abort),
     .searching(searching), .no_osc_evt(no_osc_evt), .cal_fail_evt(cal_fail_evt),
     .timeout_evt(timeout_evt)
   );
 
   godwit_band_search u_bs (
     .clk(clk_ref), .rst_n(rst_ref_n), .fb(fb),
-    .check(bs_check), .search(bs_search), .abort(bs_abort),
+    .check(bs_check), .search(bs_search), .recount(bs_recount), .abort(bs_abort),
     .man_band(man_band), .band_set(band_set), .band(band_q),
-    .done(bs_done), .count(bs_count), .timeout(bs_timeout), .cal_fail(bs_cal_fail)
+    .done(bs_done), .count(bs_count), .timeout(bs_timeout), .cal_fail(bs_cal_fail),
+    .reach(bs_reach)
   );
 
   godwit_lock_detect u_ld (
