@@ -76,7 +76,8 @@ wire2:
 	  "make wire2 (signoff sim $(CONFIG) BENCH --corner C --at cwire=0.3e-15) on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"; \
 	! grep -qv ": exit 0$$" build/wire2/exits && exit $$status
 
-# Crossings of the specification's ranges that the four corners leave out (outside CI): each
+# A subset of the crossings of the specification's ranges that the four corners leave out
+# (outside CI; doc/crossings.md lists those not run): each
 # block's shortest bench once at each setting (python3 doc/crossings.py plan), at most JOBS ngspice
 # processes at once (a ring bench run counts as its two), each into build/crossings/BENCH.SETTING;
 # where signoff sim refuses a deck bench's passives, the own check standing in; then

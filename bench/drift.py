@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift bench: a band chosen at one temperature and supply extreme must keep its target inside the band's usable VCTRL range at the other."""
+"""Drift bench: a band chosen at -40 C and 0.735 V, or at 125 C and 0.665 V, must keep its target inside the band's usable VCTRL range at the other."""
 import math
 import os
 import sys

@@ -13,10 +13,11 @@ sys.path[:0] = [BENCH, ROOT]          # the runner hands sys.path to the simulat
 
 # Plants at the crossings of supply (0.665, 0.735 V) and temperature (-40, 125 C) that the corner
 # plants tt, ss (125 C, 0.665 V) and ff (-40 C, 0.735 V) leave out, each with its process's
-# passives (model/plant/NAME.json): start-up at every N, the figure crossing_failures (row
+# passives, and ss_cold with 0.3 fF on every local net (the design review, L1)
+# (model/plant/NAME.json): start-up at every N, the figure crossing_failures (row
 # startup_crossings), apart from failures
 CROSSINGS = ("tt_cold_lv", "tt_cold_hv", "tt_hot_lv", "tt_hot_hv", "ss_cold", "ss_cold_hv",
-             "ss_hot_hv", "ff_cold_lv", "ff_hot_lv", "ff_hot_hv")
+             "ss_hot_hv", "ff_cold_lv", "ff_hot_lv", "ff_hot_hv", "ss_cold_w2")
 CROSS_CASES = 9 * len(CROSSINGS)
 CASES = 27 + 10           # startup_lock at 3 plants x 9 N, and ten single cases
 

@@ -62,6 +62,15 @@ def table(title, rows, cols, note=""):
 
 
 cols_data = {}
+# A section's sentence on what its bench leaves out.
+NOTES = {"drift": "The bench chooses each N's band at one of these two extremes and judges its reach at "
+                  "the other; it judges no supply change at a fixed temperature. Such a change can leave "
+                  "the band out of reach at fast process: at ff and 125 °C band search at 0.735 V keeps "
+                  "band 1 for N = 14 (3.5 GHz; bands 1 and 2 preset at 3.207 and 3.983 GHz), and at "
+                  "0.665 V band 1 reaches only 3.193 GHz, V_CTRL at 0.15 V, the fast end of its usable "
+                  "range (the logic bench's plants ff_hot_hv and ff_hot_lv: model bench runs at ff with "
+                  "--at temp=125 and --at vdd=0.665, 2026-12-23). After a supply change the chip relies "
+                  "on CTRL.RELOCK or a new start-up."}
 
 
 def fast_lock_gain(data):
@@ -317,7 +326,7 @@ def main():
           ("tcq_inw_ps", "INW after REF's falling edge (ps)"),
           ("power_win_uw", "cell power (uW)"),
           ("inw_en0", "INW with EN = 0 (V)"), ("outl_en0", "OUTL with EN = 0 (V)")]),
-        ("drift", "Band held from one temperature and supply extreme to the other (bench drift)",
+        ("drift", "Band held from -40 °C and 0.735 V to 125 °C and 0.665 V (bench drift)",
          [("drift_margin_pct", "least margin (%)"), ("drift_fail_n", "divide ratios out of reach")]),
         ("pfdcp", "Static phase error under seeded threshold mismatch (bench pfdcp)",
          [("seeds", "seeds"), ("seed_first", "first seed"), ("seed_last", "last seed"),
@@ -407,7 +416,7 @@ def main():
         data = runs(root, bench)
         if data:
             cols_data = data
-            out.append(table(title, rows, list(data)))
+            out.append(table(title, rows, list(data), NOTES.get(bench, "")))
             if bench == "model":
                 out.append(fast_lock_gain(data))
     # bench times: each command bench prints its own CPU, wall and simulated time

@@ -170,7 +170,7 @@ driven by it and need nothing from the user.
 | 2 | SEARCHING | start-up or band search in progress |
 | 3 | NOOSC | the ring did not oscillate (fewer than 16 FB edges in 64 REF cycles); start-up retried |
 | 4 | REFUSED | a write out of its register's range was refused |
-| 5 | CALFAIL | no band presets near the target after four searches; halted until a restart |
+| 5 | CALFAIL | no band presets near the target, or an end band that cannot reach it, four tries in a row; halted until a restart |
 | 6 | TIMEOUT | no lock 512 REF cycles after the PFD's enable; start-up rerun |
 
 Manual band: CTRL.MAN with BAND (0x2) skips band search. KCUT (0x3) sets the in-window cycles
@@ -196,8 +196,9 @@ loop at tt, N = 8 and 16; the CPU, wall and simulated time of each bench run are
 
 Design aids outside CI: `make wire2` reruns every bench at each corner its rows name with every
 wire load doubled (`signoff sim ... --at cwire=0.3e-15`) and writes `doc/wire_load.md` against the
-last sign-off run; `make crossings` runs each block's shortest bench once at each crossing of
-the specification's ranges that the four corners leave out and writes `doc/crossings.md`
+last sign-off run; `make crossings` runs each block's shortest bench once at each of a subset of
+the crossings of the specification's ranges that the four corners leave out (the document lists
+those not run) and writes `doc/crossings.md`
 (`make crossings ONLY=win` reruns one block's bench and keeps the others' rows);
 `make docs RUN="..." SHORT=...` writes the datasheet, the table of results above and the plots from one sign-off run's folder (`build/signoff/godwit`), each naming that run; `make flow` runs the logic through the asap7 flow
 into `build/flow` (`flow/run.sh`, as the flow bench does; `doc/flow.md`).

@@ -49,9 +49,19 @@ STATUS flags: LOL, loss of lock (4 consecutive OUTL cycles in the locked state);
 FB edges in 64 REF cycles or a count handshake that timed out (8 REF cycles: about two FB periods
 and two REF cycles, so counts under about 25 time out; in band search such a count reads 0, too slow,
 and the search goes on); CALFAIL, the band kept
-by band search counts more than 12 from 64 (no band presets near the target; start-up retried, four
-searches, then halted until a restart); TIMEOUT, no lock 512 REF cycles after the PFD's enable (start-up
-rerun).
+by band search counts more than 12 from 64 (no band presets near the target), or an end band kept for
+its reach still counts so with the loop on at the acquisition time-out (it cannot reach the target);
+start-up retried, four such tries, then halted until a restart; TIMEOUT, no lock 512 REF cycles after
+the PFD's enable (start-up rerun).
+
+An end band is judged by reach, not by its preset's gap: band 0 counting fast or band 7 counting
+slow has no neighbour beyond it, and its V_CTRL range reaches past the preset (band 0 at ff, 125 °C,
+0.735 V presets at 2.57 GHz, 28 % above N = 8's target, and locks at 2.0 GHz, 0.284 us from the
+PFD's enable to the lock flag in the settle bench's settling run, `signoff sim signoff/godwit.toml
+settle --corner ff --at temp=125 --at ndiv=8`, 2026-12-23). Band search keeps
+such a band and the loop runs in it. If LOCK has not come at the acquisition time-out, the sequencer
+counts the band with the PFD still on, V_CTRL at its clamp: a count still more than 12 from 64 is
+CALFAIL, one within 12 is TIMEOUT. Inner bands keep the 12-count rule at band search.
 
 ## Sequence and timing (REF cycles)
 
@@ -63,13 +73,15 @@ rerun).
 | CPC | PRESET held until CPC is the new band's (division, 7 cycles a pass) | up to 14 |
 | release | PRESET low, PFD_EN low | 1 |
 | acquire and lock | PFD_EN, FL_EN until KCUT in-window cycles; LOCK after 32; counters clear for 3 cycles after PFD_EN | time-out 512 |
+| reach count | an end band kept for its reach, no lock at the time-out: PFD_EN on, settle 8, count 64; LOCK meanwhile returns to acquire and lock | 72 + handshakes |
 | loss of lock | LOCK low, LOL high, FL_EN re-armed; with RELOCK, start-up rerun from bias start | - |
 
 ## State registers (names kept stable for the mixed-signal harness)
 
 | register | module instance | encoding |
 |---|---|---|
-| `u_seq.state_q` [2:0] | godwit_startup_seq | 0 OFF, 1 BIAS, 2 OSC, 3 SEARCH, 4 RELEASE, 5 RUN, 6 HALT, 7 CODE |
+| `u_seq.state_q` [3:0] | godwit_startup_seq | 0 OFF, 1 BIAS, 2 OSC, 3 SEARCH, 4 RELEASE, 5 RUN, 6 HALT, 7 CODE, 8 REACH |
+| `u_seq.reach_q` | godwit_startup_seq | band kept for its reach (an end band beyond 12 counts) |
 | `u_seq.timer_q` [9:0] | godwit_startup_seq | cycles in BIAS; unlocked cycles in RUN |
 | `u_ld.state_q` [1:0] | godwit_lock_detect | 0 IDLE, 1 ACQ, 2 LOCKED |
 | `u_ld.cnt_q` [5:0], `u_ld.ocnt_q` [2:0], `u_ld.cut_q` | godwit_lock_detect | INW run, OUTL run, injection cut |
