@@ -4,16 +4,31 @@ Design review: findings and the runs that show their fixes
 Every finding of the design reviews (F1..F9 of the plan, the second review's cases 1..5, R1..R9
 of the first transistor loop, A1..A5 of the amended plan, K1..K10 of the corners landing, L1..L13
 of the logic and margins landing; the design review, all sections) and of the project's own
-reviews (P1..P18), with its failing case, severity, the fix the design carries or why there is
+reviews (P1..P19), with its failing case, severity, the fix the design carries or why there is
 none yet, and the test or run that shows it.
 Runs named here:
 
+- **S13**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
+  clean clone of commit 98b8403, with an empty HOME, 2026-12-23, the machine to itself): SIGNOFF
+  OPEN, rc 0, 35 of 39 items (duty_low, duty_high, static_phase with no figure at ss, and
+  startup_crossings 5, as pending says), faults 5 of 5, 79 min wall, 508 CPU-minutes of user time;
+  every analog deck's simulated time and Newton iterations equal S12's; ``doc/datasheet.md``, the
+  README's table and the plots are generated from it (``make docs``).
 - **S12**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 75059c4, with an empty HOME, 2026-12-23; three settle bench runs shared the
   8 cores for its first 11 to 19 minutes): SIGNOFF OPEN, rc 0, 35 of 38 items (duty_low,
   duty_high, and static_phase with no figure at ss, as pending says), faults 5 of 5, 102 min wall,
   601 CPU-minutes of user time; ``doc/datasheet.md``, the README's table and the plots are
   generated from it (``make docs``).
+- **logic-x4**: ``signoff sim signoff/godwit.toml logic`` on code equal to 98b8403's RTL, benches
+  and plants (2026-12-23): logic 0 failures of 37; startup_crossings 5 of 99, each a near tie of
+  two bands' counts that the RTL breaks the other way from the model (pending); ff_hot_hv N = 8
+  and ss_cold_w2 N = 16 keep their end band for its reach and lock.
+- **settle, ff, 125 °C, N = 8**: ``signoff sim signoff/godwit.toml settle --corner ff --at
+  temp=125 --at ndiv=8`` on 2baa824 (2026-12-23): band 0 at CPC 10 from its preset (2.572 GHz),
+  lock flag 0.284 us after the PFD's enable, row locks 1.845 ps (at most 50), lock_check 0.
+- **X5**: ``python3 doc/crossings.py run 5 build/crossings`` (the run that ``make crossings JOBS=5``
+  makes) on 2baa824 (2026-12-23); ``doc/crossings.md`` is written from it.
 - **S11**: the sign-off run ``signoff run signoff/godwit.toml`` (``make test`` from ``.ci/run`` on a
   clean clone of commit 245acb1, with an empty HOME, 2026-12-23, the machine to itself): SIGNOFF
   OPEN, rc 0, 35 of 38 items (duty_low, duty_high, and static_phase with no figure at ss, as
@@ -410,13 +425,11 @@ figure's meaning is at risk; *low*, cost or clarity.
      - scratch decks of the whole loop with BIAS_EN = 0 at tt, ss, ff (2026-12-22); pending
        ``power-down-current``
    * - L1
-     - band search judges failure by the preset's gap, not by reach: at 0.3 fF, ss_cold, N = 16 band
-       7 presets 23.8 % under 4 GHz, CALFAIL four times and the sequencer halts, though the band
-       reaches 4 GHz
+     - band search refused an end band for its preset's gap; start-up halted (ff, 125 °C, 0.735 V,
+       N = 8; ss_cold, 0.3 fF, N = 16)
      - high
-     - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
-       lean logic, and the views an integrator needs", part 1
-     - not built yet
+     - end bands judged by reach (``notes/startup-end-band-reach.md``)
+     - logic-x4; settle, ff, 125 °C, N = 8 (2026-12-23); S13
    * - L2
      - obuf's duty-cycle-balancing stage is not a loop: the ring's OP - ON offset passes 1:1
      - high
@@ -470,7 +483,8 @@ figure's meaning is at risk; *low*, cost or clarity.
      - low
      - none yet: open issue "Start-up and re-lock that hold at every corner and load, a clean and
        lean logic, and the views an integrator needs", part 3; pending ``logic-cell-budget``
-     - flow bench run flow-a4c (2026-12-22) and S10: 2498 placed cells, 280 registers; missed
+     - S13: 2621 placed cells, 284 registers (2498 and 280 in flow-a4c, 2026-12-22, before the
+       end bands' reach count); missed
    * - L7
      - the power row leaves out the logic
      - low
@@ -558,6 +572,11 @@ figure's meaning is at risk; *low*, cost or clarity.
      - none yet: pending ``win-flag-thresholds`` (``notes/win-flag-thresholds.md``)
      - scratch bisection of the win decks signoff wrote at each corner and crossing (2026-12-22);
        no committed bench yet
+   * - P19
+     - the drift section and the crossings document claimed conditions their benches never ran
+     - low
+     - both narrowed; the crossings document lists those not run
+     - ``doc/datasheet.md`` (S13); ``doc/crossings.md`` (X5)
    * - P6
      - the div bench read the ring's highest frequency off the soft clamp's level (0.3..1.2 % low;
        early periods at ff)

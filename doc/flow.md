@@ -1,22 +1,22 @@
 # The logic's flow: godwit_ctrl on asap7
 
-Run: `signoff sim signoff/godwit.toml flow --corner tt --out build/signoff/flow-a4c` (the flow
-bench, `python3 bench/flow.py`, which runs `flow/run.sh`) on the work tree that became commit
-abff425 (the same RTL, constraints and settings; config.mk's comments reworded after it),
-2026-12-22, FLOW_CORES=2, with other runs on the machine. Timing is the routed design's
+Run: `signoff sim signoff/godwit.toml flow --out build/signoff/flow-fix` (the flow bench, `python3
+bench/flow.py`, which runs `flow/run.sh`) on commit 2baa824, 2026-12-23, FLOW_CORES=2, with other
+runs on the machine: the RTL with the end bands' reach count. Timing is the routed design's
 (6_final.odb with its extracted SPEF), read with the project's SDC in one OpenROAD session a
 library corner (`flow/sta.tcl`); power likewise at the typical library (`flow/power.tcl`,
 section Power estimate); the flow's own last report mixes both corners in one session and
 is not used. Not run: the flow's `make lvs` (fails as installed). The attempts at row drc that led
-here are in the notes "flow: attempt 1 at row drc" to "flow: attempt 4 at row drc". The sign-off
-run S10 (clean clone of abff425, 2026-12-22) gave the same figures, cell for cell.
+here are in the notes "flow: attempt 1 at row drc" to "flow: attempt 4 at row drc"; their run,
+flow-a4c (abff425, 2026-12-22, the RTL before the reach count), is the one the later sections
+compare with.
 
 ## Results
 
 | figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 25 C) | row |
 |---|---|---|---|
-| worst setup slack (ps) | 119.10 | 472.84 | setup, at least 0: met |
-| worst hold slack (ps) | 56.63 | 24.06 | hold, at least 0: met |
+| worst setup slack (ps) | 112.08 | 469.63 | setup, at least 0: met |
+| worst hold slack (ps) | 49.29 | 21.77 | hold, at least 0: met |
 | slew, capacitance violations | 0, 0 | 0, 0 | - |
 
 | figure | value | row |
@@ -24,11 +24,12 @@ run S10 (clean clone of abff425, 2026-12-22) gave the same figures, cell for cel
 | detailed router's violations | 0 | - |
 | markers of the flow's DRC deck (KLayout, asap7.lydrc) | 0 | - |
 | drc_violations (the two above) | 0 | drc, at most 0: met |
-| core area (um2) | 623.73 | logic_area, no limit |
-| cells after synthesis (slow library) | 2207 | - |
-| placed cells, taps and fill aside | 2498 (280 registers, every one DFFLQNx1; no tie cell) | - |
-| utilisation of the core (%) | 45.0 | - |
-| bench CPU, wall (s) | 1037, 851 | - |
+| core area (um2) | 653.74 | logic_area, no limit |
+| cells after synthesis (slow library) | 2327 (2207 in flow-a4c) | - |
+| placed cells, taps and fill aside | 2621 (284 registers, every one DFFLQNx1; no tie cell; 2498 in flow-a4c) | - |
+| utilisation of the core (%) | 44.8 | - |
+| hold buffers added after the clock tree | 97 | - |
+| bench CPU, wall (s) | 953, 877 | - |
 
 What took the markers from 24 to 0 (the note "flow: attempt 4 at row drc"): a synchronous reset
 in the RTL, so that every register maps to DFFLQNx1 with every other flip-flop, latch and both tie
@@ -38,9 +39,9 @@ technology LEF whose V1 keeps 27 nm from cuts it does not overlap and 18 nm from
 VIA12 pad on their M1 pin bars: M1.S.2, M1.S.6); no spacing rule on the clock roots (fb's root
 wire against the next port). flow/rows.tcl keeps the row count even; this floorplan has 92 rows
 and it did not act. Cells against the architecture's budget of 2000 placed cells (section
-Budgets): 2498, missed (signoff/pending, logic-cell-budget).
+Budgets): 2621, missed (signoff/pending, logic-cell-budget).
 
-Wall time by step (the flow's own log, two cores): synthesis 6 s, floorplan and grid 12 s,
+Wall time by step in flow-a4c (the flow's own log, two cores): synthesis 6 s, floorplan and grid 12 s,
 placement 20 s, clock tree 15 s, global routing 41 s, detailed routing 130 s, DRC deck 532 s.
 The detailed router is clean after its fifth pass (426, 47, 52, 10, 0 violations); global
 routing uses 23.1 % of M2 and 16.3 % of M3. The clock tree step added 94 hold buffers and global
@@ -69,12 +70,17 @@ simulation inside the flow bench.
 | clock tree | 58.16 | 56.62 | 0.02 | 114.80 |
 | logic_power_uw | 169.89 | 81.95 | 0.28 | 252.12 |
 
+On flow-fix's routed design (the reach count in, 2026-12-23): 265.07 uW (internal 176.47,
+switching 88.30, leakage 0.29); its groups were not read out.
+
 Against the input activity (scratch sessions of flow/power.tcl with only the activity changed,
 openroad on flowpow-v1's routed design, 2026-12-22): 212.36 uW at 0.01, 252.12 uW at 0.1, 307.75
 uW at 0.3. The clock tree stays at 114.80 uW and the flops' internal power moves only from 83.71
 to 96.62 uW: the estimate is mostly the two 250 MHz clocks.
 
 ## Worst paths
+
+In flow-a4c (the RTL before the reach count); flow-fix's paths were not read out.
 
 | check | corner | path | slack (ps) |
 |---|---|---|---|

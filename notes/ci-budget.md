@@ -187,3 +187,21 @@ The settle bench at ff, N = 16 sets the spec phase: it starts after the model be
 bench, last in the list, starts only when a slot frees at 69 min. Not within the 90-minute target:
 pending signoff-wall-time. Levers not yet tried: the settle bench's whole-deck time (pending
 settle-whole-deck-time), and fewer processes than cores while the long settle runs go.
+
+## Sign-off run S13 (2026-12-23)
+
+`.ci/run` on a clean clone of 98b8403, 8 cores, the machine to itself: 79.4 min wall (4764 s), 508
+CPU-minutes of user time; the spec checks 65 min (3903 s), the faults 14 min (852 s). The
+benches' own CPU in all: 445.8 min (doc/datasheet.md, section Bench times), against 524.9 in S12
+with other runs beside it; every deck's simulated time and Newton iterations equal S12's.
+
+| bench | corner | started (min into the run) | wall (min) | ended |
+|---|---|---|---|---|
+| model | ff | 0.2 | 8.0 | 8.1 |
+| settle | ff, N = 16 | 8.1 | 51.1 | 59.3 |
+| loop | tt, N = 16 | 22.0 | 32.8 | 54.8 |
+| flow | tt | 55.6 | 9.7 | 65.3 |
+
+Within the 90-minute target: the row signoff-wall-time is gone from signoff/pending. The settle
+bench at ff, N = 16 still sets the spec phase; with other runs on the machine (S12) the run took
+102 min.
