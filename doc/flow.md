@@ -2,7 +2,8 @@
 
 Run: `signoff sim signoff/godwit.toml flow --out build/signoff/flow-fix` (the flow bench, `python3
 bench/flow.py`, which runs `flow/run.sh`) on commit 2baa824, 2026-12-23, FLOW_CORES=2, with other
-runs on the machine: the RTL with the end bands' reach count. Timing is the routed design's
+runs on the machine: the RTL with the end bands' reach count. The sign-off run S13 (clean clone of
+98b8403, the same RTL) gave the same figures. Timing is the routed design's
 (6_final.odb with its extracted SPEF), read with the project's SDC in one OpenROAD session a
 library corner (`flow/sta.tcl`); power likewise at the typical library (`flow/power.tcl`,
 section Power estimate); the flow's own last report mixes both corners in one session and
